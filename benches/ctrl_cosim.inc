@@ -1,4 +1,4 @@
-* ctrl_cosim ports: vdd vss, inputs ref_clk rst_n early preset_band preset_coarse preset_fine preset_dly preset_trim, outputs band coarse fine dly trim inj_en arm dcc_clk dcc_chop tracking, every bus MSB first (band2 band1 band0)
+* ctrl_cosim ports: vdd vss, inputs ref_clk rst_n early preset_band preset_coarse preset_fine preset_dly preset_trim preset_lag, outputs band coarse fine dly trim inj_en arm dcc_clk dcc_chop tracking, every bus MSB first (band2 band1 band0)
 
 * compiled controller (make rtl)
 * The sign-off tool fills in $ROOT, and ngspice lowercases the whole path.
@@ -10,9 +10,10 @@
 + preset_coarse0 preset_fine6 preset_fine5 preset_fine4 preset_fine3 preset_fine2
 + preset_fine1 preset_fine0 preset_dly7 preset_dly6 preset_dly5 preset_dly4 preset_dly3
 + preset_dly2 preset_dly1 preset_dly0 preset_trim4 preset_trim3 preset_trim2
-+ preset_trim1 preset_trim0 band2 band1 band0 coarse5 coarse4 coarse3 coarse2 coarse1
-+ coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dly7 dly6 dly5 dly4 dly3 dly2 dly1
-+ dly0 trim4 trim3 trim2 trim1 trim0 inj_en arm dcc_clk dcc_chop tracking
++ preset_trim1 preset_trim0 preset_lag3 preset_lag2 preset_lag1 preset_lag0 band2 band1
++ band0 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine6 fine5 fine4 fine3 fine2
++ fine1 fine0 dly7 dly6 dly5 dly4 dly3 dly2 dly1 dly0 trim4 trim3 trim2 trim1 trim0
++ inj_en arm dcc_clk dcc_chop tracking
 + params: supply=1.2
 
 * inputs
@@ -26,13 +27,15 @@ ain [%vd(ref_clk vss) %vd(rst_n vss) %vd(early vss) %vd(preset_band2 vss)
 + %vd(preset_dly6 vss) %vd(preset_dly5 vss) %vd(preset_dly4 vss) %vd(preset_dly3 vss)
 + %vd(preset_dly2 vss) %vd(preset_dly1 vss) %vd(preset_dly0 vss) %vd(preset_trim4 vss)
 + %vd(preset_trim3 vss) %vd(preset_trim2 vss) %vd(preset_trim1 vss)
-+ %vd(preset_trim0 vss)]
++ %vd(preset_trim0 vss) %vd(preset_lag3 vss) %vd(preset_lag2 vss) %vd(preset_lag1 vss)
++ %vd(preset_lag0 vss)]
 + [ref_clk_d rst_n_d early_d preset_band2_d preset_band1_d preset_band0_d
 + preset_coarse5_d preset_coarse4_d preset_coarse3_d preset_coarse2_d preset_coarse1_d
 + preset_coarse0_d preset_fine6_d preset_fine5_d preset_fine4_d preset_fine3_d
 + preset_fine2_d preset_fine1_d preset_fine0_d preset_dly7_d preset_dly6_d preset_dly5_d
 + preset_dly4_d preset_dly3_d preset_dly2_d preset_dly1_d preset_dly0_d preset_trim4_d
-+ preset_trim3_d preset_trim2_d preset_trim1_d preset_trim0_d]
++ preset_trim3_d preset_trim2_d preset_trim1_d preset_trim0_d preset_lag3_d preset_lag2_d
++ preset_lag1_d preset_lag0_d]
 + ctrl_adc
 
 * logic
@@ -41,7 +44,8 @@ alogic [ref_clk_d rst_n_d early_d preset_band2_d preset_band1_d preset_band0_d
 + preset_coarse0_d preset_fine6_d preset_fine5_d preset_fine4_d preset_fine3_d
 + preset_fine2_d preset_fine1_d preset_fine0_d preset_dly7_d preset_dly6_d preset_dly5_d
 + preset_dly4_d preset_dly3_d preset_dly2_d preset_dly1_d preset_dly0_d preset_trim4_d
-+ preset_trim3_d preset_trim2_d preset_trim1_d preset_trim0_d]
++ preset_trim3_d preset_trim2_d preset_trim1_d preset_trim0_d preset_lag3_d preset_lag2_d
++ preset_lag1_d preset_lag0_d]
 + [band2_q band1_q band0_q coarse5_q coarse4_q coarse3_q coarse2_q coarse1_q coarse0_q
 + fine6_q fine5_q fine4_q fine3_q fine2_q fine1_q fine0_q dly7_q dly6_q dly5_q dly4_q
 + dly3_q dly2_q dly1_q dly0_q trim4_q trim3_q trim2_q trim1_q trim0_q inj_en_q arm_q

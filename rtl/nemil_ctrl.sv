@@ -3,9 +3,12 @@
 // Controller for the first loop pair. The frequency loop (track) and the
 // alignment loop (align) share one detector output, early, which is captured
 // on the falling edge of ref_clk and sorted into gated and injected samples by
-// gate. The presets stand in for the register block.
+// gate. In gated cycles align presents the delay trim raised by the set lag.
+// The presets stand in for the register block.
 module nemil_ctrl #(
-    parameter int TRACK_FRAC_BITS = 1
+    parameter int TRACK_FRAC_BITS = 1,
+    parameter int ACQUIRE_STEP    = 2,
+    parameter int PULL_CYCLES     = 4
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -15,6 +18,7 @@ module nemil_ctrl #(
     input  logic [6:0] preset_fine,
     input  logic [7:0] preset_dly,
     input  logic [4:0] preset_trim,
+    input  logic [3:0] preset_lag,
     output logic [2:0] band,
     output logic [5:0] coarse,
     output logic [6:0] fine,
@@ -53,7 +57,9 @@ module nemil_ctrl #(
             early_sample <= early;
     end
 
-    seq u_seq (
+    seq #(
+        .PULL_CYCLES (PULL_CYCLES)
+    ) u_seq (
         .clk   (ref_clk),
         .rst_n (rst_n_core),
         .arm   (arm),
@@ -75,7 +81,8 @@ module nemil_ctrl #(
     assign track_run = run && aligned;
 
     track #(
-        .TRACK_FRAC_BITS (TRACK_FRAC_BITS)
+        .TRACK_FRAC_BITS (TRACK_FRAC_BITS),
+        .ACQUIRE_STEP    (ACQUIRE_STEP)
     ) u_track (
         .clk         (ref_clk),
         .rst_n       (rst_n_core),
@@ -92,10 +99,12 @@ module nemil_ctrl #(
         .rst_n         (rst_n_core),
         .run           (run),
         .tracking      (tracking),
+        .inj_en        (inj_en),
         .injected      (injected),
         .injected_last (injected_last),
         .early         (early_sample),
         .preset_dly    (preset_dly),
+        .preset_lag    (preset_lag),
         .dly           (dly),
         .aligned       (aligned)
     );

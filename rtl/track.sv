@@ -1,16 +1,14 @@
 `timescale 1ps/1ps
 
 // Frequency-tracking integrator on the gated samples. In the acquisition gear
-// each gated sample moves fine by 4 LSB, down when early and up when late, and
-// each reversal of the gated sign halves the step (4, 2, 1 LSB). The reversal
-// after the 1 LSB steps raises tracking, and from then on fine is the integer
-// part of an accumulator with TRACK_FRAC_BITS fractional bits (at least 1),
-// which moves by one fractional LSB a gated sample and saturates at 0 and 127.
-// In tracking a run of equal gated signs lengthens the step (1, 1, 2, then 4
-// fractional LSB), so a residual left by acquisition is taken out quickly, and
-// a reversal drops it back to one.
+// each gated sample moves fine by ACQUIRE_STEP LSB (early down, late up), and each
+// reversal of the gated sign halves the step down to 1 LSB. The reversal after
+// the 1 LSB steps raises tracking, and from then on fine is the integer part of an
+// accumulator with TRACK_FRAC_BITS fractional bits that moves by 1, 1, 2, then 4
+// fractional LSB along a run of equal signs and saturates at 0 and 127.
 module track #(
-    parameter int TRACK_FRAC_BITS = 1
+    parameter int TRACK_FRAC_BITS = 1,
+    parameter int ACQUIRE_STEP    = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,6 +23,10 @@ module track #(
     localparam int Width = 7 + TRACK_FRAC_BITS;
     localparam logic [Width-1:0] Top = '1;
     localparam logic [TRACK_FRAC_BITS-1:0] Half = 1 << (TRACK_FRAC_BITS - 1);
+    localparam logic [1:0] FirstGear = 2'($clog2(ACQUIRE_STEP));
+
+    if (ACQUIRE_STEP < 1 || ACQUIRE_STEP > 8 || (ACQUIRE_STEP & (ACQUIRE_STEP - 1)) != 0)
+        $error("ACQUIRE_STEP must be 1, 2, 4 or 8");
 
     logic [Width-1:0] acc;
     logic             have_sign;
@@ -72,14 +74,14 @@ module track #(
             tracking   <= 1'b0;
             have_sign  <= 1'b0;
             last_early <= 1'b0;
-            gear       <= 2'd2;
+            gear       <= FirstGear;
             run_length <= 2'd0;
         end else if (!run) begin
             acc        <= {preset_fine, Half};
             tracking   <= 1'b0;
             have_sign  <= 1'b0;
             last_early <= 1'b0;
-            gear       <= 2'd2;
+            gear       <= FirstGear;
             run_length <= 2'd0;
         end else if (gated) begin
             if (!tracking || reversal)

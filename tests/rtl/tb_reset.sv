@@ -14,6 +14,7 @@ module tb_reset;
     logic [6:0] preset_fine = 7'd90;
     logic [7:0] preset_dly = 8'd140;
     logic [4:0] preset_trim = 5'd11;
+    logic [3:0] preset_lag = 4'd9;
 
     logic [2:0] band;
     logic [5:0] coarse;
