@@ -3,45 +3,74 @@
 .subckt pulsegen vdd vss ref inj_en dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 inj ref_pd ref_clk
 
 * input buffer
-XNin refb ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives every branch and the flop clocks
-XPin refb ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
+XNin refb ref vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ drives every branch and the flop clocks
+XPin refb ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the NMOS for equal edges
 Ccw_refb refb vss 6f $ cw_refb, 30 um
 
 * reference clock for the logic
-XNclk ref_clk refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ inv_1 plus 20 fF in about 40 ps
+XNclk ref_clk refb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ buf_1 plus 20 fF in about 40 ps
 XPclk ref_clk refb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS
+Ccw_ref_clk ref_clk vss 20f $ cw_ref_clk, 100 um to the logic
 
 * pulse leading edge
-* Five inverters here against two and the RC in the trailing path. The extra
-* MOS delay shortens the pulse most at slow, where the RC lengthens it most.
-XNlead1 lead1 refb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches the trailing driver
-XPlead1 lead1 refb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS
-XNlead2 lead2 lead1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, delay only
-XPlead2 lead2 lead1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-XNlead3 lead3 lead2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, delay only
-XPlead3 lead3 lead2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-XNlead4 lead4 lead3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, delay only
-XPlead4 lead4 lead3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-XNlead lead lead4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ one gate load, kept fast
-XPlead lead lead4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS
+* The width is the trailing delay less this one, transistors only, so no
+* passive corner can cut it. XNlead2 is weak and a little long, which makes
+* this path spread more over process and supply than the trailing one, and
+* the difference spreads about 1.55 from fast to slow where an inverter
+* chain spreads 2. Both paths use twice the widths the delays need, which
+* cuts the mismatch of the width by a third.
+XNlead1 lead1 refb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drives the weak stage only
+XPlead1 lead1 refb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ twice the NMOS
+XNlead2 lead2 lead1 vss vss sg13_lv_nmos w=0.3u l=0.22u ng=1 $ weak, its length sets the spread of the path
+XPlead2 lead2 lead1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ resets the node
+XNlead3 lead3 lead2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 $ low trip point on the slow fall
+XPlead3 lead3 lead2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ weak against XNlead3
+
+* gating
+XNgate1 lead4 lead3 gate1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ two-high stack
+XNgate2 gate1 enable vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ two-high stack
+XPgate1 lead4 lead3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ as the stack
+XPgate2 lead4 enable vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ holds lead low while gated
+XNlead5 lead5 lead4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ taper
+XPlead5 lead5 lead4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS
+XNlead6 lead6 lead5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ taper
+XPlead6 lead6 lead5 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS
+XNlead lead lead6 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ sharp edge into 12 um of former gate
+XPlead lead lead6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the NMOS
 
 * pulse trailing edge
-XNwd wdrv refb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as the first leading inverter
-XPwd wdrv refb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS
-XRw wdrv wnode vss rppd w=0.5u l=13u $ sets the width, kept well above the driver resistance
-XCw wnode vss cap_cmim w=3u l=3u $ sets the width together with XRw
-XNwr trail wnode vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switches near half supply on the slow edge
-XPwr trail wnode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS
+* Stacked inverters loaded by gate capacitors spread the least of the
+* inverter delays we tried. XCtrail1 and XCtrail2 set the width.
+XNtrail1a trail1 refb trail1n vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ two-high stack
+XNtrail1b trail1n refb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ two-high stack
+XPtrail1a trail1 refb trail1p vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ twice the NMOS
+XPtrail1b trail1p refb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ twice the NMOS
+XCtrail1 vss trail1 vss vss sg13_lv_nmos w=1.3u l=1u ng=1 $ gate capacitor, sets the width
+XNtrail2a trail2 trail1 trail2n vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ as XNtrail1a
+XNtrail2b trail2n trail1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ as XNtrail1b
+XPtrail2a trail2 trail1 trail2p vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ as XPtrail1a
+XPtrail2b trail2p trail1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ as XPtrail1b
+XCtrail2 vss trail2 vss vss sg13_lv_nmos w=1.3u l=1u ng=1 $ as XCtrail1
+XNtrail3 trail3 trail2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ restores the edge
+XPtrail3 trail3 trail2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ twice the NMOS
+XNtrail4 trail4 trail3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as XNlead5
+XPtrail4 trail4 trail3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS
+XNtrail5 trail5 trail4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as XNlead6
+XPtrail5 trail5 trail4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS
+XNtrail trail trail5 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ as XNlead
+XPtrail trail trail5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the NMOS
 
-* gated pulse former
-XNa1 injb lead na1 vss sg13_lv_nmos w=2u l=0.13u ng=2 $ three-high stack, fast leading edge
-XNa2 na1 trail na2 vss sg13_lv_nmos w=2u l=0.13u ng=2 $ three-high stack
-XNa3 na2 enable vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ three-high stack
-XPa1 injb lead vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ one of three in parallel
-XPa2 injb trail vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ ends the pulse
-XPa3 injb enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds inj low while gated
-XNout inj injb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ injection gate plus 50 um of wire
-XPout inj injb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ twice the NMOS
+* pulse former
+* The injection switch, whose drain falls under the pulse, is a heavy load
+* for a 100 ps pulse. Smaller former and driver stages left runt pulses at
+* slow, so both are sized for full swing there.
+XNa1 injb lead na1 vss sg13_lv_nmos w=6u l=0.13u ng=4 $ two-high stack into 18 um of driver gate
+XNa2 na1 trail vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ two-high stack
+XPa1 injb lead vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ holds inj low between pulses
+XPa2 injb trail vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ ends the pulse
+XNout inj injb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 $ ring injection switch, divider input, 50 um
+XPout inj injb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ twice the NMOS
+Ccw_inj inj vss 10f $ cw_inj, 50 um to the ring and the divider
 
 * enable retiming on the falling reference edge
 * Master open while ref is high, slave open while ref is low, so the enable
@@ -56,21 +85,23 @@ XNm3 master master_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak keeper, lon
 XPm3 master master_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak keeper, long channel
 XNs1 master_b refb slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ overdrives the keeper
 XPs1 master_b clk slave vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-XNs2 enable slave vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ three gates of the pulse former
+XNs2 enable slave vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gate of the leading path
 XPs2 enable slave vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS
 XNs3 slave enable vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak keeper, long channel
 XPs3 slave enable vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak keeper, long channel
 Ccw_enable enable vss 4f $ cw_enable, 20 um
 
-* fixed delay, 5 stages of about 65 ps at tt
-* Five stages put code 128 near the divided edge of the transistor loop,
-* which three stages left beyond the top of the trim.
+* fixed delay, 7 stages of about 60 ps at tt
+* The pulse former puts inj about 110 ps later than the RC former did, and
+* two more stages keep the divided edge inside the trim at every corner.
 * Add or drop stages here to move ref_pd against inj, the trim is unaffected.
 Xfix1 vdd vss refb fix1 pulsegen_stage
 Xfix2 vdd vss fix1 fix2 pulsegen_stage
 Xfix3 vdd vss fix2 fix3 pulsegen_stage
 Xfix4 vdd vss fix3 fix4 pulsegen_stage
-Xfix5 vdd vss fix4 fixed pulsegen_stage
+Xfix5 vdd vss fix4 fix5 pulsegen_stage
+Xfix6 vdd vss fix5 fix6 pulsegen_stage
+Xfix7 vdd vss fix6 fixed pulsegen_stage
 
 * trim driver
 * The pre-driver keeps the driver's input edge short against the smallest
@@ -119,8 +150,9 @@ XNbf1 bf1 rx vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ light load on the receiv
 XPbf1 bf1 rx vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 XNbf2 bf2 bf1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ taper to the output driver
 XPbf2 bf2 bf1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS
-XNpd ref_pd bf2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ 6 um of gate plus 20 fF
+XNpd ref_pd bf2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ detector input plus 20 fF
 XPpd ref_pd bf2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ twice the NMOS
+Ccw_ref_pd ref_pd vss 20f $ cw_ref_pd, 100 um to the detector
 
 .ends pulsegen
 
