@@ -21,7 +21,7 @@ test: deps rtl
 # closed loop at one corner, with its lock-transient plot
 loop: deps rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m nemil.loopplot build/signoff/nemil.sim.loop/spec/loop/$(CORNER)/loop.txt build/loop_$(CORNER).png
+	$(PYTHON) -m nemil.loopplot build/signoff/nemil.sim.loop/spec/loop/$(CORNER)/loop/loop.txt build/loop_$(CORNER).png
 	@echo "results: build/signoff/nemil.sim.loop/spec/table.md, plot: build/loop_$(CORNER).png"
 
 # tuning curves at one corner
@@ -40,7 +40,9 @@ review: rtl
 BEHAVIOURAL ?= pulsegen bbpd idac ring div8 outbuf dccdet
 bringup: rtl
 	benches/handrun.sh benches/loop.sp $(CORNER) build/bringup/$(CORNER) $(BEHAVIOURAL)
-	$(PYTHON) -m nemil.loopmeas build/bringup/$(CORNER)/loop.txt --vdd 1.2 --tref-ns 13.3333 --gate 8 --window 4
+	$(PYTHON) -m nemil.loopmeas build/bringup/$(CORNER)/loop.txt --loop-deck --vdd 1.2 \
+	    --tref-ns 13.3333 --gate 8 --window 4 --lag 4 \
+	    --stop-ns $$(sed -n 's/^tstep_ns = //p' build/bringup/$(CORNER)/run.log)
 
 # cost of one transistor evaluation on this machine
 devcost:

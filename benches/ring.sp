@@ -4,6 +4,9 @@
 .lib cornerCAP.lib cap_typ
 .include ../cells/ring.spice
 .include ../cells/idac.spice
+.include ../cells/outbuf.spice
+.include ../cells/div8.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vsupply={vdd}
 .csparam vs={vsupply}
@@ -47,44 +50,89 @@ rfine4 fine4_src fine4 1k
 rfine5 fine5_src fine5 1k
 rfine6 fine6_src fine6 1k
 
-* injection held off
+* injection held off, divider not armed, duty trim at 16
 vinj inj_src 0 0
 rinj inj_src inj 1k
+varm arm_src 0 0
+rarm arm_src arm 1k
+vtrimlow trim_low_src 0 0
+vtrimhigh trim_high_src 0 {vsupply}
+rtrimlow trim_low_src trim_low 1k
+rtrimhigh trim_high_src trim_high 1k
 
 * device under test
 xdac vdd_dac 0 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 vbp vbn idac
 xring vdd_ring 0 inj vbp vbn band0 band1 band2 p0 p1 p2 p3 n0 n1 n2 n3 tap ring
 
-* output buffer input on every node
-.subckt buffer_input in vdd vss
-xn out in vss vss sg13_lv_nmos w=1u l=0.13u
-xp out in vdd vdd sg13_lv_pmos w=2u l=0.13u
-.ends buffer_input
-xbufp0 p0 vdd_load 0 buffer_input
-xbufp1 p1 vdd_load 0 buffer_input
-xbufp2 p2 vdd_load 0 buffer_input
-xbufp3 p3 vdd_load 0 buffer_input
-xbufn0 n0 vdd_load 0 buffer_input
-xbufn1 n1 vdd_load 0 buffer_input
-xbufn2 n2 vdd_load 0 buffer_input
-xbufn3 n3 vdd_load 0 buffer_input
+* output buffers as in nemil_core, each driving 500 um of route and a kit buffer
+xout0 vdd_load 0 p0 trim_low trim_low trim_low trim_low trim_high out0 outbuf
+xout1 vdd_load 0 n1 trim_low trim_low trim_low trim_low trim_high out1 outbuf
+xout2 vdd_load 0 p2 trim_low trim_low trim_low trim_low trim_high out2 outbuf
+xout3 vdd_load 0 n3 trim_low trim_low trim_low trim_low trim_high out3 outbuf
+xout4 vdd_load 0 n0 trim_low trim_low trim_low trim_low trim_high out4 outbuf
+xout5 vdd_load 0 p1 trim_low trim_low trim_low trim_low trim_high out5 outbuf
+xout6 vdd_load 0 n2 trim_low trim_low trim_low trim_low trim_high out6 outbuf
+xout7 vdd_load 0 p3 trim_low trim_low trim_low trim_low trim_high out7 outbuf
+cw_out0 out0 0 100f
+cw_out1 out1 0 100f
+cw_out2 out2 0 100f
+cw_out3 out3 0 100f
+cw_out4 out4 0 100f
+cw_out5 out5 0 100f
+cw_out6 out6 0 100f
+cw_out7 out7 0 100f
+xlo0 lo0 out0 vdd_load 0 sg13g2_buf_4
+xlo1 lo1 out1 vdd_load 0 sg13g2_buf_4
+xlo2 lo2 out2 vdd_load 0 sg13g2_buf_4
+xlo3 lo3 out3 vdd_load 0 sg13g2_buf_4
+xlo4 lo4 out4 vdd_load 0 sg13g2_buf_4
+xlo5 lo5 out5 vdd_load 0 sg13g2_buf_4
+xlo6 lo6 out6 vdd_load 0 sg13g2_buf_4
+xlo7 lo7 out7 vdd_load 0 sg13g2_buf_4
 
-* divider clock on the tap
-xdivn divclk tap 0 0 sg13_lv_nmos w=1u l=0.13u
-xdivp divclk tap vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-cdivwire tap 0 10f
+* divider on the tap, free-running, with its state and div loads
+xdiv vdd_load 0 tap inj arm div s0 s1 s2 s3 div8
+xls0 ls0 s0 vdd_load 0 sg13g2_inv_1
+xls1 ls1 s1 vdd_load 0 sg13g2_inv_1
+xls2 ls2 s2 vdd_load 0 sg13g2_inv_1
+xls3 ls3 s3 vdd_load 0 sg13g2_inv_1
+cw_s0 s0 0 10f
+cw_s1 s1 0 10f
+cw_s2 s2 0 10f
+cw_s3 s3 0 10f
+xldg 0 div 0 0 sg13_lv_nmos w=2u l=0.13u
+cw_div div 0 20f
+xldl ldiv div vdd_load 0 sg13g2_inv_1
 
-* start kick, one stage out of step
-.ic v(p0)=0 v(p1)={vsupply} v(p2)=0 v(p3)={vsupply} v(n0)={vsupply} v(n1)=0 v(n2)={vsupply} v(n3)=0
+* latch holders on p0 and n0, off unless a start case turns them on
+* They stay in every run so that every run sees the same node load.
+vholdlow hold_low_src 0 pwl(0 0 1 0)
+vholdhigh hold_high_src 0 pwl(0 {vsupply} 1 {vsupply})
+rholdlow hold_low_src hold_low 1k
+rholdhigh hold_high_src hold_high 1k
+xholdp0n p0 hold_low 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xholdn0n n0 hold_low 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xholdp0p p0 hold_high vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u
+xholdn0p n0 hold_high vdd_load vdd_load sg13_lv_pmos w=0.6u l=0.13u
 
 .control
 set num_threads=1
 option method=trap
 option noinit
+* The kit's PSP devices add no gmin, so the divider's dynamic nodes float at dc and the
+* operating point does not converge. 10 Gohm on every node stands in for leakage.
+option rshunt=1e10
 let vh = vs/2
+let lo = 0.1*vs
+let hi = 0.9*vs
+let dip = 0.05*vs
+let trelease = 0.1n
 
 * idac steps at dc
 * Each coarse step is compared with the 32 fine LSB that replace it at a handover.
+* inj holds p0 low here. The free ring has a balanced and two latched dc solutions at slow,
+* and source stepping can stall between them, which these 128 points do not need.
+alter vinj dc = $&vs
 let dcbase = vector(64)
 let dchalf = vector(64)
 let c = 0
@@ -104,6 +152,7 @@ while c < 64
   let c = c + 1
 end
 alter vfine5 pwl = [ 0 0 1 0 ]
+alter vinj dc = 0
 let idac_step_error_lsb = 0
 let c = 0
 while c < 63
@@ -138,6 +187,13 @@ end
 echo "band,coarse,fine,f_mhz" > ring_tuning.csv
 
 * tuning sweep
+* Each run starts from the latched state (p0 and n0 held low for 0.1 ns), which the ring
+* leaves by itself (start cases below), and is measured over four periods from 10 ns on,
+* the longest start allowed. A window from 5 ns ran out before the fifth fall in band 6 at
+* slow, where the ring starts late and its first cycles are long. The bias is still
+* recovering from the start then, so these frequencies read up to 0.3 % low. The check runs
+* below wait for it.
+alter vholdlow pwl = [ 0 $&vs 0.1n $&vs 0.12n 0 1 0 ]
 let i = 0
 while i < jobs
   let band = jobband[i]
@@ -155,14 +211,17 @@ while i < jobs
     let val = vs*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
     alter vfine$k pwl = [ 0 $&val 1 $&val ]
   end
-  let tstop = 18n + 6.5n*band
+  let tstop = 22n + 2.5n*band
+  if i > 7*band
+    let tstop = 10n + 5.5e-6/jobfreq[7*band]
+  end
   let tmax = 25p*(1 + 0.25*band)
   tran 10p $&tstop 0 $&tmax
   let t1 = 0
   let t2 = 0
-  meas tran t1 when v(p0)=$&vh fall=3
-  meas tran t2 when v(p0)=$&vh fall=9
-  let period = (t2 - t1)/6
+  meas tran t1 when v(p0)=$&vh fall=1 td=10n
+  meas tran t2 when v(p0)=$&vh fall=5 td=10n
+  let period = (t2 - t1)/4
   let fmhz = 1e-6/period
   if t2 <= t1
     let fmhz = 0
@@ -180,10 +239,10 @@ let b = 0
 while b < 8
   let bandlow[b] = jobfreq[7*b]
   let bandhigh[b] = jobfreq[7*b + 1]
-  let lo = bandlow[b]
-  let hi = bandhigh[b]
-  let tune = 100*(hi/lo - 1)
-  echo "band$&b: low_mhz = $&lo  high_mhz = $&hi  tuning_pct = $&tune"
+  let lo_mhz = bandlow[b]
+  let hi_mhz = bandhigh[b]
+  let tune = 100*(hi_mhz/lo_mhz - 1)
+  echo "band$&b: low_mhz = $&lo_mhz  high_mhz = $&hi_mhz  tuning_pct = $&tune"
   let b = b + 1
 end
 let fmin_mhz = vecmin(bandlow)
@@ -214,7 +273,7 @@ while b < 8
 end
 
 * 600 MHz code
-* Of the bands that reach 600 MHz between coarse 8 and 55, take the one with the highest
+* Of the bands that reach 600 MHz at coarse 55 or below, take the one with the highest
 * coarse code, where the LSB is smallest in percent.
 let gridcoarse = vector(5)
 compose gridcoarse values 0 16 32 48 63
@@ -246,11 +305,14 @@ let code600_fine = floor(64 + 32*(code600_real - code600_coarse) + 0.5)
 
 * check runs around the 600 MHz code
 * Run 0 and 1 set the code, 2 and 3 give the fine LSB, 4 and 5 the coarse LSB.
+* Each is read from 30 ns on, once the bias has settled from the start to 0.01 %.
+* Run 1 also gives the supply currents and the spacing of the eight falling edges.
 let checkfreq = vector(6)
 let checkiring = 0
 let checkidac = 0
 let coarselow = 0
 let coarsehigh = 0
+let spacing_error_deg = 0
 let r = 0
 while r < 6
   let band = code600_band
@@ -286,11 +348,11 @@ while r < 6
     let val = vs*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
     alter vfine$k pwl = [ 0 $&val 1 $&val ]
   end
-  tran 10p 30n 0 25p
+  tran 10p 50n 0 25p
   let t1 = 0
   let t2 = 0
-  meas tran t1 when v(p0)=$&vh fall=4
-  meas tran t2 when v(p0)=$&vh fall=14
+  meas tran t1 when v(p0)=$&vh fall=1 td=30n
+  meas tran t2 when v(p0)=$&vh fall=11 td=30n
   meas tran iring avg i(vring) from=$&t1 to=$&t2
   meas tran idac avg i(vdac) from=$&t1 to=$&t2
   let fmhz = 1e-6*10/(t2 - t1)
@@ -306,15 +368,28 @@ while r < 6
       let code600_fine = 0
     end
   end
+  if r = 1
+    let checkiring = -iring
+    let checkidac = -idac
+    let tperiod = (t2 - t1)/10
+    let k = 1
+    foreach node n1 p2 n3 n0 p1 n2 p3
+      let tnode = 0
+      meas tran tnode when v($node)=$&vh fall=1 td=$&t1
+      let lagdeg = 360*(tnode - t1)/tperiod
+      let err = lagdeg - 45*k
+      echo "spacing $node: lag_deg $&lagdeg"
+      if abs(err) > abs(spacing_error_deg)
+        let spacing_error_deg = err
+      end
+      let k = k + 1
+    end
+  end
   if r = 4
     let coarselow = coarse
   end
   if r = 5
     let coarsehigh = coarse
-  end
-  if r = 1
-    let checkiring = -iring
-    let checkidac = -idac
   end
   destroy all
   let r = r + 1
@@ -325,6 +400,159 @@ let coarse_lsb_pct = 100*(checkfreq[5] - checkfreq[4])/(coarsehigh - coarselow)/
 let iring600_ua = 1e6*checkiring
 let idac600_ua = 1e6*checkidac
 let power600_mw = 1e3*vs*(checkiring + checkidac)
+
+* start cases
+* Case 0 starts from the dc operating point, case 1 from p0 and n0 held low (the latch
+* with p0 = n0 = p2 = n2 low), case 2 from them held high, each released at 0.1 ns.
+* The ring oscillates from the first crossing of 10 % or 90 % of the supply after which
+* every swing of p0 crosses both, the swings keep coming until the end of the run, and at
+* least six follow. A ring that never gets there reports the length of its run.
+alter vholdlow pwl = [ 0 0 1 0 ]
+let start_ns = 0
+let s = 0
+while s < 6
+  let setting = floor(s/3)
+  let startcase = s - 3*setting
+  let band = code600_band
+  let coarse = code600_coarse
+  let fine = code600_fine
+  let tstop = 10n + 5/600e6
+  if setting = 1
+    let band = 7
+    let coarse = 0
+    let fine = 0
+    let tstop = 10n + 5e-6/fmin_mhz
+  end
+  foreach k 0 1 2
+    let val = vs*(floor(band/2^$k) - 2*floor(band/2^($k+1)))
+    alter vband$k pwl = [ 0 $&val 1 $&val ]
+  end
+  foreach k 0 1 2 3 4 5
+    let val = vs*(floor(coarse/2^$k) - 2*floor(coarse/2^($k+1)))
+    alter vcoarse$k pwl = [ 0 $&val 1 $&val ]
+  end
+  foreach k 0 1 2 3 4 5 6
+    let val = vs*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
+    alter vfine$k pwl = [ 0 $&val 1 $&val ]
+  end
+  alter vholdlow pwl = [ 0 0 1 0 ]
+  alter vholdhigh pwl = [ 0 $&vs 1 $&vs ]
+  if startcase = 1
+    alter vholdlow pwl = [ 0 $&vs 0.1n $&vs 0.12n 0 1 0 ]
+  end
+  if startcase = 2
+    alter vholdhigh pwl = [ 0 0 0.1n 0 0.12n $&vs 1 $&vs ]
+  end
+  tran 10p $&tstop 0 20p
+
+  * p0 swing tracker, toggles at 10 % and 90 %, a turn short of the far level is a bad swing
+  let wave = v(p0)
+  let tv = time
+  let points = length(tv)
+  let toggles = vector(200)
+  let count = 0
+  let state = 0
+  let valley = wave[0]
+  let peak = wave[0]
+  let lastbad = 0
+  let i = 0
+  while i < points
+    let w = wave[i]
+    let toggled = 0
+    if state = 1
+      if w > hi
+        let state = 2
+        let toggled = 1
+      else
+        if w < valley
+          let valley = w
+          let peak = w
+        end
+        if w > peak
+          let peak = w
+        end
+        if peak - w > dip
+          let lastbad = tv[i]
+          let valley = w
+          let peak = w
+        end
+      end
+    else
+      if state = 2
+        if w < lo
+          let state = 1
+          let toggled = 1
+        else
+          if w > peak
+            let peak = w
+            let valley = w
+          end
+          if w < valley
+            let valley = w
+          end
+          if w - valley > dip
+            let lastbad = tv[i]
+            let valley = w
+            let peak = w
+          end
+        end
+      else
+        if w > hi
+          let state = 2
+          let toggled = 1
+        end
+        if w < lo
+          let state = 1
+          let toggled = 1
+        end
+      end
+    end
+    if toggled
+      let peak = w
+      let valley = w
+      if count < 200
+        let toggles[count] = tv[i]
+        let count = count + 1
+      end
+    end
+    let i = i + 1
+  end
+
+  * oscillating from the earliest toggle with only regular gaps and no bad swing after it
+  let started = 1e9*tstop
+  if count > 7
+    let gap = (toggles[count-1] - toggles[count-7])/6
+    if tstop - toggles[count-1] < 2*gap
+      let k = count - 1
+      let going = 1
+      while going
+        let going = 0
+        if k > 0
+          if toggles[k] - toggles[k-1] < 2*gap
+            if toggles[k-1] > lastbad
+              let k = k - 1
+              let going = 1
+            end
+          end
+        end
+      end
+      if count - k > 6
+        let started = 1e9*toggles[k]
+        if startcase > 0
+          let started = started - 1e9*trelease
+        end
+      end
+    end
+  end
+  echo "start band $&band coarse $&coarse fine $&fine case $&startcase: start_case_ns = $&started"
+  if started > start_ns
+    let start_ns = started
+  end
+  destroy all
+  let s = s + 1
+end
+alter vholdlow pwl = [ 0 0 1 0 ]
+alter vholdhigh pwl = [ 0 $&vs 1 $&vs ]
 
 * idac settling
 * Step 0 is a handover carry, coarse 31 to 32 at fine 64, judged to 1/32 of its size.
@@ -431,9 +659,11 @@ echo "code600_fine = $&code600_fine"
 echo "f600_mhz = $&f600_mhz"
 echo "fine_lsb_pct = $&fine_lsb_pct"
 echo "coarse_lsb_pct = $&coarse_lsb_pct"
+echo "spacing_error_deg = $&spacing_error_deg"
 echo "iring600_ua = $&iring600_ua"
 echo "idac600_ua = $&idac600_ua"
 echo "power600_mw = $&power600_mw"
+echo "start_ns = $&start_ns"
 rusage time
 .endc
 .end

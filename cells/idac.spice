@@ -1,33 +1,72 @@
 * NEMIL ring bias DAC, rppd-referenced, Iout = Iunit x (Nbase + coarse + fine/32), Nbase near 100 at typical
 
-* Every current source is built from one unit finger (sg13_lv_nmos w=1u l=4u per finger)
-* mirrored from the unit diode, so the weights are exact finger counts.
+* Every coarse and base source is built from one unit finger (sg13_lv_nmos w=1u l=4u per
+* finger) mirrored from the unit diode, so the weights are exact finger counts.
 * vbp is the diode the ring headers mirror (ring header w=17.6u l=0.26u ng=8 is 4.4x xvbp).
 * vbn is the diode the ring footers mirror (ring footer w=8.8u l=0.26u ng=4 is 4.4x xvbn).
 .subckt idac vdd vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 vbp vbn
 * reference, constant-gm loop
 * The loop current rises at hot and slow corners, which offsets the slower ring there.
-* xstart is always on and leaks about 0.5 uA into ref, so the loop has no zero-current
-* state and comes up with the supply from t = 0.
-xref ref ref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ small gate area so the loop starts and settles fast, Iref near 8 uA
-xloop loop ref degen vss sg13_lv_nmos w=16u l=1u ng=8 $ 4x xref, sets the gm loop gain
-xres degen vss vss rppd w=1u l=38u $ about 10 kohm, sets Iref near 8 uA
-xloopdiode loop loop vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ long for mirror accuracy
-xloopmirror ref loop vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ 1:1 with xloopdiode
-xstart ref vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak start-up leak, 3 to 7 percent of Iref
+* Three identical loops share ref, loop and degen. Each carries Iref, so the operating point
+* is that of one loop, and the bias lines settle three times faster.
+xref1 ref ref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ small gate area so the loop settles fast, Iref near 8 uA
+xref2 ref ref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ same as xref1
+xref3 ref ref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ same as xref1
+xloop1 loop ref degen vss sg13_lv_nmos w=16u l=1u ng=8 $ 4x xref1, sets the gm loop gain
+xloop2 loop ref degen vss sg13_lv_nmos w=16u l=1u ng=8 $ same as xloop1
+xloop3 loop ref degen vss sg13_lv_nmos w=16u l=1u ng=8 $ same as xloop1
+xres1 degen vss vss rppd w=1u l=38u $ about 10 kohm, sets Iref near 8 uA
+xres2 degen vss vss rppd w=1u l=38u $ same as xres1
+xres3 degen vss vss rppd w=1u l=38u $ same as xres1
+xloopdiode1 loop loop vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ short, the loop node carries the whole unit mirror
+xloopdiode2 loop loop vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ same as xloopdiode1
+xloopdiode3 loop loop vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ same as xloopdiode1
+xloopmirror1 ref loop vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ 1:1 with xloopdiode1
+xloopmirror2 ref loop vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ same as xloopmirror1
+xloopmirror3 ref loop vdd vdd sg13_lv_pmos w=2u l=1u ng=2 $ same as xloopmirror1
+xleak1 ref vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ always-on leak of about 0.5 uA, removes the zero-current state
+xleak2 ref vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ same as xleak1
+xleak3 ref vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ same as xleak1
+
+* start-up
+* sense follows the supply ramp through xsensecap and is held high by xsenseup until the
+* unit line carries current. While it is high, xkick pulls the loop gates and xkickfine the
+* fine mirror gates down. Once the unit line is up, sense sits near 20 mV and senseb at vdd,
+* and only the current of xsenseup is left.
+* Each pull-down has a PMOS in series whose gate goes to vdd once started. A lone NMOS at
+* 20 mV gate leaked 60 nA at ff and 125 C, which moved Iout by 0.1 %.
+xsenseup sense vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ about 0.5 uA, the only current left once started
+xsensecap vdd sense cap_cmim w=4u l=4u $ 24 fF, holds sense above the inverter threshold through the ramp
+xsensedown sense unit vss vss sg13_lv_nmos w=4u l=4u ng=4 $ 4 units, releases sense at about a quarter of Iunit
+xsenseinvn senseb sense vss vss sg13_lv_nmos w=1u l=0.13u $ strong pull-down, senseb falls once sense passes about 0.35 V
+xsenseinvp senseb sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ weak pull-up
+xkickswitch loop senseb kick vdd sg13_lv_pmos w=2u l=0.13u $ off with 0.6 V of reverse gate drive once started
+xkick kick sense vss vss sg13_lv_nmos w=1u l=0.5u $ tens of uA at full sense, weaker pulls overshoot less but start late
+xkickfineswitch fsrc senseb kickfine vdd sg13_lv_pmos w=1u l=0.13u $ same as xkickswitch
+xkickfine kickfine sense vss vss sg13_lv_nmos w=0.3u l=1u $ lifts fref within the start window, it would take 80 ns on 2 uA at ss and -40 C
 
 * unit gate line
-* The cells hang on their own diode at 4x Iref instead of on ref. Switching kicks
-* then recover with the diode's gm in a few ns and never reach the slow gm loop.
-xunitmirror unit loop vdd vdd sg13_lv_pmos w=16u l=2u ng=8 $ 4x xloopdiode
-xunit unit unit vss vss sg13_lv_nmos w=64u l=4u ng=64 $ 64 unit fingers at 4x Iref, so Iunit = Iref/16
+* The cells hang on their own diode at 12x Iref instead of on ref. Switching kicks
+* then recover with the diode's gm in a few ns and never reach the gm loop.
+xunitmirror1 unit loop vdd vdd sg13_lv_pmos w=7.93u l=1u ng=8 $ 4x xloopdiode1, width trimmed to the l=2u mirror it replaces
+xunitmirror2 unit loop vdd vdd sg13_lv_pmos w=7.93u l=1u ng=8 $ same as xunitmirror1
+xunitmirror3 unit loop vdd vdd sg13_lv_pmos w=7.93u l=1u ng=8 $ same as xunitmirror1
+xunit1 unit unit vss vss sg13_lv_nmos w=64u l=4u ng=64 $ 192 unit fingers at 12x Iref, so Iunit = Iref/16
+xunit2 unit unit vss vss sg13_lv_nmos w=64u l=4u ng=64 $ same as xunit1, the diode current sets how fast the line settles
+xunit3 unit unit vss vss sg13_lv_nmos w=64u l=4u ng=64 $ same as xunit1
 
 * base current, always on
 * Part of the base runs from its own resistor reference, which gives less current at slow
 * and more at fast than the gm loop. The split keeps the current tuning above 30 % at slow
 * and the LSB in percent small at fast, at the cost of a narrower slow range.
-xbaseres vdd bref vss rppd w=0.5u l=200u $ about 100 kohm, 8.7 uA at typical
-xbref bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same finger as the units
+xbaseres1 vdd bref vss rppd w=0.5u l=200u $ about 100 kohm, 8.7 uA at typical
+xbaseres2 vdd bref vss rppd w=0.5u l=200u $ same as xbaseres1
+xbaseres3 vdd bref vss rppd w=0.5u l=200u $ same as xbaseres1
+xbaseres4 vdd bref vss rppd w=0.5u l=200u $ same as xbaseres1
+xbref1 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same finger as the units
+xbref2 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ four resistor and diode pairs, so bref settles in about 5 ns
+xbref3 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same as xbref1
+xbref4 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same as xbref1
 xbase vbp unit vss vss sg13_lv_nmos w=33u l=4u ng=33 $ 33 units
 xbasetrim vbp bref vss vss sg13_lv_nmos w=65u l=4u ng=65 $ about 73 units at typical, 57 at slow, 85 at fast
 
@@ -96,34 +135,51 @@ xc0 c0 unit vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 1 unit
 xc0s vbp coarse0 c0 vss sg13_lv_nmos w=0.5u l=0.13u $ switch
 xc0d c0 coarse0 dump vdd sg13_lv_pmos w=1u l=0.13u $ dump
 
-* fine bits 6 and 5 from the unit mirror
-xf6 f6 unit vss vss sg13_lv_nmos w=2u l=4u ng=2 $ 2 units, 64 fine LSB
+* fine reference
+* Four identical chains of one unit each share fsrc and fref. The fine fingers have the
+* unit finger's W/L at an eighth of its area, so fref settles as fast as the unit line
+* although each finger carries only 1/46 unit.
+xfsrc1 fsrc unit vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 1 unit
+xfsrc2 fsrc unit vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same as xfsrc1
+xfsrc3 fsrc unit vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same as xfsrc1
+xfsrc4 fsrc unit vss vss sg13_lv_nmos w=1u l=4u ng=1 $ same as xfsrc1
+xfdiode1 fsrc fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ low-current PMOS mirror
+xfdiode2 fsrc fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ same as xfdiode1
+xfdiode3 fsrc fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ same as xfdiode1
+xfdiode4 fsrc fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ same as xfdiode1
+xfmirror1 fref fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1:1 with xfdiode1
+xfmirror2 fref fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ same as xfmirror1
+xfmirror3 fref fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ same as xfmirror1
+xfmirror4 fref fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ same as xfmirror1
+xfref1 fref fref vss vss sg13_lv_nmos w=16.1u l=1.4u ng=46 $ 46 fingers for 32 fine LSB, the fine cells sit near vbp, 0.2 to 0.4 V above fref, and DIBL in weak inversion makes up the rest
+xfref2 fref fref vss vss sg13_lv_nmos w=16.1u l=1.4u ng=46 $ same as xfref1
+xfref3 fref fref vss vss sg13_lv_nmos w=16.1u l=1.4u ng=46 $ same as xfref1
+xfref4 fref fref vss vss sg13_lv_nmos w=16.1u l=1.4u ng=46 $ same as xfref1
+
+* fine bits 6 to 0
+* Every fine bit hangs on fref, so the fine code is binary by construction. With bits 5
+* and 6 on the unit line the carries at fine 32, 64 and 96 missed by -1.4 to +2.0 LSB
+* over the corners, and fine 31 to 32 went down at fast, because the unit line and fref
+* sit at different drain voltages. The spread now falls on the coarse step instead.
+xf6 f6 fref vss vss sg13_lv_nmos w=22.4u l=1.4u ng=64 $ 64 fine LSB
 xf6s vbp fine6 f6 vss sg13_lv_nmos w=0.5u l=0.13u $ switch
 xf6d f6 fine6 dump vdd sg13_lv_pmos w=1u l=0.13u $ dump
-xf5 f5 unit vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 1 unit, 32 fine LSB
+xf5 f5 fref vss vss sg13_lv_nmos w=11.2u l=1.4u ng=32 $ 32 fine LSB
 xf5s vbp fine5 f5 vss sg13_lv_nmos w=0.5u l=0.13u $ switch
 xf5d f5 fine5 dump vdd sg13_lv_pmos w=1u l=0.13u $ dump
-
-* fine reference, one unit spread over 32 fingers
-xfsrc fsrc unit vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 1 unit
-xfdiode fsrc fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ low-current PMOS mirror, long for matching
-xfmirror fref fsrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1:1 with xfdiode
-xfref fref fref vss vss sg13_lv_nmos w=47u l=4u ng=47 $ 47 fingers for 32 fine LSB, the fine cells sit 0.3 V higher and DIBL adds 47 % in weak inversion
-
-* fine bits 4 to 0
-xf4 f4 fref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ 16 fine LSB
+xf4 f4 fref vss vss sg13_lv_nmos w=5.6u l=1.4u ng=16 $ 16 fine LSB
 xf4s vbp fine4 f4 vss sg13_lv_nmos w=0.5u l=0.13u $ switch
 xf4d f4 fine4 dump vdd sg13_lv_pmos w=1u l=0.13u $ dump
-xf3 f3 fref vss vss sg13_lv_nmos w=8u l=4u ng=8 $ 8 fine LSB
+xf3 f3 fref vss vss sg13_lv_nmos w=2.8u l=1.4u ng=8 $ 8 fine LSB
 xf3s vbp fine3 f3 vss sg13_lv_nmos w=0.5u l=0.13u $ switch
 xf3d f3 fine3 dump vdd sg13_lv_pmos w=1u l=0.13u $ dump
-xf2 f2 fref vss vss sg13_lv_nmos w=4u l=4u ng=4 $ 4 fine LSB
+xf2 f2 fref vss vss sg13_lv_nmos w=1.4u l=1.4u ng=4 $ 4 fine LSB
 xf2s vbp fine2 f2 vss sg13_lv_nmos w=0.5u l=0.13u $ switch
 xf2d f2 fine2 dump vdd sg13_lv_pmos w=1u l=0.13u $ dump
-xf1 f1 fref vss vss sg13_lv_nmos w=2u l=4u ng=2 $ 2 fine LSB
+xf1 f1 fref vss vss sg13_lv_nmos w=0.7u l=1.4u ng=2 $ 2 fine LSB
 xf1s vbp fine1 f1 vss sg13_lv_nmos w=0.5u l=0.13u $ switch
 xf1d f1 fine1 dump vdd sg13_lv_pmos w=1u l=0.13u $ dump
-xf0 f0 fref vss vss sg13_lv_nmos w=1u l=4u ng=1 $ 1 fine LSB
+xf0 f0 fref vss vss sg13_lv_nmos w=0.35u l=1.4u ng=1 $ 1 fine LSB
 xf0s vbp fine0 f0 vss sg13_lv_nmos w=0.5u l=0.13u $ switch
 xf0d f0 fine0 dump vdd sg13_lv_pmos w=1u l=0.13u $ dump
 
@@ -138,4 +194,8 @@ xvbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.26u ng=1 $ carries Iout, ring footers
 * decoupling
 xcvbp vbp vdd cap_cmim w=26u l=26u $ 1 pF, keeps header gates quiet, tau near 2 ns
 xcvbn vbn vss cap_cmim w=26u l=26u $ 1 pF, same for footer gates
+
+* bias routes to the four ring stages
+cw_vbp vbp vss 40f $ 200 um, 50 um to the ring and 150 um along its stages
+cw_vbn vbn vss 40f $ 200 um, same route as vbp
 .ends idac

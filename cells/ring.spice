@@ -18,10 +18,13 @@ xnp outn inn top vdd sg13_lv_pmos w=6.6u l=0.13u ng=4 $ equal to xpp
 xnn outn inn bot vss sg13_lv_nmos w=3.3u l=0.13u ng=3 $ equal to xpn
 
 * keepers
-xkpp outp outn top vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ one third of main, enough to break the even-ring latch
-xkpn outp outn bot vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ one third of main
-xknp outn outp top vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 $ equal to xkpp
-xknn outn outp bot vss sg13_lv_nmos w=1.1u l=0.13u ng=1 $ equal to xkpn
+* With p(i) = n(i) the eight inverters form one even loop. Keepers of a third of the main
+* size left that latch stable at tt. At half size it is still a dc solution at slow, but an
+* unstable one that the ring leaves by itself.
+xkpp outp outn top vdd sg13_lv_pmos w=3.3u l=0.13u ng=2 $ half of xpp
+xkpn outp outn bot vss sg13_lv_nmos w=1.65u l=0.13u ng=1 $ half of xpn
+xknp outn outp top vdd sg13_lv_pmos w=3.3u l=0.13u ng=2 $ equal to xkpp
+xknn outn outp bot vss sg13_lv_nmos w=1.65u l=0.13u ng=1 $ equal to xkpn
 
 * virtual rails
 cw_top top vss 3f $ 15 um header strap

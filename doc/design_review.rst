@@ -22,8 +22,9 @@ finding whose part is not built yet says so, and its part stands in ``signoff/pe
      - serious
      - The divider is clocked by an untrimmed tap inverter on p2, two stage delays after
        the injected edge, with equal dummy taps on every node.
-     - Phase-response run ``benches/ring_phase.sp`` at tt: the tap edge moves with p0 to
-       within 0.125 ps over all 32 pulse phases. ``dj_pp`` in the loop bench.
+     - Phase-response run ``benches/ring_phase.sp`` at tt, slow and fast: the tap edge
+       moves with p0 to within 0.11 ps wherever the pulse advances the ring, and within
+       0.76 to 2.1 ps where it holds the ring back. ``dj_pp`` in the loop bench.
    * - R2
      - Loop started 90 degrees off, or any cold start, with a switch across the pair. The
        p/n symmetry makes two lock points half a period apart, and in the second the
@@ -86,9 +87,9 @@ finding whose part is not built yet says so, and its part stands in ``signoff/pe
      - Filters started settled, loop cost predicted from a measured per-device cost,
        two-run scheme past 30 minutes a corner, faults on short benches only.
      - ``.ci/run`` prints the measured cost of one transistor evaluation (about 4 us
-       here) and the ngspice analysis time of each bench at each corner. The transistor
-       loop takes about 1500 to 1850 s a corner for 1.1 us, so the three corners run in
-       parallel inside the 30-minute aim and no two-run scheme is needed yet.
+       here) and the CPU time of each bench at each corner. The transistor loop now takes
+       1717 to 1873 s a corner with its preparation, so the two-run scheme is pending
+       (R14).
    * - m1
      - A 6-bit delay trim cannot hold a 3.5 ps LSB and a 200 ps range at every corner.
      - minor
@@ -126,13 +127,9 @@ cases. Each is kept here in short form with what has been done about it so far.
        the phase has no restoring force over about a quarter period and the injection
        bandwidth in the jitter budget is absent.
      - serious
-     - Still open, and confirmed. The phase-response run shows the shift within 1.1 ps
-       from 44 to 123 degrees, with the stable zero at its edge. The first whole-loop run,
-       with the ring preset fast, locked on p0's rising edge, half a period from the
-       intended point, and no loop could align. The fix (pull down two nodes 90 degrees
-       apart with the same pulse, and a minimum slope at the lock point) is listed in
-       ``signoff/pending``.
-     - ``benches/ring_phase.sp``.
+     - Confirmed, and fixed by the set lag of R10 rather than by a second switch. A
+       second switch 90 degrees away leaves the response flat where both nodes are low.
+     - As R10.
    * - S2
      - The tap edge follows the injected edge by a quarter period, 417 ps at 600 MHz and
        625 ps at 400 MHz, while gate delays change about 2:1 over the corners. The 8-bit
@@ -166,3 +163,141 @@ cases. Each is kept here in short form with what has been done about it so far.
        coarse steps matched within two of its LSB, normal tracking step after a coarse
        move) is in ``signoff/pending``.
      - Jitter across the worst coarse carry (pending).
+
+Review of the first loop
+------------------------
+
+The first transistor loop did not lock at any corner. It was read as netlists and
+waveforms, and short decks were run on the ring with its idac at the typical 600 MHz
+code. The findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Loop at tt with fine dithering one LSB around zero drift. The phase response is
+       flat over about 80 degrees after p0's fall, so the pulse wanders, and a ring that
+       runs fast locks on p0's rising edge, 833 ps from where the divider and trim expect
+       it.
+     - serious
+     - The frequency loop holds a set lag. In gated cycles the controller presents the
+       trim at ``dly + LAG``, so every pulse advances the falling edge by the lag and the
+       lock point sits on the steep side. LAG is a preset input of ``nemil_ctrl``.
+     - ``ring_phase`` deck by hand at tt, slow and fast: the lag for a slope of 0.12 ps per
+       ps is 3.79, 4.63 and 3.32 ps. At slow the response has a second shallow zero and a
+       lock range of 0.33 % towards a fast ring (``ring_injection_slow`` in
+       ``signoff/pending``). The ``loop`` bench locking on the falling edge at every corner is pending (``lock_corners``).
+   * - R11
+     - Ring and idac from the DC operating point. The eight inverters form one even loop
+       and the ring sits latched with p0 = n0 low, where the pulse does nothing.
+     - serious
+     - Keepers at half the main inverters, which make the common-mode state an unstable dc
+       solution. A start-up C-element on p0 was tried and removed, because it broke the
+       p/n symmetry and the operating point failed at slow.
+     - ``ring`` bench at tt, slow and fast: ``start_ns`` 4.68, 6.23 and 5.10 ns from the
+       dc operating point and both held latches (own row ``ring_start``). By hand at three
+       crossings, worst 8.65 ns at ss, 1.14 V, -40 C. The ff, 1.14 V, 125 C crossing is
+       pending (its operating point did not converge).
+   * - R12
+     - Loop bench at tt. Under ``uic`` the bias presets do not hold, and the reference
+       comes up through a leak in 57 ns.
+     - serious
+     - A start-up circuit in ``idac``, and a loop bench that starts from its converged
+       operating point with no node presets.
+     - ``idac`` bench at tt, slow and fast: within one fine LSB 66.5, 78.4 and 56.3 ns
+       after the supply ramp (own row ``bias_start``), and no code wakes dead. By hand,
+       102.3 ns at ss, 1.14 V, -40 C (``bias_start_crossing`` in ``signoff/pending``).
+       The ``loop`` bench starts from its operating point with the codes held at their
+       presets there, and prints vbp and vbn at the first pulse: -0.7 and -1.7 fine LSB
+       from settled at tt, -1.2 and -3.0 at slow, -0.1 and -0.2 at fast.
+   * - R13
+     - Acquisition steps larger than the lag from a slow ring. One step past the lag
+       makes the ring fast, it relocks on the rising edge and the loops wait on each
+       other.
+     - serious
+     - The ring always starts slow, acquisition steps are no larger than the lag, and a
+       trim rail without a sign change slips the divider.
+     - The 2 LSB first acquisition step is in ``rtl/track.sv``. The count that starts the
+       ring slow, the slip and their logic bench cases come with the sequencer
+       (``logic_full``, ``div8_slip`` in ``signoff/pending``).
+   * - R14
+     - The transistor loop cost 15 times its budget, 1845 s for 1.1 us at tt.
+     - serious
+     - The transistor run starts from the corner's settled codes, found in the same
+       command bench, with fine 2 LSB slow and the ring about 20 degrees late, and runs
+       about 0.9 us including a 50 ps reference step.
+     - ``loop`` bench: preparation about 420 to 500 s and closed deck 1300 to 1400 s a
+       corner, 1839 s at tt, still over 30 CPU minutes at tt and fast, so the two-run
+       scheme is pending (``loop_two_run``). The CPU table in the CI log.
+   * - R15
+     - Lock from reset at tt and 75 MHz. The coarse search leaves about 0.6 %, so fine
+       alone cannot start the ring on the slow side.
+     - serious
+     - A count with injection off over 128 reference cycles sets fine about 0.25 % slow.
+     - Part not built yet (``logic_full`` in ``signoff/pending``).
+   * - R16
+     - Pull-in with 2 LSB steps moves the injected edge faster than the alignment loop
+       follows, so the gated sign reverses with the trim far behind.
+     - serious
+     - Fine steps only after the alignment loop has reversed, and the trim is swept again
+       before tracking.
+     - The trim sweep before tracking comes with the sequencer (``logic_full``). In the
+       first loop ``track`` counts a gated sample only when it disagrees with the injected
+       sample before it, checked in ``tests/rtl/tb_loops.sv``.
+   * - R17
+     - Tracking with the alignment loop sampling the first injected cycle after the gate
+       settles the drift at about 4.5 times the lag.
+     - serious
+     - In tracking the alignment loop samples only the injected cycle just before each
+       gated one.
+     - ``rtl/align.sv`` and its Icarus case in ``tests/``. The model's check over slopes
+       of 0.1 to 0.3 comes with the model (``model`` in ``signoff/pending``).
+   * - R18
+     - A 0.9 us run started 45 degrees early puts the pulse in the flat stretch and
+       cannot show lock in time.
+     - serious
+     - Start about 20 degrees late with fine 2 LSB slow, and take lock from the bench's
+       own window of four gating periods.
+     - ``loop`` bench log at each corner (``start_phase_deg``, ``fine_start``). Lock in
+       the window is pending at every corner (``lock_typical``, ``lock_corners``).
+   * - R19
+     - A coarse handover that misses by 3 fine LSB lands fast of the lag.
+     - serious
+     - The fine change at a handover is the measured coarse step biased one LSB slow.
+     - Part not built yet (``logic_full`` and ``fine_eighth_bit`` in ``signoff/pending``).
+   * - R20
+     - On a machine about twice as slow the loop bench timed out at every corner and CI
+       failed.
+     - serious
+     - Every run is bounded by its simulated length, and every bench's ``minutes`` is at
+       least three times its measured CPU time.
+     - Each bench's ``minutes`` in ``signoff/nemil.toml`` is at least three times its
+       worst CPU time measured here (``loop`` 100 against 1873 s, ``ring`` 65 against
+       1241 s, ``phases`` 25 against 432 s a sample, ``idac`` 35 against 529 s), and the
+       CPU table in the CI log sits beside them.
+   * - m4
+     - The ring bench loaded every node with an assumed buffer input, and the loop ran
+       0.4 % faster than the ring bench.
+     - minor
+     - Every bench loads a block with the real cell of its next stage.
+     - The ``ring`` bench and the ``ring_phase`` deck load every node with ``outbuf``, 100 fF
+       and an sg13g2_buf_4, and ``tap`` with ``div8``.
+   * - m5
+     - The loop bench chose its presets by the supply voltage.
+     - minor
+     - The presets come from block decks at the same corner, in the same command bench.
+     - ``loop`` bench: band, coarse and fine, trim, threshold and phase response come
+       from short decks at the corner in the same run (``plan.txt`` in its run folder).
+   * - m6
+     - The pulse former gave no pulse with slow transistors and fast passives.
+     - minor
+     - The pulse width is set by the difference of two transistor delay paths.
+     - ``benches/pulsegen.sp`` by hand at tt, slow, fast and the four crossings: 89.9 to
+       139.3 ps. Width mismatch (sigma up to 7.3 ps at slow) stays in
+       ``signoff/pending``.

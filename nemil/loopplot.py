@@ -53,7 +53,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
     try:
-        waves = wv.read_wrdata(args.file, list(loopmeas.NAMES))
+        waves = wv.read_wrdata(args.file, list(loopmeas.LOOP_NAMES))
         plot(waves, args.vdd, args.png)
     except (OSError, ValueError) as error:
         print(f"loopplot: {error}", file=sys.stderr)

@@ -84,14 +84,15 @@ module nemil_ctrl #(
         .TRACK_FRAC_BITS (TRACK_FRAC_BITS),
         .ACQUIRE_STEP    (ACQUIRE_STEP)
     ) u_track (
-        .clk         (ref_clk),
-        .rst_n       (rst_n_core),
-        .run         (track_run),
-        .gated       (gated),
-        .early       (early_sample),
-        .preset_fine (preset_fine),
-        .fine        (fine),
-        .tracking    (tracking)
+        .clk           (ref_clk),
+        .rst_n         (rst_n_core),
+        .run           (track_run),
+        .gated         (gated),
+        .injected_last (injected_last),
+        .early         (early_sample),
+        .preset_fine   (preset_fine),
+        .fine          (fine),
+        .tracking      (tracking)
     );
 
     align u_align (

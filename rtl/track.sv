@@ -1,11 +1,15 @@
 `timescale 1ps/1ps
 
-// Frequency-tracking integrator on the gated samples. In the acquisition gear
-// each gated sample moves fine by ACQUIRE_STEP LSB (early down, late up), and each
-// reversal of the gated sign halves the step down to 1 LSB. The reversal after
-// the 1 LSB steps raises tracking, and from then on fine is the integer part of an
-// accumulator with TRACK_FRAC_BITS fractional bits that moves by 1, 1, 2, then 4
-// fractional LSB along a run of equal signs and saturates at 0 and 127.
+// Frequency-tracking integrator on the gated samples. A gated sample counts only
+// when it disagrees with the injected sample just before it, because only then
+// does its sign give the drift against the lag rather than the alignment error.
+// In the acquisition gear each counted sample moves fine by ACQUIRE_STEP LSB
+// (early down, late up), and each reversal of the counted sign halves the step
+// down to 1 LSB, as does a gated sample that is not counted. The reversal or
+// held sample after the 1 LSB steps raises tracking, and from
+// then on fine is the integer part of an accumulator with TRACK_FRAC_BITS
+// fractional bits that moves by 1, 1, 2, then 4 fractional LSB along a run of
+// equal counted signs and saturates at 0 and 127.
 module track #(
     parameter int TRACK_FRAC_BITS = 1,
     parameter int ACQUIRE_STEP    = 2
@@ -14,6 +18,7 @@ module track #(
     input  logic       rst_n,
     input  logic       run,
     input  logic       gated,
+    input  logic       injected_last,
     input  logic       early,
     input  logic [6:0] preset_fine,
     output logic [6:0] fine,
@@ -32,6 +37,8 @@ module track #(
     logic             have_sign;
     logic             last_early;
     logic             reversal;
+    logic             injected_early;
+    logic             counts;
     logic [1:0]       gear;
     logic [1:0]       run_length;
 
@@ -41,6 +48,15 @@ module track #(
     logic        [Width-1:0] acc_next;
 
     assign reversal = have_sign && early != last_early;
+    assign counts   = gated && early != injected_early;
+
+    // sign of the injected sample before the gate
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            injected_early <= 1'b0;
+        else if (injected_last)
+            injected_early <= early;
+    end
 
     always_comb begin
         if (tracking && !reversal && run_length == 2'd1)
@@ -83,7 +99,7 @@ module track #(
             last_early <= 1'b0;
             gear       <= FirstGear;
             run_length <= 2'd0;
-        end else if (gated) begin
+        end else if (counts) begin
             if (!tracking || reversal)
                 run_length <= 2'd0;
             else if (run_length != 2'd3)
@@ -94,6 +110,13 @@ module track #(
             if (reversal && gear == 2'd0)
                 tracking <= 1'b1;
             else if (reversal)
+                gear <= gear - 2'd1;
+        end else if (gated && !tracking) begin
+            // A held sample puts the drift inside the alignment error, which
+            // ends a gear as a reversal does.
+            if (gear == 2'd0)
+                tracking <= 1'b1;
+            else
                 gear <= gear - 2'd1;
         end
     end

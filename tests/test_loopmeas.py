@@ -186,14 +186,15 @@ def test_phase_error(offset_ps, locked):
     assert figures["locked"] == locked
 
 
-def test_one_pair_beyond_a_sixteenth():
-    offset = np.full(CYCLES, -60e-12)
-    offset[22] = 900e-12
+@pytest.mark.parametrize("worst_ps, locked", [(52.0, 0), (-52.0, 0), (48.0, 1), (-48.0, 1)])
+def test_one_pair_beyond_the_residual(worst_ps, locked):
+    offset = np.full(CYCLES, 2e-12)
+    offset[22] = worst_ps * 1e-12
     figures = measure(loop_case(offset=offset))
-    assert figures["static_phase_error_ps"] == pytest.approx(0.0, abs=1e-4)
-    assert figures["phase_worst_ps"] == pytest.approx(900.0, abs=1e-4)
-    assert figures["lock_phase"] == 0
-    assert figures["locked"] == 0
+    assert figures["static_phase_error_ps"] < 6.0
+    assert figures["phase_worst_ps"] == pytest.approx(abs(worst_ps), abs=1e-4)
+    assert figures["lock_phase"] == locked
+    assert figures["locked"] == locked
 
 
 # jitter and latency
@@ -349,3 +350,169 @@ def test_module_entry(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no such waveform file" in result.stderr
+
+
+# window before the end, and the set lag
+
+def test_window_ending_before_the_record():
+    # cycles 16 to 31 hold a moving fine code, the window ends before them
+    cycle = np.arange(CYCLES)
+    figures = lm.measure_loop(loop_case(fine=np.where(cycle < 16, 70, 40 + cycle)),
+                              VDD, TREF, GATE, 2, stop=FIRST + 16 * TREF + 0.3e-9)
+    assert figures["locked"] == 1
+    assert figures["fine"] == 70
+    late = lm.measure_loop(loop_case(fine=np.where(cycle < 16, 70, 40 + cycle)),
+                           VDD, TREF, GATE, 2)
+    assert (late["locked"], late["fine"]) == (0, 70)
+    assert late["fine_span"] == 14
+
+
+def test_window_ending_after_the_record_fails():
+    with pytest.raises(lm.MeasureError, match="after the record"):
+        lm.measure_loop(loop_case(), VDD, TREF, GATE, 1, stop=STOP + TREF)
+
+
+def lagged_dly(lag):
+    # The code set in cycle n - 1 is what the gated edge n reads.
+    cycle = np.arange(CYCLES)
+    return 131 + lag * ((cycle + 1) % GATE == GATED)
+
+
+@pytest.mark.parametrize("lag, span, locked", [(4, 0, 1), (0, 4, 0), (2, 2, 1), (6, 2, 1)])
+def test_lag_is_taken_off_gated_edges(lag, span, locked):
+    figures = lm.measure_loop(loop_case(dly=lagged_dly(4)), VDD, TREF, GATE, WINDOW, lag=lag)
+    assert figures["dly_span"] == span
+    assert figures["locked"] == locked
+
+
+def test_lag_on_injected_edges_is_not_hidden():
+    # lag shown one edge late, on an injected edge, stays in the span
+    cycle = np.arange(CYCLES)
+    dly = 131 + 4 * (cycle % GATE == GATED)
+    figures = lm.measure_loop(loop_case(dly=dly), VDD, TREF, GATE, WINDOW, lag=4)
+    assert figures["dly_span"] == 8
+
+
+def test_negative_lag_is_refused():
+    with pytest.raises(ValueError):
+        lm.measure_loop(loop_case(), VDD, TREF, GATE, WINDOW, lag=-1)
+
+
+def test_command_line_window_and_lag(tmp_path, capsys):
+    waves = loop_case(dly=lagged_dly(4))
+    path = tmp_path / "loop.txt"
+    wv.write_wrdata(path, waves["time"], {name: waves[name] for name in lm.NAMES})
+    code, out, err = run_main([str(path), *ARGS, "--lag", "4"], capsys)
+    assert code == 0, err
+    assert parse(out)["dly_span"] == 0
+    stop = (FIRST + 17 * TREF) * 1e9
+    code, out, err = run_main([str(path), *ARGS[:-1], "1", "--stop-ns", str(stop)], capsys)
+    assert code == 0, err
+    assert parse(out)["dly_span"] == 4
+
+
+# first pulse on the free-running ring
+
+def ring_start(offset, pulses=True, periods=12, ring=1.6e-9):
+    falls = 1e-9 + ring * np.arange(periods + 3)
+    p0 = clock(falls - ring / 2, ring / 2)
+    centre = falls[periods] + offset
+    signals = {"p0": p0}
+    signals["inj"] = clock([centre - 60e-12], 120e-12) if pulses else ramps([], 0.0)
+    grid = np.unique(np.concatenate([t for t, _ in signals.values()]))
+    return {"time": grid, **{name: np.interp(grid, *signals[name]) for name in signals}}
+
+
+@pytest.mark.parametrize("offset, degrees", [(0.1 * 1.6e-9, 36.0), (-0.1 * 1.6e-9, -36.0),
+                                             (0.45 * 1.6e-9, 162.0), (0.55 * 1.6e-9, -162.0)])
+def test_first_pulse_phase(offset, degrees):
+    assert lm.first_pulse_phase(ring_start(offset), VDD) == pytest.approx(degrees, abs=0.01)
+
+
+def test_first_pulse_phase_needs_a_pulse():
+    with pytest.raises(lm.MeasureError, match="no inj pulse"):
+        lm.first_pulse_phase(ring_start(0.0, pulses=False), VDD)
+
+
+def test_first_pulse_phase_needs_the_ring_running():
+    with pytest.raises(lm.MeasureError, match="p0 periods"):
+        lm.first_pulse_phase(ring_start(0.0, periods=5), VDD)
+
+
+# recovery from a reference phase step
+
+STEP_AT = 20
+RING = TREF / 8
+
+
+def step_case(recovery, latency=LATENCY, div_offset=3e-12, step=50e-12):
+    """Waves with a reference that steps `step` later at cycle STEP_AT.
+
+    recovery[k] is the share of the step that the output has followed k cycles
+    after the step, for out0 and div alike.
+    """
+    cycle = np.arange(CYCLES)
+    moved = np.where(cycle >= STEP_AT, step, 0.0)
+    ref = FIRST + cycle * TREF + moved
+    follow = np.zeros(CYCLES)
+    for k in range(CYCLES - STEP_AT):
+        follow[STEP_AT + k] = step * recovery[min(k, len(recovery) - 1)]
+    signals = {
+        "ref_in": clock(ref, 0.4 * TREF),
+        "ref_clk": clock(ref + CLK_DELAY, 0.4 * TREF),
+        "ref_pd": clock(ref + PD_DELAY, 0.35 * TREF),
+        "div": clock(FIRST + cycle * TREF + follow + PD_DELAY + div_offset, 0.45 * TREF),
+    }
+    ring = (FIRST + cycle[:, None] * TREF + follow[:, None] + latency
+            + np.arange(8) * RING).ravel()
+    signals["out0"] = clock(ring, 0.45 * RING)
+    grid = np.unique(np.concatenate([t for t, _ in signals.values()]))
+    waves = {"time": grid}
+    for name, (t, v) in signals.items():
+        waves[name] = np.interp(grid, t, v)
+    for bus, width, value in (("fine", 7, 70), ("dly", 8, 131)):
+        for bit in range(width):
+            waves[f"{bus}{bit}"] = np.full(grid.size, VDD * ((value >> bit) & 1))
+    return waves
+
+
+SHARES = [0.0, 0.5, 0.75, 0.875, 1.0]
+
+
+def test_step_recovery_follows_the_output():
+    step_time = FIRST + STEP_AT * TREF - TREF / 4
+    rows = lm.step_recovery(step_case(SHARES), VDD, TREF, step_time, 6, 8)
+    assert [row["cycle"] for row in rows] == [1, 2, 3, 4, 5, 6]
+    expected = [-50.0, -25.0, -12.5, -6.25, 0.0, 0.0]
+    assert [row["out0_ps"] for row in rows] == pytest.approx(expected, abs=1e-3)
+    assert [row["div_ps"] for row in rows] == pytest.approx(expected, abs=1e-3)
+    assert rows[0]["time_ns"] == pytest.approx((FIRST + STEP_AT * TREF + 50e-12) * 1e9)
+    assert (rows[0]["fine"], rows[0]["dly"]) == (70, 131)
+
+
+def test_step_of_the_other_sign():
+    step_time = FIRST + STEP_AT * TREF - TREF / 4
+    rows = lm.step_recovery(step_case(SHARES, step=-30e-12), VDD, TREF, step_time, 3, 8)
+    assert [row["out0_ps"] for row in rows] == pytest.approx([30.0, 15.0, 7.5], abs=1e-3)
+
+
+def test_step_recovery_across_the_period_wrap():
+    step_time = FIRST + STEP_AT * TREF - TREF / 4
+    rows = lm.step_recovery(step_case(SHARES, latency=10e-12), VDD, TREF, step_time, 3, 8)
+    assert [row["out0_ps"] for row in rows] == pytest.approx([-50.0, -25.0, -12.5], abs=1e-3)
+
+
+def test_step_recovery_needs_cycles_after_the_step():
+    step_time = FIRST + STEP_AT * TREF - TREF / 4
+    with pytest.raises(lm.MeasureError, match="after the step"):
+        lm.step_recovery(step_case(SHARES), VDD, TREF, step_time, CYCLES, 8)
+
+
+def test_step_csv(tmp_path):
+    step_time = FIRST + STEP_AT * TREF - TREF / 4
+    rows = lm.step_recovery(step_case(SHARES), VDD, TREF, step_time, 2, 8)
+    path = tmp_path / "loop_step.csv"
+    lm.write_step_csv(path, rows)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "cycle,time_ns,out0_ps,div_ps,fine,dly"
+    assert lines[1].startswith("1,") and lines[1].split(",")[2] == "-50.0000"

@@ -58,7 +58,6 @@ module tb_loops;
     real phase = 0.0;     // divided edge against its injected position, ps
     bit  scripted = 1'b0; // detector alternates its sign instead of reading the ring
     bit  injected_sign = 1'b0;
-    bit  gated_sign = 1'b0;
 
     // mid-cycle copies, so that each edge sees the codes of the cycle before it
     logic [6:0] fine_mid;
@@ -141,13 +140,13 @@ module tb_loops;
         t = offset + phase - real'(dly) * DlyLsb;
         decision[0] = t < 0.0;
         if (scripted) begin
+            // The gated sign is the opposite of the injected one before it, so every
+            // gated sample counts.
             if (pulse[0]) begin
                 injected_sign = !injected_sign;
                 decision[0] = injected_sign;
-            end else begin
-                gated_sign = !gated_sign;
-                decision[0] = gated_sign;
-            end
+            end else
+                decision[0] = !injected_sign;
         end
         #100 early = decision[0];
     end
@@ -168,6 +167,10 @@ module tb_loops;
     int  align_run = -1;
     int  align_sign = 0;
     int  align_step;
+    int  injected_sign_last = 1;
+    int  counted_gated = 0;
+    int  held_gated = 0;
+    bit  held_first = 0;
     int  tracking_align_updates = 0;
     int  tracking_align_holds = 0;
 
@@ -185,21 +188,36 @@ module tb_loops;
             if (!pulse[1]) begin
                 if (d_dly != 0)
                     fail("dly moved on a gated sample");
-                // each reversal of the gated sign halves the acquisition step
-                if (!tracking_mid && last_sign != 0 && sign != last_sign)
-                    acq_step = acq_step / 2;
-                if (!aligned_mid && d_fine != 0)
-                    fail("fine moved before the first alignment");
-                else if (aligned_mid && !tracking_mid && !tracking && d_fine != acq_step * sign
-                    && !(d_fine * sign >= 0 && (fine == 0 || fine == 127)))
-                    fail($sformatf("acquisition step %0d, expected %0d", d_fine, acq_step * sign));
-                if (aligned_mid && !tracking_mid && first_acq_step == 0)
-                    first_acq_step = d_fine * sign;
-                if (!tracking_mid && aligned_mid)
-                    last_sign = sign;
-                if ((tracking_mid || tracking) && (d_fine * sign < 0 || d_fine * sign > 2))
-                    fail($sformatf("tracking step %0d on sign %0d", d_fine, sign));
+                // a gated sample that agrees with the injected one before it is not counted
+                if (sign == injected_sign_last) begin
+                    if (d_fine != 0)
+                        fail("fine moved on a gated sample that agrees with the injected one");
+                    // and ends an acquisition gear as a reversal does
+                    if (!tracking_mid && aligned_mid) begin
+                        acq_step = acq_step / 2;
+                        if (first_acq_step == 0)
+                            held_first = 1;
+                    end
+                    held_gated++;
+                end else begin
+                    counted_gated++;
+                    // each reversal of the counted sign halves the acquisition step
+                    if (!tracking_mid && last_sign != 0 && sign != last_sign)
+                        acq_step = acq_step / 2;
+                    if (!aligned_mid && d_fine != 0)
+                        fail("fine moved before the first alignment");
+                    else if (aligned_mid && !tracking_mid && !tracking && d_fine != acq_step * sign
+                        && !(d_fine * sign >= 0 && (fine == 0 || fine == 127)))
+                        fail($sformatf("acquisition step %0d, expected %0d", d_fine, acq_step * sign));
+                    if (aligned_mid && !tracking_mid && first_acq_step == 0)
+                        first_acq_step = d_fine * sign;
+                    if (!tracking_mid && aligned_mid)
+                        last_sign = sign;
+                    if ((tracking_mid || tracking) && (d_fine * sign < 0 || d_fine * sign > 2))
+                        fail($sformatf("tracking step %0d on sign %0d", d_fine, sign));
+                end
             end else begin
+                injected_sign_last = sign;
                 if (d_fine != 0)
                     fail("fine moved on an injected sample");
                 if (!tracking_mid || !inj_mid) begin
@@ -301,6 +319,10 @@ module tb_loops;
         last_sign   = 0;
         align_run   = -1;
         align_sign  = 0;
+        injected_sign_last = 1;
+        counted_gated = 0;
+        held_gated = 0;
+        held_first = 0;
         expected_period = 4;
         arm_cycles  = 0;
         settle_from = 0;
@@ -353,7 +375,7 @@ module tb_loops;
             fail($sformatf("%s: tracking %b", name, tracking));
         if (want_tracking == 1 && (tracking_align_updates == 0 || tracking_align_holds == 0 || paired_gated == 0))
             fail($sformatf("%s: tracking left the alignment sampling unexercised", name));
-        if (first_acq_step != 0 && first_acq_step != FirstStep)
+        if (first_acq_step != 0 && first_acq_step != FirstStep && !held_first)
             fail($sformatf("%s: first acquisition step %0d, expected %0d", name, first_acq_step, FirstStep));
         if (gated_edges == 0)
             fail($sformatf("%s: no gated edge", name));
@@ -363,9 +385,9 @@ module tb_loops;
             fail($sformatf("%s: fine off its goal %0d by up to %0d", name, fine_goal, fine_error_max));
         if (dly_goal >= 0 && dly_error_max > 2)
             fail($sformatf("%s: dly off its goal %0d by up to %0d", name, dly_goal, dly_error_max));
-        $display("%-26s lag %2d  fine %3d (goal %3d, worst %0d)  dly %3d (goal %3d, worst %0d)  tracking %b  first step %0d  saturated %0d",
+        $display("%-26s lag %2d  fine %3d (goal %3d, worst %0d)  dly %3d (goal %3d, worst %0d)  tracking %b  first step %0d  saturated %0d  gated counted %0d held %0d",
                  name, lag, fine, fine_goal, fine_error_max, dut.u_align.dly_base, dly_goal,
-                 dly_error_max, tracking, first_acq_step, saturated_edges);
+                 dly_error_max, tracking, first_acq_step, saturated_edges, counted_gated, held_gated);
     endtask
 
     initial begin

@@ -1,0 +1,786 @@
+"""Command bench of the corner: block decks, then the closed transistor loop."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from nemil import loopmeas
+from nemil import waves as wv
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("ring", "pulsegen", "div8", "bbpd", "idac", "outbuf", "dccdet")
+
+TREF = 13.3333e-9
+TARGET_MHZ = 600.0
+GATE = 8
+WINDOW = 4
+STEP_PS = 50.0
+RECOVERY_CYCLES = 16
+
+# code search
+SEARCH_COARSE = 55
+SEARCH_FINE = 64
+COARSE_LSB_GUESS = 0.004
+SEARCH_TMAX = "25p"
+LOOP_TMAX = "10p"
+SETTLE_NS = 8.0
+SEARCH_PERIODS = 8
+
+# phase window: pulses from 220 to 20 ps after p0's free-running fall
+PHASE_PULSES = 5
+PHASE_FROM_PS = -220
+PHASE_TO_PS = -20
+
+# lag and start
+MIN_SLOPE = 0.12
+MAX_LAG_PS = 5.0
+START_FINE_OFFSET = -2
+START_LATE_DEG = 20.0
+
+# loop run
+PROBE_NS = 30.0
+STEPS = 40
+MARGIN_NS = 2.0
+
+# divider state s3..s0 = 0011 for an operating point
+DIVIDER_STATE = (".ic v({instance}.xe0.pre)={{vdd}} v({instance}.xe1.pre)={{vdd}}\n"
+                 "+ v({instance}.xe2.pre)=0 v({instance}.xe3.pre)=0 v({instance}.xer.pre)=0\n"
+                 "+ v({instance}.latch0)=0 v({instance}.latch1)=0 v({instance}.latch2)={{vdd}}\n"
+                 "+ v({instance}.latch3)={{vdd}} v({instance}.latchr)={{vdd}}\n")
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$", re.M)
+FAILED_MEASURE = re.compile(r"^\s*meas\S* .* failed!", re.M | re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# decks
+
+def parse_figures(text):
+    """Every `name = number` line of a log, the last value of a name winning."""
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        figures[name] = float(value)
+    return figures
+
+
+def fill_params(text, values):
+    """Set the named values on the deck's `.param` lines; every name must be there."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(^\.param\b.*?\s){re.escape(name)}=(\{{[^}}]*\}}|\S+)", re.I)
+        hits = [k for k, line in enumerate(lines) if pattern.search(line)]
+        if len(hits) != 1:
+            raise BenchError(f"parameter {name!r} found on {len(hits)} .param lines, expected 1")
+        k = hits[0]
+        lines[k] = pattern.sub(lambda match: f"{match.group(1)}{name}={value}", lines[k], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def strip_control(text):
+    """The deck without its title line and its .control block."""
+    lines = text.splitlines()[1:]
+    out, inside = [], False
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif not inside and not word.startswith(".end"):
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+    cpu: dict = field(default_factory=dict)
+
+    def compose(self, text, cosim=None):
+        """A deck with the corner's header and cells in place of its own models and cells."""
+        lines = text.splitlines()
+        out = [lines[0], f".include {self.header}", f".include {self.netlist}"]
+        for line in lines[1:]:
+            word = line.strip()
+            low = word.lower()
+            if low.startswith(".lib "):
+                continue
+            match = re.match(r"\.include\s+(\S+)", word, re.I)
+            if match:
+                target = match.group(1)
+                base = Path(target).name
+                if target.startswith("../cells/") and base[:-len(".spice")] in CELLS:
+                    continue
+                if target.startswith("../cells/"):
+                    line = f".include {ROOT / 'cells' / base}"
+                elif base == "ctrl_cosim.inc":
+                    if cosim is None:
+                        raise BenchError("deck includes the controller but no copy was made")
+                    line = f".include {cosim}"
+                else:
+                    line = line.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "$PDK_ROOT"))
+            out.append(line)
+        return "\n".join(out) + "\n"
+
+    def run(self, key, text, expect=(), cosim=False):
+        """Run one deck in its own folder and return its figures and folder."""
+        folder = self.folder / key
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        write_spiceinit(folder)
+        inc = None
+        if cosim:
+            inc = folder / "ctrl_cosim.inc"
+            source = (ROOT / "benches" / "ctrl_cosim.inc").read_text()
+            inc.write_text(source.replace("$ROOT", str(ROOT)))
+        deck = folder / "deck.sp"
+        deck.write_text(self.compose(text, inc))
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        with open(folder / "run.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                       stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        group = key.split("_")[0]
+        self.cpu[group] = self.cpu.get(group, 0.0) + cpu
+        logtext = (folder / "run.log").read_text(errors="replace")
+        if process.returncode != 0:
+            raise BenchError(f"{key}: ngspice exited with {process.returncode}, see {folder}/run.log")
+        failed = FAILED_MEASURE.findall(logtext)
+        if failed:
+            raise BenchError(f"{key}: a measure failed ({failed[0].strip()}), see {folder}/run.log")
+        figures = parse_figures(logtext)
+        missing = [name for name in expect if name not in figures]
+        if missing:
+            raise BenchError(f"{key}: no figure {', '.join(missing)} in {folder}/run.log")
+        bad = [name for name in expect if not math.isfinite(figures[name])]
+        if bad:
+            raise BenchError(f"{key}: figure {', '.join(bad)} is not a number")
+        print(f"corner: {key} done in {cpu:.1f} s of CPU", file=sys.stderr)
+        return figures, folder
+
+
+def write_spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi",
+                                                  "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+HAND_CORNERS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 25),
+    "slow": ("mos_ss", "res_wcs", "cap_wcs", 1.14, 125),
+    "fast": ("mos_ff", "res_bcs", "cap_bcs", 1.26, -40),
+}
+
+
+def corner_from_environment(args):
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        try:
+            return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                          Path(header), Path(os.environ["SIGNOFF_NETLIST"]),
+                          Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as error:
+            raise BenchError(f"{error.args[0]} is not set") from None
+    if not args.corner or not args.dir:
+        raise BenchError("outside the sign-off tool, --corner and --dir are needed")
+
+    # hand run: header and cells as the sign-off tool would write them
+    mos, res, cap, vdd, temp = HAND_CORNERS[args.corner]
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    (folder / "header.spice").write_text(
+        f"* {args.corner}\n.lib {models}/cornerMOSlv.lib {mos}\n.lib {models}/cornerRES.lib {res}\n"
+        f".lib {models}/cornerCAP.lib {cap}\n.option seed=1 method=trap\n.temp {temp}\n"
+        f".param vdd={vdd}\n")
+    (folder / "cells.spice").write_text(
+        "".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in CELLS))
+    return Corner(args.corner, vdd, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def template(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+# code search
+
+def code_value(coarse, fine):
+    """Position on the combined code axis, in fine LSB (a coarse step is 32)."""
+    return 32 * coarse + fine
+
+
+def split_code(value):
+    """Coarse and fine for a combined code, with fine in [64, 96) as the ring bench places it."""
+    coarse = int(math.floor((value - 64) / 32))
+    return coarse, int(round(value - 32 * coarse))
+
+
+def secant(points, target):
+    """Code at which the frequency reaches target, from the two nearest points."""
+    ordered = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    (x0, f0), (x1, f1) = ordered
+    if f1 == f0:
+        raise BenchError("two code points give the same frequency")
+    return x0 + (target - f0) * (x1 - x0) / (f1 - f0)
+
+
+def slowest_band(reaches):
+    """Highest band code that still reaches the target, by a binary search on 0..7.
+
+    reaches(band) is True when the band reaches the target at the top of the
+    coarse window. Band 0 is the fastest, so the answer is the last True.
+    """
+    low, high = 0, 7
+    while low < high:
+        middle = (low + high + 1) // 2
+        if reaches(middle):
+            low = middle
+        else:
+            high = middle - 1
+    return low
+
+
+# band bank plates
+RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
+PLATE_GUESS = 0.45
+PLATE_LOW, PLATE_HIGH = 0.25, 0.6
+# 2e-5 V/ns moves the ring period by about 0.2 ps over a microsecond
+PLATE_DRIFT_OK = 2e-5
+
+
+def off_plates(band, ring="xring"):
+    """Bottom-plate nodes of the band capacitors whose switch is off."""
+    bits = [bit for bit in range(3) if not (band >> bit) & 1]
+    return [f"{ring}.xload{node}.b{bit}" for node in RING_NODES for bit in bits]
+
+
+def plate_state(band, level_v, ring="xring"):
+    """.ic lines that start every off plate of the band bank at level_v."""
+    nodes = off_plates(band, ring)
+    if not nodes:
+        return ""
+    items = [f"v({node})={level_v:.4f}" for node in nodes]
+    lines = [".ic " + " ".join(items[:4])]
+    lines += ["+ " + " ".join(items[k:k + 4]) for k in range(4, len(items), 4)]
+    return "\n".join(lines) + "\n"
+
+
+def plate_level(low, high):
+    """Plate voltage at which it stops drifting, from (level, drift) at two starts."""
+    (v0, s0), (v1, s1) = low, high
+    if not s0 > 0 > s1:
+        raise BenchError(f"the band plates drift {s0:.3g} and {s1:.3g} V/ns from "
+                         f"{v0:.3f} and {v1:.3f} V, so their rest level lies outside")
+    return v0 + s0 * (v1 - v0) / (s0 - s1)
+
+
+class Search:
+    def __init__(self, corner):
+        self.corner = corner
+        self.count = 0
+        self.text = template("loop_codes.sp")
+        self.plate_v = PLATE_GUESS * corner.vdd
+
+    def probe(self, band, coarse, fine, tmax, period_guess_ps=2500.0, plate_v=None):
+        self.count += 1
+        stop = SETTLE_NS + (SEARCH_PERIODS + 2.5) * period_guess_ps * 1e-3
+        deck = fill_params(self.text, {
+            "band": band, "coarse": coarse, "fine": fine,
+            "tmeasure": f"{SETTLE_NS}n", "periods": SEARCH_PERIODS,
+            "tstop": f"{stop:.3f}n", "tmax": tmax})
+
+        # The off plates of the band bank float, so they start at their rest level,
+        # and one of them is watched for drift over the two halves of the window.
+        level = self.plate_v if plate_v is None else plate_v
+        deck = deck.replace(".control", plate_state(band, level) + ".control", 1)
+        expect = ["period_ps", "f_mhz", "vbp_v", "vbn_v", "p0_to_div_ps", "p0_to_tap_ps"]
+        plates = off_plates(band)
+        if plates:
+            watch = (f"let half = (first + last)/2\n"
+                     f"meas tran plate_a avg v({plates[0]}) from=$&first to=$&half\n"
+                     f"meas tran plate_b avg v({plates[0]}) from=$&half to=$&last\n"
+                     f"let plate_drift = 2*(plate_b - plate_a)/(last - first)*1e-9\n"
+                     f"echo \"plate_drift_v_ns = $&plate_drift\"\n")
+            deck = deck.replace("rusage time", watch + "rusage time", 1)
+            expect.append("plate_drift_v_ns")
+        figures, _ = self.corner.run(f"codes_{self.count:02d}", deck, expect=expect)
+        print(f"corner: band {band} coarse {coarse} fine {fine} tmax {tmax} plates {level:.3f} V: "
+              f"{figures['f_mhz']:.3f} MHz", file=sys.stderr)
+        return figures
+
+    def settle_plates(self, band, coarse, fine):
+        """Rest level of the off plates at this code, from up to three short probes.
+
+        The drift falls steeply with the level, so a straight line through the
+        two starts is only a first guess. A level whose drift is within
+        PLATE_DRIFT_OK is taken as it is.
+        """
+        if not off_plates(band):
+            return self.plate_v
+
+        def drift(level):
+            figures = self.probe(band, coarse, fine, SEARCH_TMAX, 1e6 / TARGET_MHZ, level)
+            return figures["plate_drift_v_ns"]
+
+        low = (PLATE_LOW * self.corner.vdd, None)
+        high = (PLATE_HIGH * self.corner.vdd, None)
+        high = (high[0], drift(high[0]))
+        if abs(high[1]) <= PLATE_DRIFT_OK:
+            self.plate_v = high[0]
+            return self.plate_v
+        low = (low[0], drift(low[0]))
+        guess = plate_level(low, high)
+        middle = (guess, drift(guess))
+        if abs(middle[1]) <= PLATE_DRIFT_OK:
+            self.plate_v = guess
+        elif middle[1] > 0:
+            self.plate_v = plate_level(middle, high)
+        else:
+            self.plate_v = plate_level(low, middle)
+        return self.plate_v
+
+
+def find_band_coarse(search):
+    """Band and coarse for 600 MHz as the ring bench places them, from a short search."""
+    seen = {}
+
+    def reaches(band):
+        figures = search.probe(band, SEARCH_COARSE, SEARCH_FINE, SEARCH_TMAX)
+        seen[band] = figures["f_mhz"]
+        return figures["f_mhz"] >= TARGET_MHZ
+
+    band = slowest_band(reaches)
+    if band not in seen:
+        reaches(band)
+    if seen[band] < TARGET_MHZ:
+        raise BenchError(f"no band reaches {TARGET_MHZ} MHz at coarse {SEARCH_COARSE}")
+
+    # secant on the combined code
+    top = code_value(SEARCH_COARSE, SEARCH_FINE)
+    points = [(top, seen[band])]
+    guess = top - (seen[band] / TARGET_MHZ - 1) / COARSE_LSB_GUESS * 32
+    for _ in range(2):
+        guess = min(max(guess, code_value(0, SEARCH_FINE)), top)
+        coarse, fine = split_code(guess)
+        value = code_value(coarse, fine)
+        if any(abs(value - x) < 1 for x, _ in points):
+            break
+        figures = search.probe(band, coarse, fine, SEARCH_TMAX, 1e6 / TARGET_MHZ)
+        points.append((value, figures["f_mhz"]))
+        guess = secant(points, TARGET_MHZ)
+    coarse, fine = split_code(guess)
+    if coarse < 0 or coarse > SEARCH_COARSE:
+        raise BenchError(f"600 MHz falls at coarse {coarse} in band {band}")
+    slope = TARGET_MHZ * COARSE_LSB_GUESS / 32
+    if len(points) > 1:
+        (x0, f0), (x1, f1) = sorted(points, key=lambda point: abs(point[1] - TARGET_MHZ))[:2]
+        slope = (f1 - f0) / (x1 - x0)
+    return band, coarse, fine, slope
+
+
+def fine_for_period(points, target_ps):
+    """Fine code (real) at which the free-running period is target_ps, by interpolation."""
+    ordered = sorted(points, key=lambda point: abs(point[1] - target_ps))[:2]
+    (x0, p0), (x1, p1) = ordered
+    if p1 == p0:
+        raise BenchError("two fine codes give the same period")
+    return x0 + (target_ps - p0) * (x1 - x0) / (p1 - p0)
+
+
+# lag from the phase response
+
+def stable_branch(phase_deg, shift_ps):
+    """Points of the falling side of the phase response, up to its stable zero.
+
+    Phases are in degrees after p0's free-running fall, and a positive shift is
+    an advance. Going later in phase from the largest advance, the shift falls
+    through zero once a cycle (the stable zero). The branch is returned in that
+    order, the phases unwrapped so that they increase.
+    """
+    phase = np.asarray(phase_deg, dtype=float) % 360
+    shift = np.asarray(shift_ps, dtype=float)
+    if phase.size < 4 or phase.size != shift.size or not np.all(np.isfinite(shift)):
+        raise BenchError("phase response needs at least four finite points")
+    order = np.argsort(phase)
+    phase, shift = phase[order], shift[order]
+    count = phase.size
+    zeros = [k for k in range(count) if shift[k] > 0 and shift[(k + 1) % count] <= 0]
+    if len(zeros) != 1:
+        raise BenchError(f"phase response has {len(zeros)} stable zeros, expected 1")
+    top = int(np.argmax(shift))
+    indices = []
+    k = zeros[0] + 1
+    while True:
+        indices.append(k % count)
+        if k % count == top:
+            break
+        k -= 1
+    indices.reverse()
+    turns = np.cumsum([0] + [1 if phase[b] < phase[a] else 0
+                             for a, b in zip(indices[:-1], indices[1:])])
+    return phase[indices] + 360 * turns, shift[indices]
+
+
+def window_branch(phase_deg, shift_ps):
+    """Points of a window of pulses on the falling side, from its largest advance on.
+
+    The window holds no stable zero, so the phases are only wrapped into
+    (-180, 180] and sorted. The advance must fall by at least half over the branch.
+    """
+    phase = (np.asarray(phase_deg, dtype=float) + 180) % 360 - 180
+    shift = np.asarray(shift_ps, dtype=float)
+    if phase.size < 3 or phase.size != shift.size or not np.all(np.isfinite(shift)):
+        raise BenchError("phase window needs at least three finite points")
+    order = np.argsort(phase)
+    phase, shift = phase[order], shift[order]
+    top = int(np.argmax(shift))
+    phase, shift = phase[top:], shift[top:]
+    if phase.size < 3 or shift[-1] > shift[0] / 2:
+        raise BenchError("phase window does not reach down the falling side")
+    return phase, shift
+
+
+def lock_point(phase_deg, shift_ps, period_ps, lag_ps, branch=stable_branch):
+    """Phase and slope where the falling side gives lag_ps of advance.
+
+    The phase is in degrees in [-180, 180), the slope in ps of advance per ps
+    of lateness.
+    """
+    phase, shift = branch(phase_deg, shift_ps)
+    for k in range(phase.size - 1):
+        high, low = shift[k], shift[k + 1]
+        if high >= lag_ps >= low and high > low:
+            where = phase[k] + (high - lag_ps) / (high - low) * (phase[k + 1] - phase[k])
+            slope = (high - low) / ((phase[k + 1] - phase[k]) / 360 * period_ps)
+            where = (where + 180) % 360 - 180
+            return float(where), float(slope)
+    raise BenchError(f"a lag of {lag_ps:.2f} ps lies outside the falling side")
+
+
+def smallest_lag(phase_deg, shift_ps, period_ps, min_slope=MIN_SLOPE, branch=stable_branch):
+    """Smallest advance at which the falling side is at least min_slope steep."""
+    phase, shift = branch(phase_deg, shift_ps)
+    for k in range(phase.size - 2, -1, -1):
+        slope = (shift[k] - shift[k + 1]) / ((phase[k + 1] - phase[k]) / 360 * period_ps)
+        if slope >= min_slope:
+            return max(float(shift[k + 1]), 0.0)
+    raise BenchError(f"the phase response is nowhere {min_slope} ps per ps steep")
+
+
+def lag_codes(lag_ps, trim_lsb_ps, max_lag_ps=MAX_LAG_PS):
+    """LAG in trim codes: the lag rounded up, unless that passes max_lag_ps."""
+    if trim_lsb_ps <= 0 or lag_ps < 0:
+        raise BenchError("trim LSB must be positive and the lag not negative")
+    codes = max(1, math.ceil(lag_ps / trim_lsb_ps - 1e-9))
+    if codes * trim_lsb_ps > max_lag_ps:
+        codes = max(1, math.floor(max_lag_ps / trim_lsb_ps))
+    return codes
+
+
+# delay prediction
+
+def trim_code(delays, target_ps):
+    """Trim code (real) whose inj to ref_pd delay is target_ps, from measured codes.
+
+    delays maps code to delay, and is interpolated piecewise linearly.
+    """
+    codes = sorted(delays)
+    values = [delays[code] for code in codes]
+    if any(b <= a for a, b in zip(values[:-1], values[1:])):
+        raise BenchError("the trim delay does not rise with the code")
+    if not values[0] <= target_ps <= values[-1]:
+        raise BenchError(f"the divided edge at {target_ps:.1f} ps after inj lies outside the "
+                         f"trim ({values[0]:.1f} to {values[-1]:.1f} ps)")
+    return float(np.interp(target_ps, values, codes))
+
+
+def divided_edge(pulse_width_ps, lock_phase_deg, period_ps, lag_ps, p0_to_div_ps):
+    """Time from the rise of inj to the divided edge in lock.
+
+    The pulse centre sits lock_phase after p0's free-running fall, every edge
+    after it is advanced by the lag, and div follows that fall by p0_to_div.
+    """
+    return pulse_width_ps / 2 - lock_phase_deg / 360 * period_ps - lag_ps + p0_to_div_ps
+
+
+# steps
+
+def measure_pulsegen(corner):
+    circuit = strip_control(template("pulsegen.sp"))
+    control = template("loop_pulsegen.sp")
+    text = control.splitlines()[0] + "\n" + circuit + "\n".join(control.splitlines()[1:]) + "\n"
+    figures, _ = corner.run("pulsegen", text, expect=(
+        "inj_to_pd_ps_0", "inj_to_pd_ps_128", "inj_to_pd_ps_255", "pulse_width_ps",
+        "src_to_inj_centre_ps"))
+    delays = {0: figures["inj_to_pd_ps_0"], 128: figures["inj_to_pd_ps_128"],
+              255: figures["inj_to_pd_ps_255"]}
+    lsb = (delays[255] - delays[0]) / 255
+    return delays, lsb, figures
+
+
+def measure_threshold(corner):
+    circuit = strip_control(template("bbpd.sp"))
+
+    # The threshold moves with the div edge (-8.4 ps with the deck's inv_2,
+    # +7.9 ps with an inv_4 at tt), and the divider's own output rises in about
+    # 50 ps, as fast as the inv_4 drives it, so the inv_4 stands in for it here.
+    driver = re.compile(r"^(xdivdrv\s+div\s+divsrc\s+vdd\s+0\s+)sg13g2_inv_2\s*$", re.M)
+    if len(driver.findall(circuit)) != 1:
+        raise BenchError("bbpd.sp has no single inv_2 div driver to replace")
+    circuit = driver.sub(r"\1sg13g2_inv_4", circuit)
+    control = template("loop_bbpd.sp")
+    text = control.splitlines()[0] + "\n" + circuit + "\n".join(control.splitlines()[1:]) + "\n"
+    figures, _ = corner.run("bbpd", text, expect=("threshold_ps", "bracket_moved"))
+    if figures["bracket_moved"] != 1:
+        raise BenchError("the detector threshold lies outside -60 to 40 ps")
+    return figures["threshold_ps"]
+
+
+def measure_phase_response(corner, band, coarse, fine, width_ps, plate_v):
+    """Advance of p0 against the phase of one pulse of the real width, over the window."""
+    text = fill_params(template("ring_phase.sp"), {
+        "band": band, "coarse": coarse, "fine": fine, "phase_count": 0,
+        "dense_count": PHASE_PULSES, "dense_from_ps": PHASE_FROM_PS,
+        "dense_to_ps": PHASE_TO_PS, "width_ps": f"{width_ps:.1f}"})
+
+    # At slow the deck's operating point did not converge with the divider's
+    # dynamic nodes free, so they get the loop decks' legal state.
+    if ".control" not in text:
+        raise BenchError("ring_phase.sp has no .control block")
+    text = text.replace(".control", DIVIDER_STATE.format(instance="xdiv")
+                        + plate_state(band, plate_v) + ".control", 1)
+    figures, folder = corner.run("phase", text, expect=("f_mhz",))
+    table = np.genfromtxt(folder / "ring_phase.csv", delimiter=",", names=True)
+    if table.size < 4:
+        raise BenchError("ring_phase.csv holds fewer than four points")
+    return figures, table["phase_deg"], table["shift_p0_ps"]
+
+
+def prepare(corner):
+    """Codes, lag, start phase and delay code of the corner, from its block decks."""
+    out = {}
+
+    # band and coarse, then the rest level of the band plates there
+    search = Search(corner)
+    band, coarse, fine_guess, slope_mhz = find_band_coarse(search)
+    plate_v = search.settle_plates(band, coarse, fine_guess)
+
+    # trim, pulse and detector
+    delays, trim_lsb_ps, pulse = measure_pulsegen(corner)
+    threshold_ps = measure_threshold(corner)
+
+    # phase response to a pulse of the generator's own width
+    phase_figures, phase_deg, shift_ps = measure_phase_response(
+        corner, band, coarse, fine_guess, pulse["pulse_width_ps"], plate_v)
+    period_phase_ps = 1e6 / phase_figures["f_mhz"]
+
+    # lag
+    lag_wanted_ps = phase_figures.get("lag_ps")
+    if lag_wanted_ps is None or not phase_figures.get("lag_found"):
+        lag_wanted_ps = smallest_lag(phase_deg, shift_ps, period_phase_ps, branch=window_branch)
+    lag = lag_codes(lag_wanted_ps, trim_lsb_ps)
+    lag_ps = lag * trim_lsb_ps
+    lock_phase_deg, lag_slope = lock_point(phase_deg, shift_ps, period_phase_ps, lag_ps,
+                                           branch=window_branch)
+
+    # fine for eight periods of Tref + lag, on the loop's step limit
+    target_ps = (TREF * 1e12 + lag_ps) / 8
+    first = search.probe(band, coarse, fine_guess, LOOP_TMAX, 1e6 / TARGET_MHZ)
+    step_guess = -1e6 / TARGET_MHZ ** 2 * slope_mhz
+    fine_real = fine_guess + (target_ps - first["period_ps"]) / step_guess
+    points = {fine_guess: first}
+    start = None
+    for _ in range(3):
+        start = int(round(fine_real)) + START_FINE_OFFSET
+        if not 0 <= start <= 127:
+            raise BenchError(f"start fine code {start} outside 0 to 127")
+        if start not in points:
+            points[start] = search.probe(band, coarse, start, LOOP_TMAX, target_ps)
+        fine_real = fine_for_period([(code, f["period_ps"]) for code, f in points.items()],
+                                    target_ps)
+        if int(round(fine_real)) + START_FINE_OFFSET == start:
+            break
+    settled = points[start]
+    codes_sorted = sorted(points)
+    low, high = points[codes_sorted[0]], points[codes_sorted[-1]]
+    span = codes_sorted[-1] - codes_sorted[0]
+    vbp_lsb = (high["vbp_v"] - low["vbp_v"]) / span
+    vbn_lsb = (high["vbn_v"] - low["vbn_v"]) / span
+
+    # detector alignment
+    edge_ps = divided_edge(pulse["pulse_width_ps"], lock_phase_deg, settled["period_ps"],
+                           lag_ps, settled["p0_to_div_ps"])
+    # A divided edge outside the trim starts dly at the near rail, so that the
+    # run still gives every figure, and the miss is printed.
+    wanted_ps = edge_ps - threshold_ps
+    low_ps, high_ps = min(delays.values()), max(delays.values())
+    dly_miss_ps = max(low_ps - wanted_ps, 0.0) + max(wanted_ps - high_ps, 0.0)
+    dly = int(round(trim_code(delays, min(max(wanted_ps, low_ps), high_ps))))
+    if dly_miss_ps > 0:
+        print(f"corner: the divided edge lies {dly_miss_ps:.1f} ps outside the trim, "
+              f"dly starts at {dly}", file=sys.stderr)
+
+    out.update(band=band, coarse=coarse, fine_lock=round(fine_real, 2), fine_start=start,
+               start_period_ps=settled["period_ps"], target_period_ps=target_ps,
+               vbp_settled_v=settled["vbp_v"], vbn_settled_v=settled["vbn_v"],
+               p0_to_div_ps=settled["p0_to_div_ps"], trim_lsb_ps=trim_lsb_ps,
+               threshold_ps=threshold_ps, lag_wanted_ps=lag_wanted_ps, lag_codes=lag,
+               lag_ps=lag_ps, lag_slope=lag_slope, lock_phase_deg=lock_phase_deg,
+               dly_predicted=dly, dly_miss_ps=dly_miss_ps, inj_to_div_ps=edge_ps,
+               pulse_width_ps=pulse["pulse_width_ps"], plate_v=plate_v)
+    for name in ("lag_slope", "lag_tau_ps"):
+        if name in phase_figures:
+            out[f"phase_{name}"] = phase_figures[name]
+    out.update(start_target_deg=lock_phase_deg - START_LATE_DEG,
+               src_to_inj_centre_ps=pulse["src_to_inj_centre_ps"],
+               vbp_lsb_v=vbp_lsb, vbn_lsb_v=vbn_lsb)
+    return out
+
+
+def closed_loop(corner, plan):
+    """The whole transistor loop from the planned codes, and its figures."""
+    out = {}
+    tstop = PROBE_NS + 2 * TREF * 1e9 + (STEPS + RECOVERY_CYCLES + 1) * TREF * 1e9 + MARGIN_NS
+    deck = fill_params(template("loop.sp"), {
+        "band": plan["band"], "coarse": plan["coarse"], "fine": plan["fine_start"],
+        "dly": plan["dly_predicted"], "lag": plan["lag_codes"], "trim": 16,
+        "steps": STEPS, "step": f"{STEP_PS}p", "tstop": f"{tstop:.3f}n", "tmax": LOOP_TMAX,
+        "tprobe": f"{PROBE_NS}n", "period": f"{plan['start_period_ps']:.3f}p",
+        "phase": f"{plan['start_target_deg'] / 360:.5f}",
+        "dinj": f"{plan['src_to_inj_centre_ps']:.2f}p"})
+    deck = deck.replace(".control", plate_state(plan["band"], plan["plate_v"], "xcore.xring")
+                        + ".control", 1)
+    figures, folder = corner.run("loop", deck, cosim=True, expect=(
+        "tfirst_ns", "tstep_ns", "vbp_first_v", "vbn_first_v", "ring_period_ps"))
+    waves = wv.read_wrdata(folder / "loop.txt", loopmeas.LOOP_NAMES)
+    lag = plan["lag_codes"]
+
+    # start
+    out.update(start_phase_deg=loopmeas.first_pulse_phase(waves, corner.vdd),
+               vbp_first_v=figures["vbp_first_v"], vbn_first_v=figures["vbn_first_v"])
+    for bias in ("vbp", "vbn"):
+        if plan[f"{bias}_lsb_v"] != 0:
+            out[f"{bias}_first_lsb"] = ((figures[f"{bias}_first_v"] - plan[f"{bias}_settled_v"])
+                                        / plan[f"{bias}_lsb_v"])
+
+    # lock window before the step, and the recovery after it
+    step_time = figures["tstep_ns"] * 1e-9
+    lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW,
+                                 stop=step_time - TREF / 4, lag=lag)
+    out.update(lock)
+
+    # Offset and jitter are figures of a locked loop, so an unlocked run prints them
+    # under other names and the rows that read them get no value.
+    if not lock["locked"]:
+        out["offset_unlocked_ps"] = out.pop("static_phase_error_ps")
+        out["dj_pp_unlocked_ps"] = out.pop("dj_pp_ps")
+    rows = loopmeas.step_recovery(waves, corner.vdd, TREF, step_time, RECOVERY_CYCLES,
+                                  GATE * WINDOW)
+    loopmeas.write_step_csv(corner.folder / "loop_step.csv", rows)
+    out["step_first_out0_ps"] = rows[0]["out0_ps"]
+    out["step_last_out0_ps"] = rows[-1]["out0_ps"]
+
+    return out
+
+
+INTEGER_PLAN = ("band", "coarse", "fine_start", "lag_codes", "dly_predicted")
+NEEDED_PLAN = (*INTEGER_PLAN, "plate_v")
+
+
+def read_plan(path, changes=()):
+    """A plan written by an earlier run, with NAME=VALUE changes applied."""
+    figures = parse_figures(Path(path).read_text())
+    for change in changes:
+        name, _, value = change.partition("=")
+        if name not in figures:
+            raise BenchError(f"the plan has no {name!r}")
+        figures[name] = float(value)
+    missing = [name for name in NEEDED_PLAN if name not in figures]
+    if missing:
+        raise BenchError(f"the plan lacks {', '.join(missing)}")
+    for name in INTEGER_PLAN:
+        figures[name] = int(round(figures[name]))
+    return figures
+
+
+def cpu_figures(corner):
+    figures = {f"cpu_{group}_s": corner.cpu.get(group, 0.0)
+               for group in ("codes", "phase", "pulsegen", "bbpd", "loop")}
+    figures["cpu_s"] = sum(corner.cpu.values())
+    return figures
+
+
+def run_loop(args, corner):
+    # A hand run may start from the plan of an earlier run, to repeat the closed deck only.
+    if args.plan:
+        figures = read_plan(args.plan, args.set or ())
+    else:
+        figures = prepare(corner)
+    (corner.folder / "plan.txt").write_text(
+        "".join(f"{name} = {_format(value)}\n" for name, value in figures.items()))
+    figures.update(closed_loop(corner, figures))
+    figures.update(cpu_figures(corner))
+    return figures
+
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nemil.corner",
+                                     description="Block decks and the closed loop at one corner.")
+    parser.add_argument("--loop", action="store_true", help="run the closed transistor loop")
+    parser.add_argument("--corner", choices=sorted(HAND_CORNERS),
+                        help="corner of a hand run outside the sign-off tool")
+    parser.add_argument("--dir", help="run folder of a hand run")
+    parser.add_argument("--plan", help="plan.txt of an earlier hand run, skipping the block decks")
+    parser.add_argument("--set", action="append", metavar="NAME=VALUE",
+                        help="change one entry of the plan given by --plan")
+    args = parser.parse_args(argv)
+    if args.set and not args.plan:
+        parser.error("--set needs --plan")
+    if args.plan and os.environ.get("SIGNOFF_HEADER"):
+        parser.error("--plan is for hand runs only")
+    if not args.loop:
+        parser.error("nothing to run: give --loop")
+    corner = None
+    try:
+        corner = corner_from_environment(args)
+        figures = run_loop(args, corner)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"corner: {error}", file=sys.stderr)
+        # The cost so far still goes to the log, for the CPU table.
+        if corner is not None:
+            for name, value in cpu_figures(corner).items():
+                print(f"{name} = {_format(value)}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

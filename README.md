@@ -2,7 +2,7 @@
 
 NEMIL is an injection-locked clock multiplier for the clock and strobe timing of an LPDDR-class DRAM interface, in IHP SG13G2 1.2 V CMOS (1.14 to 1.26 V, -40 to 125 °C). It multiplies a 50 to 75 MHz reference by eight and gives eight phases at 45° between 400 and 600 MHz to the DQS and DQ paths.
 
-A four-stage pseudo-differential ring is pulled into phase with the reference once per reference cycle by a short pulse through one NMOS switch on node p0. Between pulses the ring runs free, so a digital loop keeps its own frequency at eight times the reference. Once every gating period the pulse is left out, and a bang-bang detector tells whether the divided ring edge arrived early or late after a whole free-running reference cycle. The same detector also samples injected cycles, and a second loop trims a delay in the detector's reference path until those samples sit at its threshold. The gated sample then differs from the injected one only by the drift of eight free periods, so the frequency loop settles at zero drift whatever the fixed delays of the pulse generator, divider and detector are. This shared-detector pair of loops is what sets NEMIL apart.
+A four-stage pseudo-differential ring is pulled into phase with the reference once per reference cycle by a short pulse through one NMOS switch on node p0. Between pulses the ring runs free, so a digital loop keeps its own frequency at eight times the reference. Once every gating period the pulse is left out, and a bang-bang detector tells whether the divided ring edge arrived early or late after a whole free-running reference cycle. The same detector also samples injected cycles, and a second loop trims a delay in the detector's reference path until those samples sit at its threshold. The gated sample then differs from the injected one only by the drift of eight free periods, whatever the fixed delays of the pulse generator, divider and detector are. In gated cycles the controller presents the trim a set lag later (`LAG`, at most 5 ps), so the frequency loop settles with the ring slow by that lag and every pulse advances p0's falling edge by it. This keeps the lock point on the steep side of the phase response, because a single pull-down switch has no restoring force while p0 is already low. This shared-detector pair of loops is what sets NEMIL apart.
 
 ## Block diagram
 
@@ -25,42 +25,54 @@ A four-stage pseudo-differential ring is pulled into phase with the reference on
 | `outbuf` | `cells/outbuf.spice` | Inverting output buffer with a 5-bit split-leg duty trim, eight instances |
 | `dccdet` | `cells/dccdet.spice` | Two rppd and cap_cmim sections on out0 and out4, summed and compared with an rppd half supply by a chopped StrongARM |
 | `nemil_core` | `cells/nemil_core.spice` | The blocks joined (included by the benches, never listed as a cell) |
-| `nemil_ctrl` | `rtl/*.sv` | Gating, frequency-tracking integrator with its acquisition gear, alignment integrator and the smallest start-up sequencer |
+| `nemil_ctrl` | `rtl/*.sv` | Gating, set lag on gated edges, frequency-tracking integrator with its acquisition gear (a gated sample counts only where it disagrees with the injected one before it), alignment integrator and the smallest start-up sequencer |
 
 Output k is the inverted ring node that falls at k × 45°, so out0 rises on the injected edge of p0.
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop figures come from hand runs of `benches/loop.sp` at each corner (`benches/handrun.sh`, the same deck that the sign-off tool runs), and they are taken while the loop is not locked. The transistor loop does not lock yet (see `doc/bringup.md` and `signoff/pending`). At tt it aligns and both integrators act but have not settled by the end of the run, and at slow and fast the delay trim runs to its rail, so these figures describe unsettled or failing runs.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop figures at tt come from `signoff sim signoff/nemil.toml loop --corner tt`, and those at slow and fast from hand runs of the same command bench (`python3 -m nemil.corner --loop --corner slow`). The transistor loop does not lock yet at any corner (see `doc/notes/loop.md` and `signoff/pending`), so the loop bench prints no static phase error or jitter figure, and the offset and jitter in the table describe loops that are still moving (tt, fast) or held at a rail (slow).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Closed loop locked (last four gating periods) | 0 | 0 | 0 | 1 | `loop` bench, all seven blocks as transistors, controller RTL in d_cosim |
-| Static phase error at the detector inputs (ps) | 9.2 | 815 | 401 | at most 25 | `loop` bench |
-| Deterministic period jitter p-p over a gating period (ps) | 29 | 111 | 50 | at most 12 | `loop` bench, noiseless transient |
-| Reference to out0 latency (ps) | 507 | 153 | 1497 | reported | `loop` bench |
-| Core power at 600 MHz, loop not locked (mW) | 2.36 | 2.09 | 2.80 | at most 12 at tt | `loop` bench, analog core supply only |
-| Loop bench CPU time (s) | 1845 | 1482 | 1610 | | ngspice analysis time, one thread |
-| Lowest ring frequency, any band (MHz) | 289.0 | 236.3 | 371.6 | at most 400 | `ring` bench |
-| Highest ring frequency, any band (MHz) | 915.0 | 776.3 | 1089.7 | at least 600 | `ring` bench |
-| Least overlap of adjacent bands (%) | 46.0 | 35.0 | 52.1 | at least 10 | `ring` bench |
-| Coarse LSB / fine LSB at 600 MHz (%) | 0.427 / 0.0132 | 0.353 / 0.0109 | 0.421 / 0.0132 | plan 0.48 / 0.015 | `ring` bench |
-| 600 MHz code (band, coarse, fine) | 2, 37, 53 | 1, 42, 53 | 4, 40, 57 | | `ring` bench |
-| Ring and idac power at 600 MHz (mW) | 0.96 | 0.81 | 1.23 | | `ring` bench |
-| Stable zeros of the phase response a cycle | 1 | | | 1 | `ring_phase` deck, 32 single pulses |
-| Tap edge shift minus p0 shift, worst (ps) | 0.125 | | | | `ring_phase` deck |
-| Injection pull range per cycle (%) | +1.06 / -1.56 | | | plan at least 1 | `ring_phase` deck |
-| Injection pulse width (ps) | 127.5 | 135.5 | 99.2 | plan 80 to 150 | `pulsegen` bench |
-| Delay trim LSB / range (ps) | 1.07 / 272 | 1.33 / 339 | 0.82 / 210 | plan at most 1.5 / at least 200 | `pulsegen` bench |
+| Closed loop locked (four gating periods before the step) | 0 | 0 | 0 | 1 | `loop` bench, all seven blocks as transistors, controller RTL in d_cosim |
+| Mean divided-edge offset at the detector, unlocked (ps) | 18.4 | 2.5 | 9.6 | at most 25 in lock | `loop` bench |
+| Period jitter p-p over a gating period, unlocked (ps) | 15.8 | 11.6 | 18.5 | at most 12 in lock | `loop` bench, noiseless transient |
+| Reference to out0 latency (ps) | 653 | 927 | 453 | reported | `loop` bench |
+| Core power at 600 MHz, loop not locked (mW) | 2.51 | 2.16 | 3.03 | at most 12 at tt | `loop` bench, analog core supply only |
+| vbp, vbn at the first pulse against settled (fine LSB) | -0.7, -1.7 | -1.2, -3.0 | -0.1, -0.2 | within 1 | `loop` bench |
+| Loop bench CPU time, preparation and closed deck (s) | 497 + 1342 | 417 + 1300 | 419 + 1399 | 1800 | one thread |
+| Lowest ring frequency, any band (MHz) | 271.1 | 221.8 | 348.0 | at most 400 | `ring` bench |
+| Highest ring frequency, any band (MHz) | 811.2 | 691.0 | 962.3 | at least 600 | `ring` bench |
+| Least overlap of adjacent bands (%) | 52.4 | 42.4 | 58.0 | at least 10 | `ring` bench |
+| Ring start from its operating point and both latched states, worst (ns) | 4.68 | 6.23 | 5.10 | at most 10 (own row) | `ring` bench |
+| Bias start from the supply ramp to within one fine LSB (ns) | 66.5 | 78.4 | 56.3 | at most 100 (own row) | `idac` bench |
+| Coarse LSB / fine LSB at 600 MHz (%) | 0.471 / 0.0144 | 0.450 / 0.0134 | 0.431 / 0.0142 | plan 0.48 / 0.015 | `ring` bench |
+| 600 MHz code (band, coarse, fine) | 1, 28, 57 | 0, 24, 57 | 3, 37, 79 | | `ring` bench |
+| Ring supply current at 600 MHz (uA) | 554 | 458 | 710 | | `ring` bench |
+| Stable zeros of the phase response a cycle | 1 | 2 | 1 | 1 | `ring_phase` deck by hand at each corner |
+| Tap edge shift minus p0 shift, worst over the cycle (ps) | 1.48 | 2.10 | 0.76 | | `ring_phase` deck by hand |
+| Largest advance of one pulse (ps) | 108.9 | 43.9 | 163.8 | | `ring_phase` deck by hand |
+| Lag at a phase-response slope of 0.12 ps per ps (ps) | 3.79 | 4.63 | 3.32 | at most 5 | `ring_phase` deck by hand |
+| Injection lock range over eight cycles (%) | +0.82 / -1.68 | +0.33 / -1.05 | +1.23 / -1.63 | plan at least 1 | `ring_phase` deck by hand |
+| Injection pulse width (ps) | 115.9 | 139.3 | 89.9 | 80 to 150 | `pulsegen` bench |
+| Delay trim LSB / range (ps) | 1.070 / 273 | 1.341 / 342 | 0.826 / 211 | plan at most 1.5 / at least 200 | `pulsegen` bench |
 | Divider clock to `div` (ps) | 214 | 301 | 156 | | `div8` bench |
 | Detector threshold / dead zone (ps) | -8.0 / 0 | -13.3 / 0 | -3.5 / 0 | | `bbpd` bench |
 | Buffer duty at trim 16 / trim LSB (%) | 49.67 / 0.40 | 51.04 / 0.61 | 49.87 / 0.28 | | `outbuf` bench, 600 MHz |
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 4.2 | | `make devcost`, 25-stage ring |
 
-The block figures other than the ring's come from hand runs of each block's bench at the three corners, recorded with their CPU times in `doc/notes/`. The pulse generator's figures were taken with three fixed delay stages, before the two that now move `ref_pd` later. The pulse and the trim are unaffected, and at tt the five-stage version puts code 0, 128 and 255 at 542, 682 and 814 ps after the pulse (hand run of `benches/pulsegen.sp`). Stretch rows and the rows of parts not built yet are in `signoff/pending`.
+The block figures other than the ring's come from hand runs of each block's bench at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
-Lock on the closed-loop bench is defined from its last four gating periods (32 reference cycles): the fine code and the delay code each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean divided-edge to `ref_pd` offset at the detector inputs is at most 25 ps with every edge pair within a sixteenth of the reference period. `nemil/loopmeas.py` holds the same definition.
+Lock on the closed-loop bench is judged over the four gating periods (32 reference cycles) before the 50 ps reference step. The loop counts as locked when `fine` and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. `nemil/loopmeas.py` holds the same definition.
+
+The phase spacing of the eight outputs comes from the `phases` bench, eight fixed-seed mismatch samples a corner, each injection-locked at its own code with a 5 ps lag.
+
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.93 | 4.45 | 4.05 | at most 4 | `phases` bench, 8 samples at tt and fast, 7 at slow (hand runs and `signoff sim`) |
+| CPU time of one sample (s) | 237 to 334 | 285 to 432 | 336 to 400 | | one thread |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 

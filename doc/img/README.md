@@ -4,5 +4,5 @@ Generated files, kept small. Each names the run that made it.
 
 | File | Generator | Run |
 |---|---|---|
-| `ring_tuning_tt.png` | `python3 -m nemil.ringplot` on the ring bench's `ring_tuning.csv` (`make ring`) | ring bench at tt in the sign-off run of the first loop, schematic with wire estimates |
-| `loop_tt.png` | `python3 -m nemil.loopplot` on the loop bench's `loop.txt` (`make loop`) | hand run of the closed-loop bench at tt (`benches/handrun.sh`, the deck the sign-off tool runs), schematic with wire estimates. The loop does not lock in this run. |
+| `ring_tuning_tt.png` | `python3 -m nemil.ringplot` on the ring bench's `ring_tuning.csv` (`make ring`) | `signoff sim signoff/nemil.toml ring --corner tt` with the half-size keepers and real loads, schematic with wire estimates |
+| `loop_tt.png` | `python3 -m nemil.loopplot` on the loop bench's `loop/loop.txt` (`make loop`) | `signoff sim signoff/nemil.toml loop --corner tt`, 40 reference cycles before the step, schematic with wire estimates. The loop does not lock in this run. |

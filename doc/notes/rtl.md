@@ -62,7 +62,11 @@ Before the falling-edge register, `dly` changed about 83 ps after the rising edg
 
 `gate` counts reference cycles from 0 to G - 1 and drops `inj_en` for the last cycle of each period. G is 4 in acquisition and 8 in tracking, and a new G is taken only when a period wraps, so the period in progress at the gear change still runs with G = 4. Before `run`, `inj_en` stays high.
 
-`track` starts only after `aligned` (the first reversal of the injected sign). It holds an accumulator of 7 + `TRACK_FRAC_BITS` bits whose integer part is `fine`. In acquisition every gated sample moves `fine` by `ACQUIRE_STEP` LSB (early lowers it, late raises it), and each reversal of the gated sign halves the step, so with the default it runs 2 LSB, then 1 LSB. The reversal after the 1 LSB steps raises `tracking`. One fine LSB is about 1.76 ps of drift a reference cycle at 75 MHz, and the lag is about 4 to 5 ps, so the 2 LSB first step cannot turn a slow ring into a fast one, which a 4 LSB step could. In tracking every gated sample moves the accumulator by 1, 1, 2, then 4 fractional LSB along a run of equal signs, and a reversal drops it back to 1. The fraction starts at one half, so the first tracking steps move `fine` equally soon in either direction. Both ends saturate (0 and 127), and the rail handover to `coarse` comes later.
+`track` starts only after `aligned` (the first reversal of the injected sign). It holds an accumulator of 7 + `TRACK_FRAC_BITS` bits whose integer part is `fine`.
+
+A gated sample counts only when it disagrees with the `injected_last` sample just before it. The two samples share the alignment error e of the injected edge, and the gated one adds the drift against the lag, d. The injected sign is that of e and the gated sign that of e + d, so when they differ e and e + d lie on either side of zero and the gated sign is the sign of d. When they agree, the gated sign may say no more than the sign of e, and `fine` holds. For example, with the injected edge 10 ps late and the ring 2 ps a cycle fast of the lag, both samples read late, and counting the gated one would raise `fine` and make the ring faster still. The rule leaves a dead zone as wide as the alignment dither (one or two trim LSB), inside which `fine` stays put. We added it because the first transistor loop tracked on samples taken while the injected edge was 10 to 20 ps off, and `fine` walked away from its lock code (see the notes on the closed loop on transistors).
+
+In acquisition every counted sample moves `fine` by `ACQUIRE_STEP` LSB (early lowers it, late raises it), and each reversal of the counted sign halves the step, so with the default it runs 2 LSB, then 1 LSB. A gated sample that is held also halves the step, since it puts the drift inside the alignment error. The reversal or held sample after the 1 LSB steps raises `tracking`. One fine LSB is about 1.76 ps of drift a reference cycle at 75 MHz, and the lag is about 4 to 5 ps, so the 2 LSB first step cannot turn a slow ring into a fast one, which a 4 LSB step could. In tracking every counted sample moves the accumulator by 1, 1, 2, then 4 fractional LSB along a run of equal signs, and a reversal drops it back to 1. The fraction starts at one half, so the first tracking steps move `fine` equally soon in either direction. Both ends saturate (0 and 127), and the rail handover to `coarse` comes later.
 
 `align` moves `dly_q` on an injected sample, down when early (the reference path was late) and up when late, by 1, 1, 2, then 4 LSB along a run of equal signs, saturating at 0 and 255. In acquisition it uses every injected sample. In tracking it uses only `injected_last`, because after a gated cycle the ring recovers over several injected ones and only the last of them differs from the gated sample by exactly one free-running period. Sampling the first injected cycle after the gate would settle the drift at several times the lag.
 
@@ -82,7 +86,7 @@ Edge 1 is the first rising edge of `ref_clk` after `rst_n` is released. With the
 | G = 8 from | wrap at 27 | 363 |
 | Gated edges with G = 8, at the earliest | 35, 43, 51, 59, 67 | 470 to 897 |
 
-The earliest `tracking` needs `aligned` by edge 14 (the samples of edges 12 and 13 of opposite sign) and a reversal of the gated sign at each of its first chances. `tb_loops` checks these edges with a detector that alternates its sign. A closed-loop run of about 67 reference cycles therefore holds at most five gated samples with G = 8, and its last four gating periods (edges 36 to 67) start just after the earliest possible tracking.
+The earliest `tracking` needs `aligned` by edge 14 (the samples of edges 12 and 13 of opposite sign) and a reversal of the gated sign at each of its first chances. `tb_loops` checks these edges with a detector whose injected samples alternate and whose gated sample is always the opposite of the injected one before it, so every gated sample counts. A closed-loop run of about 67 reference cycles therefore holds at most five gated samples with G = 8, and its last four gating periods (edges 36 to 67) start just after the earliest possible tracking.
 
 ## d_cosim hookup
 
@@ -96,7 +100,7 @@ The earliest `tracking` needs `aligned` by edge 14 (the samples of edges 12 and 
 
 The bit is inverted before its bridge, so the kit inverter drives the true value. In the demo the total delay from `ref_clk` at half supply to `inj_en` at half supply is 83 ps.
 
-`benches/loop.sp` ties the four lag inputs low on its `xctrl` line. The closed-loop bench that replaces it sets them.
+`benches/loop.sp` drives the four lag inputs from straps set by its `lag` parameter, which the closed-loop bench fills in from the phase response of the corner.
 
 The compiled model is `build/rtl/nemil_ctrl.vvp`, made by `make -f mk/rtl.mk rtl`. Its path is the first entry of `sim_args` in the `.model ctrl_logic` line near the top of the include, and that line is the only place to change it. libvvp opens the path as given, so an absolute path works and a relative one is taken from ngspice's working directory (the run folder, not the deck's folder). Because the sign-off tool runs each deck in its own folder, the include names `$ROOT/build/rtl/nemil_ctrl.vvp`. The sign-off tool replaces `$ROOT` by the project's root when it reads the deck and its includes. ngspice itself does not expand it, so a hand run needs a copy with the path filled in, which `make -f mk/rtl.mk rtl-demo` makes with sed in `/tmp/nemil_run_rtl` (or `RTL_RUN`) before it runs the demo there.
 
@@ -130,7 +134,8 @@ Note that ngspice lowercases the quoted `sim_args` string, so the path to the pr
 - on every rising edge `dly` reads the alignment integrator plus `LAG` (saturating at 255) if the edge is gated and the integrator alone otherwise, so the lag sits on exactly the gated edge and is gone on the next
 - in tracking the gated trim is the trim of the edge before it plus `LAG`, and every alignment update acts on the trim that made its sample
 - with `LAG` = 0 no gated edge sees a different trim
-- only gated samples move `fine`, the first acquisition step is 2 LSB, each reversal halves it, and tracking steps are at most 2 LSB (four fractional LSB) in the right direction
+- only gated samples move `fine`, and only those whose sign differs from the injected sample just before them
+- the first acquisition step is 2 LSB, each reversal or held gated sample halves it, and tracking steps are at most 2 LSB (four fractional LSB) in the right direction
 - every counted injected sample moves the alignment integrator by its run-length step in the right direction, in tracking only the `injected_last` sample counts, and no other sample moves it
 - `inj_en` is low for one cycle in exactly G, G changes only at a period boundary, `arm` lasts 2 cycles, `run` rises after edge 11 and the first gated edge is edge 15
 
@@ -143,17 +148,19 @@ Over the last 400 cycles of each case both codes must stay within 2 LSB of the c
 | Both near | 0 | 70, 70.5, 71 | 90, 91.2, 91 | within 1 |
 | dly error against fine | 0 | 40, 80.2, 80 | 200, 140.5, 141 | within 1 |
 | fine above its range | 0 | 120, 150, 127 | 30, 20.4, not checked | fine held at 127, stays in acquisition |
-| fine below its range | 0 | 8, -6, 0 | 30, 50.4, not checked | fine held at 0, either gear |
+| fine below its range | 0 | 8, -6, 0 | 30, 50.4, not checked | fine held at 0, either gear (tracking with the counting rule) |
 | dly above its range | 0 | 60, 61.3, not checked | 240, 270, 255 | dly held at 255 |
-| Ring slow, dly short | 4 | 40, 80.4, 77 | 100, 140.3, 143 | within 2 |
+| Ring slow, dly short | 4 | 40, 80.4, 77 | 100, 140.3, 143 | within 1 |
 | Ring fast, dly long | 4 | 100, 62.7, 60 | 200, 60.6, 63 | within 1 |
-| Both near | 4 | 70, 70.5, 68 | 90, 91.2, 94 | within 2 |
+| Both near | 4 | 70, 70.5, 68 | 90, 91.2, 94 | within 1 |
 | dly error against fine | 5 | 40, 80.2, 76 | 200, 140.5, 144 | within 1 |
 | Both near, largest lag | 15 | 70, 80.5, 69 | 90, 91.2, 101 | within 1 |
 | dly above its range, largest lag | 15 | 60, 61.3, not checked | 248, 270, 255 | dly held at 255, every gated edge saturated at 255 |
 | Timeline, detector alternating | 4 | 64 | 128 | tracking after edge 24, first G = 8 gated edge 35 |
 
-Both testbenches print 0. Each new check was shown to fire on a mutated copy of the RTL: the trim register on the rising edge, the old combinational `dly`, no saturation, the lag on every edge, on no edge and on injected edges only, a 4 LSB first step, 8 pull-in cycles, alignment on every injected sample in tracking, and a presented trim taken from `dly_q` before `run`. The checks carried over from before were shown to fire in the same way on mutations of the align sign, the gated and `injected_last` strobes, the acquisition step, saturation, the G switch, the arm length, the capture edge and a flop without reset.
+With the counting rule every checked code stays within 1 LSB of its goal over the last 400 cycles, where three of the lag cases reached 2 before. How many gated samples are held depends on the case. In "lag 4, ring slow" 367 were held and 21 counted, in "lag 4, ring fast" 23 were held and 370 counted.
+
+Both testbenches print 0. Each new check was shown to fire on a mutated copy of the RTL: the trim register on the rising edge, the old combinational `dly`, no saturation, the lag on every edge, on no edge and on injected edges only, a 4 LSB first step, 8 pull-in cycles, alignment on every injected sample in tracking, a presented trim taken from `dly_q` before `run`, and a `track` that counts every gated sample. The checks carried over from before were shown to fire in the same way on mutations of the align sign, the gated and `injected_last` strobes, the acquisition step, saturation, the G switch, the arm length, the capture edge and a flop without reset.
 
 ## Problems met
 
@@ -170,5 +177,5 @@ Both testbenches print 0. Each new check was shown to fire on a mutated copy of 
 
 - In acquisition the alignment loop acts one update late (see the pairing table), and the gated sample is taken one alignment step away from the last injected one. The plan has `dly` swept again before tracking, which is not written yet.
 - In acquisition, `align` also uses the injected sample right after a gated edge, which still carries part of the free-running drift when injection is weak. This biases `dly` while the frequency error is large. Tracking removes the bias, but the model should show whether acquisition ends with `dly` far enough off to matter.
-- The closed-loop bench's last four gating periods with G = 8 fit a 67-cycle run only if tracking starts at its earliest edge (see the timeline).
+- The closed-loop bench runs 40 reference cycles before its phase step to stay within 30 CPU minutes a corner, so its four-period window (edges 9 to 40) opens before the loops start and holds G = 4 periods for the most part (see the timeline). It can show lock only if the presets are already within the codes' 2 LSB span.
 - The sign-off bench entry for the logic and the cocotb bench against the model are not written yet.
