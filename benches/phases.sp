@@ -505,16 +505,21 @@ if oscillating = 1
   * A pulse far from p0's fall means the ring locked on the rising edge. A
   * pulse that still moves by degrees a cycle means a ring that runs fast of
   * the reference and slides through the flat stretch, which the bottom plate
-  * drift caused before the search ran warm.
+  * drift caused before the search ran warm. A fine search that ended off the
+  * reference's eighth leaves the ring at another frequency, and the pulse then
+  * lands near p0's fall only by chance.
+  let f_target_mhz = 8e-6/tref
   let locked = 0
   if abs(pulse_position_deg) < 90
     if abs(pulse_step_deg) < 1.5
-      let locked = 1
+      if abs(f_locked_mhz - f_target_mhz) < 0.5
+        let locked = 1
+      end
     end
   end
   echo "locked = $&locked"
   if locked = 0
-    echo "phases: the pulse sits $&pulse_position_deg degrees from p0's fall and moves $&pulse_step_deg degrees a cycle, so no spacing is given"
+    echo "phases: the pulse sits $&pulse_position_deg degrees from p0's fall and moves $&pulse_step_deg degrees a cycle, the ring runs at $&f_locked_mhz MHz and the search ended at band $&band coarse $&coarse fine $&fine with a lag of $&lag_ps ps, so no spacing is given"
   else
     echo "spacing_error_deg = $&error_out"
     echo "spacing_error_cycle_deg = $&cycle_error_out"

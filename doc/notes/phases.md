@@ -44,9 +44,24 @@ The run prints no spacing when `locked` is 0, or when the ring does not oscillat
 
 ## Results
 
-All figures come from the schematic with the `cw_*` wire estimates, bench `phases`, lag 5 ps, duty trim 16, eight fixed-seed mismatch samples a corner. CPU is one thread, measured with six to eight other transient runs on the same eight cores, and covers the whole run of one sample.
+All figures come from the schematic with the `cw_*` wire estimates, bench `phases`, lag 5 ps, duty trim 16, eight fixed-seed mismatch samples a corner. CPU is one thread and covers the whole run of one sample.
 
-The row asks for at most 4° at every corner. It is met at tt, where the worst sample gives 3.93°, and missed at slow, where samples 1, 3 and 6 give 4.45°, 4.17° and 4.06°. At fast, sample 3 gives 4.05°, just over the limit, and the other samples 1.9 to 3.5°.
+The sign-off run in CI on a clean clone, with the final cells, gave the figures below (`spacing_error_deg`, then the ring's own `ring_spacing_error_deg`, and the CPU time of the sample, with 8 to 9 runs sharing 8 cores).
+
+| Sample | tt | slow | fast |
+|---|---|---|---|
+| 1 | 4.22 / 2.62, 445 s | 4.47 / 2.66, 462 s | 3.48 / 2.14, 519 s |
+| 2 | 2.38 / 0.97, 443 s | 2.85 / 0.94, 508 s | 2.07 / 1.02, 449 s |
+| 3 | 4.40 / 3.03, 365 s | 4.17 / 2.90, 477 s | 4.05 / 2.83, 435 s |
+| 4 | 2.65 / 1.48, 451 s | no valid figure, 476 s | 1.99 / 1.21, 437 s |
+| 5 | 2.36 / 1.03, 382 s | 2.88 / 1.02, 470 s | 1.92 / 1.07, 424 s |
+| 6 | 3.19 / 1.20, 447 s | 4.06 / 1.03, 364 s | 2.50 / 1.12, 447 s |
+| 7 | 2.67 / 1.97, 475 s | 2.31 / 1.34, 403 s | 2.48 / 1.94, 442 s |
+| 8 | 2.92 / 2.31, 472 s | 3.14 / 2.04, 387 s | 2.36 / 2.16, 420 s |
+
+The row asks for at most 4° at every corner, and it is missed at all three: 4.40° at tt (sample 3), 4.47° at slow (sample 1) and 4.05° at fast (sample 3). At slow sample 4 the crude search saw no oscillation at band 4, coarse 55 and at band 0, coarse 23 within its 16 ns runs, so the secant ran to coarse 52 and the ring locked nowhere near 600 MHz (665.7 MHz, a lag of 196 ps). That run printed 8.19°, which is not a spacing of the locked ring. The bench now requires the locked frequency within 0.5 MHz of eight times the reference before it prints a spacing, so such a run gives no figure. A hand run of the same sample with that check printed `locked = 0` and no spacing. Why the ring gave no three periods in 16 ns at those two codes in this sample has not been traced.
+
+The earlier runs below were made while the cells still changed, and they are kept for the pull-in and lag figures.
 
 tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`):
 
@@ -92,7 +107,7 @@ Most of the error at slow comes from the output buffers. Summing output minus ri
 
 The pulse sits 33 to 39° after p0's fall at tt, 38 to 41° at slow and 32 to 35° at fast. At slow it still moved by 0.1 to 0.8° a cycle in the window, and `f_locked_mhz` read 600.08 to 600.16, so those runs end before the pull-in has finished. An earlier run of slow sample 1, with a shorter warm-up and an earlier idac, locked at a lag of 5.1 ps with the pulse moving 0.44° a cycle and gave 4.47° against 4.45°, so the spacing depends little on how far the pull-in has gone.
 
-The CPU of one sample was 237 to 334 s at tt, 285 to 432 s at slow and 336 to 400 s at fast, so the bench's time limit is 25 minutes. In CI the 24 runs come to about 130 CPU minutes. On eight cores with nothing else running that is three rounds of about seven minutes, roughly 20 minutes here and 40 minutes on a machine twice as slow.
+The CPU of one sample was 237 to 334 s at tt, 285 to 432 s at slow and 336 to 400 s at fast in the earlier runs, and up to 519 s in the CI run, so the bench's time limit is 30 minutes. In CI the 24 runs come to about 130 CPU minutes. On eight cores with nothing else running that is three rounds of about seven minutes, roughly 20 minutes here and 40 minutes on a machine twice as slow.
 
 ## Design failures met
 
