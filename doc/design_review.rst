@@ -88,7 +88,7 @@ finding whose part is not built yet says so, and its part stands in ``signoff/pe
        two-run scheme past 30 minutes a corner, faults on short benches only.
      - ``.ci/run`` prints the measured cost of one transistor evaluation (about 4 us
        here) and the CPU time of each bench at each corner. The transistor loop now takes
-       1717 to 1873 s a corner with its preparation, so the two-run scheme is pending
+       1830 to 2031 s a corner with its preparation in CI, so the two-run scheme is pending
        (R14).
    * - m1
      - A 6-bit delay trim cannot hold a 3.5 ps LSB and a 200 ps range at every corner.
@@ -233,7 +233,7 @@ code. The findings and their fixes follow.
        command bench, with fine 2 LSB slow and the ring about 20 degrees late, and runs
        about 0.9 us including a 50 ps reference step.
      - ``loop`` bench: preparation about 420 to 500 s and closed deck 1300 to 1400 s a
-       corner, 1839 s at tt, still over 30 CPU minutes at tt and fast, so the two-run
+       corner, 2031 s at tt in CI, over 30 CPU minutes at every corner, so the two-run
        scheme is pending (``loop_two_run``). The CPU table in the CI log.
    * - R15
      - Lock from reset at tt and 75 MHz. The coarse search leaves about 0.6 %, so fine
@@ -278,8 +278,9 @@ code. The findings and their fixes follow.
      - Every run is bounded by its simulated length, and every bench's ``minutes`` is at
        least three times its measured CPU time.
      - Each bench's ``minutes`` in ``signoff/nemil.toml`` is at least three times its
-       worst CPU time measured here (``loop`` 100 against 1873 s, ``ring`` 65 against
-       1241 s, ``phases`` 25 against 432 s a sample, ``idac`` 35 against 529 s), and the
+       worst CPU time measured here (``loop`` 105 against 2031 s, ``ring`` 80 against
+       1517 s, ``phases`` 30 against 519 s a sample, ``idac`` 35 against 580 s, all from the
+       CI run on 8 cores), and the
        CPU table in the CI log sits beside them.
    * - m4
      - The ring bench loaded every node with an assumed buffer input, and the loop ran

@@ -31,17 +31,17 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop figures at tt come from `signoff sim signoff/nemil.toml loop --corner tt`, and those at slow and fast from hand runs of the same command bench (`python3 -m nemil.corner --loop --corner slow`). The transistor loop does not lock yet at any corner (see `doc/notes/loop.md` and `signoff/pending`), so the loop bench prints no static phase error or jitter figure, and the offset and jitter in the table describe loops that are still moving (tt, fast) or held at a rail (slow).
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop and phase-spacing figures come from the sign-off run in CI on a clean clone (`.ci/run`, `signoff run signoff/nemil.toml`). The transistor loop does not lock yet at any corner (see `doc/notes/loop.md` and `signoff/pending`), so the loop bench prints no static phase error or jitter figure, and the offset and jitter in the table describe loops that are still moving (tt, fast) or held at a rail (slow).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Closed loop locked (four gating periods before the step) | 0 | 0 | 0 | 1 | `loop` bench, all seven blocks as transistors, controller RTL in d_cosim |
-| Mean divided-edge offset at the detector, unlocked (ps) | 18.4 | 2.5 | 9.6 | at most 25 in lock | `loop` bench |
-| Period jitter p-p over a gating period, unlocked (ps) | 15.8 | 11.6 | 18.5 | at most 12 in lock | `loop` bench, noiseless transient |
-| Reference to out0 latency (ps) | 653 | 927 | 453 | reported | `loop` bench |
+| Mean divided-edge offset at the detector, unlocked (ps) | 18.4 | 3.9 | 13.8 | at most 25 in lock | `loop` bench |
+| Period jitter p-p over a gating period, unlocked (ps) | 15.8 | 11.5 | 19.7 | at most 12 in lock | `loop` bench, noiseless transient |
+| Reference to out0 latency (ps) | 655 | 926 | 457 | reported | `loop` bench |
 | Core power at 600 MHz, loop not locked (mW) | 2.51 | 2.16 | 3.03 | at most 12 at tt | `loop` bench, analog core supply only |
 | vbp, vbn at the first pulse against settled (fine LSB) | -0.7, -1.7 | -1.2, -3.0 | -0.1, -0.2 | within 1 | `loop` bench |
-| Loop bench CPU time, preparation and closed deck (s) | 497 + 1342 | 417 + 1300 | 419 + 1399 | 1800 | one thread |
+| Loop bench CPU time, preparation and closed deck (s) | 535 + 1496 | 495 + 1335 | 480 + 1493 | 1800 | one thread, 8 to 9 runs on 8 cores |
 | Lowest ring frequency, any band (MHz) | 271.1 | 221.8 | 348.0 | at most 400 | `ring` bench |
 | Highest ring frequency, any band (MHz) | 811.2 | 691.0 | 962.3 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 52.4 | 42.4 | 58.0 | at least 10 | `ring` bench |
@@ -71,8 +71,8 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.93 | 4.45 | 4.05 | at most 4 | `phases` bench, 8 samples at tt and fast, 7 at slow (hand runs and `signoff sim`) |
-| CPU time of one sample (s) | 237 to 334 | 285 to 432 | 336 to 400 | | one thread |
+| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 4.40 | 4.47 | 4.05 | at most 4 | `phases` bench, 8 samples at tt and fast, 7 valid at slow |
+| CPU time of one sample (s) | 365 to 475 | 364 to 508 | 420 to 519 | | one thread, 8 to 9 runs on 8 cores |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 

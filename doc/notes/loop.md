@@ -64,7 +64,7 @@ At tt the alignment loop first raised `dly` from 35 to 63, because the divided e
 
 The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns). The period spans 0.571 ps at 10 ps steps and 0.571 ps at 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The mean period moves by 0.3 ps between the two, which is why the fine code is planned at the same 10 ps steps as the closed deck.
 
-The closed deck costs about 1.6 CPU seconds a simulated ns. With the preparation at about 420 to 460 s, a corner stays within 30 CPU minutes only with some 40 cycles before the step, so the window of four gating periods opens before the loops start. Showing lock from a phase error at every corner therefore needs the two-run scheme of the specification, or a closed deck that starts at the planned codes with no fine offset. The bench now runs 40 cycles before the step. At tt that run (`signoff sim`, same cells and plan) took 497 s of preparation and 1342 s of closed deck, 1839 s in all, which is still 2 % over 30 minutes, and gave `locked` 0 (`dly` span 28), a static phase error of 18.4 ps, 15.8 ps of period jitter and 2.51 mW.
+The closed deck costs about 1.6 CPU seconds a simulated ns. With the preparation at about 420 to 460 s, a corner stays within 30 CPU minutes only with some 40 cycles before the step, so the window of four gating periods opens before the loops start. Showing lock from a phase error at every corner therefore needs the two-run scheme of the specification, or a closed deck that starts at the planned codes with no fine offset. The bench now runs 40 cycles before the step. At tt that run (`signoff sim`, same cells and plan) took 497 s of preparation and 1342 s of closed deck, 1839 s in all, which is still 2 % over 30 minutes, and gave `locked` 0 (`dly` span 28), a static phase error of 18.4 ps, 15.8 ps of period jitter and 2.51 mW. In the CI sign-off run on a clean clone, with 8 to 9 runs sharing 8 cores, the same bench took 2031 s at tt, 1830 s at slow and 1972 s at fast, and gave the same tt figures. At slow it gave a mean offset of 3.9 ps and 11.5 ps of period jitter, and at fast 13.8 ps and 19.7 ps, none locked. The bench's time limit is 105 minutes, three times the worst of these.
 
 The step recovery goes to `loop_step.csv` in the run folder, one row a reference cycle for 16 cycles after the 50 ps step (out0 and div against their pre-step delay from `ref_in`, with `fine` and `dly`).
 
