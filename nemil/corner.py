@@ -236,11 +236,12 @@ def split_code(value):
 
 
 def secant(points, target):
-    """Code at which the frequency reaches target, from the two nearest points."""
+    """Code at which the measured value (frequency or period) reaches target, from the two
+    nearest points."""
     ordered = sorted(points, key=lambda point: abs(point[1] - target))[:2]
     (x0, f0), (x1, f1) = ordered
     if f1 == f0:
-        raise BenchError("two code points give the same frequency")
+        raise BenchError("two code points give the same value")
     return x0 + (target - f0) * (x1 - x0) / (f1 - f0)
 
 
@@ -400,11 +401,7 @@ def find_band_coarse(search):
 
 def fine_for_period(points, target_ps):
     """Fine code (real) at which the free-running period is target_ps, by interpolation."""
-    ordered = sorted(points, key=lambda point: abs(point[1] - target_ps))[:2]
-    (x0, p0), (x1, p1) = ordered
-    if p1 == p0:
-        raise BenchError("two fine codes give the same period")
-    return x0 + (target_ps - p0) * (x1 - x0) / (p1 - p0)
+    return secant(points, target_ps)
 
 
 # lag from the phase response
