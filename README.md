@@ -63,7 +63,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 4.2 | | `make devcost`, 25-stage ring |
 
-The block figures other than the ring's come from hand runs of each block's bench at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
+The tuning and start figures of the ring come from its bench in the same CI run, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The phase-response figures and the other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
 Lock on the closed-loop bench is judged over the four gating periods (32 reference cycles) before the 50 ps reference step. The loop counts as locked when `fine` and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. `nemil/loopmeas.py` holds the same definition.
 

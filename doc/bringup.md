@@ -38,3 +38,5 @@ The review of the first loop then replaced the deck bench by the command bench `
 | In the first sign-off run the loop bench's post script failed at every corner (`No module named 'nemil'`). | Run as `python3 benches/loop_post.py`, Python puts `benches/` on the path, not the project root. | The post script is the module `nemil.looppost`, run as `python3 -m nemil.looppost` from the root. |
 | The ring bench gave no figures under the sign-off tool. | Its idac settling search leaves the measures `tup` and `tlow` empty at some codes, and a failed measure voids the run unless the bench expects it. | `tup` and `tlow` are listed in the bench's `may_fail`. |
 | The operating point of the whole core does not converge (gmin and source stepping fail). | Dynamic TSPC nodes, latches and the ring's keepers give many near-singular solutions. | The first loop bench started from `uic` with the ring and bias nodes preset. The command bench sets the divider's dynamic nodes and holds the codes for the operating point instead. |
+| A sign-off run failed at every corner with "Too few parameters for subcircuit type ctrl_cosim", and the power row went unmeasured. | The controller gained its `preset_lag` input, and the deck bench still instanced `ctrl_cosim` with the old port list. | The deck bench was replaced by the command bench `loop`, whose closed deck instances the controller with `preset_lag`. |
+| The CPU table in CI failed with "1 run logs hold no CPU time". | The logic bench is a command bench that printed no CPU time, and the table reads every command bench's log. | `benches/logic.sh` prints the CPU time of its Icarus run as `cpu_s`. |
