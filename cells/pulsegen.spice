@@ -91,17 +91,17 @@ XNs3 slave enable vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak keeper, long c
 XPs3 slave enable vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak keeper, long channel
 Ccw_enable enable vss 4f $ cw_enable, 20 um
 
-* fixed delay, 7 stages of about 60 ps at tt
-* The pulse former puts inj about 110 ps later than the RC former did, and
-* two more stages keep the divided edge inside the trim at every corner.
+* fixed delay, 6 stages of about 60 ps at tt
+* With seven stages the loop bench put the divided edge 54 ps before trim
+* code 0 at slow and at code 135 at fast, so one stage went: the edge then
+* falls near code 23 at slow and 187 at fast (estimate from those runs).
 * Add or drop stages here to move ref_pd against inj, the trim is unaffected.
 Xfix1 vdd vss refb fix1 pulsegen_stage
 Xfix2 vdd vss fix1 fix2 pulsegen_stage
 Xfix3 vdd vss fix2 fix3 pulsegen_stage
 Xfix4 vdd vss fix3 fix4 pulsegen_stage
 Xfix5 vdd vss fix4 fix5 pulsegen_stage
-Xfix6 vdd vss fix5 fix6 pulsegen_stage
-Xfix7 vdd vss fix6 fixed pulsegen_stage
+Xfix6 vdd vss fix5 fixed pulsegen_stage
 
 * trim driver
 * The pre-driver keeps the driver's input edge short against the smallest

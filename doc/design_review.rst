@@ -192,7 +192,10 @@ code. The findings and their fixes follow.
      - ``ring_phase`` deck by hand at tt, slow and fast: the lag for a slope of 0.12 ps per
        ps is 3.79, 4.63 and 3.32 ps. At slow the response has a second shallow zero and a
        lock range of 0.33 % towards a fast ring (``ring_injection_slow`` in
-       ``signoff/pending``). The ``loop`` bench locking on the falling edge at every corner is pending (``lock_corners``).
+       ``signoff/pending``). The ``loop`` bench's settling run locked on the falling edge at
+       slow (pulse centre 32 degrees after p0's fall) and not at tt or fast, where a dithering
+       fine code moved the lock point by about 13 ps a step (``lock_corners``,
+       ``fine_eighth_bit``).
    * - R11
      - Ring and idac from the DC operating point. The eight inverters form one even loop
        and the ring sits latched with p0 = n0 low, where the pulse does nothing.
@@ -232,9 +235,11 @@ code. The findings and their fixes follow.
      - The transistor run starts from the corner's settled codes, found in the same
        command bench, with fine 2 LSB slow and the ring about 20 degrees late, and runs
        about 0.9 us including a 50 ps reference step.
-     - ``loop`` bench: preparation about 420 to 500 s and closed deck 1300 to 1400 s a
-       corner, 2031 s at tt in CI, over 30 CPU minutes at every corner, so the two-run
-       scheme is pending (``loop_two_run``). The CPU table in the CI log.
+     - ``loop`` bench: the single transistor run took 1830 to 2031 s a corner in CI, over
+       30 CPU minutes at every corner, so the bench now uses the two-run scheme: a settling
+       run with the ring and divider behavioural (about 360 s) and a transistor run started
+       in lock (about 1000 s), 1854 to 1990 s a corner in hand runs. The CPU table in the
+       CI log.
    * - R15
      - Lock from reset at tt and 75 MHz. The coarse search leaves about 0.6 %, so fine
        alone cannot start the ring on the slow side.
@@ -264,8 +269,10 @@ code. The findings and their fixes follow.
      - serious
      - Start about 20 degrees late with fine 2 LSB slow, and take lock from the bench's
        own window of four gating periods.
-     - ``loop`` bench log at each corner (``start_phase_deg``, ``fine_start``). Lock in
-       the window is pending at every corner (``lock_typical``, ``lock_corners``).
+     - ``loop`` bench, settling run, at each corner (``fine_start``, the ring model's start
+       phase). It locked at slow and not at tt or fast in hand runs (``lock_typical``,
+       ``lock_corners`` in ``signoff/pending``); the transistor run started from its state
+       held at every corner.
    * - R19
      - A coarse handover that misses by 3 fine LSB lands fast of the lag.
      - serious
@@ -278,7 +285,7 @@ code. The findings and their fixes follow.
      - Every run is bounded by its simulated length, and every bench's ``minutes`` is at
        least three times its measured CPU time.
      - Each bench's ``minutes`` in ``signoff/nemil.toml`` is at least three times its
-       worst CPU time measured here (``loop`` 105 against 2031 s, ``ring`` 80 against
+       worst CPU time measured here (``loop`` 110 against 2031 s, ``ring`` 80 against
        1517 s, ``phases`` 30 against 519 s a sample, ``idac`` 35 against 580 s, all from the
        CI run on 8 cores), and the
        CPU table in the CI log sits beside them.

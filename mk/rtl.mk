@@ -6,11 +6,17 @@ IVERILOG    ?= iverilog
 
 .PHONY: rtl rtl-test
 
-rtl: $(RTL_BUILD)/nemil_ctrl.vvp
+rtl: $(RTL_BUILD)/nemil_ctrl.vvp $(RTL_BUILD)/nemil_ctrl_tracking.vvp
 
 $(RTL_BUILD)/nemil_ctrl.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s nemil_ctrl -o $@ $(RTL_SOURCES)
+
+# The same controller started in its tracking gear, for the loop bench's
+# transistor run that starts in lock.
+$(RTL_BUILD)/nemil_ctrl_tracking.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s nemil_ctrl -Pnemil_ctrl.START_TRACKING=1 -o $@ $(RTL_SOURCES)
 
 rtl-test:
 	python3 -m pytest -q tests/test_rtl.py

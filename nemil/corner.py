@@ -34,10 +34,10 @@ LOOP_TMAX = "10p"
 SETTLE_NS = 8.0
 SEARCH_PERIODS = 8
 
-# phase window: pulses from 220 to 20 ps after p0's free-running fall
-PHASE_PULSES = 5
-PHASE_FROM_PS = -220
-PHASE_TO_PS = -20
+# phase window: pulses from 250 ps after p0's free-running fall to the fall itself
+PHASE_PULSES = 6
+PHASE_FROM_PS = -250
+PHASE_TO_PS = 0
 
 # lag and start
 MIN_SLOPE = 0.12
@@ -45,9 +45,32 @@ MAX_LAG_PS = 5.0
 START_FINE_OFFSET = -2
 START_LATE_DEG = 20.0
 
+# Two-run scheme of the specification. The settling run has the ring and the
+# divider behavioural (benches/behavioural/ring_div8.sv), fitted to the decks
+# above, and runs SETTLE_CYCLES reference cycles. The transistor run starts
+# in lock from its codes and phase, holds for HELD_CYCLES reference cycles
+# after the controller's start-up (loops from edge 11), and then takes the
+# reference step.
+SETTLE_CYCLES = 160
+SETTLE_TFIRST_NS = 2.0
+# the reference source rises in 100 ps, so its 50 % crossing comes 50 ps after it starts
+REF_HALF_RISE_PS = 50.0
+SETTLE_TMAX = "200p"
+DRIVER_PROBE_NS = 45.0
+STARTUP_CYCLES = 12
+HELD_CYCLES = 10
+HELD_GATES = 1
+# what benches/loop_settle.sp writes, in order
+SETTLE_NAMES = ("ref_in", "ref_clk", "ref_pd", "div", "early", "inj",
+                *loopmeas.FINE, *loopmeas.DLY, "i_core", "inj_en", "arm", "tracking")
+PULSE_LINE = re.compile(r"ring_div8 pulse ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
+DIV_LINE = re.compile(r"ring_div8 div ([01]) ([-+0-9.eE]+)\s*$", re.M)
+# a pulse or div event whose analog edge misses the model's time by more than this fails the run
+EVENT_TOLERANCE_PS = 2.0
+
 # loop run
-PROBE_NS = 30.0
-STEPS = 40
+PROBE_NS = 20.0
+STEPS = STARTUP_CYCLES + HELD_CYCLES
 MARGIN_NS = 2.0
 
 # divider state s3..s0 = 0011 for an operating point
@@ -137,17 +160,28 @@ class Corner:
             out.append(line)
         return "\n".join(out) + "\n"
 
-    def run(self, key, text, expect=(), cosim=False):
-        """Run one deck in its own folder and return its figures and folder."""
+    def run(self, key, text, expect=(), cosim=False, files=None, controller="nemil_ctrl.vvp"):
+        """Run one deck in its own folder and return its figures and folder.
+
+        files maps names to bytes written into the folder before the run, and
+        controller names the compiled controller that the d_cosim copy loads.
+        """
         folder = self.folder / key
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         write_spiceinit(folder)
+        for name, data in (files or {}).items():
+            (folder / name).write_bytes(data)
         inc = None
         if cosim:
             inc = folder / "ctrl_cosim.inc"
             source = (ROOT / "benches" / "ctrl_cosim.inc").read_text()
+            if "nemil_ctrl.vvp" not in source:
+                raise BenchError("ctrl_cosim.inc does not load nemil_ctrl.vvp")
+            source = source.replace("nemil_ctrl.vvp", controller)
+            if not (ROOT / "build" / "rtl" / controller).is_file():
+                raise BenchError(f"build/rtl/{controller} is missing: run make rtl")
             inc.write_text(source.replace("$ROOT", str(ROOT)))
         deck = folder / "deck.sp"
         deck.write_text(self.compose(text, inc))
@@ -570,7 +604,7 @@ def measure_phase_response(corner, band, coarse, fine, width_ps, plate_v):
     table = np.genfromtxt(folder / "ring_phase.csv", delimiter=",", names=True)
     if table.size < 4:
         raise BenchError("ring_phase.csv holds fewer than four points")
-    return figures, table["phase_deg"], table["shift_p0_ps"]
+    return figures, table["phase_deg"], table["shift_p0_ps"], table["tau_ps"]
 
 
 def prepare(corner):
@@ -587,7 +621,7 @@ def prepare(corner):
     threshold_ps = measure_threshold(corner)
 
     # phase response to a pulse of the generator's own width
-    phase_figures, phase_deg, shift_ps = measure_phase_response(
+    phase_figures, phase_deg, shift_ps, tau_ps = measure_phase_response(
         corner, band, coarse, fine_guess, pulse["pulse_width_ps"], plate_v)
     period_phase_ps = 1e6 / phase_figures["f_mhz"]
 
@@ -617,6 +651,13 @@ def prepare(corner):
                                     target_ps)
         if int(round(fine_real)) + START_FINE_OFFSET == start:
             break
+    # The settling run's ring needs the period at two codes at least.
+    if len(points) < 2:
+        other = start + 4 if start + 4 <= 127 else start - 4
+        points[other] = search.probe(band, coarse, other, LOOP_TMAX, target_ps)
+    period_slope_ps, period_ref_ps = np.polyfit(
+        [float(code) for code in points], [f["period_ps"] for f in points.values()], 1)
+    period_ref_ps += period_slope_ps * start
     settled = points[start]
     codes_sorted = sorted(points)
     low, high = points[codes_sorted[0]], points[codes_sorted[-1]]
@@ -650,49 +691,307 @@ def prepare(corner):
             out[f"phase_{name}"] = phase_figures[name]
     out.update(start_target_deg=lock_phase_deg - START_LATE_DEG,
                src_to_inj_centre_ps=pulse["src_to_inj_centre_ps"],
-               vbp_lsb_v=vbp_lsb, vbn_lsb_v=vbn_lsb)
+               vbp_lsb_v=vbp_lsb, vbn_lsb_v=vbn_lsb,
+               period_fine_ref=start, period_ref_ps=float(period_ref_ps),
+               period_slope_ps=float(period_slope_ps), phase_points=len(tau_ps))
+    for k, (tau, shift) in enumerate(sorted(zip(tau_ps, shift_ps))):
+        out[f"phase_tau_ps_{k}"] = float(tau)
+        out[f"phase_shift_ps_{k}"] = float(shift)
     return out
 
 
-def closed_loop(corner, plan):
-    """The whole transistor loop from the planned codes, and its figures."""
+# settling run
+
+def ring_fit_text(plan, driver_ps):
+    """ring_fit.svh for benches/behavioural/ring_div8.sv, from the plan of the run.
+
+    The advance is the phase-response deck's, piecewise linear in tau. For a
+    pulse later than the deck's window it falls to zero over 50 ps, and for
+    one earlier it holds the window's last value.
+    """
+    count = int(plan["phase_points"])
+    if count < 3:
+        raise BenchError("the ring model needs three points of the phase response at least")
+    points = sorted((plan[f"phase_tau_ps_{k}"], plan[f"phase_shift_ps_{k}"])
+                    for k in range(count))
+    taus = [tau for tau, _ in points]
+    shifts = [shift for _, shift in points]
+    if any(b <= a for a, b in zip(taus[:-1], taus[1:])):
+        raise BenchError("the phase response has two pulses at one tau")
+    start_tau = -plan["start_target_deg"] / 360 * plan["start_period_ps"]
+    lines = [
+        "// Generated by nemil.corner (two-run scheme of the loop bench) from the",
+        "// ring decks of this run. Not a source file.",
+        f"localparam real FINE_REF = {plan['period_fine_ref']:.6f};",
+        f"localparam real PERIOD_REF_PS = {plan['period_ref_ps']:.6f};",
+        f"localparam real PERIOD_SLOPE_PS = {plan['period_slope_ps']:.6f};",
+        f"localparam real P0_TO_DIV_PS = {plan['p0_to_div_ps']:.6f};",
+        f"localparam real DRIVER_RISE_PS = {driver_ps[0]:.6f};",
+        f"localparam real DRIVER_FALL_PS = {driver_ps[1]:.6f};",
+        f"localparam real REF_EDGE_PS = {SETTLE_TFIRST_NS * 1e3 + REF_HALF_RISE_PS:.6f};",
+        f"localparam real TREF_PS = {TREF * 1e12:.6f};",
+        f"localparam real CENTRE_DELAY_PS = {plan['src_to_inj_centre_ps']:.6f};",
+        f"localparam real WIDTH_PS = {plan['pulse_width_ps']:.6f};",
+        f"localparam real START_TAU_PS = {start_tau:.6f};",
+        "function automatic real advance_ps(input real tau);",
+        f"    if (tau <= {taus[0] - 50:.6f}) return 0.0;",
+        f"    if (tau < {taus[0]:.6f}) return {shifts[0]:.6f} * (tau - {taus[0] - 50:.6f}) / 50.0;",
+    ]
+    for (t0, a0), (t1, a1) in zip(points[:-1], points[1:]):
+        lines.append(f"    if (tau < {t1:.6f}) return {a0:.6f} + {a1 - a0:.6f} * (tau - {t0:.6f})"
+                     f" / {t1 - t0:.6f};")
+    lines += [f"    return {shifts[-1]:.6f};", "endfunction", ""]
+    return "\n".join(lines)
+
+
+def compile_settle_logic(corner, fit_text, key):
+    """The controller with the behavioural ring and divider, compiled with this fit.
+
+    Returns the bytes of the .vvp. d_cosim runs one Icarus simulation a
+    process, so both go into one top, benches/behavioural/settle_top.sv.
+    """
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise BenchError("iverilog is not installed")
+    folder = corner.folder / key
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ring_fit.svh").write_text(fit_text)
+    target = folder / "settle_top.vvp"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [
+        ROOT / "benches" / "behavioural" / "ring_div8.sv",
+        ROOT / "benches" / "behavioural" / "settle_top.sv"]
+    result = subprocess.run(
+        [iverilog, "-g2012", "-Wall", "-I", str(folder), "-s", "settle_top", "-o", str(target),
+         *map(str, sources)], capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise BenchError(f"the settling run's logic did not compile: {result.stderr.strip()}")
+    return target.read_bytes()
+
+
+def _replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise BenchError(f"ctrl_cosim.inc: expected one {old.strip()!r}")
+    return text.replace(old, new)
+
+
+def settle_cosim_text():
+    """settle_cosim.inc: ctrl_cosim.inc with inj in and the ring model's p0 and divsrc out."""
+    text = (ROOT / "benches" / "ctrl_cosim.inc").read_text()
+    text = _replace_once(text, 'sim_args=["$ROOT/build/rtl/nemil_ctrl.vvp"]',
+                         'sim_args=["settle_top.vvp"]')
+    text = _replace_once(text, ".subckt ctrl_cosim ", ".subckt settle_cosim ")
+    text = _replace_once(text, ".ends ctrl_cosim", ".ends settle_cosim")
+    text = _replace_once(text, "+ inj_en arm dcc_clk dcc_chop tracking\n+ params:",
+                         "+ inj_en arm dcc_clk dcc_chop tracking inj divsrc\n+ params:")
+    text = _replace_once(text, "+ %vd(preset_lag0 vss)]", "+ %vd(preset_lag0 vss) %vd(inj vss)]")
+    text = _replace_once(text, "+ preset_lag1_d preset_lag0_d]\n+ ctrl_adc",
+                         "+ preset_lag1_d preset_lag0_d inj_d]\n+ ctrl_adc")
+    text = _replace_once(text, "+ preset_lag1_d preset_lag0_d]\n+ [band2_q",
+                         "+ preset_lag1_d preset_lag0_d inj_d]\n+ [band2_q")
+    # p0 stays digital: its edges every half ring cycle would cost analog steps
+    text = _replace_once(text, "+ dcc_clk_q dcc_chop_q tracking_q]\n+ ctrl_logic",
+                         "+ dcc_clk_q dcc_chop_q tracking_q p0_q div_q]\n+ ctrl_logic")
+    text = _replace_once(text, ".ends settle_cosim", (
+        "* ring model output: the divider's source edge (60 ps, inverted)\n"
+        ".model ring_div_dac dac_bridge out_low={supply} out_high=0 out_undef={supply/2}"
+        " t_rise=60p t_fall=60p\n"
+        "adivsrc [div_q] [divsrc] ring_div_dac\n"
+        ".ends settle_cosim"))
+    return text.replace("$ROOT", str(ROOT))
+
+
+def settle_deck(plan, tstop_ns):
+    return fill_params(template("loop_settle.sp"), {
+        "band": plan["band"], "coarse": plan["coarse"], "fine": plan["fine_start"],
+        "dly": plan["dly_predicted"], "lag": plan["lag_codes"], "trim": 16,
+        "tfirst": f"{SETTLE_TFIRST_NS}n", "tstop": f"{tstop_ns:.3f}n", "tmax": SETTLE_TMAX})
+
+
+def model_events(folder, vdd):
+    """Pulse and div events of the ring model against the analog edges of the run.
+
+    Returns the model's pulses as (time, tau, advance) in ps, the div events
+    as (level, time) in ps, and the waves.
+    """
+    text = (folder / "run.log").read_text(errors="replace")
+    pulses = np.array([[float(x) for x in line] for line in PULSE_LINE.findall(text)])
+    divs = np.array([[float(x) for x in line] for line in DIV_LINE.findall(text)])
+    waves = wv.read_wrdata(folder / "settle.txt", SETTLE_NAMES)
+    return pulses.reshape(-1, 3), divs.reshape(-1, 2), waves
+
+
+def div_delays(divs, waves, vdd, level):
+    """Delay from each div event of the model to the given level (1 rising, 0 falling) to
+    div's next crossing of that direction, in ps."""
+    t = waves["time"]
+    edges = wv.crossings(t, waves["div"], vdd / 2, "rise" if level else "fall")
+    delays = []
+    for event_level, time_ps in divs:
+        if int(event_level) != level:
+            continue
+        later = edges[edges >= time_ps * 1e-12 - 50e-12]
+        if later.size == 0:
+            continue
+        delays.append(later[0] * 1e12 - time_ps)
+    return np.array(delays)
+
+
+def measure_driver(corner, plan):
+    """Delay from a div event of the ring model to div's 50 % crossing, in ps."""
+    inc = settle_cosim_text()
+    vvp = compile_settle_logic(corner, ring_fit_text(plan, (0.0, 0.0)),
+                               "driver_logic")
+    _, folder = corner.run("driver", settle_deck(plan, DRIVER_PROBE_NS),
+                           files={"settle_top.vvp": vvp, "settle_cosim.inc": inc.encode()})
+    _, divs, waves = model_events(folder, corner.vdd)
+    result = []
+    for level in (1, 0):
+        # the first edge comes while the run leaves its operating point
+        delays = div_delays(divs, waves, corner.vdd, level)[1:]
+        if delays.size < 1:
+            raise BenchError(f"driver: no settled {('falling', 'rising')[level]} div edge")
+        if np.ptp(delays) > EVENT_TOLERANCE_PS:
+            raise BenchError(f"driver: the div driver delay spreads {np.ptp(delays):.2f} ps")
+        result.append(float(np.mean(delays)))
+    return tuple(result)
+
+
+def settle_run(corner, plan):
+    """The settling run: behavioural ring and divider, the other blocks and the logic real."""
+    out = {}
+    driver_ps = measure_driver(corner, plan)
+    inc = settle_cosim_text()
+    vvp = compile_settle_logic(corner, ring_fit_text(plan, driver_ps), "settle_logic")
+    tstop = SETTLE_TFIRST_NS + (SETTLE_CYCLES + 0.5) * TREF * 1e9
+    _, folder = corner.run("settle", settle_deck(plan, tstop),
+                           files={"settle_top.vvp": vvp, "settle_cosim.inc": inc.encode()})
+    pulses, divs, waves = model_events(folder, corner.vdd)
+
+    # the model's events against the analog edges
+    errors = np.concatenate([div_delays(divs, waves, corner.vdd, 1)[1:] - driver_ps[0],
+                             div_delays(divs, waves, corner.vdd, 0)[1:] - driver_ps[1]])
+    t = waves["time"]
+    rises = wv.crossings(t, waves["inj"], corner.vdd / 2, "rise")
+    falls = wv.crossings(t, waves["inj"], corner.vdd / 2, "fall")
+    if pulses.shape[0] == 0 or errors.size == 0 or rises.size == 0:
+        raise BenchError("settle: the ring model saw no pulse or gave no div edge")
+    ends = falls[np.clip(np.searchsorted(falls, rises), 0, falls.size - 1)]
+    centres = 0.5 * (rises + ends) * 1e12
+    model_centres = pulses[:, 0] + 0.5 * plan["pulse_width_ps"]
+    misses = np.array([m - centres[np.argmin(np.abs(centres - m))] for m in model_centres])
+    out.update(driver_rise_ps=driver_ps[0], driver_fall_ps=driver_ps[1],
+               settle_div_error_ps=float(np.max(np.abs(errors))),
+               settle_inj_error_ps=float(np.max(np.abs(misses))))
+    if max(out["settle_div_error_ps"], out["settle_inj_error_ps"]) > EVENT_TOLERANCE_PS:
+        raise BenchError("settle: the ring model's events miss the analog edges by "
+                         f"{out['settle_div_error_ps']:.2f} ps (div) and "
+                         f"{out['settle_inj_error_ps']:.2f} ps (inj centre)")
+
+    # lock over the last four gating periods
+    lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW, lag=plan["lag_codes"])
+    for name in ("locked", "phase_offset_ps", "phase_worst_ps", "fine", "dly", "fine_span",
+                 "dly_span", "gated_early", "gated_late", "injected_early", "injected_late"):
+        out[f"settle_{name}"] = lock[name]
+
+    # the lock point: pulses in the window, and those outside the measured response
+    window = pulses[pulses[:, 0] * 1e-12 >= waves["time"][-1] - GATE * WINDOW * TREF]
+    taus = [plan[f"phase_tau_ps_{k}"] for k in range(int(plan["phase_points"]))]
+    outside = (pulses[:, 1] < min(taus)) | (pulses[:, 1] > max(taus))
+    period = plan["period_ref_ps"] + plan["period_slope_ps"] * (lock["fine"] - plan["period_fine_ref"])
+    out.update(settle_lock_tau_ps=float(np.mean(window[:, 1])),
+               settle_lock_advance_ps=float(np.mean(window[:, 2])),
+               settle_pulses_outside=int(np.sum(outside)),
+               settle_lock_phase_deg=float(-np.mean(window[:, 1]) / period * 360))
+    return out
+
+
+def correction_sign(lock, stop, waves, vdd, lag):
+    """Whether the alignment loop corrected in the sign that its samples asked for.
+
+    Over the held window the injected samples either show both signs (the
+    alignment dithers about the threshold), or every move of the alignment
+    code in the window follows the detector: up after late samples, down after
+    early ones, with at least one move. A decision is captured on a falling
+    edge of ref_clk and moves the integrator at the next rising edge, and the
+    trim register presents the move on the falling edge after that, so a move
+    seen at a rising edge is paired with the detector output at the second
+    falling edge before it.
+    """
+    if lock["injected_early"] > 0 and lock["injected_late"] > 0:
+        return True
+    t = waves["time"]
+    rises = wv.crossings(t, waves["ref_clk"], vdd / 2, "rise")
+    falls = wv.crossings(t, waves["ref_clk"], vdd / 2, "fall")
+    clock = rises[(rises >= stop - HELD_GATES * GATE * TREF) & (rises <= stop)]
+    inj = wv.crossings(t, waves["inj"], vdd / 2, "rise")
+    dly = loopmeas.decode(waves, loopmeas.DLY, clock, vdd)
+    gated = np.array([inj.size == 0 or np.min(np.abs(inj - c)) > TREF / 4 for c in clock])
+    base = dly - lag * gated
+    right = wrong = 0
+    for k in range(1, clock.size):
+        move = int(base[k]) - int(base[k - 1])
+        before = falls[falls < clock[k]][-2:]
+        if move == 0 or before.size < 2:
+            continue
+        early = wv.sample(t, waves["early"], before[:1]) > vdd / 2
+        if (move < 0) == bool(early[0]):
+            right += 1
+        else:
+            wrong += 1
+    return right > 0 and wrong == 0
+
+
+def closed_loop(corner, plan, settled):
+    """The whole transistor loop started in lock from the settling run, and its figures."""
     out = {}
     tstop = PROBE_NS + 2 * TREF * 1e9 + (STEPS + RECOVERY_CYCLES + 1) * TREF * 1e9 + MARGIN_NS
     deck = fill_params(template("loop.sp"), {
-        "band": plan["band"], "coarse": plan["coarse"], "fine": plan["fine_start"],
-        "dly": plan["dly_predicted"], "lag": plan["lag_codes"], "trim": 16,
+        "band": plan["band"], "coarse": plan["coarse"], "fine": settled["settle_fine"],
+        "dly": settled["settle_dly"], "lag": plan["lag_codes"], "trim": 16,
         "steps": STEPS, "step": f"{STEP_PS}p", "tstop": f"{tstop:.3f}n", "tmax": LOOP_TMAX,
         "tprobe": f"{PROBE_NS}n", "period": f"{plan['start_period_ps']:.3f}p",
-        "phase": f"{plan['start_target_deg'] / 360:.5f}",
+        "phase": f"{settled['settle_lock_phase_deg'] / 360:.5f}",
         "dinj": f"{plan['src_to_inj_centre_ps']:.2f}p"})
     deck = deck.replace(".control", plate_state(plan["band"], plan["plate_v"], "xcore.xring")
                         + ".control", 1)
-    figures, folder = corner.run("loop", deck, cosim=True, expect=(
-        "tfirst_ns", "tstep_ns", "vbp_first_v", "vbn_first_v", "ring_period_ps"))
+    figures, folder = corner.run("loop", deck, cosim=True, controller="nemil_ctrl_tracking.vvp",
+                                 expect=("tfirst_ns", "tstep_ns", "vbp_first_v", "vbn_first_v",
+                                         "ring_period_ps"))
     waves = wv.read_wrdata(folder / "loop.txt", loopmeas.LOOP_NAMES)
     lag = plan["lag_codes"]
 
     # start
     out.update(start_phase_deg=loopmeas.first_pulse_phase(waves, corner.vdd),
                vbp_first_v=figures["vbp_first_v"], vbn_first_v=figures["vbn_first_v"])
+    # The settled bias was probed at fine_start, so it moves by one LSB step a code to the run's fine.
+    codes_off = settled["settle_fine"] - plan["fine_start"]
     for bias in ("vbp", "vbn"):
-        if plan[f"{bias}_lsb_v"] != 0:
-            out[f"{bias}_first_lsb"] = ((figures[f"{bias}_first_v"] - plan[f"{bias}_settled_v"])
-                                        / plan[f"{bias}_lsb_v"])
+        lsb = plan[f"{bias}_lsb_v"]
+        if lsb != 0:
+            expected = plan[f"{bias}_settled_v"] + lsb * codes_off
+            out[f"{bias}_first_lsb"] = (figures[f"{bias}_first_v"] - expected) / lsb
 
-    # lock window before the step, and the recovery after it
+    # held window before the step: codes, injected signs, phase and count
     step_time = figures["tstep_ns"] * 1e-9
-    lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW,
-                                 stop=step_time - TREF / 4, lag=lag)
+    stop = step_time - TREF / 4
+    lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, HELD_GATES, stop=stop, lag=lag)
+    count = loopmeas.count_check(waves, corner.vdd, stop - HELD_CYCLES * TREF, stop)
     out.update(lock)
+    out.update(count)
+    count_right = (count["ring_per_ref_min"] == count["ring_per_ref_max"] == 8
+                   and count["div_per_ref_min"] == count["div_per_ref_max"] == 1)
+    correction = correction_sign(lock, stop, waves, corner.vdd, lag)
+    held = bool(lock["lock_codes"] and lock["lock_phase"] and count_right and correction)
+    out.update(held=int(held), count_right=int(count_right), correction_right=int(correction))
+    out["locked"] = int(held and settled["settle_locked"])
 
     # Offset and jitter are figures of a locked loop, so an unlocked run prints them
     # under other names and the rows that read them get no value.
-    if not lock["locked"]:
+    if not out["locked"]:
         out["offset_unlocked_ps"] = out.pop("static_phase_error_ps")
         out["dj_pp_unlocked_ps"] = out.pop("dj_pp_ps")
     rows = loopmeas.step_recovery(waves, corner.vdd, TREF, step_time, RECOVERY_CYCLES,
-                                  GATE * WINDOW)
+                                  HELD_CYCLES)
     loopmeas.write_step_csv(corner.folder / "loop_step.csv", rows)
     out["step_first_out0_ps"] = rows[0]["out0_ps"]
     out["step_last_out0_ps"] = rows[-1]["out0_ps"]
@@ -700,8 +999,8 @@ def closed_loop(corner, plan):
     return out
 
 
-INTEGER_PLAN = ("band", "coarse", "fine_start", "lag_codes", "dly_predicted")
-NEEDED_PLAN = (*INTEGER_PLAN, "plate_v")
+INTEGER_PLAN = ("band", "coarse", "fine_start", "lag_codes", "dly_predicted", "phase_points")
+NEEDED_PLAN = (*INTEGER_PLAN, "plate_v", "period_fine_ref", "period_ref_ps", "period_slope_ps")
 
 
 def read_plan(path, changes=()):
@@ -717,12 +1016,16 @@ def read_plan(path, changes=()):
         raise BenchError(f"the plan lacks {', '.join(missing)}")
     for name in INTEGER_PLAN:
         figures[name] = int(round(figures[name]))
+    lacking = [f"{kind}_{k}" for k in range(figures["phase_points"])
+               for kind in ("phase_tau_ps", "phase_shift_ps") if f"{kind}_{k}" not in figures]
+    if lacking:
+        raise BenchError(f"the plan lacks {', '.join(lacking)}")
     return figures
 
 
 def cpu_figures(corner):
     figures = {f"cpu_{group}_s": corner.cpu.get(group, 0.0)
-               for group in ("codes", "phase", "pulsegen", "bbpd", "loop")}
+               for group in ("codes", "phase", "pulsegen", "bbpd", "driver", "settle", "loop")}
     figures["cpu_s"] = sum(corner.cpu.values())
     return figures
 
@@ -735,7 +1038,11 @@ def run_loop(args, corner):
         figures = prepare(corner)
     (corner.folder / "plan.txt").write_text(
         "".join(f"{name} = {_format(value)}\n" for name, value in figures.items()))
-    figures.update(closed_loop(corner, figures))
+    settled = settle_run(corner, figures)
+    figures.update(settled)
+    if args.settle_only:
+        return figures
+    figures.update(closed_loop(corner, figures, settled))
     figures.update(cpu_figures(corner))
     return figures
 
@@ -756,7 +1063,11 @@ def main(argv=None):
     parser.add_argument("--plan", help="plan.txt of an earlier hand run, skipping the block decks")
     parser.add_argument("--set", action="append", metavar="NAME=VALUE",
                         help="change one entry of the plan given by --plan")
+    parser.add_argument("--settle-only", action="store_true",
+                        help="stop after the settling run (hand runs)")
     args = parser.parse_args(argv)
+    if args.settle_only and os.environ.get("SIGNOFF_HEADER"):
+        parser.error("--settle-only is for hand runs only")
     if args.set and not args.plan:
         parser.error("--set needs --plan")
     if args.plan and os.environ.get("SIGNOFF_HEADER"):

@@ -48,6 +48,36 @@ def decode(waves, bits, times, vdd):
     return code
 
 
+def _latency_jitter(out0, launch, start, stop, cycles, window, gate, tref):
+    """Latency from ref_in to out0, and the worst p-p period jitter of out0 over a gating period."""
+    ring = _within(out0, start, stop)
+    _require(ring.size, 2, "out0 rising edges in the window")
+    period = float(np.median(np.diff(ring)))
+    follow = np.searchsorted(out0, launch, side="right")
+    launch = launch[follow < out0.size]
+    _require(launch.size, 1, "ref_in edges followed by an out0 edge")
+    delays = out0[follow[follow < out0.size]] - launch
+    # Delays that straddle a ring period would average to half a period, so we
+    # unwrap them around their circular mean before averaging.
+    centre = np.angle(np.mean(np.exp(2j * np.pi * delays / period))) * period / (2 * np.pi)
+    delays = delays - period * np.round((delays - centre) / period)
+    latency = float(np.mean(delays)) % period
+
+    # jitter per gating period
+    count = 8 * cycles
+    ending = out0[out0 <= stop]
+    _require(ending.size - 1, count, "out0 periods in the record")
+    used = ending[-(count + 1):]
+    if used[0] < start - gate * tref:
+        raise MeasureError(
+            f"the last {count} out0 periods reach back beyond the window, so the ring "
+            "is far off 8 times the reference")
+    spans = np.ptp(np.diff(used).reshape(window, 8 * gate), axis=1)
+    dj_pp = float(np.max(spans))
+
+    return latency, dj_pp
+
+
 def measure_loop(waves, vdd, tref, gate, window, stop=None, lag=0):
     """Figures of the closed loop over the `window` gating periods that end at `stop`.
 
@@ -97,7 +127,9 @@ def measure_loop(waves, vdd, tref, gate, window, stop=None, lag=0):
     ref_pd = rising("ref_pd")
     div = rising("div")
     inj = rising("inj")
-    out0 = rising("out0")
+    # A run with a behavioural ring has no out0, and gives no latency or jitter.
+    has_ring = "out0" in waves
+    out0 = rising("out0") if has_ring else None
 
     # phase at the detector
     reference = _within(ref_pd, start, stop)
@@ -110,30 +142,9 @@ def measure_loop(waves, vdd, tref, gate, window, stop=None, lag=0):
     # latency
     launch = _within(ref_in, start, stop)
     _require(launch.size, cycles - 1, "ref_in rising edges in the window")
-    ring = _within(out0, start, stop)
-    _require(ring.size, 2, "out0 rising edges in the window")
-    period = float(np.median(np.diff(ring)))
-    follow = np.searchsorted(out0, launch, side="right")
-    launch = launch[follow < out0.size]
-    _require(launch.size, 1, "ref_in edges followed by an out0 edge")
-    delays = out0[follow[follow < out0.size]] - launch
-    # Delays that straddle a ring period would average to half a period, so we
-    # unwrap them around their circular mean before averaging.
-    centre = np.angle(np.mean(np.exp(2j * np.pi * delays / period))) * period / (2 * np.pi)
-    delays = delays - period * np.round((delays - centre) / period)
-    latency = float(np.mean(delays)) % period
-
-    # jitter per gating period
-    count = 8 * cycles
-    ending = out0[out0 <= stop]
-    _require(ending.size - 1, count, "out0 periods in the record")
-    used = ending[-(count + 1):]
-    if used[0] < start - gate * tref:
-        raise MeasureError(
-            f"the last {count} out0 periods reach back beyond the window, so the ring "
-            "is far off 8 times the reference")
-    spans = np.ptp(np.diff(used).reshape(window, 8 * gate), axis=1)
-    dj_pp = float(np.max(spans))
+    latency = dj_pp = float("nan")
+    if has_ring:
+        latency, dj_pp = _latency_jitter(out0, launch, start, stop, cycles, window, gate, tref)
 
     # power
     power = -wv.mean_over(t, waves["i_core"], start, stop) * vdd
@@ -197,6 +208,27 @@ def measure_loop(waves, vdd, tref, gate, window, stop=None, lag=0):
         "lock_signs": int(lock_signs),
         "lock_phase": int(lock_phase),
     }
+
+
+def count_check(waves, vdd, start, stop):
+    """Ring periods and divided edges in each reference cycle from start to stop.
+
+    A reference cycle runs from one ref_in rising edge to the next. The ring
+    periods are the out0 rising edges in it and the divided edges the div
+    rising edges. Returns the fewest and most of each over the cycles, which
+    are 8 and 1 when the loop holds eight ring cycles a reference cycle.
+    """
+    t = waves["time"]
+    half = vdd / 2
+    ref = _within(wv.crossings(t, waves["ref_in"], half, "rise"), start, stop)
+    _require(ref.size - 1, 1, "reference cycles in the window")
+    out0 = wv.crossings(t, waves["out0"], half, "rise")
+    div = wv.crossings(t, waves["div"], half, "rise")
+    ring = np.diff(np.searchsorted(out0, ref))
+    divided = np.diff(np.searchsorted(div, ref))
+    return {"ring_per_ref_min": int(ring.min()), "ring_per_ref_max": int(ring.max()),
+            "div_per_ref_min": int(divided.min()), "div_per_ref_max": int(divided.max()),
+            "count_cycles": int(ring.size)}
 
 
 def first_pulse_phase(waves, vdd, periods=8):

@@ -8,7 +8,8 @@
 module nemil_ctrl #(
     parameter int TRACK_FRAC_BITS = 1,
     parameter int ACQUIRE_STEP    = 2,
-    parameter int PULL_CYCLES     = 4
+    parameter int PULL_CYCLES     = 4,
+    parameter bit START_TRACKING  = 1'b0
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -82,7 +83,8 @@ module nemil_ctrl #(
 
     track #(
         .TRACK_FRAC_BITS (TRACK_FRAC_BITS),
-        .ACQUIRE_STEP    (ACQUIRE_STEP)
+        .ACQUIRE_STEP    (ACQUIRE_STEP),
+        .START_TRACKING  (START_TRACKING)
     ) u_track (
         .clk           (ref_clk),
         .rst_n         (rst_n_core),

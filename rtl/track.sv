@@ -9,10 +9,12 @@
 // held sample after the 1 LSB steps raises tracking, and from
 // then on fine is the integer part of an accumulator with TRACK_FRAC_BITS
 // fractional bits that moves by 1, 1, 2, then 4 fractional LSB along a run of
-// equal counted signs and saturates at 0 and 127.
+// equal counted signs and saturates at 0 and 127. With START_TRACKING set the
+// loop skips the acquisition gear, as for a ring that starts in lock.
 module track #(
     parameter int TRACK_FRAC_BITS = 1,
-    parameter int ACQUIRE_STEP    = 2
+    parameter int ACQUIRE_STEP    = 2,
+    parameter bit START_TRACKING  = 1'b0
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -87,14 +89,14 @@ module track #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc        <= '0;
-            tracking   <= 1'b0;
+            tracking   <= START_TRACKING;
             have_sign  <= 1'b0;
             last_early <= 1'b0;
             gear       <= FirstGear;
             run_length <= 2'd0;
         end else if (!run) begin
             acc        <= {preset_fine, Half};
-            tracking   <= 1'b0;
+            tracking   <= START_TRACKING;
             have_sign  <= 1'b0;
             last_early <= 1'b0;
             gear       <= FirstGear;

@@ -324,7 +324,9 @@ def test_command_fails_outside_the_tool_without_a_corner(monkeypatch, capsys):
 
 # plans of earlier runs
 
-PLAN = "band = 1\ncoarse = 28\nfine_lock = 64.77\nplate_v = 0.55\nfine_start = 63\nlag_codes = 4\ndly_predicted = 57\n"
+PLAN = ("band = 1\ncoarse = 28\nfine_lock = 64.77\nplate_v = 0.55\nfine_start = 63\nlag_codes = 4\n"
+        "dly_predicted = 57\nphase_points = 0\nperiod_fine_ref = 63\nperiod_ref_ps = 1667.5\n"
+        "period_slope_ps = -0.25\n")
 
 
 def test_plan_is_read_with_changes(tmp_path):
@@ -354,12 +356,21 @@ def test_failed_run_still_prints_its_cost(tmp_path, monkeypatch, capsys):
     fake_ngspice(tmp_path, monkeypatch, "nothing\n", 1)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     plan = tmp_path / "plan.txt"
-    plan.write_text(PLAN + "start_period_ps = 1667\nstart_target_deg = 13\n"
-                    "src_to_inj_centre_ps = 539\n")
+    response = "".join(f"phase_tau_ps_{k} = {-250 + 50 * k}\nphase_shift_ps_{k} = {6 * k}\n"
+                       for k in range(6))
+    plan.write_text(PLAN.replace("phase_points = 0", "phase_points = 6") + response + "start_period_ps = 1667\nstart_target_deg = 13\n"
+                    "src_to_inj_centre_ps = 539\np0_to_div_ps = 690\npulse_width_ps = 116\n")
     assert cn.main(["--loop", "--corner", "tt", "--dir", str(tmp_path / "run"),
                     "--plan", str(plan)]) == 1
     out = capsys.readouterr().out
     assert "cpu_loop_s = " in out and "cpu_s = " in out
+
+
+def test_plan_without_its_phase_response_fails(tmp_path):
+    path = tmp_path / "plan.txt"
+    path.write_text(PLAN.replace("phase_points = 0", "phase_points = 1") + "phase_tau_ps_0 = -250\n")
+    with pytest.raises(cn.BenchError, match="phase_shift_ps_0"):
+        cn.read_plan(path)
 
 
 # band bank plates
@@ -389,3 +400,82 @@ def test_plate_level_between_the_starts():
 def test_plate_level_outside_the_starts_fails(low, high):
     with pytest.raises(cn.BenchError, match="outside"):
         cn.plate_level(low, high)
+
+
+# settling run of the two-run scheme
+
+FIT_PLAN = {"phase_points": 3, "phase_tau_ps_0": -100.0, "phase_shift_ps_0": 30.0,
+            "phase_tau_ps_1": -300.0, "phase_shift_ps_1": 0.0,
+            "phase_tau_ps_2": -200.0, "phase_shift_ps_2": 10.0,
+            "start_target_deg": 18.0, "start_period_ps": 1600.0, "period_fine_ref": 74,
+            "period_ref_ps": 1600.0, "period_slope_ps": -0.25, "p0_to_div_ps": 700.0,
+            "pulse_width_ps": 100.0, "src_to_inj_centre_ps": 500.0}
+
+
+def test_ring_fit_sorts_the_response_and_places_the_start():
+    text = cn.ring_fit_text(FIT_PLAN, (40.0, 30.0))
+    # 18 degrees late of the fall is a pulse 80 ps after it, tau -80
+    assert "START_TAU_PS = -80.000000;" in text
+    assert "DRIVER_RISE_PS = 40.000000;" in text and "DRIVER_FALL_PS = 30.000000;" in text
+    segments = [line for line in text.splitlines() if line.strip().startswith("if (tau < ")]
+    # falls to zero below -300, then -300 to -200, then -200 to -100, then held
+    assert segments[0].strip() == "if (tau < -300.000000) return 0.000000 * (tau - -350.000000) / 50.0;"
+    assert "return 10.000000 + 20.000000 * (tau - -200.000000) / 100.000000;" in segments[2]
+    assert text.rstrip().endswith("return 30.000000;\nendfunction")
+
+
+@pytest.mark.parametrize("change", [{"phase_points": 2},
+                                    {"phase_tau_ps_2": -300.0}])
+def test_ring_fit_of_a_short_or_doubled_response_fails(change):
+    with pytest.raises(cn.BenchError):
+        cn.ring_fit_text({**FIT_PLAN, **change}, (40.0, 30.0))
+
+
+def test_settle_cosim_adds_the_ring_ports():
+    text = cn.settle_cosim_text()
+    assert ".subckt settle_cosim " in text and ".ends settle_cosim" in text
+    assert "tracking inj divsrc\n+ params:" in text
+    assert "%vd(inj vss)]" in text and "tracking_q p0_q div_q]" in text
+    assert 'sim_args=["settle_top.vvp"]' in text and "$ROOT" not in text
+
+
+def test_settle_cosim_of_a_changed_include_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    source = (cn.ROOT / "benches" / "ctrl_cosim.inc").read_text()
+    (tmp_path / "benches" / "ctrl_cosim.inc").write_text(source.replace("%vd(preset_lag0 vss)]",
+                                                                        "%vd(preset_lag0 vss) ]"))
+    monkeypatch.setattr(cn, "ROOT", tmp_path)
+    with pytest.raises(cn.BenchError, match="preset_lag0"):
+        cn.settle_cosim_text()
+
+
+# correction of the transistor run started in lock
+
+def correction_waves(codes, early_level, vdd=1.2):
+    """ref_clk at every TREF with an inj pulse at each edge, and dly stepping through codes."""
+    tref = cn.TREF
+    t = np.arange(0, (len(codes) + 1) * tref, 20e-12)
+    phase = (t % tref) / tref
+    waves = {"time": t, "ref_clk": np.where(phase < 0.5, vdd, 0.0),
+             "inj": np.where((phase > 0.02) & (phase < 0.03), vdd, 0.0),
+             "early": np.full(t.size, vdd if early_level else 0.0)}
+    # the code of cycle k holds from a little before its edge
+    index = np.minimum(((t + 0.1 * tref) / tref).astype(int), len(codes) - 1)
+    for bit in range(8):
+        waves[f"dly{bit}"] = vdd * ((np.array(codes)[index] >> bit) & 1)
+    return waves
+
+
+@pytest.mark.parametrize("codes, early, late, right", [
+    ([70] * 5 + [71] * 5, 0, 7, True),     # late samples, code up
+    ([70] * 5 + [69] * 5, 0, 7, False),    # late samples, code down
+    ([70] * 10, 0, 7, False),              # late samples, no move
+    ([70] * 5 + [69] * 5, 7, 0, True),     # early samples, code down
+    ([70] * 5 + [71] * 5, 7, 0, False),    # early samples, code up
+    ([70] * 10, 3, 4, True),               # both signs
+])
+def test_correction_sign(codes, early, late, right):
+    waves = correction_waves(codes, early > late)
+    stop = len(codes) * cn.TREF - cn.TREF / 4
+    lock = {"injected_early": early, "injected_late": late}
+    assert cn.correction_sign(lock, stop, waves, 1.2, lag=0) is right

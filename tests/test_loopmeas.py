@@ -516,3 +516,47 @@ def test_step_csv(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == "cycle,time_ns,out0_ps,div_ps,fine,dly"
     assert lines[1].startswith("1,") and lines[1].split(",")[2] == "-50.0000"
+
+
+# ring and divided edges a reference cycle
+
+def test_count_of_a_locked_run():
+    figures = lm.count_check(loop_case(), VDD, FIRST, FIRST + 10.5 * TREF)
+    assert figures == {"ring_per_ref_min": 8, "ring_per_ref_max": 8, "div_per_ref_min": 1,
+                       "div_per_ref_max": 1, "count_cycles": 10}
+
+
+@pytest.mark.parametrize("where", [2, 7])
+def test_count_sees_a_ninth_ring_edge(where):
+    # one extra out0 edge in reference cycle `where`, early or late in the window
+    waves = loop_case()
+    extra = FIRST + where * TREF + TREF / 16 + LATENCY
+    grid = np.union1d(waves["time"], extra + np.array([0.0, 20e-12, 80e-12, 100e-12]))
+    waves = {name: np.interp(grid, waves["time"], v) for name, v in waves.items()}
+    bump = (grid >= extra + 20e-12) & (grid <= extra + 80e-12)
+    waves["out0"] = np.where(bump, VDD, waves["out0"])
+    figures = lm.count_check(waves, VDD, FIRST, FIRST + 10.5 * TREF)
+    assert (figures["ring_per_ref_min"], figures["ring_per_ref_max"]) == (8, 9)
+
+
+def test_count_sees_a_missing_divided_edge():
+    waves = loop_case()
+    t = waves["time"]
+    gap = (t > FIRST + 4 * TREF) & (t < FIRST + 5 * TREF)
+    waves["div"] = np.where(gap, 0.0, waves["div"])
+    figures = lm.count_check(waves, VDD, FIRST, FIRST + 10.5 * TREF)
+    assert (figures["div_per_ref_min"], figures["div_per_ref_max"]) == (0, 1)
+
+
+def test_count_without_two_reference_edges_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.count_check(loop_case(), VDD, FIRST + 0.1 * TREF, FIRST + 0.9 * TREF)
+
+
+def test_run_without_out0_gives_no_latency_or_jitter():
+    waves = loop_case()
+    del waves["out0"]
+    figures = measure(waves)
+    assert figures["locked"] == 1
+    assert np.isnan(figures["latency_ps"]) and np.isnan(figures["dj_pp_ps"])
+    assert figures["static_phase_error_ps"] == pytest.approx(3.0, abs=1e-4)

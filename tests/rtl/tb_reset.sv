@@ -1,7 +1,10 @@
 `timescale 1ps/1ps
 
 // Reset test: every output of nemil_ctrl must be known while reset is asserted and after it
-module tb_reset;
+module tb_reset #(
+    // 1 checks the controller built to start in its tracking gear
+    parameter bit START_TRACKING = 1'b0
+);
 
     localparam time HalfPeriod = 6667;
 
@@ -27,7 +30,7 @@ module tb_reset;
     logic       dcc_chop;
     logic       tracking;
 
-    nemil_ctrl dut (.*);
+    nemil_ctrl #(.START_TRACKING(START_TRACKING)) dut (.*);
 
     always #HalfPeriod if (clock_on) ref_clk = !ref_clk;
 
@@ -60,6 +63,7 @@ module tb_reset;
         // Reset is asserted with no clock at all, so only the asynchronous path can clear the flops.
         #1000 rst_n = 1'b0;
         #10 check_outputs();
+        $display("tracking_at_reset = %0d", tracking);
 
         clock_on = 1'b1;
         repeat (5) @(posedge ref_clk);

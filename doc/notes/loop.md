@@ -1,6 +1,6 @@
 # Closed loop on transistors
 
-The `loop` bench closes the whole loop at one corner with all seven analog blocks as transistors and the controller RTL in d_cosim. It is the command bench `python3 -m nemil.corner --loop`, which reads the corner's models and cells from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It first measures the blocks it needs at that corner, plans the start of the run from them, and then runs `benches/loop.sp` once. The behavioural bring-up that came before is in the closed-loop bring-up notes.
+The `loop` bench closes the whole loop at one corner with all seven analog blocks as transistors and the controller RTL in d_cosim. It is the command bench `python3 -m nemil.corner --loop`, which reads the corner's models and cells from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It first measures the blocks it needs at that corner and plans the start from them. A single transistor run from a phase error to lock would take more than 30 CPU minutes at every corner (see Figures), so the bench uses the two-run scheme of the specification: a settling run with the ring and the divider behavioural, fitted to the ring's decks at the corner, and then the whole transistor deck `benches/loop.sp` started in lock from the settling run's codes and phase. The behavioural bring-up that came before is in the closed-loop bring-up notes.
 
 ## Preparation
 
@@ -12,8 +12,9 @@ Every step is a short deck of its own, run in its own folder under the bench's r
 | Band plates | `loop_codes.sp`, one to three points | The rest level of the floating band capacitor plates (see below) |
 | Trim and pulse | `benches/pulsegen.sp` with `loop_pulsegen.sp` | `inj` to `ref_pd` at `dly` 0, 128 and 255, the pulse width and the reference to pulse delay |
 | Detector | `benches/bbpd.sp` with `loop_bbpd.sp` | Threshold of the detector by bisection, with `div` driven by a kit inv_4 |
-| Phase response | `benches/ring_phase.sp`, five pulses from 20 to 220 ps after p0's fall | Advance of p0 against the pulse phase, with a pulse of the generator's own width |
-| Fine | `loop_codes.sp` at 10 ps steps, two or three points | The fine code at which eight free periods last one reference period plus the lag |
+| Phase response | `benches/ring_phase.sp`, six pulses from 250 ps after p0's fall to the fall itself | Advance of p0 against the pulse phase, with a pulse of the generator's own width |
+| Fine | `loop_codes.sp` at 10 ps steps, two or three points | The fine code at which eight free periods last one reference period plus the lag, and the period against fine as a straight line through the points |
+| Divider driver | `benches/loop_settle.sp`, 45 ns | Delay from a div event of the ring model to div's 50 % crossing through the bridge and the kit inv_4, rising and falling |
 
 The lag is the smallest advance at which the phase response is 0.12 ps per ps steep, rounded up to whole trim codes, and never more than 5 ps. The lock point is where the falling side of the response gives that advance. From it the bench predicts where the divided edge falls after the `inj` pulse in lock, and `dly_predicted` is the trim code that puts `ref_pd` there less the detector threshold. `fine_start` is the lock code rounded, less 2 LSB, so the ring starts slow.
 
@@ -26,13 +27,29 @@ python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt
 python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt2 --plan /tmp/loop_tt/plan.txt --set dly_predicted=40
 ```
 
+## Settling run
+
+`benches/loop_settle.sp` holds the pulse generator and the detector as transistors, the controller RTL, and `benches/behavioural/ring_div8.sv` for the ring and the divider. d_cosim runs one Icarus simulation a process, so the controller and the ring model share one top (`benches/behavioural/settle_top.sv`), compiled in the run folder with the fit of the run (`ring_fit.svh`, written by the bench and never committed). The ring model reads as its equations:
+
+- p0 falls once a period, and the period is `period_ref_ps + period_slope_ps (fine - period_fine_ref)`, the straight line through the fine points of the preparation. A new fine code scales what is left of the cycle in progress.
+- A pulse whose centre comes tau before p0's natural fall (negative tau: after it) moves every later edge earlier by the advance that the phase-response deck measured at that tau, interpolated linearly. For a pulse later than the deck's window the advance falls to zero over 50 ps, and for one earlier it holds the window's last value. The bench counts the pulses outside the window (`settle_pulses_outside`).
+- The pulse centre is taken on the reference grid (the source's 50 % crossing plus the pulse generator's measured delay to the centre), because the bridge that brings `inj` in sees its edge only at the next analog time point. The bench checks every analog pulse centre against the model's (`settle_inj_error_ps`, at most 2 ps).
+- The divider counts p0's falls as the Johnson counter counts tap edges. On a pulse while `arm` is high, the tap edge of the fall before the pulse is E0 (when it comes at least 20 ps after the pulse), and div rises eight falls later, as the transistor divider does. div rises `p0_to_div_ps` after its fall less the driver delay, and reaches the detector through a kit inv_4 as in the threshold deck. The bench checks every div edge against the model's time (`settle_div_error_ps`, at most 2 ps).
+- The first pulse places the ring's phase about 20 degrees late of the lock point, and the run starts with fine 2 LSB slow and `dly` at the predicted code, as the transistor run of the first loop did.
+
+The run is 160 reference cycles, and lock is judged over the last four gating periods with the definition below (`settle_locked`). Its maximum step is 200 ps with `reltol` 1e-4, which holds the pulse centre within 1 ps of the analog edge; a 50 ps limit at the default `reltol` gave pulses 92 to 111 ps wide and centres up to 10 ps off.
+
+## Transistor run started in lock
+
+`benches/loop.sp` then runs the whole core from the settling run's last `fine` and alignment code, with the first pulse at the settling run's mean pulse phase over its window, so the ring starts in lock. Its controller is built to start in its tracking gear (`nemil_ctrl_tracking.vvp`, parameter `START_TRACKING`, which the register block's override will replace). After the controller's start-up (loops from edge 11) it holds for ten reference cycles, and the reference then steps 50 ps and runs 16 more cycles. The run holds lock (`held`) when, over the gating period before the step, `fine` and the alignment code span at most 2 LSB, the injected samples show both signs and the phase limits below hold, and over the ten cycles every reference cycle holds eight ring periods and one divided edge (`count_right`). `locked` is 1 when the settling run locked and the transistor run held. The static phase error, the period jitter, the latency and the power come from the transistor run.
+
 ## Closed deck
 
-`benches/loop.sp` starts from its DC operating point. The controller's output lines are held at their presets for the operating point only (`.ic`), standing in for the reset state of the register block, because the d_cosim bridges have no value there. The bias and the ring therefore start from the DC state of the preset codes, and the controller drives the same codes from about 40 ps on. The floating band plates and the divider's dynamic nodes are also set for the operating point. The ring runs free for 30 ns, then the deck places the first reference edge with the ring about 20 degrees late of the lock point, so that the first pulses land on the steep side of the phase response. The controller injects on every edge until it arms the divider, and the loops run from edge 11 (see the controller notes for the timeline). The reference steps 50 ps later after `STEPS` cycles, and the run ends 16 cycles after the step.
+`benches/loop.sp` starts from its DC operating point. The controller's output lines are held at their presets for the operating point only (`.ic`), standing in for the reset state of the register block, because the d_cosim bridges have no value there. The bias and the ring therefore start from the DC state of the preset codes, and the controller drives the same codes from about 40 ps on. The floating band plates and the divider's dynamic nodes are also set for the operating point. The ring runs free for 20 ns, then the deck places the first reference edge so that the first pulse lands at the phase the bench asks for: the settling run's lock phase in the two-run scheme (the first loop's single run placed it about 20 degrees late of the lock point). The controller injects on every edge until it arms the divider, and the loops run from edge 11 (see the controller notes for the timeline). The reference steps 50 ps later after `STEPS` cycles (22: the start-up and ten held cycles), and the run ends 16 cycles after the step.
 
 ## Lock
 
-The bench judges lock over the four gating periods (32 reference cycles) before the step. The loop counts as locked when all of these hold:
+The settling run judges lock over its last four gating periods (32 reference cycles). It counts as locked when all of these hold:
 
 - `fine` and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB
 - the gated detector samples show both signs, and so do the injected ones
@@ -42,29 +59,59 @@ The controller's own lock detector needs 16 updates and is not used here. `nemil
 
 ## Figures
 
-The figures below come from the schematic with estimated wire loads. The tt column is `signoff sim signoff/nemil.toml loop --corner tt`, and the slow and fast columns are hand runs of the same command (`--corner slow`, `--corner fast`), all three with 44 reference cycles before the step. The loop did not lock at any corner, so the closed-loop figures describe loops that are still moving (tt, fast) or held at a rail (slow).
+The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells and controller, five runs sharing 8 cores. Two parts of the bench changed after these runs and before the commit, and their figures here were recomputed from the same waveforms: the vbp and vbn check now compares with the settled bias at the run's own fine code (the runs printed it against the start code, 4 LSB away at tt and fast), and `held` judges the correction of the alignment code as described above.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Band, coarse, planned lock fine, start fine | 1, 26, 76.3, 74 | 0, 22, 57.7, 56 | 3, 36, 75.4, 73 |
 | Lag, trim codes (ps) | 4 (4.3) | 3 (4.0) | 6 (5.0) |
 | Detector threshold with the inv_4 driver (ps) | +7.9 | +9.6 | +7.3 |
-| `dly` planned, at the end | 35, 55 | 0 (54 ps short), 0 | 135, 146 |
-| vbp, vbn at the first pulse against settled (fine LSB) | -0.7, -1.7 | -1.2, -3.0 | -0.1, -0.2 |
-| `locked` | 0 | 0 | 0 |
-| `fine` span, `dly` span in the window (LSB) | 2, 28 | 0, 0 (rail) | 4, 36 |
-| Static phase error, mean (ps) | 14.4 | 2.5 | 9.6 |
-| Worst edge pair in the window (ps) | 41.5 | 13.4 | 33.2 |
-| Period jitter p-p over a gating period (ps) | 15.9 | 11.6 | 18.5 |
-| Reference to out0 latency (ps) | 653 | 927 | 453 |
-| Core power (mW) | 2.51 | 2.16 | 3.03 |
-| CPU, preparation and closed deck (s) | 460 + 1413 | 417 + 1300 | 419 + 1399 |
+| `dly` planned | 87 | 26 | 194 |
+| Settling run: ring model against the analog edges, div and inj centre (ps) | 0.32, 0.81 | 0.61, 1.20 | 0.35, 0.60 |
+| Settling run: `settle_locked` | 0 | 1 | 0 |
+| Settling run: `fine` and `dly` at the end, spans in the window | 78, 69; 0, 16 | 56, 40; 0, 1 | 77, 178; 1, 8 |
+| Settling run: gated samples early/late, injected early/late | 4/0, 28/0 | 2/2, 8/20 | 3/1, 18/10 |
+| Settling run: mean offset and worst edge pair (ps) | -11.6, 24.2 | 12.3, 16.1 | 5.1, 11.9 |
+| Settling run: pulse centre after p0's fall in the window (degrees) | 43.0 | 32.3 | 32.8 |
+| Transistor run: vbp, vbn at the first pulse against settled (fine LSB) | -0.7, -1.8 | -1.2, -3.1 | -0.2, -0.3 |
+| Transistor run: `fine`, `dly` spans over the held gating period | 0, 1 | 0, 1 | 0, 1 |
+| Transistor run: ring periods and divided edges a reference cycle | 8, 1 | 8, 1 | 8, 1 |
+| Transistor run: injected samples early/late, correction | 0/7, up | 0/7, down then none | 7/0, down |
+| Transistor run: `held` | 1 | 1 | 1 |
+| `locked` | 0 | 1 | 0 |
+| Transistor run: mean offset and worst edge pair (ps) | 15.1, 16.4 | 20.2, 27.8 | -0.9, 3.4 |
+| Transistor run: period jitter p-p over the gating period (ps) | 3.3 | 11.5 | 2.8 |
+| Transistor run: reference to out0 latency (ps) | 601 | 921 | 408 |
+| Transistor run: core power (mW) | 2.51 | 2.17 | 3.03 |
+| Transistor run: out0 after the 50 ps step, first and 16th cycle (ps) | -47.1, -11.6 | -52.5, -2.5 | -50.5, -25.2 |
+| CPU: preparation, driver, settling run, transistor run (s) | 590 + 11 + 359 + 1030 | 519 + 8 + 364 + 963 | 512 + 9 + 385 + 1047 |
 
-At tt the alignment loop first raised `dly` from 35 to 63, because the divided edge came 35 ps after `ref_pd`. `fine` then took one 2 LSB step (74 to 76) at edge 28, which moved the lock point by some 20 ps, and `dly` followed it down to 55 by the step. Over the last eight cycles before the step the divided edge sat between -2 and +6 ps of `ref_pd`, and after the step it came back to +2 ps with `dly` at 47 and `fine` at 76. The loop was settling, but the four-period window could not fit into the run. At slow `dly` sat at its rail for the whole run with every sample early (see the problems below). At fast both codes were still moving at the step.
+At slow the settling run locked: `fine` held at 56 from early on, the alignment code dithered between 39 and 40, both gated signs came, and the offset stayed within 16 ps. The transistor run started from that state held it for its ten cycles with the right count, and its divided edge sat 20 ps after `ref_pd`, 8 ps later than in the settling run. At tt and fast the settling run did not lock. At tt `fine` went from 74 to 78, past the planned lock code of 76.3, and the pulse came to rest 199 ps after p0's fall, on the flat tail of the response where the advance is 1.2 ps against a 4.3 ps lag; the alignment code was still walking down at 4 LSB a gating period. At fast `fine` dithered between 76 and 77 and the alignment code followed each step over 8 LSB. Each fine LSB moves the lock point by about 13 ps (R10), and in tracking the alignment loop moves once a gating period, so with `fine` dithering the alignment code never holds within 2 LSB over four gating periods.
 
-The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns). The period spans 0.571 ps at 10 ps steps and 0.571 ps at 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The mean period moves by 0.3 ps between the two, which is why the fine code is planned at the same 10 ps steps as the closed deck.
+The transistor runs started from the settling runs' states held their codes and count at every corner. Their divided edge sat 15 ps (tt) and 8 ps (slow) later against `ref_pd` than the settling run put it, so the model of the ring places the lock point some 10 ps early; the detector's threshold moves with the edge of `div` (inv_4 in the settling run, the divider's own buffer on transistors), which is one suspect.
 
-The closed deck costs about 1.6 CPU seconds a simulated ns. With the preparation at about 420 to 460 s, a corner stays within 30 CPU minutes only with some 40 cycles before the step, so the window of four gating periods opens before the loops start. Showing lock from a phase error at every corner therefore needs the two-run scheme of the specification, or a closed deck that starts at the planned codes with no fine offset. The bench now runs 40 cycles before the step. At tt that run (`signoff sim`, same cells and plan) took 497 s of preparation and 1342 s of closed deck, 1839 s in all, which is still 2 % over 30 minutes, and gave `locked` 0 (`dly` span 28), a static phase error of 18.4 ps, 15.8 ps of period jitter and 2.51 mW. In the CI sign-off run on a clean clone, with 8 to 9 runs sharing 8 cores, the same bench took 2031 s at tt, 1830 s at slow and 1972 s at fast, and gave the same tt figures. At slow it gave a mean offset of 3.9 ps and 11.5 ps of period jitter, and at fast 13.8 ps and 19.7 ps, none locked. The bench's time limit is 105 minutes, three times the worst of these.
+### Attempts at lock in the settling run
+
+The settling run is cheap enough to try the controller's gains. Each attempt changed only the controller (and the run length) against the tt plan of the bench (a hand plan with `dly` at 92 for the first five, the bench's own plan with `dly` at 87 for the rest), with the ring model and everything else as above. None was kept, because none locked at tt within 200 cycles with the bench's plan.
+
+| Change | Cycles | Result at tt |
+|---|---|---|
+| none | 160, 240 | `fine` 76 to 77, `dly` span 10 and 8, not locked |
+| tracking accumulator with 3 fractional bits (1 in the design) | 240 | `fine` span 0, `dly` span 10 |
+| 3 fractional bits, alignment step at most 2 LSB in tracking | 240 | `fine` span 1, `dly` span 6 |
+| 3 fractional bits, alignment step 1 LSB in tracking | 240 | `dly` dithered 89 to 90 for 60 cycles with `fine` at 76, then `fine` stepped to 77 and the alignment code followed over 12 LSB; not locked at the end |
+| 5 fractional bits, alignment step 1 LSB in tracking | 280 | locked (hand plan); 200 cycles with the bench's plan: `fine` stuck at 75, gated samples all late |
+| 4 fractional bits, alignment step 1 LSB in tracking | 280 | `dly` span 4, gated samples all early |
+| 5 fractional bits, alignment gear as designed | 200 | `dly` span 1, `fine` 75, gated samples all late (acquisition ended on held samples before `fine` moved) |
+| 5 fractional bits, alignment step at most 2 LSB | 200 | as the line above |
+| 2, 3 and 4 fractional bits, alignment gear as designed | 200 | `dly` span 8, 11 and 4, gated samples one-sided |
+| a held gated sample no longer ends an acquisition gear | | the controller's Icarus case with a lag of 4 and a slow ring no longer reached tracking, so it was not run |
+
+The lesson is the one R10 gave: a fine LSB moves the lock point by about 13 ps, so whatever the gains, a `fine` that changes moves the alignment code by some 12 LSB. The fine DAC's eighth bit (listed as `fine_eighth_bit`) halves that step.
+
+### The single transistor run
+
+Before the two-run scheme the bench ran one transistor deck of 40 reference cycles from the start offsets. It cost 1830 to 2031 s a corner in the CI sign-off run, over 30 CPU minutes at every corner, and did not lock at any (tt settling with the divided edge at -2 to +6 ps of `ref_pd`, slow with `dly` at its rail 0 before the pulse generator lost one fixed stage, fast with both codes still moving). The closed deck costs about 1.6 CPU seconds a simulated ns, the settling run about 0.17. The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns): the period spans 0.571 ps at both 10 ps and 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The bench's time limit is 110 minutes, three times the worst CPU time above with some margin for a loaded machine.
 
 The step recovery goes to `loop_step.csv` in the run folder, one row a reference cycle for 16 cycles after the 50 ps step (out0 and div against their pre-step delay from `ref_in`, with `fine` and `dly`).
 
@@ -79,5 +126,8 @@ Each entry names the hand run that showed it. All are tt runs of the closed deck
 | `dly` ran from 57 down to 13 with the injected samples reading early, while the divided edge stood 0 to 10 ps after `ref_pd`. | The detector flipped at about +10 ps in the loop (early at +9.9 ps, late at +11.5 ps), against -8.4 ps in its own bench. The threshold moves with the edge of `div`: -8.4 ps with the bench's inv_2 driver (106 ps rise) and +7.9 ps with an inv_4, while the divider's output rises in 52 ps. | The threshold deck drives `div` with an inv_4. The sensitivity of the detector to the `div` edge (16 ps) stays open for the detector. |
 | With the frequency loop reading gated samples taken while the injected edge was 10 to 20 ps off, `fine` walked away from its lock code (56 to 50 in an earlier run). | A gated sample carries the alignment error as well as the drift, and only its sign is seen. | `track` counts a gated sample only when it disagrees with the injected sample before it (see the controller notes). |
 | At slow the phase deck's operating point failed (gmin and source stepping), and its transient operating point ran for 13 CPU minutes without an answer. | The divider's dynamic nodes float at dc. | The bench gives the phase deck the divider state that the loop decks use. |
-| At slow the planned divided edge falls 54 ps before the shortest `ref_pd` delay (code 0, 703 ps after `inj`), and in the closed deck `dly` stayed at 0 with every sample early while the divided edge came 2.5 ps before `ref_pd` on average, against a threshold of +9.6 ps. | The fixed stages of the pulse generator's `ref_pd` path are too slow at slow for a 600 MHz ring. | None in this bench. `dly` starts at 0 and the miss is printed as `dly_miss_ps`. The trim range needs coarse steps or one fixed stage less. |
+| At slow the planned divided edge falls 54 ps before the shortest `ref_pd` delay (code 0, 703 ps after `inj`), and in the closed deck `dly` stayed at 0 with every sample early while the divided edge came 2.5 ps before `ref_pd` on average, against a threshold of +9.6 ps. | The fixed stages of the pulse generator's `ref_pd` path are too slow at slow for a 600 MHz ring. | One fixed stage of the `ref_pd` path went (see the pulse generator notes). The bench then planned `dly` at 26 at slow and 194 at fast. A divided edge outside the trim still starts `dly` at the near rail and prints the miss as `dly_miss_ps`. |
 | Two runs gave a ring 0.5 % faster than planned (1659.4 against 1667.6 ps). | The ring cell changed between the preparation and the closed deck of these hand runs. | Each run of the bench takes its cells once, at its start. Hand runs that repeat the closed deck from an older plan are valid only while the cells are unchanged. |
+| The first settling run stopped at once: "This VVP simulation has already run and can not be reused". | d_cosim runs one Icarus simulation a process, and the deck had two, the controller and the ring model. | Both go into one top, `benches/behavioural/settle_top.sv`, with one d_cosim instance. |
+| The ring model's pulse phases came in steps of 10 ps, and the advance in steps of about 2 ps. | The bridge that brings `inj` into the logic sees its edge only at the next analog time point, and the run's step limit was 10 ps. | The model takes the pulse centre on the reference grid, and the bench checks it against the analog pulse (within 1.2 ps at every corner). |
+| With a 50 ps step limit the pulses of the settling run were 92 to 111 ps wide (117 ps in the pulse generator's bench) and their centres up to 10 ps off. | The pulse generator's edges need a tight tolerance or a small step. | `reltol` 1e-4 with a 200 ps step limit, as the pulse generator's own bench found; the ring model's p0 stays digital so that its edges cost no analog steps. |

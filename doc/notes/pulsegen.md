@@ -32,15 +32,15 @@ The gating NAND (`XNgate1`, `XNgate2`) sits in the leading path, where `enable` 
 
 ## Detector reference path
 
-`refb` goes through a fixed delay of seven identical two-inverter stages (`Xfix1` to `Xfix7`, 61, 85 and 43 ps each at tt, slow and fast), a pre-driver, and a 32 um PMOS driver that charges the trim node through `XRt` (about 640 ohm). The trim node carries a fixed 296 fF cap_cmim and a binary bank of cap_cmim from 1 to 128 units (unit 2.35 fF), each bit switched to `vss` by an NMOS whose finger count follows the bit weight. A receiver with a low trip point and two buffers drive `ref_pd`.
+`refb` goes through a fixed delay of six identical two-inverter stages (`Xfix1` to `Xfix6`, 61, 85 and 43 ps each at tt, slow and fast), a pre-driver, and a 32 um PMOS driver that charges the trim node through `XRt` (about 640 ohm). The trim node carries a fixed 296 fF cap_cmim and a binary bank of cap_cmim from 1 to 128 units (unit 2.35 fF), each bit switched to `vss` by an NMOS whose finger count follows the bit weight. A receiver with a low trip point and two buffers drive `ref_pd`.
 
 The trim delay is the RC of the driver and `XRt` with the bank, so its LSB spreads over the corners like the passives and a little more. The LSB at slow must be at most 1.5 ps while 255 LSB must span 200 ps at fast, which leaves a slow to fast ratio of at most 1.91. We measure 1.62, which leaves 11 % margin on the average LSB at slow and 5 % on the range at fast, so `XRt` cannot move much.
 
-The number of fixed stages sets where `ref_pd` sits against `inj`. The new pulse former puts `inj` about 110 ps later than the RC former did, so two stages were added to the five. The divided edge comes a quarter ring period plus the tap and divider delays after p0's injected fall. The quarter period (417 ps at 600 MHz) does not move with the corner while the fixed stages do, so the matching code moves from corner to corner and no stage count can hold it near 128 everywhere. We estimate the divided edge from the divider bench (`clk_to_div` 214, 301 and 156 ps), the ring's measured p0-to-`div` delay at tt (about 690 ps), the lock point of the first transistor loop at tt (code 66 with the old former, about 612 ps after `inj`), and a lock phase of 15 to 30 degrees after p0's fall. That puts it at about 620 to 675 ps after `inj` at tt, 730 to 785 ps at slow and 535 to 590 ps at fast, detector threshold included. With seven stages the matching code is then about 80 to 135 at tt, 25 to 65 at slow and 180 to 245 at fast. Six stages would push fast past 255 and eight would push slow below 0. These are estimates, and the closed-loop bench predicts the code from the figures below.
+The number of fixed stages sets where `ref_pd` sits against `inj`. The new pulse former puts `inj` about 110 ps later than the RC former did, so two stages were added to the five. The divided edge comes a quarter ring period plus the tap and divider delays after p0's injected fall. The quarter period (417 ps at 600 MHz) does not move with the corner while the fixed stages do, so the matching code moves from corner to corner and no stage count can hold it near 128 everywhere. We estimate the divided edge from the divider bench (`clk_to_div` 214, 301 and 156 ps), the ring's measured p0-to-`div` delay at tt (about 690 ps), the lock point of the first transistor loop at tt (code 66 with the old former, about 612 ps after `inj`), and a lock phase of 15 to 30 degrees after p0's fall. That puts it at about 620 to 675 ps after `inj` at tt, 730 to 785 ps at slow and 535 to 590 ps at fast, detector threshold included. With seven stages the matching code was then estimated at about 80 to 135 at tt, 25 to 65 at slow and 180 to 245 at fast. The closed-loop bench, which predicts the code from the corner's own decks, then put the divided edge 54 ps before code 0 at slow and at code 135 at fast (CI sign-off run of the loop bench with seven stages, schematic). One stage therefore went. With six, the same prediction moves by one stage delay, to about code 23 at slow and 187 at fast, and the loop bench now gives the code at each corner.
 
 ## Results
 
-All figures come from the schematic with `cw_*` wire estimates, testbench `benches/pulsegen.sp`, hand runs with `benches/handrun.sh` at tt, slow and fast. The reference is 75 MHz at 50 % duty from a 100 ohm source and a kit buf_2, and `dly` = 128 unless stated. `inj` is loaded by the ring's own p0 node load (`ring_load` from `cells/ring.spice`, band 2, with the injection switch, the bank, the tap inverter and its dummy load), a 4 kohm pull-up that stands in for the stage driving p0, and the divider's two gates on `inj`. `ref_pd` drives a copy of the detector's input inverter. Times from `ref` are taken at half supply on the cell's `ref` pin, and `ref_to_inj_ps` ends at the 50 % rise of `inj`. CPU time is the ngspice analysis time of the whole testbench on this machine while it was shared with other runs.
+All figures come from the schematic with `cw_*` wire estimates, testbench `benches/pulsegen.sp`, hand runs with `benches/handrun.sh` at tt, slow and fast. The `ref_pd` delays, trim steps, power and CPU rows are from the six-stage cell, the other rows from the seven-stage cell, whose pulse path is the same (the six-stage runs repeated its width, peak and `inj` delay to 0.2 ps). The reference is 75 MHz at 50 % duty from a 100 ohm source and a kit buf_2, and `dly` = 128 unless stated. `inj` is loaded by the ring's own p0 node load (`ring_load` from `cells/ring.spice`, band 2, with the injection switch, the bank, the tap inverter and its dummy load), a 4 kohm pull-up that stands in for the stage driving p0, and the divider's two gates on `inj`. `ref_pd` drives a copy of the detector's input inverter. Times from `ref` are taken at half supply on the cell's `ref` pin, and `ref_to_inj_ps` ends at the 50 % rise of `inj`. CPU time is the ngspice analysis time of the whole testbench on this machine while it was shared with other runs.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -49,20 +49,20 @@ All figures come from the schematic with `cw_*` wire estimates, testbench `bench
 | `ref_to_inj_ps` | 402.6 | 575.5 | 292.9 | |
 | `src_to_ref_ps` (source to the `ref` pin, kit buffer) | 79.3 | 100.2 | 64.7 | |
 | `ref_to_ref_clk_ps` | 111.3 | 157.7 | 80.4 | |
-| `ref_to_ref_pd_code0_ps` | 933.5 | 1276.0 | 683.9 | |
-| `ref_to_ref_pd_code128_ps` | 1073.8 | 1452.5 | 791.9 | |
-| `ref_to_ref_pd_code255_ps` | 1206.4 | 1618.0 | 894.4 | |
-| `inj` rise to `ref_pd` at code 0 / 128 / 255 (ps) | 531 / 671 / 804 | 701 / 877 / 1043 | 391 / 499 / 602 | |
+| `ref_to_ref_pd_code0_ps` | 872.7 | 1191.4 | 640.5 | |
+| `ref_to_ref_pd_code128_ps` | 1013.0 | 1367.5 | 748.5 | |
+| `ref_to_ref_pd_code255_ps` | 1145.7 | 1533.3 | 851.1 | |
+| `inj` rise to `ref_pd` at code 0 / 128 / 255 (ps) | 470 / 610 / 743 | 616 / 792 / 958 | 348 / 456 / 558 | |
 | `trim_lsb_ps` (mean) | 1.070 | 1.341 | 0.826 | at most 1.5 at slow |
 | `trim_range_ps` | 272.9 | 341.9 | 210.5 | at least 200 at fast |
-| `trim_step_min_ps` | 0.94 | 1.23 | 0.70 | above 0 (monotonic) |
-| `trim_step_max_ps` | 1.25 | 1.58 | 0.92 | |
+| `trim_step_min_ps` | 0.97 | 1.24 | 0.72 | above 0 (monotonic) |
+| `trim_step_max_ps` | 1.25 | 1.59 | 0.93 | |
 | `gated_pulses` | 0 | 0 | 0 | 0 |
 | `passed_pulses` (of 3), `missed_pulses` | 3, 0 | 3, 0 | 3, 0 | |
 | `gated_inj_max_v` | 0.001 | 0.001 | 0.001 | |
 | `falling_inj_max_v` | 0.002 | 0.002 | 0.002 | |
-| `power_75mhz_uw` | 132 | 124 | 141 | |
-| CPU time (s) | 25 | 31 | 28 | |
+| `power_75mhz_uw` | 131 | 123 | 140 | |
+| CPU time (s) | 24 | 26 | 24 | |
 
 `signoff sim signoff/nemil.toml pulsegen --corner tt` gives the same figures (29 s).
 
@@ -79,7 +79,7 @@ The same testbench was run at the crossings of the specification's ranges, by ha
 | `passed_pulses` (of 3), `gated_pulses` | 3, 0 | 3, 0 | 3, 0 | 3, 0 |
 | `falling_inj_max_v` | 0.002 | 0.002 | 0.002 | 0.002 |
 | `ref_to_inj_ps` | 541.1 | 385.6 | 575.5 | 293.0 |
-| `ref_to_ref_pd_code128_ps` | 1506 | 912.5 | 1339 | 892.4 |
+| `ref_to_ref_pd_code128_ps` (seven stages) | 1506 | 912.5 | 1339 | 892.4 |
 | `trim_lsb_ps` | 1.580 | 0.781 | 0.967 | 1.165 |
 | `trim_range_ps` | 402.9 | 199.0 | 246.6 | 297.0 |
 | `trim_step_max_ps` | 1.92 | 0.87 | 1.10 | 1.40 |

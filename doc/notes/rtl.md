@@ -18,6 +18,7 @@ Every file in `rtl/` holds one module with `timescale 1ps/1ps`. The sources buil
 | `TRACK_FRAC_BITS` | 1 | Fractional bits of the tracking accumulator, at least 1 |
 | `ACQUIRE_STEP` | 2 | First acquisition step in fine LSB, one of 1, 2, 4, 8 |
 | `PULL_CYCLES` | 4 | Reference cycles of injection on every edge before `arm` |
+| `START_TRACKING` | 0 | 1 starts `track` in its tracking gear, for the loop bench's transistor run that starts in lock (`build/rtl/nemil_ctrl_tracking.vvp`); the register block's override will replace it |
 
 ## Ports
 
