@@ -31,7 +31,7 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`), and the phase-spacing figures from the sign-off run in CI on a clean clone (`.ci/run`, `signoff run signoff/nemil.toml`). The loop locks at slow only (see `signoff/pending`), so the offset and jitter in the table at tt and fast describe transistor runs that held their start but whose settling run had not locked.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`), and the sign-off run in CI on a clean clone (`.ci/run`, `signoff run signoff/nemil.toml`, 3688 s of wall time) printed the same figures to the last digit, with 1877, 1708 and 1821 CPU s at tt, slow and fast. The phase-spacing figures come from that CI run. The loop locks at slow only (see `signoff/pending`), so the offset and jitter in the table at tt and fast describe transistor runs that held their start but whose settling run had not locked.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 4.40 | 4.47 | 4.05 | at most 4 | `phases` bench, 8 samples at tt and fast, 7 valid at slow |
+| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 5.23 | 4.92 | 4.43 | at most 4 | `phases` bench, 8 samples at tt, 7 locked at slow and fast |
 | CPU time of one sample (s) | 365 to 475 | 364 to 508 | 420 to 519 | | one thread, 8 to 9 runs on 8 cores |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
