@@ -92,15 +92,15 @@ The transistor runs started from the settling runs' states held their codes and 
 
 ### Attempts at lock in the settling run
 
-The settling run is cheap enough to try the controller's gains. Each attempt changed only the controller (and the run length) against the tt plan of the bench (a hand plan with `dly` at 92 for the first five, the bench's own plan with `dly` at 87 for the rest), with the ring model and everything else as above. None was kept, because none locked at tt within 200 cycles with the bench's plan.
+The settling run is cheap enough to try the controller's gains. Each attempt changed only the controller (and the run length) against the tt plan of the bench (a hand plan with `dly` at 92 for the first five, the bench's own plan with `dly` at 87 for the rest), with the ring model and everything else as above. None was kept, because none locked at tt with the bench's plan, within 200 cycles or, for the two tried, 400.
 
 | Change | Cycles | Result at tt |
 |---|---|---|
-| none | 160, 240 | `fine` 76 to 77, `dly` span 10 and 8, not locked |
+| none | 160, 240, 400 | `fine` 76 to 77, `dly` span 10, 8 and 16, not locked (400 cycles with the bench's plan: `fine` 76, gated samples all late) |
 | tracking accumulator with 3 fractional bits (1 in the design) | 240 | `fine` span 0, `dly` span 10 |
 | 3 fractional bits, alignment step at most 2 LSB in tracking | 240 | `fine` span 1, `dly` span 6 |
 | 3 fractional bits, alignment step 1 LSB in tracking | 240 | `dly` dithered 89 to 90 for 60 cycles with `fine` at 76, then `fine` stepped to 77 and the alignment code followed over 12 LSB; not locked at the end |
-| 5 fractional bits, alignment step 1 LSB in tracking | 280 | locked (hand plan); 200 cycles with the bench's plan: `fine` stuck at 75, gated samples all late |
+| 5 fractional bits, alignment step 1 LSB in tracking | 280, 200, 400 | locked at 280 (hand plan); with the bench's plan, `fine` at 75 with gated samples all late at 200, and at 400 `fine` stepped from 76 to 77 inside the window (`dly` span 1, gated samples all late) |
 | 4 fractional bits, alignment step 1 LSB in tracking | 280 | `dly` span 4, gated samples all early |
 | 5 fractional bits, alignment gear as designed | 200 | `dly` span 1, `fine` 75, gated samples all late (acquisition ended on held samples before `fine` moved) |
 | 5 fractional bits, alignment step at most 2 LSB | 200 | as the line above |
