@@ -895,6 +895,8 @@ def settle_run(corner, plan):
 
     # the lock point: pulses in the window, and those outside the measured response
     window = pulses[pulses[:, 0] * 1e-12 >= waves["time"][-1] - GATE * WINDOW * TREF]
+    if window.shape[0] == 0:
+        raise BenchError("settle: no pulse in the last four gating periods, so no lock phase")
     taus = [plan[f"phase_tau_ps_{k}"] for k in range(int(plan["phase_points"]))]
     outside = (pulses[:, 1] < min(taus)) | (pulses[:, 1] > max(taus))
     period = plan["period_ref_ps"] + plan["period_slope_ps"] * (lock["fine"] - plan["period_fine_ref"])
