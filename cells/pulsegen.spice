@@ -93,8 +93,8 @@ Ccw_enable enable vss 4f $ cw_enable, 20 um
 
 * fixed delay, 6 stages of about 60 ps at tt
 * With seven stages the loop bench put the divided edge 54 ps before trim
-* code 0 at slow and at code 135 at fast, so one stage went: the edge then
-* falls near code 23 at slow and 187 at fast (estimate from those runs).
+* code 0 at slow and at code 135 at fast, so one stage went: the loop bench
+* now plans dly at 87, 26 and 194 at tt, slow and fast (600 MHz).
 * Add or drop stages here to move ref_pd against inj, the trim is unaffected.
 Xfix1 vdd vss refb fix1 pulsegen_stage
 Xfix2 vdd vss fix1 fix2 pulsegen_stage
