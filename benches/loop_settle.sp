@@ -85,7 +85,9 @@ xpulsegen vdd_core 0 ref_in inj_en dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 inj r
 xbbpd vdd_core 0 ref_pd div early bbpd
 
 * inj load: the ring's p0 node load with its injection switch, and the
-* divider's two gates on inj, as in the pulse generator's bench
+* divider's two gates on inj, as in the pulse generator's bench. The stage
+* that drives p0 is 4 kohm to the supply, so the switch's gate sees its
+* Miller charge, and the tap inverter drives a divider-clock load.
 xp0load vdd_core 0 p0load inj 0 vdd_core 0 p0load_tap ring_load
 xcp0tap p0load_tap 0 cap_cmim w=3u l=3u
 rp0load vdd_core p0load 4k
@@ -101,7 +103,7 @@ cdiv_clear div_clear 0 2f
 * model's p0 stays digital, so the ring's edges cost no analog time steps.
 * div as the threshold deck drives it: a kit inv_4 with the divider's route
 xdivdrv div divsrc vdd_core 0 sg13g2_inv_4
-cw_div div 0 20f
+cw_div div 0 20f $ 100 um of route to the detector and the logic, as in the threshold deck
 
 * logic inputs
 xrclk ref_clk_l ref_clk vdd_dig 0 sg13g2_buf_1
