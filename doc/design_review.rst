@@ -216,9 +216,10 @@ code. The findings and their fixes follow.
      - ``idac`` bench at tt, slow and fast: within one fine LSB 66.5, 78.4 and 56.3 ns
        after the supply ramp (own row ``bias_start``), and no code wakes dead. By hand,
        102.3 ns at ss, 1.14 V, -40 C (``bias_start_crossing`` in ``signoff/pending``).
-       The ``loop`` bench starts from its operating point with the codes held at their
-       presets there, and prints vbp and vbn at the first pulse: -0.7 and -1.7 fine LSB
-       from settled at tt, -1.2 and -3.0 at slow, -0.1 and -0.2 at fast.
+       The ``loop`` bench's transistor run starts from its operating point with the codes
+       held at their presets there, and prints vbp and vbn at the first pulse: -0.7 and
+       -1.8 fine LSB from settled at tt, -1.2 and -3.1 at slow, -0.2 and -0.3 at fast (CI
+       sign-off run). Its settling run has no bias: the oscillator there is behavioural.
    * - R13
      - Acquisition steps larger than the lag from a slow ring. One step past the lag
        makes the ring fast, it relocks on the rising edge and the loops wait on each
@@ -286,8 +287,8 @@ code. The findings and their fixes follow.
        least three times its measured CPU time.
      - Each bench's ``minutes`` in ``signoff/nemil.toml`` is at least three times its
        worst CPU time measured here (``loop`` 110 against 2031 s, ``ring`` 80 against
-       1517 s, ``phases`` 30 against 519 s a sample, ``idac`` 35 against 580 s, all from the
-       CI run on 8 cores), and the
+       1555 s, ``phases`` 30 against 526 s a sample, ``idac`` 35 against 580 s, all from
+       CI runs on 8 cores), and the
        CPU table in the CI log sits beside them.
    * - m4
      - The ring bench loaded every node with an assumed buffer input, and the loop ran

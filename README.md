@@ -42,7 +42,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Reference to out0 latency (ps) | 601 | 921 | 408 | reported | `loop` bench, transistor run |
 | Core power at 600 MHz (mW) | 2.51 | 2.17 | 3.03 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
 | vbp, vbn at the first pulse against settled (fine LSB) | -0.7, -1.8 | -1.2, -3.1 | -0.2, -0.3 | within 1 | `loop` bench, transistor run |
-| Loop bench CPU time: preparation, settling run, transistor run (s) | 601 + 359 + 1030 | 527 + 364 + 963 | 521 + 385 + 1047 | | one thread, five runs on 8 cores |
+| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 601 + 359 + 1030 | 527 + 364 + 963 | 521 + 385 + 1047 | | hand runs, one thread, five runs on 8 cores |
 | Lowest ring frequency, any band (MHz) | 271.1 | 221.8 | 348.0 | at most 400 | `ring` bench |
 | Highest ring frequency, any band (MHz) | 811.2 | 691.0 | 962.3 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 52.4 | 42.4 | 58.0 | at least 10 | `ring` bench |
