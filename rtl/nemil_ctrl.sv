@@ -6,7 +6,7 @@
 // gate. In gated cycles align presents the delay trim raised by the set lag.
 // The presets stand in for the register block.
 module nemil_ctrl #(
-    parameter int TRACK_FRAC_BITS = 1,
+    parameter int TRACK_FRAC_BITS = 4,
     parameter int ACQUIRE_STEP    = 2,
     parameter int PULL_CYCLES     = 4,
     parameter bit START_TRACKING  = 1'b0

@@ -3,16 +3,17 @@
 // Frequency-tracking integrator on the gated samples. A gated sample counts only
 // when it disagrees with the injected sample just before it, because only then
 // does its sign give the drift against the lag rather than the alignment error.
-// In the acquisition gear each counted sample moves fine by ACQUIRE_STEP LSB
-// (early down, late up), and each reversal of the counted sign halves the step
-// down to 1 LSB, as does a gated sample that is not counted. The reversal or
-// held sample after the 1 LSB steps raises tracking, and from
-// then on fine is the integer part of an accumulator with TRACK_FRAC_BITS
-// fractional bits that moves by 1, 1, 2, then 4 fractional LSB along a run of
-// equal counted signs and saturates at 0 and 127. With START_TRACKING set the
+// In the acquisition gear each counted sample moves the accumulator by
+// ACQUIRE_STEP LSB (early down, late up), and each reversal of the counted sign
+// halves the step down to 1 LSB, as does a gated sample that is not counted. The
+// reversal or held sample after the 1 LSB steps raises tracking, and from then
+// on the accumulator, with TRACK_FRAC_BITS fractional bits, moves by 1, 1, 2,
+// then 4 fractional LSB along a run of equal counted signs and saturates at 0
+// and 127. fine carries the accumulator to the DAC as a first-order
+// sigma-delta sequence, one code a reference cycle. With START_TRACKING set the
 // loop skips the acquisition gear, as for a ring that starts in lock.
 module track #(
-    parameter int TRACK_FRAC_BITS = 1,
+    parameter int TRACK_FRAC_BITS = 4,
     parameter int ACQUIRE_STEP    = 2,
     parameter bit START_TRACKING  = 1'b0
 ) (
@@ -48,6 +49,11 @@ module track #(
     logic signed [Width+1:0] sum;
     logic        [Width-1:0] sum_low;
     logic        [Width-1:0] acc_next;
+
+    logic [TRACK_FRAC_BITS-1:0] residue;
+    logic [TRACK_FRAC_BITS:0]   residue_sum;
+    logic [6:0]                 whole;
+    logic [6:0]                 dithered;
 
     assign reversal = have_sign && early != last_early;
     assign counts   = gated && early != injected_early;
@@ -123,7 +129,27 @@ module track #(
         end
     end
 
+    // fine DAC dither
+    // One fine LSB moves the lock point by some 13 ps, which the alignment
+    // loop must follow, while the bias filter of idac averages a code that
+    // changes every reference cycle.
+    assign whole       = acc[Width-1:TRACK_FRAC_BITS];
+    assign residue_sum = {1'b0, residue} + {1'b0, acc[TRACK_FRAC_BITS-1:0]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            residue  <= '0;
+            dithered <= '0;
+        end else if (!run) begin
+            residue  <= '0;
+            dithered <= preset_fine;
+        end else begin
+            residue  <= residue_sum[TRACK_FRAC_BITS-1:0];
+            dithered <= (residue_sum[TRACK_FRAC_BITS] && whole != 7'd127) ? whole + 7'd1 : whole;
+        end
+    end
+
     // The preset drives the DAC until the loop runs, reset included.
-    assign fine = run ? acc[Width-1:TRACK_FRAC_BITS] : preset_fine;
+    assign fine = run ? dithered : preset_fine;
 
 endmodule

@@ -61,6 +61,9 @@ module tb_loops;
 
     // mid-cycle copies, so that each edge sees the codes of the cycle before it
     logic [6:0] fine_mid;
+    logic [6:0] whole_mid;
+    real        acc_mid;
+    logic       track_run_mid;
     logic [7:0] base_mid;
     logic       inj_mid;
     logic       tracking_mid;
@@ -173,6 +176,7 @@ module tb_loops;
     bit  held_first = 0;
     int  tracking_align_updates = 0;
     int  tracking_align_holds = 0;
+    real dither_error = 0.0;
 
     always @(negedge ref_clk) begin
         int d_fine;
@@ -181,7 +185,8 @@ module tb_loops;
         cycle++;
 
         // loop updates made at the last rising edge, on the decision of the edge before it
-        d_fine = int'(fine) - int'(fine_mid);
+        // The DAC code is dithered, so the integrator's whole part is compared.
+        d_fine = int'(dut.u_track.whole) - int'(whole_mid);
         d_dly  = int'(dut.u_align.dly_base) - int'(base_mid);
         sign   = decision[1] ? -1 : 1;
         if (rst_n && valid[1] && pulse[1] !== 1'bx) begin
@@ -207,7 +212,7 @@ module tb_loops;
                     if (!aligned_mid && d_fine != 0)
                         fail("fine moved before the first alignment");
                     else if (aligned_mid && !tracking_mid && !tracking && d_fine != acq_step * sign
-                        && !(d_fine * sign >= 0 && (fine == 0 || fine == 127)))
+                        && !(d_fine * sign >= 0 && (dut.u_track.whole == 0 || dut.u_track.whole == 127)))
                         fail($sformatf("acquisition step %0d, expected %0d", d_fine, acq_step * sign));
                     if (aligned_mid && !tracking_mid && first_acq_step == 0)
                         first_acq_step = d_fine * sign;
@@ -242,6 +247,17 @@ module tb_loops;
             end
         end else if (rst_n && (d_fine != 0 || d_dly != 0) && run_mid === 1'b1)
             fail("code moved without a valid sample");
+
+        // The DAC code follows the accumulator of the edge before, as a
+        // sigma-delta sequence, so its running sum stays within one LSB of
+        // the accumulator's. At the top rail the carry is dropped.
+        if (rst_n && dut.u_track.run && track_run_mid === 1'b1 && whole_mid != 7'd127) begin
+            dither_error += real'(fine) - acc_mid;
+            if (fine !== whole_mid && fine !== whole_mid + 7'd1)
+                fail($sformatf("fine %0d with the integrator at %0d", fine, whole_mid));
+            if (dither_error >= 1.0 || dither_error <= -1.0)
+                fail($sformatf("fine's running sum %.3f LSB off the accumulator's", dither_error));
+        end
 
         // one gated cycle in G, G taken when a period starts
         if (rst_n && !dut.run && inj_en !== 1'b1)
@@ -285,6 +301,9 @@ module tb_loops;
         end
 
         fine_mid      = fine;
+        whole_mid     = dut.u_track.whole;
+        track_run_mid = dut.u_track.run;
+        acc_mid       = real'(dut.u_track.acc) / real'(1 << $bits(dut.u_track.residue));
         base_mid      = dut.u_align.dly_base;
         inj_mid       = inj_en;
         tracking_held = tracking_mid && tracking;
@@ -334,6 +353,7 @@ module tb_loops;
         paired_gated = 0;
         tracking_align_updates = 0;
         tracking_align_holds = 0;
+        dither_error = 0.0;
         run_edge = 0;
         first_gated_edge = 0;
         tracking_edge = 0;
@@ -396,6 +416,7 @@ module tb_loops;
         fine_target = 64.0;
         offset      = 0.0;
         fine_mid    = 7'd64;
+        track_run_mid = 1'b0;
         base_mid    = 8'd128;
         inj_mid     = 1'b1;
         tracking_mid  = 1'b0;
