@@ -75,15 +75,20 @@ Ccw_inj inj vss 10f $ cw_inj, 50 um to the ring and the divider
 * enable retiming on the falling reference edge
 * Master open while ref is high, slave open while ref is low, so the enable
 * changes only after a falling edge and a pulse is never cut.
+* The pass gates take both clock phases from their own inverters and never
+* load refb. Their gate charge follows the latched enable, and on refb it
+* made ref_pd 0.6 ps early on every gated edge.
 XNck clk refb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ four gate loads
 XPck clk refb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XNckb clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two gate loads
+XPckb clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 XNm1 inj_en clk master vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ overdrives the keeper
-XPm1 inj_en refb master vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XPm1 inj_en clkb master vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 XNm2 master_b master vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives the slave gate
 XPm2 master_b master vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 XNm3 master master_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak keeper, long channel
 XPm3 master master_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak keeper, long channel
-XNs1 master_b refb slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ overdrives the keeper
+XNs1 master_b clkb slave vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ overdrives the keeper
 XPs1 master_b clk slave vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 XNs2 enable slave vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gate of the leading path
 XPs2 enable slave vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS

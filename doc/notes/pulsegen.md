@@ -28,7 +28,7 @@ The gating NAND (`XNgate1`, `XNgate2`) sits in the leading path, where `enable` 
 
 ## Enable retiming
 
-`inj_en` is caught by a master-slave flop clocked on the falling edge of `ref`. The master is open while `ref` is high and the slave while `ref` is low, so the enable at the gate changes only after a falling edge, half a reference cycle away from any pulse. A low `inj_en` before the falling edge of cycle c therefore suppresses the pulse at the rising edge of cycle c + 1, and a high one lets it through. Both latches use a transmission gate and a long-channel keeper. The flop has no reset, so the first pulse after power-up follows whatever state it settles in. It is defined after the first falling edge. In the testbench the operating point leaves the enable low at every corner, so the first edge gives no pulse.
+`inj_en` is caught by a master-slave flop clocked on the falling edge of `ref`. The master is open while `ref` is high and the slave while `ref` is low, so the enable at the gate changes only after a falling edge, half a reference cycle away from any pulse. A low `inj_en` before the falling edge of cycle c therefore suppresses the pulse at the rising edge of cycle c + 1, and a high one lets it through. Both latches use a transmission gate and a long-channel keeper. The pass gates take both clock phases from their own inverters (`clk` and `clkb`), so `refb` carries only the input of `XNck` and `XPck`. The flop has no reset, so the first pulse after power-up follows whatever state it settles in. It is defined after the first falling edge. In the testbench the operating point leaves the enable low at every corner, so the first edge gives no pulse.
 
 ## Detector reference path
 
@@ -65,6 +65,8 @@ All figures come from the schematic with `cw_*` wire estimates, testbench `bench
 | CPU time (s) | 24 | 26 | 24 | |
 
 `signoff sim signoff/nemil.toml pulsegen --corner tt` gives the same figures (29 s).
+
+The table predates the clocking fix of the enable flop (see Problems met). After it, `signoff sim` runs of the pulse generator bench gave a width of 115.6, 138.6 and 89.6 ps, `ref_to_inj_ps` of 400.8, 572.8 and 291.6, `ref_to_ref_clk_ps` of 109.3, 154.8 and 78.9, and `ref_to_ref_pd_code128_ps` of 1011.6, 1365.4 and 747.4 at tt, slow and fast, with the same trim LSB and pulse counts. The other rows were not run again.
 
 The trim steps come from the codes either side of every carry (0 to 1, 1 to 2, 3 to 4 and so on up to 127 to 128) and from 254 to 255. The curve is slightly concave. At slow the local slope falls from 1.45 ps per code at the low codes to 1.31 ps at the high ones, and the carries from 15 to 16 and 31 to 32 step 0.15 ps above the local slope, which gives the largest step, 1.58 ps. The mean LSB is 1.34 ps.
 
@@ -108,6 +110,8 @@ The testbench makes one gating run of five reference cycles at `dly` = 128 and t
 The gating run uses reltol 1e-4 and no small maximum step, which holds the pulse width within about 0.5 ps of a 2 ps step run at less than half the cost of a 10 ps step run. The code runs need a 5 ps maximum step, because `ref_pd` rises in about 20 ps and the measured crossing is interpolated between time points. At a 20 ps step it came out 5 ps late, at 5 ps it is 0.6 ps late for every code and the steps are within 0.04 ps of a 0.5 ps step run.
 
 ## Problems met
+
+**`ref_pd` early on gated edges.** The master's PMOS and the slave's NMOS were first clocked straight from `refb`. A pass gate's gate charge depends on whether a channel forms under it, and that follows the latched enable. On an injected edge both switched with a channel and on a gated edge neither did, so `refb` fell 0.3 ps sooner and `ref_pd` came 0.60 ps earlier at tt for the same trim code (0.78 ps at slow, 0.50 ps at fast). The edges next to a gated one did not move, and the shift did not depend on the code. The loop presents `dly` + lag on gated edges, so a lag of 4 codes acted as 3.74 ps instead of 4.35 ps. The loop bench's settling runs showed it first, as gated edges 0.8 to 0.9 ps early at every corner. Clocking both pass gates from `clk` and a second inverter leaves less than 0.04 ps at every corner. `ref_pd` moved 1.5 to 2.8 ps earlier, and the width and the LSB stayed within 0.2 ps and 0.001 ps (pulse generator bench at tt, slow and fast). The shift figures come from the schematic, in a hand-run deck of the cell alone with the loads of the settling run, one edge in eight gated, codes 87 and 200 and a 2 ps maximum step. Note that at `reltol` 1e-4 with a 200 ps maximum step, as in the settling run, the solver's steps differ between the two kinds of edge, which adds -0.3 to +0.2 ps to a gated edge. With `reltol` 1e-5 it stays under 0.1 ps.
 
 **No pulse with slow transistors and fast passives.** The RC former set the width as an RC delay less three inverter delays. The subtraction narrowed the spread over tt, slow and fast, but widened it as soon as transistors and passives moved apart, and at ss/bcs the inverters won and no pulse came out (57 to 183 ps at the other crossings). Three other RC formers tried on the same circuit missed too. The fix is the transistor-only former above.
 
