@@ -18,11 +18,14 @@ deps:
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# closed loop at one corner, with its lock-transient plot
+# closed loop at one corner, with the lock transient of the settling run and the transistor run
+LOOP_RUN = build/signoff/nemil.sim.loop/spec/loop/$(CORNER)
+
 loop: deps rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m nemil.loopplot build/signoff/nemil.sim.loop/spec/loop/$(CORNER)/loop/loop.txt build/loop_$(CORNER).png
-	@echo "results: build/signoff/nemil.sim.loop/spec/table.md, plot: build/loop_$(CORNER).png"
+	$(PYTHON) -m nemil.loopplot --settle $(LOOP_RUN)/settle/settle.txt build/loop_settle_$(CORNER).png
+	$(PYTHON) -m nemil.loopplot $(LOOP_RUN)/loop/loop.txt build/loop_$(CORNER).png
+	@echo "results: build/signoff/nemil.sim.loop/spec/table.md, plots: build/loop_settle_$(CORNER).png build/loop_$(CORNER).png"
 
 # tuning curves at one corner
 ring: deps

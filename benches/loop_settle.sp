@@ -139,7 +139,9 @@ xldiv div_l div vdd_dig 0 sg13g2_inv_1
 set num_threads=1
 set wr_vecnames
 option method=trap
-option xtrtol=7
+* trtol stays at the XSPICE default of 1. At 7 the ref_pd edge moved by 0.2 to
+* 0.5 ps rms from cycle to cycle at one trim code, which the loop read as noise
+* on its samples, for 0.6 of the CPU time.
 * The pulse generator holds its width and timing at large steps with a tight
 * reltol (see its notes), which costs less than a small step limit.
 option reltol=1e-4

@@ -32,6 +32,10 @@ COARSE_LSB_GUESS = 0.004
 SEARCH_TMAX = "25p"
 LOOP_TMAX = "10p"
 SETTLE_NS = 8.0
+# The fine points set the settling run's period and the settled bias, so they
+# wait until the bias has settled with the ring running (at tt vbn is 1.8 fine
+# LSB off and the period 0.31 ps short at 8 ns, and both hold from 40 ns on).
+FINE_SETTLE_NS = 40.0
 SEARCH_PERIODS = 8
 
 # phase window: pulses from 250 ps after p0's free-running fall to the fall itself
@@ -50,8 +54,10 @@ START_LATE_DEG = 20.0
 # above, and runs SETTLE_CYCLES reference cycles. The transistor run starts
 # in lock from its codes and phase, holds for HELD_CYCLES reference cycles
 # after the controller's start-up (loops from edge 11), and then takes the
-# reference step.
-SETTLE_CYCLES = 160
+# reference step. The tracking accumulator moves fine by a sixteenth of an
+# LSB a step, and from 2 LSB slow it settled in about 300 cycles at tt.
+SETTLE_CYCLES = 400
+SHARE_CYCLES = 80
 SETTLE_TFIRST_NS = 2.0
 # the reference source rises in 100 ps, so its 50 % crossing comes 50 ps after it starts
 REF_HALF_RISE_PS = 50.0
@@ -60,9 +66,7 @@ DRIVER_PROBE_NS = 45.0
 STARTUP_CYCLES = 12
 HELD_CYCLES = 10
 HELD_GATES = 1
-# what benches/loop_settle.sp writes, in order
-SETTLE_NAMES = ("ref_in", "ref_clk", "ref_pd", "div", "early", "inj",
-                *loopmeas.FINE, *loopmeas.DLY, "i_core", "inj_en", "arm", "tracking")
+SETTLE_NAMES = loopmeas.SETTLE_NAMES
 PULSE_LINE = re.compile(r"ring_div8 pulse ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
 DIV_LINE = re.compile(r"ring_div8 div ([01]) ([-+0-9.eE]+)\s*$", re.M)
 # a pulse or div event whose analog edge misses the model's time by more than this fails the run
@@ -336,12 +340,13 @@ class Search:
         self.text = template("loop_codes.sp")
         self.plate_v = PLATE_GUESS * corner.vdd
 
-    def probe(self, band, coarse, fine, tmax, period_guess_ps=2500.0, plate_v=None):
+    def probe(self, band, coarse, fine, tmax, period_guess_ps=2500.0, plate_v=None,
+              settle_ns=SETTLE_NS):
         self.count += 1
-        stop = SETTLE_NS + (SEARCH_PERIODS + 2.5) * period_guess_ps * 1e-3
+        stop = settle_ns + (SEARCH_PERIODS + 2.5) * period_guess_ps * 1e-3
         deck = fill_params(self.text, {
             "band": band, "coarse": coarse, "fine": fine,
-            "tmeasure": f"{SETTLE_NS}n", "periods": SEARCH_PERIODS,
+            "tmeasure": f"{settle_ns}n", "periods": SEARCH_PERIODS,
             "tstop": f"{stop:.3f}n", "tmax": tmax})
 
         # The off plates of the band bank float, so they start at their rest level,
@@ -636,7 +641,8 @@ def prepare(corner):
 
     # fine for eight periods of Tref + lag, on the loop's step limit
     target_ps = (TREF * 1e12 + lag_ps) / 8
-    first = search.probe(band, coarse, fine_guess, LOOP_TMAX, 1e6 / TARGET_MHZ)
+    first = search.probe(band, coarse, fine_guess, LOOP_TMAX, 1e6 / TARGET_MHZ,
+                         settle_ns=FINE_SETTLE_NS)
     step_guess = -1e6 / TARGET_MHZ ** 2 * slope_mhz
     fine_real = fine_guess + (target_ps - first["period_ps"]) / step_guess
     points = {fine_guess: first}
@@ -646,7 +652,8 @@ def prepare(corner):
         if not 0 <= start <= 127:
             raise BenchError(f"start fine code {start} outside 0 to 127")
         if start not in points:
-            points[start] = search.probe(band, coarse, start, LOOP_TMAX, target_ps)
+            points[start] = search.probe(band, coarse, start, LOOP_TMAX, target_ps,
+                                         settle_ns=FINE_SETTLE_NS)
         fine_real = fine_for_period([(code, f["period_ps"]) for code, f in points.items()],
                                     target_ps)
         if int(round(fine_real)) + START_FINE_OFFSET == start:
@@ -654,7 +661,8 @@ def prepare(corner):
     # The settling run's ring needs the period at two codes at least.
     if len(points) < 2:
         other = start + 4 if start + 4 <= 127 else start - 4
-        points[other] = search.probe(band, coarse, other, LOOP_TMAX, target_ps)
+        points[other] = search.probe(band, coarse, other, LOOP_TMAX, target_ps,
+                                     settle_ns=FINE_SETTLE_NS)
     period_slope_ps, period_ref_ps = np.polyfit(
         [float(code) for code in points], [f["period_ps"] for f in points.values()], 1)
     period_ref_ps += period_slope_ps * start
@@ -889,9 +897,16 @@ def settle_run(corner, plan):
 
     # lock over the last four gating periods
     lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW, lag=plan["lag_codes"])
-    for name in ("locked", "phase_offset_ps", "phase_worst_ps", "fine", "dly", "fine_span",
+    for name in ("locked", "phase_offset_ps", "phase_worst_ps", "fine", "fine_mean", "dly", "fine_span",
                  "dly_span", "gated_early", "gated_late", "injected_early", "injected_late"):
         out[f"settle_{name}"] = lock[name]
+
+    # How steady the lock is: the share of windows that meet the definition,
+    # over windows ending at each of the last SHARE_CYCLES reference edges.
+    ends = waves["time"][-1] - TREF * np.arange(SHARE_CYCLES)
+    met = [loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW, stop=end,
+                                 lag=plan["lag_codes"])["locked"] for end in ends]
+    out["settle_locked_share"] = float(np.mean(met))
 
     # the lock point: pulses in the window, and those outside the measured response
     window = pulses[pulses[:, 0] * 1e-12 >= waves["time"][-1] - GATE * WINDOW * TREF]
@@ -943,12 +958,24 @@ def correction_sign(lock, stop, waves, vdd, lag):
     return right > 0 and wrong == 0
 
 
+def transistor_fine(settled):
+    """Preset fine of the transistor run, from the settling run's mean fine over its window.
+
+    The controller starts its tracking accumulator half an LSB above the
+    preset, and fine steps between two codes around it, so the preset is the
+    code below the settled mean.
+    """
+    return int(np.floor(settled["settle_fine_mean"]))
+
+
 def closed_loop(corner, plan, settled):
     """The whole transistor loop started in lock from the settling run, and its figures."""
     out = {}
+    fine = transistor_fine(settled)
+    out["fine_preset"] = fine
     tstop = PROBE_NS + 2 * TREF * 1e9 + (STEPS + RECOVERY_CYCLES + 1) * TREF * 1e9 + MARGIN_NS
     deck = fill_params(template("loop.sp"), {
-        "band": plan["band"], "coarse": plan["coarse"], "fine": settled["settle_fine"],
+        "band": plan["band"], "coarse": plan["coarse"], "fine": fine,
         "dly": settled["settle_dly"], "lag": plan["lag_codes"], "trim": 16,
         "steps": STEPS, "step": f"{STEP_PS}p", "tstop": f"{tstop:.3f}n", "tmax": LOOP_TMAX,
         "tprobe": f"{PROBE_NS}n", "period": f"{plan['start_period_ps']:.3f}p",
@@ -966,7 +993,7 @@ def closed_loop(corner, plan, settled):
     out.update(start_phase_deg=loopmeas.first_pulse_phase(waves, corner.vdd),
                vbp_first_v=figures["vbp_first_v"], vbn_first_v=figures["vbn_first_v"])
     # The settled bias was probed at fine_start, so it moves by one LSB step a code to the run's fine.
-    codes_off = settled["settle_fine"] - plan["fine_start"]
+    codes_off = fine - plan["fine_start"]
     for bias in ("vbp", "vbn"):
         lsb = plan[f"{bias}_lsb_v"]
         if lsb != 0:

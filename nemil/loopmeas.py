@@ -13,6 +13,9 @@ NAMES = ("ref_in", "ref_clk", "ref_pd", "div", "early", "inj", "out0", "out180",
          *FINE, *DLY, "i_core")
 # what benches/loop.sp writes, in order
 LOOP_NAMES = (*NAMES, "p0", "tap", "vbp", "vbn", "inj_en", "arm", "tracking")
+# what benches/loop_settle.sp writes, in order
+SETTLE_NAMES = ("ref_in", "ref_clk", "ref_pd", "div", "early", "inj",
+                *FINE, *DLY, "i_core", "inj_en", "arm", "tracking")
 
 CODE_SPAN = 2
 PHASE_LIMIT = 25e-12
@@ -200,6 +203,7 @@ def measure_loop(waves, vdd, tref, gate, window, stop=None, lag=0):
         "dj_pp_ps": dj_pp * 1e12,
         "power_mw": power * 1e3,
         "fine": int(fine[-1]),
+        "fine_mean": float(np.mean(fine)),
         "dly": int(dly_base[-1]),
         "fine_span": fine_span,
         "dly_span": dly_span,

@@ -479,3 +479,8 @@ def test_correction_sign(codes, early, late, right):
     stop = len(codes) * cn.TREF - cn.TREF / 4
     lock = {"injected_early": early, "injected_late": late}
     assert cn.correction_sign(lock, stop, waves, 1.2, lag=0) is right
+
+
+@pytest.mark.parametrize("mean, preset", [(76.3, 76), (76.0, 76), (75.99, 75), (0.4, 0)])
+def test_transistor_fine_is_the_code_below_the_mean(mean, preset):
+    assert cn.transistor_fine({"settle_fine_mean": mean}) == preset

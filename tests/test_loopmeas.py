@@ -133,6 +133,8 @@ def test_locked_case():
     assert figures["power_mw"] == pytest.approx(3.0, abs=1e-4)
     assert (figures["fine"], figures["dly"]) == (70, 131)
     assert (figures["fine_span"], figures["dly_span"]) == (2, 1)
+    # fine cycles 70, 71, 72: the window's 32 edges hold twelve at 70 and ten each at 71 and 72
+    assert figures["fine_mean"] == pytest.approx((12 * 70 + 10 * 71 + 10 * 72) / 32)
     assert (figures["gated_early"], figures["gated_late"]) == (1, 1)
     assert (figures["injected_early"], figures["injected_late"]) == (8, 6)
 
