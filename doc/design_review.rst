@@ -159,9 +159,9 @@ cases. Each is kept here in short form with what has been done about it so far.
      - A coarse step during tracking can be 3 fine LSB off and breaks the jitter limit
        while ``locked`` stays set.
      - serious
-     - Not built yet: the rail handover is not written. The rule (an eighth fine bit,
-       coarse steps matched within two of its LSB, normal tracking step after a coarse
-       move) is in ``signoff/pending``.
+     - Not built yet: the rail handover is not written. The rule (the measured coarse
+       step biased one LSB slow, as R19, normal tracking step after a coarse move) is in
+       ``signoff/pending`` (``coarse_handover``).
      - Jitter across the worst coarse carry (pending).
 
 Review of the first loop
@@ -188,14 +188,17 @@ code. The findings and their fixes follow.
      - serious
      - The frequency loop holds a set lag. In gated cycles the controller presents the
        trim at ``dly + LAG``, so every pulse advances the falling edge by the lag and the
-       lock point sits on the steep side. LAG is a preset input of ``nemil_ctrl``.
+       lock point sits on the steep side. LAG is a preset input of ``nemil_ctrl``. The
+       frequency integrator keeps four fractional bits and reaches ``fine`` as a
+       first-order sigma-delta sequence, so a tracking step moves the lock point by about
+       1 ps rather than 13 ps.
      - ``ring_phase`` deck by hand at tt, slow and fast: the lag for a slope of 0.12 ps per
        ps is 3.79, 4.63 and 3.32 ps. At slow the response has a second shallow zero and a
        lock range of 0.33 % towards a fast ring (``ring_injection_slow`` in
-       ``signoff/pending``). The ``loop`` bench's settling run locked on the falling edge at
-       slow (pulse centre 32 degrees after p0's fall) and not at tt or fast, where a dithering
-       fine code moved the lock point by about 13 ps a step (``lock_corners``,
-       ``fine_eighth_bit``).
+       ``signoff/pending``). The ``loop`` bench locked on the falling edge at tt, slow and
+       fast in hand runs (pulse centre 32.8, 37.6 and 30.4 degrees after p0's fall in the
+       settling run), with the sigma-delta ``fine``. With an integer ``fine`` it locked at
+       slow only, because each dithering step moved the lock point by about 13 ps.
    * - R11
      - Ring and idac from the DC operating point. The eight inverters form one even loop
        and the ring sits latched with p0 = n0 low, where the pulse does nothing.
@@ -217,9 +220,10 @@ code. The findings and their fixes follow.
        after the supply ramp (own row ``bias_start``), and no code wakes dead. By hand,
        102.3 ns at ss, 1.14 V, -40 C (``bias_start_crossing`` in ``signoff/pending``).
        The ``loop`` bench's transistor run starts from its operating point with the codes
-       held at their presets there, and prints vbp and vbn at the first pulse: -0.7 and
-       -1.8 fine LSB from settled at tt, -1.2 and -3.1 at slow, -0.2 and -0.3 at fast (CI
-       sign-off run). Its settling run has no bias: the oscillator there is behavioural.
+       held at their presets there, and prints vbp and vbn at the first pulse: within 0.05
+       fine LSB of settled at tt, slow and fast (hand runs), once the preparation took the
+       settled bias 40 ns after its start instead of 8 ns. Its settling run has no bias:
+       the oscillator there is behavioural.
    * - R13
      - Acquisition steps larger than the lag from a slow ring. One step past the lag
        makes the ring fast, it relocks on the rising edge and the loops wait on each
@@ -238,9 +242,9 @@ code. The findings and their fixes follow.
        about 0.9 us including a 50 ps reference step.
      - ``loop`` bench: the single transistor run took 1830 to 2031 s a corner in CI, over
        30 CPU minutes at every corner, so the bench now uses the two-run scheme: a settling
-       run with the ring and divider behavioural (about 360 s) and a transistor run started
-       in lock (about 1000 s), 1854 to 1990 s a corner in hand runs. The CPU table in the
-       CI log.
+       run with the ring and divider behavioural (400 cycles, 1320 to 1432 s) and a transistor
+       run started in lock (1009 to 1117 s), 2835 to 3034 s a corner in hand runs. The CPU
+       table in the CI log.
    * - R15
      - Lock from reset at tt and 75 MHz. The coarse search leaves about 0.6 %, so fine
        alone cannot start the ring on the slow side.
@@ -271,14 +275,13 @@ code. The findings and their fixes follow.
      - Start about 20 degrees late with fine 2 LSB slow, and take lock from the bench's
        own window of four gating periods.
      - ``loop`` bench, settling run, at each corner (``fine_start``, the ring model's start
-       phase). It locked at slow and not at tt or fast in hand runs (``lock_typical``,
-       ``lock_corners`` in ``signoff/pending``); the transistor run started from its state
-       held at every corner.
+       phase). It locked at tt, slow and fast in hand runs, and the transistor run started
+       from its state held at every corner.
    * - R19
      - A coarse handover that misses by 3 fine LSB lands fast of the lag.
      - serious
      - The fine change at a handover is the measured coarse step biased one LSB slow.
-     - Part not built yet (``logic_full`` and ``fine_eighth_bit`` in ``signoff/pending``).
+     - Part not built yet (``logic_full`` and ``coarse_handover`` in ``signoff/pending``).
    * - R20
      - On a machine about twice as slow the loop bench timed out at every corner and CI
        failed.
@@ -286,10 +289,10 @@ code. The findings and their fixes follow.
      - Every run is bounded by its simulated length, and every bench's ``minutes`` is at
        least three times its measured CPU time.
      - Each bench's ``minutes`` in ``signoff/nemil.toml`` is at least three times its
-       worst CPU time measured here (``loop`` 110 against 2031 s, ``ring`` 80 against
-       1555 s, ``phases`` 30 against 526 s a sample, ``idac`` 35 against 580 s, all from
-       CI runs on 8 cores), and the
-       CPU table in the CI log sits beside them.
+       worst CPU time measured here (``loop`` 160 against 3034 s in hand runs, ``ring`` 80
+       against 1555 s, ``phases`` 30 against 526 s a sample, ``idac`` 35 against 580 s,
+       the last three from CI runs on 8 cores), and the CPU table in the CI log sits
+       beside them.
    * - m4
      - The ring bench loaded every node with an assumed buffer input, and the loop ran
        0.4 % faster than the ring bench.

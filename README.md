@@ -2,7 +2,7 @@
 
 NEMIL is an injection-locked clock multiplier for the clock and strobe timing of an LPDDR-class DRAM interface, in IHP SG13G2 1.2 V CMOS (1.14 to 1.26 V, -40 to 125 °C). It multiplies a 50 to 75 MHz reference by eight and gives eight phases at 45° between 400 and 600 MHz to the DQS and DQ paths.
 
-A four-stage pseudo-differential ring is pulled into phase with the reference once per reference cycle by a short pulse through one NMOS switch on node p0. Between pulses the ring runs free, so a digital loop keeps its own frequency at eight times the reference. Once every gating period the pulse is left out, and a bang-bang detector tells whether the divided ring edge arrived early or late after a whole free-running reference cycle. The same detector also samples injected cycles, and a second loop trims a delay in the detector's reference path until those samples sit at its threshold. The gated sample then differs from the injected one only by the drift of eight free periods, whatever the fixed delays of the pulse generator, divider and detector are. In gated cycles the controller presents the trim a set lag later (`LAG`, at most 5 ps), so the frequency loop settles with the ring slow by that lag and every pulse advances p0's falling edge by it. This keeps the lock point on the steep side of the phase response, because a single pull-down switch has no restoring force while p0 is already low. This shared-detector pair of loops is what sets NEMIL apart.
+A four-stage pseudo-differential ring is pulled into phase with the reference once per reference cycle by a short pulse through one NMOS switch on node p0. Between pulses the ring runs free, so a digital loop keeps its own frequency at eight times the reference. Once every gating period the pulse is left out, and a bang-bang detector tells whether the divided ring edge arrived early or late after a whole free-running reference cycle. The same detector also samples injected cycles, and a second loop trims a delay in the detector's reference path until those samples sit at its threshold. The gated sample then differs from the injected one only by the drift of eight free periods, whatever the fixed delays of the pulse generator, divider and detector are. In gated cycles the controller presents the trim a set lag later (`LAG`, at most 5 ps), so the frequency loop settles with the ring slow by that lag and every pulse advances p0's falling edge by it. This keeps the lock point on the steep side of the phase response, because a single pull-down switch has no restoring force while p0 is already low. The response is shallow there, so one fine LSB would move the lock point by about 13 ps. The frequency integrator therefore keeps four fractional bits and reaches the fine DAC as a first-order sigma-delta sequence, one code a reference cycle, and a tracking step moves the lock point by about 1 ps. This shared-detector pair of loops is what sets NEMIL apart.
 
 ## Block diagram
 
@@ -31,18 +31,18 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`), and the sign-off run in CI on a clean clone (`.ci/run`, `signoff run signoff/nemil.toml`, 3688 s of wall time) printed the same figures to the last digit, with 1877, 1708 and 1821 CPU s at tt, slow and fast. The phase-spacing figures come from that CI run. The loop locks at slow only (see `signoff/pending`), so the offset and jitter in the table at tt and fast describe transistor runs that held their start but whose settling run had not locked.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`). The phase-spacing figures come from the CI sign-off run before the pulse generator's enable flop was reclocked.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Closed loop locked (settling run locked and transistor run held) | 0 | 1 | 0 | 1 | `loop` bench, both runs |
-| Settling run: `fine` and alignment-code spans over four gating periods (LSB) | 0, 16 | 0, 1 | 1, 8 | at most 2 each for lock | `loop` bench, settling run (behavioural ring and divider, other blocks transistors, controller RTL) |
-| Mean divided-edge offset at the detector (ps) | 15.1, unlocked | 20.2 | -0.9, unlocked | at most 25 in lock | `loop` bench, transistor run, all seven blocks as transistors, controller RTL in d_cosim |
-| Period jitter p-p over a gating period (ps) | 3.3, unlocked | 11.5 | 2.8, unlocked | at most 12 in lock | `loop` bench, transistor run, noiseless transient |
-| Reference to out0 latency (ps) | 601 | 921 | 408 | reported | `loop` bench, transistor run |
-| Core power at 600 MHz (mW) | 2.51 | 2.17 | 3.03 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
-| vbp, vbn at the first pulse against settled (fine LSB) | -0.7, -1.8 | -1.2, -3.1 | -0.2, -0.3 | within 1 | `loop` bench, transistor run |
-| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 601 + 359 + 1030 | 527 + 364 + 963 | 521 + 385 + 1047 | | hand runs, one thread, five runs on 8 cores |
+| Closed loop locked (settling run locked and transistor run held) | 1 | 1 | 1 | 1 | `loop` bench, both runs |
+| Settling run: `fine` and alignment-code spans over four gating periods (LSB) | 1, 2 | 1, 1 | 1, 1 | at most 2 each for lock | `loop` bench, settling run of 400 cycles (behavioural ring and divider, other blocks transistors, controller RTL) |
+| Static phase error, mean divided-edge offset at the detector (ps) | 4.3 | 14.6 | 9.7 | at most 25 | `loop` bench, transistor run, all seven blocks as transistors, controller RTL in d_cosim |
+| Period jitter p-p over a gating period (ps) | 7.0 | 8.8 | 7.2 | at most 12 | `loop` bench, transistor run, noiseless transient |
+| Reference to out0 latency (ps) | 620 | 891 | 433 | reported | `loop` bench, transistor run |
+| Core power at 600 MHz (mW) | 2.52 | 2.17 | 3.04 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
+| vbp, vbn at the first pulse against settled (fine LSB) | -0.05, -0.02 | +0.01, +0.04 | -0.05, -0.03 | within 1 | `loop` bench, transistor run |
+| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 498 + 1370 + 1084 | 506 + 1320 + 1009 | 485 + 1432 + 1117 | | hand runs, one thread, three runs on 8 cores |
 | Lowest ring frequency, any band (MHz) | 271.1 | 221.8 | 348.0 | at most 400 | `ring` bench |
 | Highest ring frequency, any band (MHz) | 811.2 | 691.0 | 962.3 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 52.4 | 42.4 | 58.0 | at least 10 | `ring` bench |
@@ -62,11 +62,11 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Detector threshold / dead zone (ps) | -8.0 / 0 | -13.3 / 0 | -3.5 / 0 | | `bbpd` bench |
 | Buffer duty at trim 16 / trim LSB (%) | 49.67 / 0.40 | 51.04 / 0.61 | 49.87 / 0.28 | | `outbuf` bench, 600 MHz |
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
-| Cost of one transistor evaluation (us) | 4.2 | | `make devcost`, 25-stage ring |
+| Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 
 The tuning and start figures of the ring come from its bench in the same CI run, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The phase-response figures and the other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
-Lock on the closed-loop bench takes both runs. The settling run counts as locked when, over its last four gating periods (32 reference cycles), `fine` and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
+Lock on the closed-loop bench takes both runs. The settling run counts as locked when, over its last four gating periods (32 reference cycles), `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
 
 The phase spacing of the eight outputs comes from the `phases` bench, eight fixed-seed mismatch samples a corner, each injection-locked at its own code with a 5 ps lag.
 
@@ -87,7 +87,7 @@ The machine needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages, builds the controller, runs the closed loop at the typical corner (about 33 CPU minutes: block decks, settling run, transistor run), and writes `build/loop_tt.png` (lock transient) and the results table `build/signoff/nemil.sim.loop/spec/table.md` |
+| `make loop` | Installs the Python packages, builds the controller, runs the closed loop at the typical corner (about 50 CPU minutes: block decks, settling run, transistor run), and writes the lock transients `build/loop_settle_tt.png` and `build/loop_tt.png` and the results table `build/signoff/nemil.sim.loop/spec/table.md` |
 | `make test` | Installs the Python packages, builds the controller and runs the unit tests of the measurement code and the RTL |
 
 Other targets: `make ring` (tuning curves at one corner, `CORNER=slow` and so on), `make review` (the short decks behind the design review table), `make signoff` (the whole sign-off), `make bringup BEHAVIOURAL="ring idac"` (the closed loop with named blocks replaced by their behavioural stand-ins, as used for bring-up). `.ci/run` is the CI script.

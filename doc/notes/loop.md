@@ -37,11 +37,11 @@ python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt2 --plan /tmp/loop_
 - The divider counts p0's falls as the Johnson counter counts tap edges. On a pulse while `arm` is high, the tap edge of the fall before the pulse is E0 (when it comes at least 20 ps after the pulse), and div rises eight falls later, as the transistor divider does. div rises `p0_to_div_ps` after its fall less the driver delay, and reaches the detector through a kit inv_4 as in the threshold deck. The bench checks every div edge against the model's time (`settle_div_error_ps`, at most 2 ps).
 - The first pulse places the ring's phase about 20 degrees late of the lock point, and the run starts with fine 2 LSB slow and `dly` at the predicted code, as the transistor run of the first loop did.
 
-The run is 160 reference cycles, and lock is judged over the last four gating periods with the definition below (`settle_locked`). Its maximum step is 200 ps with `reltol` 1e-4, which holds the pulse centre within 1 ps of the analog edge; a 50 ps limit at the default `reltol` gave pulses 92 to 111 ps wide and centres up to 10 ps off.
+The run is 400 reference cycles, and lock is judged over the last four gating periods with the definition below (`settle_locked`). From 2 LSB slow the tracking accumulator, which moves `fine` by a sixteenth of an LSB a step, took about 300 cycles to settle at tt. The bench also prints how steady the lock is at the end, as the share of the four-period windows that meet the definition among those ending at each of the last 80 reference edges (`settle_locked_share`). Its maximum step is 200 ps with `reltol` 1e-4, which holds the pulse centre within 1 ps of the analog edge; a 50 ps limit at the default `reltol` gave pulses 92 to 111 ps wide and centres up to 10 ps off. `trtol` stays at 1, the default with XSPICE parts. At 7 the `ref_pd` edge moved by 0.2 to 0.5 ps rms from one cycle to the next at a fixed trim code, which the loops read as noise on their samples (see Problems met).
 
 ## Transistor run started in lock
 
-`benches/loop.sp` then runs the whole core from the settling run's last `fine` and alignment code, with the first pulse at the settling run's mean pulse phase over its window, so the ring starts in lock. Its controller is built to start in its tracking gear (`nemil_ctrl_tracking.vvp`, parameter `START_TRACKING`, which the register block's override will replace). After the controller's start-up (loops from edge 11) it holds for ten reference cycles, and the reference then steps 50 ps and runs 16 more cycles. The run holds lock (`held`) when, over the gating period before the step, `fine` and the alignment code span at most 2 LSB, the injected samples show both signs and the phase limits below hold, and over the ten cycles every reference cycle holds eight ring periods and one divided edge (`count_right`). `locked` is 1 when the settling run locked and the transistor run held. The static phase error, the period jitter, the latency and the power come from the transistor run.
+`benches/loop.sp` then runs the whole core from the settling run's `fine` and alignment code, with the first pulse at the settling run's mean pulse phase over its window, so the ring starts in lock. `fine` steps between two codes in lock, and the controller starts its tracking accumulator half an LSB above the preset, so the preset is the code below the settling run's mean `fine` over its window (`fine_preset`). Its controller is built to start in its tracking gear (`nemil_ctrl_tracking.vvp`, parameter `START_TRACKING`, which the register block's override will replace). After the controller's start-up (loops from edge 11) it holds for ten reference cycles, and the reference then steps 50 ps and runs 16 more cycles. The run holds lock (`held`) when, over the gating period before the step, `fine` and the alignment code span at most 2 LSB, the injected samples show both signs and the phase limits below hold, and over the ten cycles every reference cycle holds eight ring periods and one divided edge (`count_right`). `locked` is 1 when the settling run locked and the transistor run held. The static phase error, the period jitter, the latency and the power come from the transistor run.
 
 ## Closed deck
 
@@ -51,7 +51,7 @@ The run is 160 reference cycles, and lock is judged over the last four gating pe
 
 The settling run judges lock over its last four gating periods (32 reference cycles). It counts as locked when all of these hold:
 
-- `fine` and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB
+- `fine` and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB. `fine` is the code the DAC sees, which steps between two neighbouring codes in lock, so its span there is 1.
 - the gated detector samples show both signs, and so do the injected ones
 - the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps, and every edge pair lies within 50 ps, which keeps the pulse on the steep side of the phase response (about 90 ps wide at tt)
 
@@ -59,36 +59,37 @@ The controller's own lock detector needs 16 updates and is not used here. `nemil
 
 ## Figures
 
-The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells and controller, five runs sharing 8 cores. Two parts of the bench changed after these runs and before the commit, and their figures here were recomputed from the same waveforms: the vbp and vbn check now compares with the settled bias at the run's own fine code (the runs printed it against the start code, 4 LSB away at tt and fast), and `held` judges the correction of the alignment code as described above.
+The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells and controller, three runs sharing 8 cores.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band, coarse, planned lock fine, start fine | 1, 26, 76.3, 74 | 0, 22, 57.7, 56 | 3, 36, 75.4, 73 |
-| Lag, trim codes (ps) | 4 (4.3) | 3 (4.0) | 6 (5.0) |
+| Band, coarse, planned lock fine, start fine | 1, 26, 77.56, 76 | 0, 22, 59.86, 58 | 3, 36, 75.59, 74 |
+| Lag, trim codes (ps) | 4 (4.28) | 3 (4.00) | 6 (4.95) |
 | Detector threshold with the inv_4 driver (ps) | +7.9 | +9.6 | +7.3 |
 | `dly` planned | 87 | 26 | 194 |
-| Settling run: ring model against the analog edges, div and inj centre (ps) | 0.32, 0.81 | 0.61, 1.20 | 0.35, 0.60 |
-| Settling run: `settle_locked` | 0 | 1 | 0 |
-| Settling run: `fine` and `dly` at the end, spans in the window | 78, 69; 0, 16 | 56, 40; 0, 1 | 77, 178; 1, 8 |
-| Settling run: gated samples early/late, injected early/late | 4/0, 28/0 | 2/2, 8/20 | 3/1, 18/10 |
-| Settling run: mean offset and worst edge pair (ps) | -11.6, 24.2 | 12.3, 16.1 | 5.1, 11.9 |
-| Settling run: pulse centre after p0's fall in the window (degrees) | 43.0 | 32.3 | 32.8 |
-| Transistor run: vbp, vbn at the first pulse against settled (fine LSB) | -0.7, -1.8 | -1.2, -3.1 | -0.2, -0.3 |
+| Settling run: ring model against the analog edges, div and inj centre (ps) | 0.11, 0.19 | 0.21, 0.32 | 0.09, 0.10 |
+| Settling run: `settle_locked`, `settle_locked_share` | 1, 1.00 | 1, 1.00 | 1, 1.00 |
+| Settling run: mean `fine` and last `dly` in the window, spans | 77.16, 97; 1, 2 | 59.63, 28; 1, 1 | 75.69, 193; 1, 1 |
+| Settling run: gated samples early/late, injected early/late | 2/2, 4/24 | 2/2, 5/23 | 2/2, 4/24 |
+| Settling run: mean offset and worst edge pair (ps) | 10.4, 14.4 | 12.7, 16.4 | 8.9, 12.2 |
+| Settling run: pulse centre after p0's fall in the window (degrees) | 32.8 | 37.6 | 30.4 |
+| Transistor run: preset fine | 77 | 59 | 75 |
+| Transistor run: vbp, vbn at the first pulse against settled (fine LSB) | -0.05, -0.02 | +0.01, +0.04 | -0.05, -0.03 |
 | Transistor run: `fine`, `dly` spans over the held gating period | 0, 1 | 0, 1 | 0, 1 |
 | Transistor run: ring periods and divided edges a reference cycle | 8, 1 | 8, 1 | 8, 1 |
-| Transistor run: injected samples early/late, correction | 0/7, up | 0/7, down then none | 7/0, down |
+| Transistor run: injected samples early/late, correction | 7/0, down | 2/5, both signs | 1/6, both signs |
 | Transistor run: `held` | 1 | 1 | 1 |
-| `locked` | 0 | 1 | 0 |
-| Transistor run: mean offset and worst edge pair (ps) | 15.1, 16.4 | 20.2, 27.8 | -0.9, 3.4 |
-| Transistor run: period jitter p-p over the gating period (ps) | 3.3 | 11.5 | 2.8 |
-| Transistor run: reference to out0 latency (ps) | 601 | 921 | 408 |
-| Transistor run: core power (mW) | 2.51 | 2.17 | 3.03 |
-| Transistor run: out0 after the 50 ps step, first and 16th cycle (ps) | -47.1, -11.6 | -52.5, -2.5 | -50.5, -25.2 |
-| CPU: preparation, driver, settling run, transistor run (s) | 590 + 11 + 359 + 1030 | 519 + 8 + 364 + 963 | 512 + 9 + 385 + 1047 |
+| `locked` | 1 | 1 | 1 |
+| Transistor run: static phase error and worst edge pair (ps) | 4.3, 6.0 | 14.6, 15.9 | 9.7, 11.1 |
+| Transistor run: period jitter p-p over the gating period (ps) | 7.0 | 8.8 | 7.2 |
+| Transistor run: reference to out0 latency (ps) | 620 | 891 | 433 |
+| Transistor run: core power (mW) | 2.52 | 2.17 | 3.04 |
+| Transistor run: out0 after the 50 ps step, first and 16th cycle (ps) | -51.2, -8.1 | -50.3, -6.4 | -50.6, -4.2 |
+| CPU: preparation, driver, settling run, transistor run (s) | 484 + 14 + 1370 + 1084 | 493 + 13 + 1320 + 1009 | 471 + 14 + 1432 + 1117 |
 
-At slow the settling run locked: `fine` held at 56 from early on, the alignment code dithered between 39 and 40, both gated signs came, and the offset stayed within 16 ps. The transistor run started from that state held it for its ten cycles with the right count, and its divided edge sat 20 ps after `ref_pd`, 8 ps later than in the settling run. At tt and fast the settling run did not lock. At tt `fine` went from 74 to 78, past the planned lock code of 76.3, and the pulse came to rest 199 ps after p0's fall, on the flat tail of the response where the advance is 1.2 ps against a 4.3 ps lag; the alignment code was still walking down at 4 LSB a gating period. At fast `fine` dithered between 76 and 77 and the alignment code followed each step over 8 LSB. Each fine LSB moves the lock point by about 13 ps (R10), and in tracking the alignment loop moves once a gating period, so with `fine` dithering the alignment code never holds within 2 LSB over four gating periods.
+The settling run locked at every corner and held the definition in every window that ended in its last 80 reference cycles. `fine` stepped between two codes with a mean of 77.16 at tt, some 0.4 LSB below the planned lock code, and the alignment code dithered over 1 or 2 LSB. The lock transient at tt is `doc/img/loop_tt.png`: `fine` pulls in from 2 LSB slow within about 1.3 us, the alignment code follows the lock point down from its overshoot, and the divided edge sits about 10 ps after `ref_pd`, near the detector's threshold.
 
-The transistor runs started from the settling runs' states held their codes and count at every corner. Their divided edge sat 15 ps (tt) and 8 ps (slow) later against `ref_pd` than the settling run put it, so the model of the ring places the lock point some 10 ps early; the detector's threshold moves with the edge of `div` (inv_4 in the settling run, the divider's own buffer on transistors), which is one suspect.
+The transistor runs started from those states held them at every corner with the right count, and the alignment code corrected in the sign its samples asked for. Their divided edge sat 6.1 ps earlier (tt), 1.9 ps later (slow) and 0.8 ps later (fast) against `ref_pd` than in the settling run, so the ring model now places the lock point within a few ps of the transistors. The bias at the first pulse is within 0.05 fine LSB of the settled bias. Both came once the preparation took the period and the bias after the bias had settled (see Problems met). The period jitter includes the gated cycle, in which the ring falls behind by the lag and some more, and the recovery after it.
 
 ### Attempts at lock in the settling run
 
@@ -107,11 +108,30 @@ The settling run is cheap enough to try the controller's gains. Each attempt cha
 | 2, 3 and 4 fractional bits, alignment gear as designed | 200 | `dly` span 8, 11 and 4, gated samples one-sided |
 | a held gated sample no longer ends an acquisition gear | | the controller's Icarus case with a lag of 4 and a slow ring no longer reached tracking, so it was not run |
 
-The lesson is the one R10 gave: a fine LSB moves the lock point by about 13 ps, so whatever the gains, a `fine` that changes moves the alignment code by some 12 LSB. The fine DAC's eighth bit (listed as `fine_eighth_bit`) halves that step.
+The lesson is the one R10 gave: a fine LSB moves the lock point by about 13 ps, so whatever the gains, a `fine` that changes moves the alignment code by some 12 LSB.
+
+### Fine as a sigma-delta sequence
+
+Rather than an eighth bit in the fine DAC, the controller now carries the tracking accumulator to `fine` as a first-order sigma-delta sequence, one code a reference cycle (see the controller notes). `fine` then steps between two neighbouring codes, and the lock point follows the accumulator, which moves by a sixteenth of an LSB with four fractional bits. The ring model of the settling run takes each code at once, so the run sees more of the dither than the transistor ring behind the idac's bias filter would.
+
+The runs below used the plans of the CI sign-off run at each corner (the last line made its own, from the same cells), with only the controller, the run length and `trtol` changed. The share is that of the four-period windows that meet the lock definition among those ending at each of the last 80 reference edges, computed afterwards from each run's waveforms.
+
+| Controller | Cycles, `trtol` | tt | slow | fast |
+|---|---|---|---|---|
+| sigma-delta, 1 fractional bit | 160, 7 | not locked, `dly` span 12, share 0.00 | not run | not locked, `dly` span 16, share 0.01 |
+| sigma-delta, 3 fractional bits | 160, 7 | not locked, `dly` span 3, share 0.03 | not run | not locked, `dly` span 11, share 0.01 |
+| sigma-delta, 4 fractional bits | 160, 7 | locked, share 0.11 | not run | not locked, `dly` span 8, share 0.00 |
+| sigma-delta, 4 fractional bits | 320, 7 | locked, share 1.00 | locked, share 0.71 | locked, share 0.54 |
+| sigma-delta, 4 fractional bits | 320, 1 | locked, share 0.34 | locked, share 1.00 | locked, share 1.00 |
+| sigma-delta, 4 fractional bits, the bench's own plans | 400, 1 | locked, share 1.00 | locked, share 1.00 | locked, share 1.00 |
+
+The transistor runs after the last line held at fast only (see Problems met for tt and slow), and the runs in the Figures, with the two later fixes in Problems met, locked at every corner with a share of 1.00. With `trtol` at 7 the windows that failed did so on the alignment code's span (3 to 8 LSB), while `fine` spanned 1. Those runs had 0.2 to 0.5 ps rms of cycle-to-cycle noise on the `ref_pd` edge at a fixed code, which comes from the solver and not from the circuit. At `trtol` 1 it is 0.02 to 0.06 ps, and the 320-cycle run at tt met the definition only from cycle 296 on, because `fine` crept from 75.5 to 76.6 over cycles 40 to 250 and the alignment code followed it. That is why the run is now 400 cycles.
+
+Between these runs the gains were also swept in an Icarus run of the same controller and ring model with an ideal pulse generator and detector, fitted to the same plans, 27 starts a setting (three corners, `fine` started 1 LSB either side of the plan, and a shift of the gated `ref_pd` edge of -1.5, 0 and 1.5 ps). That testbench was a quick aid and is not kept. With 3, 4 and 5 fractional bits, the tracking step capped at 1, 2 or 4 sixteenths and the alignment step in tracking capped at 1, 2 or 4 LSB, the design's gears with 4 fractional bits held lock best, in 99 % of the windows from cycle 240 to 480 without noise. Two further changes did worse: an alignment integrator with a half-LSB fraction in tracking, and one that moved only on two equal samples in a row. With 0.5 ps rms of noise added to `ref_pd` the share fell to between 0.53 and 0.75 for the eight settings tried with it, so the lock by this definition needs a clean reference edge. Real jitter on the samples is left for the model.
 
 ### The single transistor run
 
-Before the two-run scheme the bench ran one transistor deck of 40 reference cycles from the start offsets. It cost 1830 to 2031 s a corner in the CI sign-off run, over 30 CPU minutes at every corner, and did not lock at any (tt settling with the divided edge at -2 to +6 ps of `ref_pd`, slow with `dly` at its rail 0 before the pulse generator lost one fixed stage, fast with both codes still moving). The closed deck costs about 1.6 CPU seconds a simulated ns, the settling run about 0.17. The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns): the period spans 0.571 ps at both 10 ps and 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The bench's time limit is 110 minutes, three times the worst CPU time above with some margin for a loaded machine.
+Before the two-run scheme the bench ran one transistor deck of 40 reference cycles from the start offsets. It cost 1830 to 2031 s a corner in the CI sign-off run, over 30 CPU minutes at every corner, and did not lock at any (tt settling with the divided edge at -2 to +6 ps of `ref_pd`, slow with `dly` at its rail 0 before the pulse generator lost one fixed stage, fast with both codes still moving). The closed deck costs about 1.6 CPU seconds a simulated ns, the settling run about 0.26 at `trtol` 1. The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns): the period spans 0.571 ps at both 10 ps and 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The bench's time limit is set at three times its worst CPU time in the Figures with some margin for a loaded machine.
 
 The step recovery goes to `loop_step.csv` in the run folder, one row a reference cycle for 16 cycles after the 50 ps step (out0 and div against their pre-step delay from `ref_in`, with `fine` and `dly`).
 
@@ -127,6 +147,9 @@ Each entry names the hand run that showed it. All are tt runs of the closed deck
 | With the frequency loop reading gated samples taken while the injected edge was 10 to 20 ps off, `fine` walked away from its lock code (56 to 50 in an earlier run). | A gated sample carries the alignment error as well as the drift, and only its sign is seen. | `track` counts a gated sample only when it disagrees with the injected sample before it (see the controller notes). |
 | At slow the phase deck's operating point failed (gmin and source stepping), and its transient operating point ran for 13 CPU minutes without an answer. | The divider's dynamic nodes float at dc. | The bench gives the phase deck the divider state that the loop decks use. |
 | At slow the planned divided edge falls 54 ps before the shortest `ref_pd` delay (code 0, 703 ps after `inj`), and in the closed deck `dly` stayed at 0 with every sample early while the divided edge came 2.5 ps before `ref_pd` on average, against a threshold of +9.6 ps. | The fixed stages of the pulse generator's `ref_pd` path are too slow at slow for a 600 MHz ring. | One fixed stage of the `ref_pd` path went (see the pulse generator notes). The bench then planned `dly` at 26 at slow and 194 at fast. A divided edge outside the trim still starts `dly` at the near rail and prints the miss as `dly_miss_ps`. |
+| With `fine` as a sigma-delta sequence, the settling runs at slow and fast kept losing lock on the alignment code's span (3 to 8 LSB) after they had settled (settling runs of 320 cycles). | `ref_pd` came 0.2 to 0.5 ps rms apart from cycle to cycle at one trim code. The deck had `trtol` at 7, copied from the closed deck, where the 10 ps step limit sets the resolution, but at the settling run's 200 ps limit the truncation error sets it. | `trtol` back to 1, the default with XSPICE parts: 0.02 to 0.06 ps rms, for 1.6 times the CPU time. |
+| With the settling runs locked at every corner, the transistor runs started from them did not hold at tt and slow: the pulse moved from 166 to 145 ps after p0's fall over the held cycles at tt, and the divided edge sat 25.6 ps (tt) and 34.9 ps (slow) after `ref_pd`, against 10.1 and 11.9 ps in the settling runs. | The free period between pulses in the transistor run was 1667.69 ps at tt, against 1667.25 ps from the fit at the run's mean fine, so the ring needed some 3 ps more advance a cycle than the model. The fine points of the preparation took the period and the settled bias from 8 ns after the start, while the bias was still settling with the ring running: at tt, fine 76, the period was 1667.27 ps at 8 ns and 1667.58 ps at 40 and at 80 ns, and vbn moved by 1.8 fine LSB, the offset that the first-pulse check had shown in every run. | The fine points start their window at 40 ns (`FINE_SETTLE_NS`), which costs about 30 s a point. |
+| In the settling runs `ref_pd` came 0.8 to 0.9 ps earlier on a gated edge than on an injected edge with the same trim code, at every corner, which made the lag act smaller than its codes. | The pulse generator's enable flop clocked two pass gates from `refb`, whose load then followed the latched enable (0.5 to 0.8 ps), and the solver's steps differ on the two kinds of edge at the settling run's tolerance (-0.3 to +0.2 ps). | The pass gates take their clocks from their own inverters (see the pulse generator notes). The solver's part is left, because `reltol` 1e-5 would cost 1.8 times the CPU time. |
 | Two runs gave a ring 0.5 % faster than planned (1659.4 against 1667.6 ps). | The ring cell changed between the preparation and the closed deck of these hand runs. | Each run of the bench takes its cells once, at its start. Hand runs that repeat the closed deck from an older plan are valid only while the cells are unchanged. |
 | The first settling run stopped at once: "This VVP simulation has already run and can not be reused". | d_cosim runs one Icarus simulation a process, and the deck had two, the controller and the ring model. | Both go into one top, `benches/behavioural/settle_top.sv`, with one d_cosim instance. |
 | The ring model's pulse phases came in steps of 10 ps, and the advance in steps of about 2 ps. | The bridge that brings `inj` into the logic sees its edge only at the next analog time point, and the run's step limit was 10 ps. | The model takes the pulse centre on the reference grid, and the bench checks it against the analog pulse (within 1.2 ps at every corner). |
