@@ -31,7 +31,7 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`). The phase-spacing figures come from the CI sign-off run before the pulse generator's enable flop was reclocked.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`), and the CI sign-off run on a clean clone (`.ci/run`, 4754 s of wall time) printed the same loop figures to the last digit, with 2841, 2759 and 2962 CPU s at tt, slow and fast. The phase-spacing figures come from the CI sign-off run (`.ci/run` on a clean clone) with the committed cells.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 5.23 | 4.92 | 4.43 | at most 4 | `phases` bench, 8 samples at tt, 7 locked at slow and fast |
+| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.38 | 4.11 | 3.30 | at most 4 | `phases` bench in the CI sign-off run, 8 samples a corner, 7 locked at tt and fast |
 | CPU time of one sample (s) | 365 to 475 | 364 to 508 | 420 to 519 | | one thread, 8 to 9 runs on 8 cores |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.

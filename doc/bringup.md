@@ -19,7 +19,7 @@ Each row is one run of `benches/loop.sp` at tt, judged on its last four gating p
 
 Step 5 was then run again with tt one coarse step lower (coarse 36, fine 40), so that the ring starts below the reference's eighth. The divided edge then lands inside the trim, `aligned` rises, and both integrators act: fine moves from 40 to 52 and back to 44 to 48, dly from 118 down to 62 and up to about 70, and the mean offset at the detector is -9.2 ps. Over the last four gating periods fine still spans 4 LSB and dly 8 LSB, so the run is not locked by the bench's definition, and its jitter (29 ps p-p) is that of loops still moving. This is where the first loop stood.
 
-The review of the first loop then replaced the deck bench by the command bench `loop` (`nemil/corner.py`), which plans its codes, trim and start phase from short decks at the corner and starts the closed deck from its operating point. Its runs and the problems they met are in the closed-loop notes (`doc/notes/loop.md`), and `doc/img/loop_tt.png` is now the lock transient of its tt sign-off run.
+The review of the first loop then replaced the deck bench by the command bench `loop` (`nemil/corner.py`), which plans its codes, trim and start phase from short decks at the corner and starts the closed deck from its operating point. Its runs and the problems they met are in the closed-loop notes (`doc/notes/loop.md`), and `doc/img/loop_tt.png` is now the lock transient of its settling run at tt, which locks.
 
 ## Failures met on the way
 

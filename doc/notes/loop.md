@@ -65,6 +65,7 @@ The figures below come from the schematic with estimated wire loads, in hand run
 |---|---|---|---|
 | Band, coarse, planned lock fine, start fine | 1, 26, 77.56, 76 | 0, 22, 59.86, 58 | 3, 36, 75.59, 74 |
 | Lag, trim codes (ps) | 4 (4.28) | 3 (4.00) | 6 (4.95) |
+| Lag for a slope of 0.12 ps per ps, and the slope at the chosen lag | 5.09 ps, 0.097 | 4.92 ps, 0.120 | 4.87 ps, 0.203 |
 | Detector threshold with the inv_4 driver (ps) | +7.9 | +9.6 | +7.3 |
 | `dly` planned | 87 | 26 | 194 |
 | Settling run: ring model against the analog edges, div and inj centre (ps) | 0.11, 0.19 | 0.21, 0.32 | 0.09, 0.10 |
@@ -87,7 +88,7 @@ The figures below come from the schematic with estimated wire loads, in hand run
 | Transistor run: out0 after the 50 ps step, first and 16th cycle (ps) | -51.2, -8.1 | -50.3, -6.4 | -50.6, -4.2 |
 | CPU: preparation, driver, settling run, transistor run (s) | 484 + 14 + 1370 + 1084 | 493 + 13 + 1320 + 1009 | 471 + 14 + 1432 + 1117 |
 
-The settling run locked at every corner and held the definition in every window that ended in its last 80 reference cycles. `fine` stepped between two codes with a mean of 77.16 at tt, some 0.4 LSB below the planned lock code, and the alignment code dithered over 1 or 2 LSB. The lock transient at tt is `doc/img/loop_tt.png`: `fine` pulls in from 2 LSB slow within about 1.3 us, the alignment code follows the lock point down from its overshoot, and the divided edge sits about 10 ps after `ref_pd`, near the detector's threshold.
+At tt the phase response reaches a slope of 0.12 ps per ps only at a lag of 5.09 ps, above the 5 ps cap, so the lag is the 4 whole trim codes below the cap (4.28 ps), where the slope is 0.097. The settling run locked at every corner and held the definition in every window that ended in its last 80 reference cycles. `fine` stepped between two codes with a mean of 77.16 at tt, some 0.4 LSB below the planned lock code, and the alignment code dithered over 1 or 2 LSB. The lock transient at tt is `doc/img/loop_tt.png`: `fine` pulls in from 2 LSB slow within about 1.3 us, the alignment code follows the lock point down from its overshoot, and the divided edge sits about 10 ps after `ref_pd`, near the detector's threshold.
 
 The transistor runs started from those states held them at every corner with the right count, and the alignment code corrected in the sign its samples asked for. Their divided edge sat 6.1 ps earlier (tt), 1.9 ps later (slow) and 0.8 ps later (fast) against `ref_pd` than in the settling run, so the ring model now places the lock point within a few ps of the transistors. The bias at the first pulse is within 0.05 fine LSB of the settled bias. Both came once the preparation took the period and the bias after the bias had settled (see Problems met). The period jitter includes the gated cycle, in which the ring falls behind by the lag and some more, and the recovery after it.
 
