@@ -111,7 +111,7 @@ The gating run uses reltol 1e-4 and no small maximum step, which holds the pulse
 
 ## Problems met
 
-**`ref_pd` early on gated edges.** The master's PMOS and the slave's NMOS were first clocked straight from `refb`. A pass gate's gate charge depends on whether a channel forms under it, and that follows the latched enable. On an injected edge both switched with a channel and on a gated edge neither did, so `refb` fell 0.3 ps sooner and `ref_pd` came 0.60 ps earlier at tt for the same trim code (0.78 ps at slow, 0.50 ps at fast). The edges next to a gated one did not move, and the shift did not depend on the code. The loop presents `dly` + lag on gated edges, so a lag of 4 codes acted as 3.74 ps instead of 4.35 ps. The loop bench's settling runs showed it first, as gated edges 0.8 to 0.9 ps early at every corner. Clocking both pass gates from `clk` and a second inverter leaves less than 0.04 ps at every corner. `ref_pd` moved 1.5 to 2.8 ps earlier, and the width and the LSB stayed within 0.2 ps and 0.001 ps (pulse generator bench at tt, slow and fast). The shift figures come from the schematic, in a hand-run deck of the cell alone with the loads of the settling run, one edge in eight gated, codes 87 and 200 and a 2 ps maximum step. Note that at `reltol` 1e-4 with a 200 ps maximum step, as in the settling run, the solver's steps differ between the two kinds of edge, which adds -0.3 to +0.2 ps to a gated edge. With `reltol` 1e-5 it stays under 0.1 ps.
+**`ref_pd` early on gated edges.** The master's PMOS and the slave's NMOS were first clocked straight from `refb`. A pass gate's gate charge depends on whether a channel forms under it, and that follows the latched enable. On an injected edge both switched with a channel and on a gated edge neither did, so `refb` fell 0.3 ps sooner and `ref_pd` came 0.60 ps earlier at tt for the same trim code (0.78 ps at slow, 0.50 ps at fast). The edges next to a gated one did not move, and the shift did not depend on the code. The loop presents `dly` + lag on gated edges, so a lag of 4 codes acted as 3.74 ps instead of 4.35 ps. The loop bench's settling runs showed it first, as gated edges 0.8 to 0.9 ps early at every corner. Clocking both pass gates from `clk` and a second inverter leaves less than 0.04 ps at every corner. `ref_pd` moved 1.5 to 2.8 ps earlier, and the width and the LSB stayed within 0.2 ps and 0.001 ps (pulse generator bench at tt, slow and fast). The shift figures come from the schematic, in a hand-run deck of the cell alone with the loads of the settling run (not kept in the repository), one edge in eight gated, codes 87 and 200 and a 2 ps maximum step. Note that at `reltol` 1e-4 with a 200 ps maximum step, as in the settling run, the solver's steps differ between the two kinds of edge, which adds -0.3 to +0.2 ps to a gated edge. With `reltol` 1e-5 it stays under 0.1 ps.
 
 **No pulse with slow transistors and fast passives.** The RC former set the width as an RC delay less three inverter delays. The subtraction narrowed the spread over tt, slow and fast, but widened it as soon as transistors and passives moved apart, and at ss/bcs the inverters won and no pulse came out (57 to 183 ps at the other crossings). Three other RC formers tried on the same circuit missed too. The fix is the transistor-only former above.
 
