@@ -20,11 +20,15 @@ test: deps rtl
 
 # closed loop at one corner, with the lock transient of the settling run and the transistor run
 LOOP_RUN = build/signoff/nemil.sim.loop/spec/loop/$(CORNER)
+# supply of each corner, for the plots' half-supply crossings
+VDD_tt = 1.2
+VDD_slow = 1.14
+VDD_fast = 1.26
 
 loop: deps rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) -m nemil.loopplot --settle $(LOOP_RUN)/settle/settle.txt build/loop_settle_$(CORNER).png
-	$(PYTHON) -m nemil.loopplot $(LOOP_RUN)/loop/loop.txt build/loop_$(CORNER).png
+	$(PYTHON) -m nemil.loopplot --vdd $(VDD_$(CORNER)) --settle $(LOOP_RUN)/settle/settle.txt build/loop_settle_$(CORNER).png
+	$(PYTHON) -m nemil.loopplot --vdd $(VDD_$(CORNER)) $(LOOP_RUN)/loop/loop.txt build/loop_$(CORNER).png
 	@echo "results: build/signoff/nemil.sim.loop/spec/table.md, plots: build/loop_settle_$(CORNER).png build/loop_$(CORNER).png"
 
 # tuning curves at one corner
