@@ -16,7 +16,7 @@ vring vdd_ring 0 pwl(0 {vsupply} 1 {vsupply})
 vdac vdd_dac 0 pwl(0 {vsupply} 1 {vsupply})
 vload vdd_load 0 {vsupply}
 
-* codes, static levels through 1 kohm, steps only in the settling run
+* codes, static levels through 1 kohm, stepped inside the tuning runs
 vband0 band0_src 0 pwl(0 0 1 0)
 vband1 band1_src 0 pwl(0 0 1 0)
 vband2 band2_src 0 pwl(0 0 1 0)
@@ -127,78 +127,115 @@ let lo = 0.1*vs
 let hi = 0.9*vs
 let dip = 0.05*vs
 let trelease = 0.1n
+let ftarget = 600
+let xbottom = -2
+let xtop = 63 + 63/32
 
-* idac steps at dc
-* Each coarse step is compared with the 32 fine LSB that replace it at a handover.
-* inj holds p0 low here. The free ring has a balanced and two latched dc solutions at slow,
-* and source stepping can stall between them, which these 128 points do not need.
-alter vinj dc = $&vs
-let dcbase = vector(64)
-let dchalf = vector(64)
-let c = 0
-while c < 64
-  foreach k 0 1 2 3 4 5
-    let val = vs*(floor(c/2^$k) - 2*floor(c/2^($k+1)))
-    alter vcoarse$k pwl = [ 0 $&val 1 $&val ]
-  end
-  alter vfine5 pwl = [ 0 0 1 0 ]
-  op
-  let dcbase[c] = @n.xdac.xvbp.nsg13_lv_pmos[ids]
-  destroy all
-  alter vfine5 pwl = [ 0 $&vs 1 $&vs ]
-  op
-  let dchalf[c] = @n.xdac.xvbp.nsg13_lv_pmos[ids]
-  destroy all
-  let c = c + 1
-end
-alter vfine5 pwl = [ 0 0 1 0 ]
-alter vinj dc = 0
-let idac_step_error_lsb = 0
-let c = 0
-while c < 63
-  let err = 32*((dcbase[c+1] - dcbase[c])/(dchalf[c] - dcbase[c]) - 1)
-  if abs(err) > abs(idac_step_error_lsb)
-    let idac_step_error_lsb = err
-  end
-  let c = c + 1
-end
-let iout_min_ua = 1e6*dcbase[0]
-let iout_max_ua = 1e6*dcbase[63]
-
-* job list
-let pointcoarse = vector(7)
-let pointfine = vector(7)
-compose pointcoarse values 0 63 0 16 32 48 63
-compose pointfine values 0 127 64 64 64 64 64
-let jobs = 56
-let jobband = vector(56)
-let jobcoarse = vector(56)
-let jobfine = vector(56)
-let jobfreq = vector(56)
-let i = 0
-while i < jobs
-  let jobband[i] = floor(i/7)
-  let k = i - 7*floor(i/7)
-  let jobcoarse[i] = pointcoarse[k]
-  let jobfine[i] = pointfine[k]
-  let i = i + 1
-end
-
+* tuning and the 600 MHz code
+* The codes are stepped inside three transients, each started from the dc operating point
+* and paused at every step. A band step leaves the idac current alone and settles within
+* 2 ns. A code step moves the bias, which needs 20 ns to come within 0.01 %. Band points
+* are read over four periods of p0, the 600 MHz checks over eight, one whole cycle of the
+* divider on p2.
+* stage 0: bands 0 to 7 at coarse 63, fine 127
+* stage 1: coarse 55, fine 64, from the slowest band that reaches 600 MHz at its top towards
+*          band 0 until one reaches 600 MHz there (the code600 band), then band 0
+* stage 2: bands 7 to 0 at coarse 0, fine 0, in a second transient
+* stage 3: fine 127 and fine 0 at the coarse code of 600 MHz, in a third transient
+* stages 4 to 6: the 600 MHz code, then coarse 4 above and 4 below it
+let bandhigh = vector(8)
+let bandlow = vector(8)
+let bandmid = vector(8)
+let measuredmid = vector(8)
+let bandmid = 0*bandmid
+let measuredmid = 0*measuredmid
+let code600_band = -1
+let code600_coarse = -1
+let code600_fine = -1
+let code600_real = -1
+let slowest = -1
+let stage = 0
+let job = 0
+let retried = 0
+let finelow = 0
+let finehigh = 0
+let checkfreq = vector(3)
+let checkcoarse = vector(3)
+let spacing_error_deg = 0
+let iring600_ua = 0
+let idac600_ua = 0
+let period = 1n
+let tnow = 0
+let tuning_runs = 0
+let midcount = 0
+let startnew = 1
+let tuning_failed = 0
 echo "band,coarse,fine,f_mhz" > ring_tuning.csv
+while stage < 7
+  let fresh = startnew
+  let startnew = 0
+  let settle = 2n
+  let falls = 5
 
-* tuning sweep
-* Each run starts from the latched state (p0 and n0 held low for 0.1 ns), which the ring
-* leaves by itself (start cases below), and is measured over four periods from 10 ns on,
-* the longest start allowed. A window from 5 ns ran out before the fifth fall in band 6 at
-* slow, where the ring starts late and its first cycles are long. The bias is still
-* recovering from the start then, so these frequencies read up to 0.3 % low. The check runs
-* below wait for it.
-alter vholdlow pwl = [ 0 $&vs 0.1n $&vs 0.12n 0 1 0 ]
-let i = 0
-while i < jobs
-  let band = jobband[i]
-  let coarse = jobcoarse[i]
-  let fine = jobfine[i]
+  * job of the stage, with an estimate of its period
+  if stage = 0
+    let band = job
+    let coarse = 63
+    let fine = 127
+    let guess = 1.12*period
+    if job = 0
+      let settle = 10n
+      let guess = 1.2n
+    end
+  end
+  if stage = 1
+    let band = job
+    let coarse = 55
+    let fine = 64
+    let guess = 1.03e-6/bandhigh[band]
+    if midcount = 0
+      let settle = 20n
+    end
+  end
+  if stage = 2
+    let band = 7 - job
+    let coarse = 0
+    let fine = 0
+    if job = 0
+      let settle = 10n
+      let guess = 1.37e-6/bandhigh[band]
+    else
+      let guess = period*bandhigh[band + 1]/bandhigh[band]
+    end
+  end
+  if stage > 2
+    let band = code600_band
+    let coarse = code600_coarse
+    let fine = code600_fine
+    let settle = 20n
+    let falls = 9
+    let guess = 1e-6/ftarget
+  end
+  if stage = 3
+    let fine = 127
+    if job = 1
+      let fine = 0
+    end
+  end
+  if stage = 5
+    let coarse = code600_coarse + 4
+  end
+  if stage = 6
+    let coarse = code600_coarse - 4
+  end
+  if coarse > 63
+    let coarse = 63
+  end
+  if coarse < 0
+    let coarse = 0
+  end
+
+  * codes
   foreach k 0 1 2
     let val = vs*(floor(band/2^$k) - 2*floor(band/2^($k+1)))
     alter vband$k pwl = [ 0 $&val 1 $&val ]
@@ -211,42 +248,225 @@ while i < jobs
     let val = vs*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
     alter vfine$k pwl = [ 0 $&val 1 $&val ]
   end
-  let tstop = 22n + 2.5n*band
-  if i > 7*band
-    let tstop = 10n + 5.5e-6/jobfreq[7*band]
+
+  * run until the falls needed are in, a quarter of the estimated period at a time
+  if fresh = 1
+    let tnow = 0
   end
-  let tmax = 25p*(1 + 0.25*band)
-  tran 10p $&tstop 0 $&tmax
-  let t1 = 0
-  let t2 = 0
-  meas tran t1 when v(p0)=$&vh fall=1 td=10n
-  meas tran t2 when v(p0)=$&vh fall=5 td=10n
-  let period = (t2 - t1)/4
-  let fmhz = 1e-6/period
-  if t2 <= t1
-    let fmhz = 0
+  let clock = tnow + settle
+  let tend = clock + (falls - 0.5)*guess
+  let tfirst = 0
+  let tlast = 0
+  let got = 0
+  while got = 0
+    delete all
+    stop when time > $&tend
+    if fresh = 1
+      let fresh = 0
+      destroy all
+      save p0 p1 p2 p3 n0 n1 n2 n3 vring#branch vdac#branch
+      tran 10p 2u 0 25p
+    else
+      resume
+    end
+    meas tran tfirst when v(p0)=$&vh fall=1 td=$&clock > /dev/null
+    meas tran tlast when v(p0)=$&vh fall=$&falls td=$&clock > /dev/null
+    if tlast > tfirst
+      let got = 1
+    else
+      let tend = tend + guess/4
+      if tend > clock + 20*falls*guess
+        let got = 2
+      end
+    end
   end
-  let jobfreq[i] = fmhz
+  let timeline = time
+  let tnow = timeline[length(timeline) - 1]
+  let fmhz = 0
+  if got = 1
+    let period = (tlast - tfirst)/(falls - 1)
+    let fmhz = 1e-6/period
+  else
+    let tuning_failed = 1
+  end
+  let tuning_runs = tuning_runs + 1
+  let at_ns = 1e9*clock
+  echo "tuning: band $&band coarse $&coarse fine $&fine f_mhz $&fmhz from $&at_ns ns"
   echo "$&band,$&coarse,$&fine,$&fmhz" >> ring_tuning.csv
-  destroy all
-  let i = i + 1
+
+  * results and next job
+  if stage = 0
+    let bandhigh[band] = fmhz
+    let job = job + 1
+    if job = 8
+      let stage = 1
+      let b = 0
+      while b < 8
+        if bandhigh[b] >= ftarget
+          let slowest = b
+        end
+        let b = b + 1
+      end
+      let job = slowest
+      if slowest < 0
+        let stage = 2
+        let job = 0
+        let startnew = 1
+      end
+    end
+  else
+  if stage = 1
+    let bandmid[band] = fmhz
+    let measuredmid[band] = 1
+    let midcount = midcount + 1
+    if code600_band < 0
+      if fmhz >= ftarget
+        let code600_band = band
+      else
+        let job = band - 1
+      end
+    end
+    if code600_band >= 0
+      let job = 0
+    end
+    if job < 0
+      let job = 0
+    end
+    if measuredmid[job] = 1
+      let stage = 2
+      let job = 0
+      let startnew = 1
+    end
+  else
+  if stage = 2
+    let bandlow[band] = fmhz
+    let job = job + 1
+    if job = 8
+      let stage = 3
+      let job = 0
+      let startnew = 1
+      if code600_band < 0
+        let stage = 7
+      end
+    end
+  else
+  if stage = 3
+    if job = 0
+      let finehigh = fmhz
+      let job = 1
+    else
+      let finelow = fmhz
+      let job = 0
+      let stage = 4
+      let code600_fine = floor(127*(ftarget - finelow)/(finehigh - finelow) + 0.5)
+      if retried = 0
+        if code600_fine < 0
+          let stage = 3
+        end
+        if code600_fine > 127
+          let stage = 3
+        end
+        if stage = 3
+          let retried = 1
+          let code600_coarse = floor(code600_coarse + (code600_fine - 64)/32)
+          if code600_coarse < 0
+            let code600_coarse = 0
+          end
+          if code600_coarse > 63
+            let code600_coarse = 63
+          end
+        end
+      end
+      if code600_fine > 127
+        let code600_fine = 127
+      end
+      if code600_fine < 0
+        let code600_fine = 0
+      end
+    end
+  else
+  if stage = 4
+    let checkfreq[0] = fmhz
+    meas tran iring avg i(vring) from=$&tfirst to=$&tlast > /dev/null
+    meas tran idac avg i(vdac) from=$&tfirst to=$&tlast > /dev/null
+    let iring600_ua = -1e6*iring
+    let idac600_ua = -1e6*idac
+    let k = 1
+    foreach node n1 p2 n3 n0 p1 n2 p3
+      let tnode = 0
+      meas tran tnode when v($node)=$&vh fall=1 td=$&tfirst > /dev/null
+      let lagdeg = 360*(tnode - tfirst)/period
+      let err = lagdeg - 45*k
+      echo "spacing $node: lag_deg $&lagdeg"
+      if abs(err) > abs(spacing_error_deg)
+        let spacing_error_deg = err
+      end
+      let k = k + 1
+    end
+    let stage = 5
+  else
+  if stage = 5
+    let checkfreq[1] = fmhz
+    let checkcoarse[1] = coarse
+    let stage = 6
+  else
+  if stage = 6
+    let checkfreq[2] = fmhz
+    let checkcoarse[2] = coarse
+    let stage = 7
+  end
+  end
+  end
+  end
+  end
+  end
+  end
+
+  * coarse code of the bracket, from the quadratic through the band's points at the bottom,
+  * at coarse 55 and at the top
+  if stage = 3
+    if job = 0
+      if retried = 0
+        let qf0 = bandlow[code600_band]
+        let qf1 = bandmid[code600_band]
+        let qf2 = bandhigh[code600_band]
+        let d1 = (qf1 - qf0)/(55 - xbottom)
+        let d2 = ((qf2 - qf1)/(xtop - 55) - d1)/(xtop - xbottom)
+        let xa = xbottom
+        let xb = xtop
+        repeat 40
+          let xm = (xa + xb)/2
+          let fm = qf0 + d1*(xm - xbottom) + d2*(xm - xbottom)*(xm - 55)
+          if fm < ftarget
+            let xa = xm
+          else
+            let xb = xm
+          end
+        end
+        let code600_real = xm
+        let code600_coarse = floor(xm)
+        if code600_coarse < 0
+          let code600_coarse = 0
+        end
+      end
+    end
+  end
 end
+destroy all
+delete all
 
 * band ranges and overlap
-let bandlow = vector(8)
-let bandhigh = vector(8)
 let b = 0
 while b < 8
-  let bandlow[b] = jobfreq[7*b]
-  let bandhigh[b] = jobfreq[7*b + 1]
   let lo_mhz = bandlow[b]
   let hi_mhz = bandhigh[b]
   let tune = 100*(hi_mhz/lo_mhz - 1)
-  echo "band$&b: low_mhz = $&lo_mhz  high_mhz = $&hi_mhz  tuning_pct = $&tune"
+  echo "band$&b: low_mhz $&lo_mhz  high_mhz $&hi_mhz  tuning_pct $&tune"
   let b = b + 1
 end
 let fmin_mhz = vecmin(bandlow)
 let fmax_mhz = vecmax(bandhigh)
+let fmax_fmin = fmax_mhz/fmin_mhz
 let band_overlap_pct = 1000
 let tuning_min_pct = 1000
 let b = 0
@@ -271,135 +491,75 @@ while b < 8
   end
   let b = b + 1
 end
+let f600_mhz = checkfreq[0]
+let fine_lsb_pct = 100*(finehigh - finelow)/127/f600_mhz
+let coarse_lsb_pct = 100*(checkfreq[1] - checkfreq[2])/(checkcoarse[1] - checkcoarse[2])/f600_mhz
+let power600_mw = 1e-3*vs*(iring600_ua + idac600_ua)
 
-* 600 MHz code
-* Of the bands that reach 600 MHz at coarse 55 or below, take the one with the highest
-* coarse code, where the LSB is smallest in percent.
-let gridcoarse = vector(5)
-compose gridcoarse values 0 16 32 48 63
-let code600_band = -1
-let code600_real = -1
-let b = 0
-while b < 8
-  let k = 0
-  while k < 4
-    let fa = jobfreq[7*b + 2 + k]
-    let fb = jobfreq[7*b + 3 + k]
-    if fa <= 600
-      if fb >= 600
-        let creal = gridcoarse[k] + (gridcoarse[k+1] - gridcoarse[k])*(600 - fa)/(fb - fa)
-        if creal <= 55
-          if creal > code600_real
-            let code600_band = b
-            let code600_real = creal
-          end
-        end
-      end
+* creep of the free period
+* Band 0 leaves all three plates of every node off. Its code for 600 MHz is the 600 MHz code
+* when that lies in band 0, and otherwise the quadratic through band 0's points at the
+* bottom, at coarse 55 and at the top, put on coarse + (fine - 64)/32. Where band 0 is
+* faster than 600 MHz even at coarse 0, fine 0, it runs there. The run starts from the dc
+* operating point and compares eight periods of p0 after 50 ns with eight after 400 ns.
+if code600_band = 0
+  let creep_coarse = code600_coarse
+  let creep_fine = code600_fine
+else
+  let qf0 = bandlow[0]
+  let qf1 = bandmid[0]
+  let qf2 = bandhigh[0]
+  let d1 = (qf1 - qf0)/(55 - xbottom)
+  let d2 = ((qf2 - qf1)/(xtop - 55) - d1)/(xtop - xbottom)
+  let xa = xbottom
+  let xb = xtop
+  repeat 40
+    let xm = (xa + xb)/2
+    let fm = qf0 + d1*(xm - xbottom) + d2*(xm - xbottom)*(xm - 55)
+    if fm < ftarget
+      let xa = xm
+    else
+      let xb = xm
     end
-    let k = k + 1
   end
-  let b = b + 1
+  let creep_coarse = floor(xm)
+  if creep_coarse < 0
+    let creep_coarse = 0
+  end
+  let creep_fine = floor(64 + 32*(xm - creep_coarse) + 0.5)
+  if creep_fine > 127
+    let creep_fine = 127
+  end
+  if creep_fine < 0
+    let creep_fine = 0
+  end
 end
-let code600_coarse = floor(code600_real)
-let code600_fine = floor(64 + 32*(code600_real - code600_coarse) + 0.5)
-
-* check runs around the 600 MHz code
-* Run 0 and 1 set the code, 2 and 3 give the fine LSB, 4 and 5 the coarse LSB.
-* Each is read from 30 ns on, once the bias has settled from the start to 0.01 %.
-* Run 1 also gives the supply currents and the spacing of the eight falling edges.
-let checkfreq = vector(6)
-let checkiring = 0
-let checkidac = 0
-let coarselow = 0
-let coarsehigh = 0
-let spacing_error_deg = 0
-let r = 0
-while r < 6
-  let band = code600_band
-  let coarse = code600_coarse
-  let fine = code600_fine
-  if r = 2
-    let fine = 0
-  end
-  if r = 3
-    let fine = 127
-  end
-  if r = 4
-    let coarse = code600_coarse - 4
-  end
-  if r = 5
-    let coarse = code600_coarse + 4
-  end
-  if coarse < 0
-    let coarse = 0
-  end
-  if coarse > 63
-    let coarse = 63
-  end
-  foreach k 0 1 2
-    let val = vs*(floor(band/2^$k) - 2*floor(band/2^($k+1)))
-    alter vband$k pwl = [ 0 $&val 1 $&val ]
-  end
-  foreach k 0 1 2 3 4 5
-    let val = vs*(floor(coarse/2^$k) - 2*floor(coarse/2^($k+1)))
-    alter vcoarse$k pwl = [ 0 $&val 1 $&val ]
-  end
-  foreach k 0 1 2 3 4 5 6
-    let val = vs*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
-    alter vfine$k pwl = [ 0 $&val 1 $&val ]
-  end
-  tran 10p 50n 0 25p
-  let t1 = 0
-  let t2 = 0
-  meas tran t1 when v(p0)=$&vh fall=1 td=30n
-  meas tran t2 when v(p0)=$&vh fall=11 td=30n
-  meas tran iring avg i(vring) from=$&t1 to=$&t2
-  meas tran idac avg i(vdac) from=$&t1 to=$&t2
-  let fmhz = 1e-6*10/(t2 - t1)
-  let checkfreq[r] = fmhz
-  echo "check $&r: band $&band coarse $&coarse fine $&fine f_mhz $&fmhz"
-  if r = 0
-    let slope = (jobfreq[7*band + 6] - jobfreq[7*band + 2])/63/32
-    let code600_fine = code600_fine + floor((600 - fmhz)/slope + 0.5)
-    if code600_fine > 127
-      let code600_fine = 127
-    end
-    if code600_fine < 0
-      let code600_fine = 0
-    end
-  end
-  if r = 1
-    let checkiring = -iring
-    let checkidac = -idac
-    let tperiod = (t2 - t1)/10
-    let k = 1
-    foreach node n1 p2 n3 n0 p1 n2 p3
-      let tnode = 0
-      meas tran tnode when v($node)=$&vh fall=1 td=$&t1
-      let lagdeg = 360*(tnode - t1)/tperiod
-      let err = lagdeg - 45*k
-      echo "spacing $node: lag_deg $&lagdeg"
-      if abs(err) > abs(spacing_error_deg)
-        let spacing_error_deg = err
-      end
-      let k = k + 1
-    end
-  end
-  if r = 4
-    let coarselow = coarse
-  end
-  if r = 5
-    let coarsehigh = coarse
-  end
-  destroy all
-  let r = r + 1
+foreach k 0 1 2
+  alter vband$k pwl = [ 0 0 1 0 ]
 end
-let f600_mhz = checkfreq[1]
-let fine_lsb_pct = 100*(checkfreq[3] - checkfreq[2])/127/checkfreq[1]
-let coarse_lsb_pct = 100*(checkfreq[5] - checkfreq[4])/(coarsehigh - coarselow)/checkfreq[1]
-let iring600_ua = 1e6*checkiring
-let idac600_ua = 1e6*checkidac
-let power600_mw = 1e3*vs*(checkiring + checkidac)
+foreach k 0 1 2 3 4 5
+  let val = vs*(floor(creep_coarse/2^$k) - 2*floor(creep_coarse/2^($k+1)))
+  alter vcoarse$k pwl = [ 0 $&val 1 $&val ]
+end
+foreach k 0 1 2 3 4 5 6
+  let val = vs*(floor(creep_fine/2^$k) - 2*floor(creep_fine/2^($k+1)))
+  alter vfine$k pwl = [ 0 $&val 1 $&val ]
+end
+let creepstop = 400n + 9.5/ftarget*1e-6
+let creep_signed_ps = 0
+let creep_ps = 0
+let creep_f_mhz = 0
+save p0 p1 p2 p3 n0 n1 n2 n3 vbp vbn vring#branch vdac#branch
+tran 10p $&creepstop 0 25p
+meas tran tearly when v(p0)=$&vh fall=1 td=50n > /dev/null
+meas tran tearly8 when v(p0)=$&vh fall=9 td=50n > /dev/null
+meas tran tlate when v(p0)=$&vh fall=1 td=400n > /dev/null
+meas tran tlate8 when v(p0)=$&vh fall=9 td=400n > /dev/null
+let creep_signed_ps = 1e12*((tlate8 - tlate) - (tearly8 - tearly))
+let creep_ps = abs(creep_signed_ps)
+let creep_f_mhz = 8e-6/(tearly8 - tearly)
+echo "creep: band 0 coarse $&creep_coarse fine $&creep_fine f_mhz $&creep_f_mhz"
+destroy all
 
 * start cases
 * Case 0 starts from the dc operating point, case 1 from p0 and n0 held low (the latch
@@ -612,47 +772,15 @@ foreach step 0 1
 end
 alter vinj dc = 0
 
-* start-up, supplies ramp from 0 in 20 ns at the 600 MHz code
-foreach k 0 1 2
-  let val = vs*(floor(code600_band/2^$k) - 2*floor(code600_band/2^($k+1)))
-  alter vband$k pwl = [ 0 $&val 1 $&val ]
+* A band that did not oscillate leaves the range and overlap rows without figures.
+if tuning_failed = 0
+  echo "fmin_mhz = $&fmin_mhz"
+  echo "fmax_mhz = $&fmax_mhz"
+  echo "fmax_fmin = $&fmax_fmin"
+  echo "band_overlap_pct = $&band_overlap_pct"
+  echo "tuning_min_pct = $&tuning_min_pct"
 end
-foreach k 0 1 2 3 4 5
-  let val = vs*(floor(code600_coarse/2^$k) - 2*floor(code600_coarse/2^($k+1)))
-  alter vcoarse$k pwl = [ 0 $&val 1 $&val ]
-end
-foreach k 0 1 2 3 4 5 6
-  let val = vs*(floor(code600_fine/2^$k) - 2*floor(code600_fine/2^($k+1)))
-  alter vfine$k pwl = [ 0 $&val 1 $&val ]
-end
-alter vring pwl = [ 0 0 20n $&vs 1 $&vs ]
-alter vdac pwl = [ 0 0 20n $&vs 1 $&vs ]
-let startup_bias_ns = 0
-let startup_f_mhz = 0
-tran 10p 250n 0 25p uic
-let vbnend = v(vbn)[length(v(vbn)) - 1]
-let target = 0.99*vbnend
-let tbias = 0
-meas tran tbias when v(vbn)=$&target cross=1
-let startup_bias_ns = 1e9*tbias
-let t1 = 0
-let t2 = 0
-meas tran t1 when v(p0)=$&vh fall=1 td=220n
-meas tran t2 when v(p0)=$&vh fall=11 td=220n
-let startup_f_mhz = 1e-6*10/(t2 - t1)
-destroy all
-
-echo "idac_step_error_lsb = $&idac_step_error_lsb"
-echo "idac_settle_ns = $&idac_settle_ns"
-echo "idac_settle_search_ns = $&idac_settle_search_ns"
-echo "startup_bias_ns = $&startup_bias_ns"
-echo "startup_f_mhz = $&startup_f_mhz"
-echo "iout_min_ua = $&iout_min_ua"
-echo "iout_max_ua = $&iout_max_ua"
-echo "fmin_mhz = $&fmin_mhz"
-echo "fmax_mhz = $&fmax_mhz"
-echo "band_overlap_pct = $&band_overlap_pct"
-echo "tuning_min_pct = $&tuning_min_pct"
+echo "tuning_runs = $&tuning_runs"
 echo "code600_band = $&code600_band"
 echo "code600_coarse = $&code600_coarse"
 echo "code600_fine = $&code600_fine"
@@ -663,7 +791,12 @@ echo "spacing_error_deg = $&spacing_error_deg"
 echo "iring600_ua = $&iring600_ua"
 echo "idac600_ua = $&idac600_ua"
 echo "power600_mw = $&power600_mw"
+echo "creep_ps = $&creep_ps"
+echo "creep_signed_ps = $&creep_signed_ps"
+echo "creep_f_mhz = $&creep_f_mhz"
 echo "start_ns = $&start_ns"
+echo "idac_settle_ns = $&idac_settle_ns"
+echo "idac_settle_search_ns = $&idac_settle_search_ns"
 rusage time
 .endc
 .end

@@ -37,9 +37,18 @@ cw_bot bot vss 3f $ 15 um footer strap
 xc0 node b0 cap_cmim w=2.65u l=2.65u $ 10.5 fF unit, first band step near 1.2
 xc1 node b1 cap_cmim w=3.75u l=3.75u $ 2x unit area
 xc2 node b2 cap_cmim w=5.3u l=5.3u $ 4x unit area
-xs0 b0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ Ron far below 1/(wC) of the unit
-xs1 b1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 2x bit 0
-xs2 b2 band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 4x bit 0
+xs0 b0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2 $ Ron far below 1/(wC) of the unit, two fingers around one drain cut the junction on the plate by 40 %
+xs1 b1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ 2x bit 0
+xs2 b2 band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ 4x bit 0
+
+* plate ties
+* An off plate has no dc path of its own. Each PMOS joins it to its node whenever the node
+* is above |Vtp|, so the capacitor stays near 0 V and the plate follows the node from a few
+* tens of mV to the supply, with no junction on it forward biased. The gate is the band
+* bit, which turns the tie off while the switch holds the plate at vss.
+xt0 node band0 b0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, 0.25 to 0.4 fF on the node over the swing
+xt1 node band1 b1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ same as xt0
+xt2 node band2 b2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ same as xt0
 
 * injection switch on p0, dummy elsewhere
 xinj node switch vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 141 ps advance at typical (1.06 % over 8 cycles), ng=4 for low drain cap
