@@ -152,7 +152,6 @@ let measuredmid = 0*measuredmid
 let code600_band = -1
 let code600_coarse = -1
 let code600_fine = -1
-let code600_real = -1
 let slowest = -1
 let stage = 0
 let job = 0
@@ -443,7 +442,6 @@ while stage < 7
             let xb = xm
           end
         end
-        let code600_real = xm
         let code600_coarse = floor(xm)
         if code600_coarse < 0
           let code600_coarse = 0
