@@ -547,6 +547,7 @@ let creepstop = 400n + 9.5/ftarget*1e-6
 let creep_signed_ps = 0
 let creep_ps = 0
 let creep_f_mhz = 0
+* Keep the 25 ps step limit, because at 33 ps eight periods scatter by 1 ps and at 50 ps by 15 ps.
 save p0 p1 p2 p3 n0 n1 n2 n3 vbp vbn vring#branch vdac#branch
 tran 10p $&creepstop 0 25p
 meas tran tearly when v(p0)=$&vh fall=1 td=50n > /dev/null
