@@ -49,14 +49,16 @@ foreach mhz 600 400
   tran 5p 15n
 
   * fifth cycle, well after start-up. out is inverted, so its first event is a fall
-  meas tran period_out trig v(out16) val=$&mid rise=5 targ v(out16) val=$&mid rise=6
+  meas tran period_out trig v(out16) val=$&mid rise=5 targ v(out16) val=$&mid rise=6 > /dev/null
   foreach code 0 1 15 16 17 30 31
-    meas tran high_$code trig v(out$code) val=$&mid rise=5 targ v(out$code) val=$&mid fall=6
+    meas tran high_$code trig v(out$code) val=$&mid rise=5 targ v(out$code) val=$&mid fall=6 > /dev/null
     let duty_$code = 100*high_$code/period_out
   end
-  meas tran delay_rise trig v(ring) val=$&mid fall=5 targ v(out16) val=$&mid rise=5
-  meas tran delay_fall trig v(ring) val=$&mid rise=5 targ v(out16) val=$&mid fall=5
-  let delay = 1e12*(delay_rise+delay_fall)/2
+  meas tran delay_rise trig v(ring) val=$&mid fall=5 targ v(out16) val=$&mid rise=5 > /dev/null
+  meas tran delay_fall trig v(ring) val=$&mid rise=5 targ v(out16) val=$&mid fall=5 > /dev/null
+  let rise_ps = 1e12*delay_rise
+  let fall_ps = 1e12*delay_fall
+  let delay = (rise_ps+fall_ps)/2
   let lsb_mean = (duty_0-duty_31)/31
   let lsb_mid = (duty_15-duty_17)/2
   let lsb_low = duty_0-duty_1
@@ -73,14 +75,17 @@ foreach mhz 600 400
   echo "trim_lsb_mid_pct_$mhz = $&lsb_mid"
   echo "trim_lsb_max_pct_$mhz = $&lsb_max"
   echo "delay_ps_$mhz = $&delay"
+  echo "delay_rise_ps_$mhz = $&rise_ps"
+  echo "delay_fall_ps_$mhz = $&fall_ps"
 
   if $mhz = 600
     * three whole cycles
-    meas tran supply_current avg i(vdd16) from=8.3335n to=13.3336n
+    meas tran supply_current avg i(vdd16) from=8.3335n to=13.3336n > /dev/null
     let power = -1e6*vsup*supply_current
     echo "power_uw = $&power"
   end
 end
+rusage time
 .endc
 
 .end
