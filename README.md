@@ -60,7 +60,8 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Delay trim LSB / range (ps) | 1.070 / 273 | 1.341 / 342 | 0.826 / 211 | plan at most 1.5 / at least 200 | `pulsegen` bench by hand |
 | Divider clock to `div` (ps) | 214 | 301 | 156 | | `div8` bench |
 | Detector threshold / dead zone (ps) | -8.0 / 0 | -13.3 / 0 | -3.5 / 0 | | `bbpd` bench |
-| Buffer duty at trim 16 / trim LSB (%) | 49.67 / 0.40 | 51.04 / 0.61 | 49.87 / 0.28 | | `outbuf` bench, 600 MHz |
+| Buffer duty at trim 16 / trim LSB (%) | 49.86 / 0.44 | 51.01 / 0.64 | 49.88 / 0.32 | | `outbuf` bench, 600 MHz |
+| Buffer rising-delay sigma over 512 buffers (ps) | 2.35 | 3.01 | 1.87 | plan 3.2 | `outbuf_match` bench, 32 samples of sixteen buffers |
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 
