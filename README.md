@@ -76,6 +76,8 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 | Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.38 | 4.11 | 3.30 | at most 4 | `phases` bench in the CI sign-off run, 8 samples a corner, 7 locked at tt and fast |
 | CPU time of one sample (s) | 365 to 475 | 364 to 508 | 420 to 519 | | one thread, 8 to 9 runs on 8 cores |
 
+With the output buffers resized for matching, a `signoff sim` run of the `phases` bench at slow (8 samples, all locked) gave at most 2.89 degrees. tt and fast have not been rerun with them.
+
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Sign-off

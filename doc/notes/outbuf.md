@@ -51,8 +51,11 @@ The shares at slow, each from four seeds (64 buffers), from `benches/outbuf_shar
 | `xpre_p` | 0.93 | 0.68 | 1.86 | 1.20 |
 | `xdrv_p` | 1.37 | 0.89 | 0.41 | 0.45 |
 | `xdrv_n` | 0.14 | 0.12 | 1.40 | 1.16 |
-| both banks | 0.21 | 0.15 | 0.09 | 0.05 |
+| pull-up bank (`xup*`) | 0.21 | 0.15 | 0.04 | 0.04 |
+| pull-down bank (`xdn*`) | 0.05 | 0.04 | 0.09 | 0.05 |
 | all devices | 4.77 | 2.63 | 7.44 | 3.73 |
+
+These four seeds read low. With every device drawn they give 2.63 ps on the rising edge of the final cell, against 3.01 ps over 512 buffers (Mismatch figures), so the shares serve to rank the devices.
 
 Before the resize, the trimmed-edge stage's own input pair set most of the spread. `xtrim_n` (0.5 µm at 0.13 µm) carried 6.8 ps of the 7.4 ps on the falling edge and `xtrim_p` (1 µm at 0.13 µm) 3.9 ps of the 4.8 ps on the rising one. The fit shows why. The old `xtrim_n` gave 6.73 ps per sigma of threshold, because its threshold sigma was 15 mV on a starved edge. The old `xtrim_p` gave 2.33 ps per sigma of threshold and 2.46 ps per sigma of length.
 
@@ -67,18 +70,18 @@ After the resize the rising edge (the one the phases bench sees) is spread over 
 | `xdrv_p` | 0.29 | -0.13 | -0.01 | 1.05 | 1.10 |
 | `xpre_p` | -0.13 | 0.00 | 0.05 | 0.90 | 0.91 |
 
-Their root sum of squares is 3.05 ps, against 3.01 ps from 512 buffers with every device drawn (below). The PMOS are limited by their length draw and the NMOS by their threshold. This is why the PMOS that set the rising edge are longer than minimum while the NMOS are sized by area.
+These six give 3.05 ps in root sum of squares, and the other devices bring it to 3.07 ps, against 3.01 ps from 512 buffers with every device drawn (below). The PMOS are limited by their length draw and the NMOS by their threshold. This is why the PMOS that set the rising edge are longer than minimum while the NMOS are sized by area.
 
 ### Sizing
 
-- Trim stage: `xtrim_n` went from 0.5 to 3.5 µm (0.15 µm long) and `xtrim_p` from 1 µm at 0.13 µm to 6 µm at 0.2 µm. Wide input devices leave the edge to the rails, so their own threshold matters little.
-- Banks: the unit leg went from one to two fingers and the base devices grew 2.5 times, so code 16, the range and the LSB stay where they were with the wider trim stage.
+- Trim stage: `xtrim_n` went from 0.5 to 3.5 µm (0.15 µm long) and `xtrim_p` from 1 µm at 0.13 µm to 6 µm at 0.2 µm. Wide input devices leave the edge to the rails, so their own threshold matters far less (the NMOS went from 6.73 to 1.15 ps per sigma of threshold).
+- Banks: the unit leg went from one to two fingers and the base devices grew 2.5 times, so code 16 stays near 50 % and the range and the LSB stay at least where they were with the wider trim stage.
 - Edge restore: `xsharp_n` went from 0.5 to 2 µm for its threshold, because it sets the rising edge. `xsharp_p` (2.4 µm at 0.16 µm) stays small, because its gate is on the input inverter's node.
 - Predriver: doubled to 7.2 µm (0.15 µm) and 8 µm (0.18 µm), so the threshold of `xpre_n` on the slow rise of `c` counts for less. Its gate also sets the trim range.
 - Driver: `xdrv_p` went from 8 µm at 0.13 µm to 12 µm at 0.18 µm against its length draw, and `xdrv_n` to 4.4 µm at 0.16 µm to keep the edges near 100 ps.
-- Input inverter: unchanged. It now carries 1.40 ps of the rising sigma, because the larger edge restore doubled the load on its node. Doubling its width cut that share to 1.08 ps (fit at slow, 48 buffers), which takes the rising sigma from about 3.05 to 2.94 ps for twice the load on every ring node.
+- Input inverter: unchanged. It now carries 1.40 ps of the rising sigma, because the larger edge restore tripled the gate area on its node. Doubling its width cut that share to 1.08 ps (fit at slow, 48 buffers), which takes the rising sigma from about 3.07 to 2.94 ps for twice the load on every ring node.
 
-One more step toward a larger margin was tried on `xtrim_p`, the largest share, and gave nothing (see Problems met). The other shares now cost more power for each picosecond, so the sizing stops here.
+One more step toward a larger margin was tried on `xtrim_p`, the largest share, and gave nothing (see Problems met). Every remaining share is 0.9 to 1.5 ps, so a further useful step would have to enlarge several stages at once, each adding load and power. With the budget met, the sizing stops here.
 
 ### Mismatch figures
 
@@ -94,6 +97,8 @@ The `outbuf_match` bench prints the mean delay of its sixteen buffers and their 
 | Mean rising delay (ps) | 306 to 334 | 402 to 430 | 230 to 258 |
 
 The rising sigma of 3.01 ps at slow is 0.65° at 600 MHz, inside the 0.7° budget. A sigma from 32 values carries a standard error of about 13 %, and one from 512 values about 3 %. The `outbuf` figure at slow reads 3.73 ps mostly because of sample 21, whose code-16 buffer is 13.1 ps early, over four times the 3.01 ps sigma. Without that sample the same 31 values give 2.98 ps. We dumped the draws of that buffer and summed them through the fitted coefficients, which gives -13.3 ps. The largest terms are the length draws of `xdrv_p` (-3.3 ps), `xin_p` (-2.0 ps) and `xpre_p` (-1.7 ps), each 1.7 to 3.1 sigma short, all pushing the same way. Sample 21 is also the earliest one of the old cell, at -19.5 ps, because both cells have the same transistors in the same order and the kit draws them in that order. A further 64-sample run of the final cell at slow gave 3.66 ps over samples 1 to 64, and a hand run of the outbuf deck with all seven buffers at code 16 (600 MHz only) gave 3.13 ps over 448 buffers (seeds 1 to 64).
+
+The phases bench at slow with the resized buffers (`signoff sim signoff/nemil.toml phases --corner slow --samples 8 -j 2`, all eight samples locked) gave a worst spacing error of 2.89°, against 4.11° before. Taking output minus ring spacing around the ring, the buffers' offsets from the mean of each sample's eight have an rms of 0.60° (2.80 ps) over 64 buffers. Scaled by the root of 8/7 for the removed mean, that is 2.99 ps for one buffer, in line with the 3.01 ps above. tt and fast have not been rerun in the phases bench. The run and its samples are in the phase spacing bench's notes.
 
 ## Measured figures
 
@@ -114,7 +119,7 @@ All figures below come from the schematic with `benches/outbuf.sp`, 150 ps input
 
 The bench prints each figure with a `_600` or `_400` suffix, except `power_uw`, which is at 600 MHz only. Duty is taken at half the supply.
 
-Against the cell before the resize (same bench and runs), the range and the steps grew at every corner and both frequencies. Around code 16 the range at 600 MHz is -7.2 to +6.5 % at tt (before -6.5 to +5.8 %), -9.8 to +10.2 % at slow (-9.2 to +9.8 %) and -5.5 to +4.4 % at fast (-4.9 to +3.9 %). The mean step at 600 MHz went from 0.398 to 0.440 % at tt, from 0.613 to 0.645 % at slow and from 0.283 to 0.317 % at fast, and at 400 MHz from 0.260, 0.373 and 0.189 % to 0.289, 0.404 and 0.211 %. Code 16 moved by at most 0.19 % (tt), and the untrimmed error at code 16 stays within 1.1 % at all three corners. The largest end step fell at tt (0.950 to 0.914 %) and slow (1.551 to 1.475 %) and rose slightly at fast (0.636 to 0.646 %).
+Against the cell before the resize (same bench and runs), the range, the mean step and the step around code 16 grew at every corner and both frequencies. Around code 16 the range at 600 MHz is -7.2 to +6.5 % at tt (before -6.5 to +5.8 %), -9.8 to +10.2 % at slow (-9.2 to +9.8 %) and -5.5 to +4.4 % at fast (-4.9 to +3.9 %). The mean step at 600 MHz went from 0.398 to 0.440 % at tt, from 0.613 to 0.645 % at slow and from 0.283 to 0.317 % at fast, and at 400 MHz from 0.260, 0.373 and 0.189 % to 0.289, 0.404 and 0.211 %. Code 16 moved by at most 0.19 % (tt), and the untrimmed error at code 16 stays within 1.1 % at all three corners. The largest end step fell at tt (0.950 to 0.914 %) and slow (1.551 to 1.475 %) and rose slightly at fast (0.636 to 0.646 %).
 
 The same testbench extended to all 32 codes at 600 MHz (a hand run of a one-off deck by `benches/handrun.sh`, not kept as a bench) showed every step positive at tt, slow and fast. The smallest steps were 0.270, 0.411 and 0.187 % and the largest 0.914, 1.475 and 0.646 %. The 10 to 90 % edges of `out` at code 16 were 104 ps rising and 92 ps falling at tt, 142 and 137 ps at slow, and 76 and 68 ps at fast. Each of those runs took about 36 s of CPU.
 

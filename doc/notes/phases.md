@@ -105,6 +105,21 @@ fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 8 -j 2`, wi
 
 Most of the error at slow comes from the output buffers. Summing output minus ring spacing around the ring gives each buffer's delay against the mean of the eight. Those offsets have an rms of 0.84° (3.9 ps of a 304 ps buffer delay) over the tt samples, 1.05° (4.9 ps of 412 ps) over the slow samples and 0.66° (3.1 ps of 229 ps) over the fast samples. At fast sample 3 the ring's own pair 7 is already 42.2°, and the buffers take it to 40.9°. At slow sample 6 the ring alone is within 1.03°, while the buffers of out3 and out4 sit 1.4° late and 2.3° early, which makes pair 3 (out3 to out4) 40.9°. At slow sample 1 the ring's pair 1 is already 46.7°, and out1's buffer, 2.4° early, stretches the output pair to 49.5°. A mismatch of this size is expected from the trimmed-edge stage, whose input pair (0.5 and 1 µm at 0.13 µm) and narrow bank legs set each edge through a starved current. With eight pairs in each of eight samples, the worst pair sits near 2.5σ, so 4° needs the spacing of one pair within about 1.6° rms, buffers and ring together.
 
+The output buffers were then resized for matching (output buffer notes, Matching). One run at slow with the resized buffers and the other cells unchanged (`signoff sim signoff/nemil.toml phases --corner slow --samples 8 -j 2`) locked all eight samples:
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | CPU s |
+|---|---|---|---|---|---|---|---|
+| 1 | 2.89 | 1.29 | 3.83 | 4.2 | 600.128 | 0.71 | 226 |
+| 2 | 2.71 | 1.74 | 2.78 | 5.8 | 600.071 | 0.57 | 308 |
+| 3 | 2.21 | 2.58 | 4.28 | 8.7 | 600.008 | 0.13 | 337 |
+| 4 | 2.33 | 1.63 | 2.46 | 4.2 | 600.125 | 0.71 | 260 |
+| 5 | 2.65 | 1.48 | 2.77 | 5.3 | 600.087 | 0.12 | 256 |
+| 6 | 1.47 | 0.96 | 2.31 | 4.6 | 600.094 | 0.66 | 285 |
+| 7 | 2.01 | 1.15 | 2.51 | 5.9 | 600.087 | 0.59 | 254 |
+| 8 | 1.97 | 1.21 | 2.14 | 5.3 | 600.065 | 0.77 | 277 |
+
+The worst is 2.89° (sample 1), against 4.11° (sample 7) in the CI run before the resize. The buffer offsets, taken as above, have an rms of 0.60° (2.80 ps of a 430 ps buffer delay) over the 64 buffers, against 1.05° before. The run took 2213 s of CPU, 1137 s on two workers. tt and fast have not been rerun with the resized buffers.
+
 The pulse sits 33 to 39° after p0's fall at tt, 38 to 41° at slow and 32 to 35° at fast. At slow it still moved by 0.1 to 0.8° a cycle in the window, and `f_locked_mhz` read 600.08 to 600.16, so those runs end before the pull-in has finished. An earlier run of slow sample 1, with a shorter warm-up and an earlier idac, locked at a lag of 5.1 ps with the pulse moving 0.44° a cycle and gave 4.47° against 4.45°, so the spacing depends little on how far the pull-in has gone.
 
 The CPU of one sample was 237 to 334 s at tt, 285 to 432 s at slow and 336 to 400 s at fast in the earlier runs, and up to 519 s in the CI run, so the bench's time limit is 30 minutes. In CI the 24 runs come to about 130 CPU minutes. On eight cores with nothing else running that is three rounds of about seven minutes, roughly 20 minutes here and 40 minutes on a machine twice as slow.
