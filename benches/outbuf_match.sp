@@ -51,9 +51,16 @@ tran 5p 9n
 let rise = vector(16)
 let fall = vector(16)
 let index = 0
+let missing = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  * a failed measure keeps its old value, so clear it first
+  let delay_rise = 0
+  let delay_fall = 0
   meas tran delay_rise trig v(ring) val=$&mid fall=5 targ v(out$k) val=$&mid rise=5 > /dev/null
   meas tran delay_fall trig v(ring) val=$&mid rise=5 targ v(out$k) val=$&mid fall=5 > /dev/null
+  if delay_rise <= 0 | delay_fall <= 0
+    let missing = missing + 1
+  end
   let rise_ps = 1e12*delay_rise
   let fall_ps = 1e12*delay_fall
   let rise[index] = rise_ps
@@ -67,10 +74,14 @@ let rise_mean = mean(rise)
 let fall_mean = mean(fall)
 let rise_sd = sqrt(mean((rise - rise_mean)^2)*16/15)
 let fall_sd = sqrt(mean((fall - fall_mean)^2)*16/15)
-echo "delay_rise_ps = $&rise_mean"
-echo "delay_fall_ps = $&fall_mean"
-echo "delay_rise_sd_ps = $&rise_sd"
-echo "delay_fall_sd_ps = $&fall_sd"
+if missing = 0
+  echo "delay_rise_ps = $&rise_mean"
+  echo "delay_fall_ps = $&fall_mean"
+  echo "delay_rise_sd_ps = $&rise_sd"
+  echo "delay_fall_sd_ps = $&fall_sd"
+else
+  echo "outbuf_match: $&missing buffers without both crossings, no figures"
+end
 rusage time
 .endc
 
