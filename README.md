@@ -60,7 +60,8 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Delay trim LSB / range (ps) | 1.070 / 273 | 1.341 / 342 | 0.826 / 211 | plan at most 1.5 / at least 200 | `pulsegen` bench by hand |
 | Divider clock to `div` (ps) | 214 | 301 | 156 | | `div8` bench |
 | Detector threshold / dead zone (ps) | -8.0 / 0 | -13.3 / 0 | -3.5 / 0 | | `bbpd` bench |
-| Buffer duty at trim 16 / trim LSB (%) | 49.67 / 0.40 | 51.04 / 0.61 | 49.87 / 0.28 | | `outbuf` bench, 600 MHz |
+| Buffer duty at trim 16 / trim LSB (%) | 49.86 / 0.44 | 51.01 / 0.64 | 49.88 / 0.32 | | `outbuf` bench, 600 MHz |
+| Buffer rising-delay sigma over 512 buffers (ps) | 2.35 | 3.01 | 1.87 | plan 3.2 | `outbuf_match` bench, 32 samples of sixteen buffers |
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 
@@ -74,6 +75,8 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 |---|---|---|---|---|---|
 | Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.38 | 4.11 | 3.30 | at most 4 | `phases` bench in the CI sign-off run, 8 samples a corner, 7 locked at tt and fast |
 | CPU time of one sample (s) | 365 to 475 | 364 to 508 | 420 to 519 | | one thread, 8 to 9 runs on 8 cores |
+
+With the output buffers resized for matching, a `signoff sim` run of the `phases` bench at slow (8 samples, all locked) gave at most 2.89 degrees. tt and fast have not been rerun with them.
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
