@@ -3,28 +3,28 @@
 * Stage: two starved inverters and a cross-coupled keeper pair.
 * Header and footer are scaled copies of the idac references. The header mirrors
 * the idac vbp diode xvbp (sg13_lv_pmos w=4u l=0.26u ng=2) and the footer mirrors
-* the idac vbn diode xvbn (sg13_lv_nmos w=2u l=0.26u ng=1), both at 4.4x.
+* the idac vbn diode xvbn (sg13_lv_nmos w=2u l=0.26u ng=1), both at 5.2x.
 .subckt ring_stage vdd vss vbp vbn inp inn outp outn
 * starving
-xhead top vbp vdd vdd sg13_lv_pmos w=17.6u l=0.26u ng=8 $ 4.4x xvbp, low overdrive so it limits early in the swing
-xfoot bot vbn vss vss sg13_lv_nmos w=8.8u l=0.26u ng=4 $ 4.4x xvbn, same
+xhead top vbp vdd vdd sg13_lv_pmos w=20.8u l=0.26u ng=8 $ 5.2x xvbp, up from 4.4x to keep the fastest band at slow with the weaker pull-up
+xfoot bot vbn vss vss sg13_lv_nmos w=10.4u l=0.26u ng=4 $ 5.2x xvbn, same
 
 * main inverters
 * Minimum length here because 0.26u left the fastest band near 560 MHz at slow.
 * The starving devices carry the 2x length for flicker instead.
-xpp outp inp top vdd sg13_lv_pmos w=6.6u l=0.13u ng=4 $ 2:1 over xpn for mobility
+xpp outp inp top vdd sg13_lv_pmos w=5.28u l=0.13u ng=4 $ 1.6:1 over xpn, weaker so the switch pulls p0 down against it at slow
 xpn outp inp bot vss sg13_lv_nmos w=3.3u l=0.13u ng=3 $ drive well above the starved current, keeps tuning above 30 % at slow
-xnp outn inn top vdd sg13_lv_pmos w=6.6u l=0.13u ng=4 $ equal to xpp
+xnp outn inn top vdd sg13_lv_pmos w=5.28u l=0.13u ng=4 $ equal to xpp
 xnn outn inn bot vss sg13_lv_nmos w=3.3u l=0.13u ng=3 $ equal to xpn
 
 * keepers
 * With p(i) = n(i) the eight inverters form one even loop. Keepers of a third of the main
 * size left that latch stable at tt. At half size it is still a dc solution at slow, but an
 * unstable one that the ring leaves by itself.
-xkpp outp outn top vdd sg13_lv_pmos w=3.3u l=0.13u ng=2 $ half of xpp
-xkpn outp outn bot vss sg13_lv_nmos w=1.65u l=0.13u ng=1 $ half of xpn
-xknp outn outp top vdd sg13_lv_pmos w=3.3u l=0.13u ng=2 $ equal to xkpp
-xknn outn outp bot vss sg13_lv_nmos w=1.65u l=0.13u ng=1 $ equal to xkpn
+xkpp outp outn top vdd sg13_lv_pmos w=2.64u l=0.13u ng=2 $ half of xpp, the keeper that holds p0 high against the switch
+xkpn outp outn bot vss sg13_lv_nmos w=1.65u l=0.13u ng=2 $ half of xpn, two fingers for less drain on the node
+xknp outn outp top vdd sg13_lv_pmos w=2.64u l=0.13u ng=2 $ equal to xkpp
+xknn outn outp bot vss sg13_lv_nmos w=1.65u l=0.13u ng=2 $ equal to xkpn
 
 * virtual rails
 cw_top top vss 3f $ 15 um header strap
@@ -51,7 +51,7 @@ xt1 node band1 b1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ same as xt0
 xt2 node band2 b2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ same as xt0
 
 * injection switch on p0, dummy elsewhere
-xinj node switch vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ 141 ps advance at typical (1.06 % over 8 cycles), ng=4 for low drain cap
+xinj node switch vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ sized for one stable zero and 0.5 % of pull at slow, ng=4 for low drain cap
 
 * tap inverter
 xtp tapout node vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives about 20 fF of divider clock
