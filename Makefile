@@ -40,8 +40,6 @@ ring: deps
 review: rtl
 	benches/handrun.sh benches/dcc_sign.sp tt build/review/dcc_sign
 	@grep -aE '^(cmp_when|cmp_high|cmp_low|sum_minus)[a-z0-9_]* = ' build/review/dcc_sign/run.log
-	benches/handrun.sh benches/ring_phase.sp tt build/review/ring_phase
-	@grep -aE '^(zeros_per_cycle|tap_shift_error_ps|prc_)[a-z0-9_]* = ' build/review/ring_phase/run.log
 
 # bring-up: closed loop with the blocks named in BEHAVIOURAL as stand-ins
 BEHAVIOURAL ?= pulsegen bbpd idac ring div8 outbuf dccdet

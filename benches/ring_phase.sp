@@ -161,13 +161,13 @@ let pulsephase = vector(pulses + 1)
 let advance = vector(pulses + 1)
 let tapshift = vector(pulses + 1)
 let offset = 95p
-let creal = 0
-let fineslope = 0
+let xlast = 0
+let flast = 0
 let measure = 1
 
 * 600 MHz code
 * The band is the slowest one that reaches 600 MHz at coarse 55 (fine 64), as in the
-* ring bench. Coarse comes from coarse 32 and 55 in that band, fine from two corrections.
+* ring bench. Coarse and fine come from coarse 32 and 55 in that band and two corrections.
 * The band and coarse runs are short, as the ring bench's tuning runs. The fine runs wait
 * 30 ns for the bias to settle from the start, as its check runs.
 let searching = 0
@@ -181,7 +181,6 @@ let code[2] = fine_set
 let bandlow = 0
 let bandhigh = 7
 let fband55 = 0
-let fcoarse32 = 0
 let freq = 0
 let step = 0
 let steps = 0
@@ -263,24 +262,37 @@ while step < steps
     let fband55 = freq
   end
   if step = 4
-    let fcoarse32 = freq
-    let creal = 32 + 23*(600 - fcoarse32)/(fband55 - fcoarse32)
-    let code[1] = floor(creal)
-    let code[2] = floor(64 + 32*(creal - code[1]) + 0.5)
-    let fineslope = (fband55 - fcoarse32)/23/32
+    let xlast = 32*55 + 64
+    let flast = fband55
   end
-  if step > 4
-    let code[2] = code[2] + floor((600 - freq)/fineslope + 0.5)
+
+  * secant on the code axis 32 coarse + fine through this point and the one before
+  * A fine correction alone ran past fine 127 at slow, where the band bends and the
+  * line through coarse 32 and 55 put 600 MHz five coarse steps too low.
+  if step > 3
+    let xnow = 32*code[1] + code[2]
+    let xnext = xnow
+    if freq <> flast
+      let xnext = xnow + (600 - freq)*(xnow - xlast)/(freq - flast)
+    end
+    let xlast = xnow
+    let flast = freq
+    let code[1] = floor((xnext - 64)/32)
+    if code[1] > 63
+      let code[1] = 63
+    end
+    if code[1] < 0
+      let code[1] = 0
+    end
+    let code[2] = floor(xnext - 32*code[1] + 0.5)
+    if code[2] > 127
+      let code[2] = 127
+    end
+    if code[2] < 0
+      let code[2] = 0
+    end
   end
   let step = step + 1
-end
-if searching
-  if code[2] > 127
-    let code[2] = 127
-  end
-  if code[2] < 0
-    let code[2] = 0
-  end
 end
 let code600_band = code[0]
 let code600_coarse = code[1]

@@ -13,7 +13,7 @@ xfoot bot vbn vss vss sg13_lv_nmos w=10.4u l=0.26u ng=4 $ 5.2x xvbn, same
 * Minimum length here because 0.26u left the fastest band near 560 MHz at slow.
 * The starving devices carry the 2x length for flicker instead.
 xpp outp inp top vdd sg13_lv_pmos w=5.28u l=0.13u ng=4 $ 1.6:1 over xpn, weaker so the switch pulls p0 down against it at slow
-xpn outp inp bot vss sg13_lv_nmos w=3.3u l=0.13u ng=3 $ drive well above the starved current, keeps tuning above 30 % at slow
+xpn outp inp bot vss sg13_lv_nmos w=3.3u l=0.13u ng=3 $ drive well above the starved current, so the idac current sets the speed
 xnp outn inn top vdd sg13_lv_pmos w=5.28u l=0.13u ng=4 $ equal to xpp
 xnn outn inn bot vss sg13_lv_nmos w=3.3u l=0.13u ng=3 $ equal to xpn
 

@@ -1,0 +1,220 @@
+"""Phase response of the ring to one injection pulse: stable zeros, lag and pull."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nemil import corner as cn
+
+# pulses of the phase-response deck
+UNIFORM_PULSES = 24
+DENSE_PULSES = 16
+DENSE_FROM_PS = -260
+DENSE_TO_PS = -40
+WIDTH_PS = 100
+
+# Shifts within this band of zero (the flat stretch while p0 is low) count as neither
+# sign, so that ripple of a few tenths of a ps there gives no extra lock points.
+DEADBAND_PS = 0.5
+MIN_SLOPE = 0.12
+CYCLES = 8
+
+# The deck's code search reads five falls from 5 ns, which a band too slow for 600 MHz
+# does not reach, and it reads that as 0 MHz. Any other failed measure fails the run.
+SEARCH_MEASURE = re.compile(r"^\s*meas\S* tran (t1|t2) when .* td=\S+ failed!", re.M | re.I)
+
+COLUMNS = ("phase_deg", "tau_ps", "shift_p0_ps", "shift_tap_ps", "uniform")
+
+
+def read_response(path):
+    """Columns of ring_phase.csv as arrays; every column and every value must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise cn.BenchError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise cn.BenchError(f"{path} is empty")
+    names = lines[0].split(",")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise cn.BenchError(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(names):
+            raise cn.BenchError(f"{path} line {number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise cn.BenchError(f"{path} line {number} is not a row of numbers") from None
+    if not rows:
+        raise cn.BenchError(f"{path} holds no pulses")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise cn.BenchError(f"{path} holds a value that is not a number")
+    return {name: data[:, names.index(name)] for name in COLUMNS}
+
+
+def stable_zeros(phase_deg, advance_ps, deadband_ps=DEADBAND_PS):
+    """Changes from advance to delay as the pulse moves later, once round the cycle.
+
+    Points within deadband_ps of zero take the sign of the point before them.
+    """
+    phase = np.asarray(phase_deg, dtype=float) % 360
+    advance = np.asarray(advance_ps, dtype=float)
+    if phase.size < 4 or phase.size != advance.size:
+        raise cn.BenchError("phase response needs at least four pulses across the cycle")
+    order = np.argsort(phase, kind="stable")
+    signs = [int(np.sign(value)) if abs(value) > deadband_ps else 0 for value in advance[order]]
+    if not any(signs):
+        return 0
+
+    # start at a signed point, so that the wrap is counted exactly once
+    first = next(k for k, sign in enumerate(signs) if sign)
+    zeros = 0
+    last = signs[first]
+    for step in range(1, len(signs) + 1):
+        sign = signs[(first + step) % len(signs)]
+        if sign == 0:
+            continue
+        if last == 1 and sign == -1:
+            zeros += 1
+        last = sign
+    return zeros
+
+
+def lag_at_slope(tau_ps, advance_ps, min_slope=MIN_SLOPE):
+    """Smallest advance at which the response is min_slope ps per ps steep.
+
+    tau is the time from the pulse centre to p0's free fall, so the latest pulse has
+    the most negative tau. The slope of advance against tau is taken between
+    neighbours, walking up from the latest pulse, and the lag is interpolated between
+    the middles of the last shallow step and the first steep one. Returns the lag,
+    the tau of that point and the largest slope seen.
+    """
+    tau = np.asarray(tau_ps, dtype=float)
+    advance = np.asarray(advance_ps, dtype=float)
+    if tau.size < 3 or tau.size != advance.size:
+        raise cn.BenchError("the lag needs at least three pulses on the tail of the fall")
+    order = np.argsort(tau, kind="stable")
+    tau, advance = tau[order], advance[order]
+    if np.any(np.diff(tau) <= 0):
+        raise cn.BenchError("two pulses on the tail of the fall share one time")
+    slopes = np.diff(advance) / np.diff(tau)
+    middles_tau = (tau[1:] + tau[:-1]) / 2
+    middles_advance = (advance[1:] + advance[:-1]) / 2
+    steep = np.nonzero(slopes >= min_slope)[0]
+    if steep.size == 0:
+        raise cn.BenchError(f"the tail of the fall is nowhere {min_slope} ps per ps steep, "
+                            f"at most {slopes.max():.3f}: start the window earlier")
+    k = int(steep[0])
+    if k == 0:
+        raise cn.BenchError("the window starts on the steep side: start it later")
+    share = (min_slope - slopes[k - 1]) / (slopes[k] - slopes[k - 1])
+    lag = middles_advance[k - 1] + share * (middles_advance[k] - middles_advance[k - 1])
+    where = middles_tau[k - 1] + share * (middles_tau[k] - middles_tau[k - 1])
+    return float(lag), float(where), float(slopes.max())
+
+
+def pull_pct(advance_ps, period_ps, cycles=CYCLES):
+    """Largest advance of one pulse as a share of cycles free periods, in percent."""
+    advance = np.asarray(advance_ps, dtype=float)
+    if advance.size == 0 or not period_ps > 0:
+        raise cn.BenchError("pull needs pulses and a positive period")
+    return 100 * max(float(advance.max()), 0.0) / (cycles * period_ps)
+
+
+def measure(table, f_mhz):
+    """Figures of one response table, from the deck's free-running frequency."""
+    if not f_mhz > 0:
+        raise cn.BenchError("the free-running ring gave no frequency")
+    period_ps = 1e6 / f_mhz
+    uniform = table["uniform"] > 0.5
+    if np.count_nonzero(uniform) < 16:
+        raise cn.BenchError("fewer than 16 pulses across the cycle")
+    if np.count_nonzero(~uniform) < 3:
+        raise cn.BenchError("fewer than three pulses on the tail of the fall")
+    advance = table["shift_p0_ps"]
+    lag, where, steepest = lag_at_slope(table["tau_ps"][~uniform], advance[~uniform])
+    return {
+        "stable_zeros": stable_zeros(table["phase_deg"][uniform], advance[uniform]),
+        "lag_ps": lag,
+        "lag_tau_ps": where,
+        "slope_max": steepest,
+        "pull_fast_pct": pull_pct(advance, period_ps),
+        "pull_slow_pct": pull_pct(-advance, period_ps),
+        "advance_max_ps": float(advance.max()),
+        "delay_max_ps": float(-advance.min()),
+        "tap_shift_error_ps": float(np.abs(table["shift_tap_ps"] - advance).max()),
+    }
+
+
+def run_deck(corner, text, expect):
+    """Run the deck in the corner's folder phase/ and return its figures and folder."""
+    folder = corner.folder / "phase"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    cn.write_spiceinit(folder)
+    (folder / "deck.sp").write_text(corner.compose(text))
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    corner.cpu["phase"] = usage.ru_utime + usage.ru_stime
+    logtext = (folder / "run.log").read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise cn.BenchError(f"ngspice failed, see {folder}/run.log")
+    failed = [line for line in cn.FAILED_MEASURE.findall(logtext)
+              if not SEARCH_MEASURE.match(line)]
+    if failed:
+        raise cn.BenchError(f"a measure failed ({failed[0].strip()}), see {folder}/run.log")
+    figures = cn.parse_figures(logtext)
+    missing = [name for name in expect if not math.isfinite(figures.get(name, math.nan))]
+    if missing:
+        raise cn.BenchError(f"no figure {', '.join(missing)} in {folder}/run.log")
+    return figures, folder
+
+
+def run(corner):
+    text = cn.fill_params(cn.template("ring_phase.sp"), {
+        "phase_count": UNIFORM_PULSES, "dense_count": DENSE_PULSES,
+        "dense_from_ps": DENSE_FROM_PS, "dense_to_ps": DENSE_TO_PS, "width_ps": WIDTH_PS})
+    deck, folder = run_deck(corner, text, expect=(
+        "f_mhz", "code600_band", "code600_coarse", "code600_fine"))
+    figures = measure(read_response(folder / "ring_phase.csv"), deck["f_mhz"])
+    figures.update({"f_mhz": deck["f_mhz"], "code_band": deck["code600_band"],
+                    "code_coarse": deck["code600_coarse"], "code_fine": deck["code600_fine"]})
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nemil.phase",
+                                     description="Phase response of the ring at one corner.")
+    parser.add_argument("--corner", choices=sorted(cn.HAND_CORNERS),
+                        help="corner of a hand run outside the sign-off tool")
+    parser.add_argument("--dir", help="run folder of a hand run")
+    args = parser.parse_args(argv)
+    corner = None
+    try:
+        corner = cn.corner_from_environment(args)
+        figures = run(corner)
+    except (cn.BenchError, OSError, ValueError) as error:
+        print(f"phase: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = sum(corner.cpu.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

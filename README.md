@@ -43,19 +43,20 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Core power at 600 MHz (mW) | 2.52 | 2.17 | 3.04 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
 | vbp, vbn at the first pulse against settled (fine LSB) | -0.05, -0.02 | +0.01, +0.04 | -0.05, -0.03 | within 1 | `loop` bench, transistor run |
 | Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 498 + 1370 + 1084 | 506 + 1320 + 1009 | 485 + 1432 + 1117 | | hand runs, one thread, three runs on 8 cores |
-| Lowest ring frequency, any band (MHz) | 271.1 | 221.8 | 348.0 | at most 400 | `ring` bench |
-| Highest ring frequency, any band (MHz) | 811.2 | 691.0 | 962.3 | at least 600 | `ring` bench |
-| Least overlap of adjacent bands (%) | 52.4 | 42.4 | 58.0 | at least 10 | `ring` bench |
-| Ring start from its operating point and both latched states, worst (ns) | 4.68 | 6.23 | 5.10 | at most 10 (own row) | `ring` bench |
+| Lowest ring frequency, any band (MHz) | 299.5 | 240.7 | 386.5 | at most 400 | `ring` bench |
+| Highest ring frequency, any band (MHz) | 860.5 | 710.2 | 1045.1 | at least 600 | `ring` bench |
+| Least overlap of adjacent bands (%) | 47.5 | 33.7 | 55.4 | at least 10 | `ring` bench |
+| Ring start from its operating point and both latched states, worst (ns) | 4.92 | 6.60 | 5.04 | at most 10 (own row) | `ring` bench |
+| Change of eight free periods from 50 to 400 ns in band 0 (ps) | 0.33 | 0.02 | 0.42 | at most 0.5 (own row) | `ring` bench |
 | Bias start from the supply ramp to within one fine LSB (ns) | 66.5 | 78.4 | 56.3 | at most 100 (own row) | `idac` bench |
-| Coarse LSB / fine LSB at 600 MHz (%) | 0.471 / 0.0144 | 0.450 / 0.0134 | 0.431 / 0.0142 | plan 0.48 / 0.015 | `ring` bench |
-| 600 MHz code (band, coarse, fine) | 1, 28, 57 | 0, 24, 57 | 3, 37, 79 | | `ring` bench |
-| Ring supply current at 600 MHz (uA) | 554 | 458 | 710 | | `ring` bench |
-| Stable zeros of the phase response a cycle | 1 | 2 | 1 | 1 | `ring_phase` deck by hand at each corner |
-| Tap edge shift minus p0 shift, worst over the cycle (ps) | 1.48 | 2.10 | 0.76 | | `ring_phase` deck by hand |
-| Largest advance of one pulse (ps) | 108.9 | 43.9 | 163.8 | | `ring_phase` deck by hand |
-| Lag at a phase-response slope of 0.12 ps per ps (ps) | 3.79 | 4.63 | 3.32 | at most 5 | `ring_phase` deck by hand |
-| Injection lock range over eight cycles (%) | +0.82 / -1.68 | +0.33 / -1.05 | +1.23 / -1.63 | plan at least 1 | `ring_phase` deck by hand |
+| Coarse LSB / fine LSB at 600 MHz (%) | 0.362 / 0.0112 | 0.463 / 0.0137 | 0.399 / 0.0132 | plan 0.48 / 0.015 | `ring` bench |
+| 600 MHz code (band, coarse, fine) | 2, 41, 82 | 0, 13, 47 | 4, 37, 86 | | `ring` bench |
+| Ring supply current at 600 MHz (uA) | 625 | 466 | 774 | | `ring` bench |
+| Stable zeros of the phase response a cycle | 1 | 1 | 1 | exactly 1 (own row) | `phase` bench |
+| Tap edge shift minus p0 shift, worst over the cycle (ps) | 1.19 | 2.16 | 0.75 | | `phase` bench |
+| Largest advance of one pulse (ps) | 142.0 | 35.1 | 180.7 | | `phase` bench |
+| Lag at a phase-response slope of 0.12 ps per ps (ps) | 4.00 | 4.90 | 3.40 | at most 3.5 (own row) | `phase` bench |
+| Pull of one pulse on a fast / slow ring over eight cycles (%) | 1.07 / 1.73 | 0.26 / 0.82 | 1.36 / 1.81 | fast at least 0.5 (own row) | `phase` bench |
 | Injection pulse width (ps) | 115.8 | 139.2 | 89.8 | 80 to 150 | `pulsegen` bench by hand |
 | Delay trim LSB / range (ps) | 1.070 / 273 | 1.341 / 342 | 0.826 / 211 | plan at most 1.5 / at least 200 | `pulsegen` bench by hand |
 | Divider clock to `div` (ps) | 214 | 301 | 156 | | `div8` bench |
@@ -65,7 +66,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 
-The tuning and start figures of the ring come from its bench in the same CI run, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The phase-response figures and the other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
+The tuning, start and creep figures of the ring and the phase-response figures come from `signoff sim` runs of the `ring` and `phase` benches with the resized ring, which the loop and phases figures above predate, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
 Lock on the closed-loop bench takes both runs. The settling run counts as locked when, over its last four gating periods (32 reference cycles), `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
 

@@ -2,9 +2,28 @@
 
 The ring is four current-starved pseudo-differential stages. Each stage holds two inverters (p side and n side) and a cross-coupled keeper pair, all on a shared header and footer. Stage i drives p(i+1) from p(i) and n(i+1) from n(i). Stage 3 closes the loop with a twist (p3 drives n0, n3 drives p0), so the eight nodes sit 45 degrees apart. With p0 falling at 0 degrees, p1 rises at 45 and p2 falls at 90 degrees.
 
-The header (sg13_lv_pmos w=17.6u l=0.26u) and the footer (sg13_lv_nmos w=8.8u l=0.26u) are 4.4x copies of the idac reference diodes `xvbp` and `xvbn`. The starving devices carry twice the minimum length for flicker noise. The switching inverters run at minimum length, because at 0.26u the fastest band reached only about 560 MHz at slow even unstarved. The keepers are half the size of the main inverters (see Start-up).
+The header (sg13_lv_pmos w=20.8u l=0.26u) and the footer (sg13_lv_nmos w=10.4u l=0.26u) are 5.2x copies of the idac reference diodes `xvbp` and `xvbn`. The starving devices carry twice the minimum length for flicker noise. The switching inverters run at minimum length, because at 0.26u the fastest band reached only about 560 MHz at slow even unstarved. The main inverters are PMOS w=5.28u and NMOS w=3.3u, and the keepers are half their size (see Start-up). Both PMOS were cut by a fifth and the starving raised from 4.4x to 5.2x so that the injection switch can pull p0 down against them at slow (see Injection and lag).
 
 Every node carries the same load: a 3-bit binary cap_cmim bank (10.5, 21 and 42 fF) switched to vss by NMOS, a PMOS tie on each bottom plate (see Band plates), one NMOS switch to vss, one tap inverter and a 30 um wire estimate. The switch on p0 is the injection switch (gate `inj`). The other seven have their gates on vss. The tap inverter on p2 drives `tap`, the divider clock, which rises 90 degrees after the injected falling edge of p0. The other seven taps drive a 14 fF cap_cmim that stands in for the divider input and its wire.
+
+### Node capacitance
+
+Each part was driven alone from a ramp between 0 V and the supply in 200 ps, as fast as a ring edge, and its capacitance is the charge drawn over the ramp divided by the supply (mean of rise and fall, schematic, `benches/handrun.sh benches/nodecap.sp CORNER DIR` at each corner). The bank is given with its ties. A tie alone was measured with its plate behind an ideal 10.5 fF capacitor. The tap inverter drives the 14 fF dummy and the output buffer sits at trim 16 with its 100 fF route and buf_4.
+
+| Part of each node, fF | tt | slow | fast |
+|---|---|---|---|
+| band bank with ties, every bit low (band 0) | 3.25 | 3.29 | 3.22 |
+| band bank with ties, every bit high (band 7) | 76.0 | 83.4 | 68.6 |
+| one plate tie, bit low | 0.32 | 0.32 | 0.32 |
+| switch, w=20u (injection on p0, dummy elsewhere) | 12.0 | 12.3 | 11.9 |
+| switch before, w=8u | 4.8 | 4.9 | 4.8 |
+| tap inverter | 3.0 | 2.9 | 3.1 |
+| output buffer input | 6.0 | 5.7 | 6.3 |
+| wire estimate `cw_node` | 6 | 6 | 6 |
+| sum in band 0 | 30.2 | 30.2 | 30.5 |
+| sum in band 7 | 103.0 | 110.3 | 95.9 |
+
+The bank swings 68.6 to 83.4 fF between corners because cap_cmim moves by ±10 %. The larger switch adds 7.2 fF to every node, since the seven dummies copy the injection switch so that the eight nodes stay alike. In band 0 that is a third more load than before, which the 5.2x starving and the smaller PMOS pay for. The stage's own drains and the next stage's gates come on top and are not in the table.
 
 ## Ports
 
@@ -53,10 +72,23 @@ The ring bench measures the creep in band 0, where all 24 plates are off, at ban
 
 | Creep (schematic, ring bench) | tt | slow | fast |
 |---|---|---|---|
-| band 0 code (coarse, fine) and frequency, after | 0, 30, 600.0 MHz | 23, 81, 600.0 MHz | 0, 0, 708.2 MHz |
-| band 0 code and frequency, before | 0, 28, 599.7 MHz | 23, 96, 600.2 MHz | 0, 0, 709.0 MHz |
-| before (floating plates), ps | -8.24 | -12.57 | -5.41 |
-| after (ties), ps | +0.09 | +0.01 | +0.21 |
+| band 0 code (coarse, fine) and frequency, this cell | 0, 0, 652.7 MHz | 13, 47, 600.0 MHz | 0, 0, 784.7 MHz |
+| band 0 code and frequency, ties and w=8u switch | 0, 30, 600.0 MHz | 23, 81, 600.0 MHz | 0, 0, 708.2 MHz |
+| band 0 code and frequency, floating plates | 0, 28, 599.7 MHz | 23, 96, 600.2 MHz | 0, 0, 709.0 MHz |
+| floating plates, ps | -8.24 | -12.57 | -5.41 |
+| ties and w=8u switch, earlier output buffer, ps | +0.09 | +0.01 | +0.21 |
+| ties and w=8u switch, resized output buffer, ps | not run | not run | +1.93 |
+| this cell, resized output buffer, ps | +0.33 | +0.02 | +0.42 |
+
+With the output buffers resized for matching, the creep at fast read 1.93 ps. We repeated the bench's creep transient by hand with the same circuit (start from the operating point, 25 ps step limit, band 0 at coarse 0, fine 0) and read every window of eight falls of p0 from 20 to 400 ns. The eight periods do not creep. They wander from window to window by up to 3 ps with no trend (fast, hand runs of the creep transient):
+
+| Eight periods from window to window, ps | standard deviation | range | fitted trend per 100 ns |
+|---|---|---|---|
+| ties, w=8u switch, earlier output buffer | 0.22 | -0.54 to +0.67 | -0.01 |
+| ties, w=8u switch, resized output buffer | 0.97 | -3.01 to +2.02 | +0.64 |
+| this cell, resized output buffer | 0.30 | -0.93 to +0.36 | +0.14 |
+
+Nothing in the circuit settles over that time. Averaged over eight periods, the plate capacitors of p0 hold -19.1 mV to within 0.1 mV from 20 ns to 400 ns, vbp and vbn do not move, and the buffer's input stage output and its trim rail sn move by about 1 mV, up and down with the wander rather than ahead of it. The bench's creep is the difference of two single windows, so it draws one sample of this wander, and with the resized buffer that sample reached 1.93 ps. A free ring has no restoring force on its phase, so any error of the integration within a cycle stays in the phase and adds up from cycle to cycle. The resized buffer loads node `a` of its input inverter with a four times larger edge-restore gate, whose Miller charge returns to the ring node through the input inverter, and with it the ring wandered four times as much. We read this as the cause, but did not separate it further. In this cell the ring node carries 7.2 fF more of linear switch capacitance and the stage drives it with 18 % more current, so that Miller charge is a smaller share of the node's charge, and the wander at fast fell to 0.30 ps. The bench reads 0.42 ps there and 0.33 ps at tt against the row's 0.5 ps, which leaves little margin. A creep figure taken as the difference of means over several windows at each end would read the circuit rather than the wander, and the bench should move to it. The output buffer was not changed.
 
 ## Start-up
 
@@ -66,12 +98,13 @@ The ring bench checks start-up in six runs at every corner, at the 600 MHz code 
 
 | Start, ns (schematic, ring bench) | tt | slow | fast |
 |---|---|---|---|
-| 600 MHz code, cases 0 / 1 / 2 | 2.29 / 2.56 / 2.08 | 2.51 / 2.20 / 2.20 | 2.07 / 2.36 / 2.34 |
-| band 7, coarse 0, fine 0, cases 0 / 1 / 2 | 4.15 / 4.64 / 4.68 | 6.07 / 6.08 / 6.12 | 3.29 / 5.12 / 4.02 |
-| `start_ns` | 4.68 | 6.12 | 5.12 |
+| 600 MHz code, cases 0 / 1 / 2 | 2.71 / 2.74 / 2.92 | 2.31 / 2.94 / 3.08 | 2.25 / 2.64 / 2.70 |
+| band 7, coarse 0, fine 0, cases 0 / 1 / 2 | 4.25 / 4.76 / 4.92 | 5.47 / 6.48 / 6.60 | 2.95 / 5.04 / 4.06 |
+| `start_ns` | 4.92 | 6.60 | 5.04 |
+| `start_ns` of the cell with the w=8u switch and 4.4x starving | 4.68 | 6.12 | 5.12 |
 | `start_ns` of the cell before the plate ties | 4.68 | 6.23 | 5.10 |
 
-The same six cases were run by hand at the crossings, with the tt 600 MHz code (band 1, coarse 29, fine 25) and the slowest setting, from a copy of the ring bench's circuit. These runs were made before the plate ties and have not been repeated.
+The same six cases were run by hand at the crossings, with the tt 600 MHz code (band 1, coarse 29, fine 25) and the slowest setting, from a copy of the ring bench's circuit. These runs were made before the plate ties and the resizing for injection, and have not been repeated.
 
 | Crossing | Worst start, ns | Case |
 |---|---|---|
@@ -86,24 +119,26 @@ Note that a start from the dc operating point or from a held latch is seeded in 
 
 A band is chosen by the capacitor code and the frequency inside a band by the idac current. The figures below come from the schematic with wire estimates, in the ring bench (`benches/ring.sp`), with the idac in the loop and the codes driven through 1 kohm. Every node drives the real output buffer (`outbuf` at trim 16) with 100 fF of route and an sg13g2_buf_4 on its output, and `tap` drives the real `div8`, free-running, with its state and `div` outputs loaded as in the core.
 
-Each cell below gives the figure before and after the plate ties. Before is the cell with floating plates in the earlier ring bench (CI run on a clean clone). After is the cell with the ties in the present bench (`signoff sim signoff/nemil.toml ring --corner C`, one thread). CPU is ngspice's total analysis time.
+Each cell below gives the figure before and after the resizing for injection, both in the present bench (`signoff sim signoff/nemil.toml ring --corner C`, one thread). Before is the cell with the plate ties, the w=8u switch and 4.4x starving, run with the earlier output buffer. After is this cell with the output buffer resized for matching. CPU is ngspice's total analysis time. The after runs shared the machine with up to eight other simulations, which explains part of their longer CPU times.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| fmin_mhz (band 7, coarse 0, fine 0) | 271.1 / 271.1 | 221.8 / 222.2 | 348.0 / 347.5 |
-| fmax_mhz (band 0, coarse 63, fine 127) | 811.2 / 812.1 | 691.0 / 692.9 | 962.3 / 961.8 |
-| fmax / fmin | 2.99 / 3.00 | 3.12 / 3.12 | 2.77 / 2.77 |
-| band_overlap_pct | 52.4 / 52.5 | 42.4 / 42.2 | 58.0 / 58.3 |
-| current tuning of the worst band (`tuning_min_pct`), % | 36.3 / 36.2 | 33.1 / 32.8 | 35.9 / 35.8 |
-| code600 band, coarse, fine | 1, 28, 57 / 1, 27, 87 | 0, 24, 57 / 0, 23, 81 | 3, 37, 79 / 3, 37, 85 |
-| coarse LSB at 600 MHz, % | 0.471 / 0.468 | 0.450 / 0.451 | 0.431 / 0.429 |
-| fine LSB at 600 MHz, % | 0.0144 / 0.0145 | 0.0134 / 0.0135 | 0.0142 / 0.0142 |
-| worst phase spacing error at 600 MHz, degrees | -0.16 / +0.18 | -0.19 / +0.20 | -0.14 / -0.10 |
-| ring supply at 600 MHz, uA | 554 / 553 | 458 / 458 | 710 / 710 |
-| idac supply at 600 MHz, uA | 345 / 345 | 341 / 340 | 382 / 382 |
-| `start_ns` | 4.68 / 4.68 | 6.23 / 6.12 | 5.10 / 5.12 |
-| `creep_ps` | not measured / 0.09 | not measured / 0.01 | not measured / 0.21 |
-| CPU time of the bench, s | 1112 / 437 | 895 / 439 | 1241 / 492 |
+| fmin_mhz (band 7, coarse 0, fine 0) | 271.1 / 299.5 | 222.2 / 240.7 | 347.5 / 386.5 |
+| fmax_mhz (band 0, coarse 63, fine 127) | 812.1 / 860.5 | 692.9 / 710.2 | 961.8 / 1045.1 |
+| fmax / fmin | 3.00 / 2.87 | 3.12 / 2.95 | 2.77 / 2.70 |
+| band_overlap_pct | 52.5 / 47.5 | 42.2 / 33.7 | 58.3 / 55.4 |
+| current tuning of the worst band (`tuning_min_pct`), % | 36.2 / 31.8 | 32.8 / 27.7 | 35.8 / 33.1 |
+| code600 band, coarse, fine | 1, 27, 87 / 2, 41, 82 | 0, 23, 81 / 0, 13, 47 | 3, 37, 85 / 4, 37, 86 |
+| coarse LSB at 600 MHz, % | 0.468 / 0.362 | 0.451 / 0.463 | 0.429 / 0.399 |
+| fine LSB at 600 MHz, % | 0.0145 / 0.0112 | 0.0135 / 0.0137 | 0.0142 / 0.0132 |
+| worst phase spacing error at 600 MHz, degrees | +0.18 / +0.21 | +0.20 / +0.35 | -0.10 / +0.17 |
+| ring supply at 600 MHz, uA | 553 / 625 | 458 / 466 | 710 / 774 |
+| idac supply at 600 MHz, uA | 345 / 350 | 340 / 332 | 382 / 382 |
+| `start_ns` | 4.68 / 4.92 | 6.12 / 6.60 | 5.12 / 5.04 |
+| `creep_ps` | 0.09 / 0.33 | 0.01 / 0.02 | 0.21 / 0.42 |
+| CPU time of the bench, s | 437 / 621 | 439 / 631 | 492 / 812 |
+
+The 5.2x starving moves the band ends up by 2.5 to 11 %, the slow ends most. The fastest band at slow gains 17 MHz of margin over the 691 MHz that the drawn ring needs, and the slowest band at fast still reaches 386.5 MHz, 3.5 % under 400 MHz. The ring is now less starved relative to its inverters, so the current tunes each band less. At slow every band tunes by 27.7 to 28.8 %, under the 30 % that the architecture plans, while the overlap of adjacent bands (33.7 %) stays well above the 10 % of the specification.
 
 The cell with floating plates was also run through the present bench by hand, which separates the bench's share of the changes from the cell's. It gave fmin 271.9, 222.8 and 348.4 MHz, fmax 811.4, 691.15 and 962.5 MHz, fmax / fmin 2.98, 3.10 and 2.76, overlap 52.3, 41.9 and 57.9 %, worst current tuning 36.0, 32.6 and 35.7 %, and start 4.68, 6.23 and 5.10 ns at tt, slow and fast, in 420, 412 and 478 s. The present bench reads the band ends 0.1 to 0.5 % higher than the earlier one did (see Ring bench), and the lower ends most, so the worst current tuning comes out about 0.4 points lower. The ties and the two-finger switches then move every figure by less than 0.3 %.
 
@@ -119,48 +154,58 @@ The bench steps the codes inside a transient and pauses it at each step (`stop w
 
 A band step leaves the idac current alone, and the frequency settles within 2 ns (at tt the readings 1 ns and 12 ns after a band step differed by 0.013 % or less). A code step moves the bias. At tt, slow and fast a step of 57 fine LSB or of 4 or 8 coarse LSB came within 0.01 % of the reading 5 ns later in 20 ns. An upward step of 127 fine LSB was still 0.014 % short at tt and 0.024 % at slow, so the bench reads fine 127 before fine 0. The first point of each transient, 10 ns after the start from the operating point, reads 0.01 % (band 7, bottom) and 0.02 % (band 0, top) above the value at 40 ns at tt. The earlier bench started every point from a latch and read it 10 ns later, which was 0.1 to 0.5 % low. For band 7 at its bottom at tt it gave 270.4 MHz with the present cell, against 271.1 MHz at 40 ns from the operating point.
 
-Then come the creep run (416 ns), the six start runs and the idac settling runs of the earlier bench, unchanged. At tt the three tuning transients took about 185 s, the creep run 173 s, the start runs 69 s and the idac settling 17 s (a development run of the same sequence). The earlier bench's dc sweep of 128 idac codes (90 s at tt), its supply-ramp run (127 s) and its grid of five coarse codes at fine 64 in every band (40 runs, about 430 s) are gone (times from a hand run of the earlier bench at tt), and with them `idac_step_error_lsb`, `iout_min_ua`, `iout_max_ua`, `startup_bias_ns` and `startup_f_mhz`. The idac bench measures the coarse step error and the bias start at every corner, and no row or document used the others. The bench's time limit is 30 minutes, more than three times the 492 s of fast.
+Then come the creep run (416 ns), the six start runs and the idac settling runs of the earlier bench, unchanged. At tt the three tuning transients took about 185 s, the creep run 173 s, the start runs 69 s and the idac settling 17 s (a development run of the same sequence). The earlier bench's dc sweep of 128 idac codes (90 s at tt), its supply-ramp run (127 s) and its grid of five coarse codes at fine 64 in every band (40 runs, about 430 s) are gone (times from a hand run of the earlier bench at tt), and with them `idac_step_error_lsb`, `iout_min_ua`, `iout_max_ua`, `startup_bias_ns` and `startup_f_mhz`. The idac bench measures the coarse step error and the bias start at every corner, and no row or document used the others. The bench's time limit is 45 minutes, more than three times the 812 s of fast in the run with the resized ring.
 
 ## Injection and lag
 
-The figures in this section come from the cell before the plate ties.
+The `phase` bench (`python3 -m nemil.phase`, on `benches/ring_phase.sp`) finds the corner's 600 MHz code by a short search of its own and drops one 100 ps pulse through an sg13g2_buf_4 onto `inj`, at 24 phases across the cycle and at 16 more on the tail of p0's fall (pulse centre 40 to 260 ps after p0's 50 % crossing). It compares p0 and `tap` edges eight cycles later with a free-running run. The loads are those of the ring bench. The script reads the deck's response table, `ring_phase.csv`, and prints `stable_zeros`, `lag_ps` and `pull_fast_pct`, held by the project's own rows `phase_zeros` (exactly 1), `phase_lag` (at most 3.5 ps) and `phase_pull` (at least 0.5 %).
 
-`benches/ring_phase.sp` finds the corner's 600 MHz code by a short search of its own and drops one 100 ps pulse through an sg13g2_buf_4 onto `inj`, at 24 phases across the cycle and at 16 more on the tail of p0's fall. It compares p0 and `tap` edges eight cycles later with a free-running run. The loads are those of the ring bench. CI runs it at tt among the review decks (`make review`).
+The pulse can only pull p0 down. A pulse shortly before p0's fall, or on the fall itself, brings the fall forward. A pulse while p0 rises holds it back. A pulse while p0 is already low moves nothing, and the response is flat from about 45 to 120 degrees after the fall. The one stable zero sits at the start of that flat stretch, where the restoring force is nearly zero, so the frequency loop holds a set lag and the lock point moves onto the tail of the fall, where the advance equals the lag. The lag is the smallest advance at which the slope of advance against pulse time reaches 0.12 ps per ps, interpolated between the middles of neighbouring steps of the dense pulses. A stable zero is a change from advance to delay as the pulse moves later, with shifts within 0.5 ps of zero counted as neither. The pull on a fast ring is the largest advance over eight free periods.
 
-The pulse can only pull p0 down. A pulse shortly before p0's fall, or on the fall itself, brings the fall forward. A pulse while p0 rises holds it back. A pulse while p0 is already low moves nothing, and the response is flat from about 45 to 120 degrees after the fall. The one stable zero sits at the start of that flat stretch, where the restoring force is nearly zero, so the frequency loop holds a set lag and the lock point moves onto the tail of the fall, where the advance equals the lag. The lag is chosen as the smallest advance at which the slope of advance against pulse time reaches 0.12 ps per ps, and it must not exceed 5 ps.
-
-| Figure (schematic, phase-response deck) | tt | slow | fast |
+| Figure (schematic, phase bench) | tt | slow | fast |
 |---|---|---|---|
-| code (band, coarse, fine) and frequency | 1, 28, 58, 600.2 MHz | 0, 23, 92, 599.9 MHz | 3, 38, 49, 600.5 MHz |
-| zeros_per_cycle | 1 | 2 | 1 |
-| largest advance, ps | 108.9 | 43.9 | 163.8 |
-| largest delay, ps | 223.4 | 140.5 | 217.2 |
-| lock range over 8 cycles, % | +0.82 / -1.68 | +0.33 / -1.05 | +1.23 / -1.63 |
-| tap_shift_error_ps | 1.48 | 2.10 | 0.76 |
-| lag at a slope of 0.12, ps | 3.79 | 4.63 | 3.32 |
-| pulse centre at the lock point, ps after the 50 % crossing of p0 | 157 | 141 | 158 |
-| CPU time, s | 1268 | 1234 | 1348 |
+| code (band, coarse, fine) and frequency | 2, 41, 83, 600.4 MHz | 0, 12, 82, 600.1 MHz | 4, 37, 87, 600.1 MHz |
+| `stable_zeros` | 1 | 1 | 1 |
+| largest advance, ps | 142.0 | 35.1 | 180.7 |
+| largest delay, ps | 230.5 | 109.5 | 240.6 |
+| `pull_fast_pct` / pull on a slow ring, % | 1.07 / 1.73 | 0.26 / 0.82 | 1.36 / 1.81 |
+| `lag_ps` at a slope of 0.12 | 4.00 | 4.90 | 3.40 |
+| pulse centre at the lag, ps after the 50 % crossing of p0 | 162 | 120 | 167 |
+| `tap_shift_error_ps` | 1.19 | 2.16 | 0.75 |
+| CPU time, s | 1861 | 1728 | 1909 |
+
+The cell before, with the w=8u switch, 4.4x starving and PMOS of w=6.6u, gave with the earlier deck (hand runs, cell before the plate ties) 108.9, 43.9 and 163.8 ps of largest advance, 0.82, 0.33 and 1.23 % of pull, a lag of 3.79, 4.63 and 3.32 ps and two stable zeros at slow. So the larger switch and the weaker pull-up raise the advance by 30 % at tt and 10 % at fast, and take the second zero away at slow, but the advance at slow falls to 35.1 ps. The lag at tt moved from 3.79 to 4.00 ps, because the slope now reaches 0.12 ps per ps about 1 ps higher up the tail. Rows `phase_lag` (tt and slow) and `phase_pull` (slow) are missed and stand in the pending list.
 
 The tail of the fall at each corner, from the 16 dense pulses (advance in ps at the middle of each step between neighbouring pulses, and the slope over that step in ps per ps):
 
 | Pulse centre, ps after p0's 50 % crossing | tt | slow | fast |
 |---|---|---|---|
-| 253 | -0.07 / 0.011 | -0.21 / 0.012 | -0.06 / 0.007 |
-| 238 | 0.14 / 0.017 | 0.03 / 0.020 | 0.08 / 0.012 |
-| 223 | 0.40 / 0.020 | 0.36 / 0.025 | 0.27 / 0.013 |
-| 209 | 0.73 / 0.024 | 0.76 / 0.029 | 0.49 / 0.017 |
-| 194 | 1.15 / 0.033 | 1.20 / 0.032 | 0.82 / 0.028 |
-| 179 | 1.78 / 0.053 | 1.73 / 0.040 | 1.42 / 0.054 |
-| 165 | 2.84 / 0.092 | 2.46 / 0.059 | 2.55 / 0.099 |
-| 150 | 4.58 / 0.143 | 3.57 / 0.093 | 4.36 / 0.149 |
-| 135 | 6.98 / 0.186 | 5.25 / 0.136 | 6.88 / 0.195 |
-| 121 | 9.91 / 0.214 | 7.55 / 0.177 | 9.97 / 0.227 |
+| 254 | -0.18 / 0.014 | -0.62 / 0.010 | -0.02 / 0.010 |
+| 238 | 0.10 / 0.021 | -0.38 / 0.019 | 0.15 / 0.012 |
+| 223 | 0.44 / 0.025 | -0.08 / 0.023 | 0.36 / 0.016 |
+| 209 | 0.85 / 0.032 | 0.27 / 0.024 | 0.66 / 0.025 |
+| 194 | 1.43 / 0.046 | 0.62 / 0.024 | 1.19 / 0.047 |
+| 179 | 2.29 / 0.073 | 1.00 / 0.027 | 2.14 / 0.081 |
+| 165 | 3.66 / 0.113 | 1.49 / 0.040 | 3.68 / 0.129 |
+| 150 | 5.63 / 0.156 | 2.25 / 0.062 | 5.92 / 0.176 |
+| 135 | 8.19 / 0.195 | 3.37 / 0.091 | 8.78 / 0.216 |
+| 121 | 11.28 / 0.225 | 4.91 / 0.120 | 12.15 / 0.243 |
+| 106 | 14.71 / 0.242 | 6.85 / 0.144 | 15.82 / 0.258 |
 
-The lag is the smallest advance at which the slope reaches 0.12 ps per ps, interpolated between these steps. At slow the injection is much weaker. A pulse earlier than about 30 degrees before the fall moves the ring by less than 6 ps, because the keepers hold p0 high against the switch, and a pulse 45 degrees before the fall delays it by 3.2 ps, which gives a second, shallow zero (`zeros_per_cycle` = 2). It stays below 5 ps at every corner: 3.79 ps at tt, 4.63 ps at slow and 3.32 ps at fast.
+At slow the response never gets steeper than 0.167 ps per ps, against about 0.25 at tt and fast. We tried three more changes at slow with eight pulses from 200 ps after the fall to 150 ps before it, at band 0, coarse 12, fine 82 (hand runs of the phase deck on a copy of the cell):
 
-The `tap` edge moves with p0 to within 0.11 ps wherever the pulse advances the ring. It lags p0's shift by 1.5 to 2.1 ps only for pulses that hold p0 back (195 to 300 degrees), far from the lock point. The earlier deck, with a single inverter on `tap` and smaller keepers, showed 0.13 ps everywhere.
+| Change at slow | frequency, MHz | largest advance, ps | slope from 148 to 99 ps, ps per ps |
+|---|---|---|---|
+| this cell (from the table above) | 600.1 | 35.1 | about 0.12 |
+| keeper PMOS w=1.76u, a third of the main PMOS | 632.4 | 33.9 | 0.094 |
+| main PMOS w=4.4u, keeper PMOS w=2.2u | 606.6 | 37.5 | 0.113 |
+| switch w=32u | 534.9 | not measured | the ring gave no falls for the later pulses |
 
-The LAG register counts delay-trim steps, so the loop rounds the lag up to whole steps (four steps of about 1.07 ps at tt, 4.3 ps, slope about 0.13).
+None moves the advance at slow by more than 7 %, so the pull-up is not what limits it there. The pulse itself is the likely limit. The bench's pulse is 100 ps wide at every corner, while the pulse generator gives 139.2 ps at slow (`pulsegen` bench by hand), and at 125 C the buffer's edge and the switch's drive are weakest. A bench pulse from the pulse generator itself would show whether the real pulse meets the rows. The run with the w=32u switch was not looked into further.
+
+The `tap` edge moves with p0 to within 0.1 ps wherever the pulse advances the ring. It lags p0's shift by up to 2.2 ps only for pulses that hold p0 back (195 to 210 degrees), far from the lock point.
+
+The LAG register counts delay-trim steps, so the loop rounds the lag up to whole steps.
 
 ## Design failures met
 
@@ -177,6 +222,9 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - At slow the phase-response deck gave five zeros a cycle and no lag, because alternate runs started the ring 60 ps apart. Each run held p0 and n0 low until 0.1 ns, and the start time from that symmetric state depended on which dc solution the run found. The deck now holds p0 alone, which gives every run the same start. The tt and fast figures above come from the symmetric hold, whose runs showed no such alternation.
 - With the ring slower at slow, the deck's first search run (band 4) saw fewer than five falls and printed a negative frequency, which happened to send the search the right way. It now reads such a run as 0 MHz, too slow.
 - The bottom plates of switched-off band capacitors had no dc path. They swung below ground with the node, the switch junctions conducted on the negative peaks and the plates charged up over hundreds of nanoseconds. Eight free periods of band 0 shortened by 8.2, 12.6 and 5.4 ps between 50 and 400 ns at tt, slow and fast (ring bench), and by 18 ps over 300 ns in the phases bench at tt in band 1. A PMOS tie from each plate to its node, gated by the band bit, now holds the capacitor near 0 V (see Band plates).
+- With the output buffers resized for matching, the creep row read 1.93 ps at fast. The eight free periods wander from window to window in that simulation rather than creep (see Creep). The resizing for injection brought the wander down, and the bench reads 0.42 ps.
+- With the w=20u switch, 5.2x starving and PMOS of w=5.28u the injection at slow stayed weak (largest advance 35.1 ps, pull 0.26 %, lag 4.90 ps), and the lag at tt rose to 4.00 ps. Weaker keepers or weaker main PMOS did not help at slow (see Injection and lag).
+- The phase deck's code search corrected fine alone after placing coarse on the line through coarse 32 and 55. With the faster ring, band 0 at slow bends enough that this put 600 MHz five coarse steps low, and fine ran past 127. The search now takes a secant on the code axis 32 coarse + fine.
 - The ties alone cost 8.3 MHz of band 0's top at slow (691.3 to 683.0 MHz). Splitting each band switch into two fingers around one drain on the plate gave 10.9 MHz back.
 - A PMOS of w=0.15u, l=1u from each plate to an ideal half-supply source, as the plan's divider element, rectified the swing (plates between -0.36 and +0.82 V at tt) and cost 8 MHz at tt. The divider was not built.
 - A first version of the stepped bench searched a coarse grid across bands. At tt it lost track of the band, set band 1, coarse 46, fine 0 (643.9 MHz) as the 600 MHz code, and ran the creep at band 0's top (811 MHz). The search was rewritten: one transient reads coarse 55 band by band, and a fine pair brackets 600 MHz at one coarse code.
@@ -188,8 +236,9 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - The fine LSB at 600 MHz depends on where 600 MHz falls inside a band, because the LSB in percent shrinks as the coarse code rises.
 - The start from a latch relies on the split between p and n growing from a small seed. At the slowest setting it takes 6.2 ns at slow and 8.65 ns at ss, 1.14 V and -40 C, against 10 ns. A start-up device that pushes p0 out of the latch without breaking the dc symmetry would give margin.
 - At ff, 1.14 V and 125 C the dc operating point of the ring bench's circuit at the tt 600 MHz code (band 1, coarse 29, fine 25) did not converge: gmin and source stepping failed, and the transient operating point was stopped after 7.7 CPU minutes. The start at that crossing is not measured. The free ring has a balanced and two latched dc solutions, so every deck that starts it from its operating point can meet this. A nodeset on the eight nodes, or a bench that holds p0 through `inj` while the operating point is found, would avoid it.
-- At slow the largest advance is 43.9 ps against 108.9 ps at tt, so the lock range towards a fast ring is only 0.33 %, and a second shallow zero appears 45 degrees before the fall. A larger injection switch or weaker keepers at slow would recover it, and the start-up margin must be checked again after either.
+- At slow the largest advance is 35.1 ps against 142 ps at tt, so the pull on a fast ring is only 0.26 %, and the lag at a slope of 0.12 is 4.90 ps at slow and 4.00 ps at tt against 3.5 ps. The phase bench should drive `inj` from the pulse generator, whose pulse at slow is 139 ps wide rather than 100 ps, before the ring is sized again.
+- At slow the current tunes each band by 27.7 to 28.8 %, under the planned 30 %.
 - No mismatch run has been made.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 708 MHz.
-- The phase-response deck and the starts at the crossings have not been rerun with the ties, and the loop bench still presets the band plates at a measured rest level.
+- The starts at the crossings have not been rerun with the ties or the resizing, the loop and phases benches have not been rerun with the resized ring, and the loop bench still presets the band plates at a measured rest level.
