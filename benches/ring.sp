@@ -547,9 +547,11 @@ let creepstop = 400n + 9.5/ftarget*1e-6
 let creep_signed_ps = 0
 let creep_ps = 0
 let creep_f_mhz = 0
-* Keep the 25 ps step limit, because at 33 ps eight periods scatter by 1 ps and at 50 ps by 15 ps.
+* The creep run needs a 10 ps step limit. A free ring keeps every integration error in its
+* phase, and at 25 ps eight periods wandered by up to 3 ps from window to window at fast with
+* the output buffers as loads, against 0.03 ps at 10 ps.
 save p0 p1 p2 p3 n0 n1 n2 n3 vbp vbn vring#branch vdac#branch
-tran 10p $&creepstop 0 25p
+tran 5p $&creepstop 0 10p
 meas tran tearly when v(p0)=$&vh fall=1 td=50n > /dev/null
 meas tran tearly8 when v(p0)=$&vh fall=9 td=50n > /dev/null
 meas tran tlate when v(p0)=$&vh fall=1 td=400n > /dev/null

@@ -47,7 +47,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Highest ring frequency, any band (MHz) | 860.5 | 710.2 | 1045.1 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 47.5 | 33.7 | 55.4 | at least 10 | `ring` bench |
 | Ring start from its operating point and both latched states, worst (ns) | 4.92 | 6.60 | 5.04 | at most 10 (own row) | `ring` bench |
-| Change of eight free periods from 50 to 400 ns in band 0 (ps) | 0.33 | 0.02 | 0.42 | at most 0.5 (own row) | `ring` bench |
+| Change of eight free periods from 50 to 400 ns in band 0 (ps) | 0.03 | 0.02 | 0.04 | at most 0.5 (own row) | `ring` bench |
 | Bias start from the supply ramp to within one fine LSB (ns) | 66.5 | 78.4 | 56.3 | at most 100 (own row) | `idac` bench |
 | Coarse LSB / fine LSB at 600 MHz (%) | 0.362 / 0.0112 | 0.463 / 0.0137 | 0.399 / 0.0132 | plan 0.48 / 0.015 | `ring` bench |
 | 600 MHz code (band, coarse, fine) | 2, 41, 82 | 0, 13, 47 | 4, 37, 86 | | `ring` bench |

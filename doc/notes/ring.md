@@ -68,27 +68,28 @@ The plan had a MOS element of 0.3 to 1 Mohm from every plate to a shared, decoup
 
 ### Creep
 
-The ring bench measures the creep in band 0, where all 24 plates are off, at band 0's code for 600 MHz. It starts the ring from the dc operating point and compares eight free periods of p0 after 50 ns with eight after 400 ns, with a 25 ps step limit. `creep_ps` is the magnitude (row `ring_creep`, at most 0.5 ps), and `creep_signed_ps` is negative when the ring speeds up. At fast, band 0 is above 600 MHz even at coarse 0, fine 0, so the run is made there. The cell with floating plates was run through the same bench by hand.
+The ring bench measures the creep in band 0, where all 24 plates are off, at band 0's code for 600 MHz. It starts the ring from the dc operating point and compares eight free periods of p0 after 50 ns with eight after 400 ns, with a 10 ps step limit. `creep_ps` is the magnitude (row `ring_creep`, at most 0.5 ps), and `creep_signed_ps` is negative when the ring speeds up. At fast, band 0 is above 600 MHz even at coarse 0, fine 0, so the run is made there. The cell with floating plates was run through the same bench by hand.
 
 | Creep (schematic, ring bench) | tt | slow | fast |
 |---|---|---|---|
 | band 0 code (coarse, fine) and frequency, this cell | 0, 0, 652.7 MHz | 13, 47, 600.0 MHz | 0, 0, 784.7 MHz |
 | band 0 code and frequency, ties and w=8u switch | 0, 30, 600.0 MHz | 23, 81, 600.0 MHz | 0, 0, 708.2 MHz |
 | band 0 code and frequency, floating plates | 0, 28, 599.7 MHz | 23, 96, 600.2 MHz | 0, 0, 709.0 MHz |
-| floating plates, ps | -8.24 | -12.57 | -5.41 |
-| ties and w=8u switch, earlier output buffer, ps | +0.09 | +0.01 | +0.21 |
-| ties and w=8u switch, resized output buffer, ps | not run | not run | +1.93 |
-| this cell, resized output buffer, ps | +0.33 | +0.02 | +0.42 |
+| floating plates, 25 ps step limit, ps | -8.24 | -12.57 | -5.41 |
+| ties and w=8u switch, earlier output buffer, 25 ps, ps | +0.09 | +0.01 | +0.21 |
+| ties and w=8u switch, resized output buffer, 25 ps, ps | not run | not run | +1.93 |
+| this cell, resized output buffer, 25 ps, ps | +0.33 | +0.02 | +0.42 |
+| this cell, resized output buffer, 10 ps (the bench now), ps | +0.03 | -0.02 | +0.04 |
 
-With the output buffers resized for matching, the creep at fast read 1.93 ps. We repeated the bench's creep transient by hand with the same circuit (start from the operating point, 25 ps step limit, band 0 at coarse 0, fine 0) and read every window of eight falls of p0 from 20 to 400 ns. The eight periods do not creep. They wander from window to window by up to 3 ps with no trend (fast, hand runs of the creep transient):
+With the output buffers resized for matching, the creep at fast read 1.93 ps. We repeated the bench's creep transient by hand with the same circuit (start from the operating point, band 0 at coarse 0, fine 0) and read every window of eight falls of p0. With the bench's 25 ps step limit the eight periods did not creep but wandered from window to window by up to 3 ps, with no lasting trend. With a 10 ps limit the wander was gone (fast, hand runs of the creep transient, windows from 20 to 190 ns):
 
-| Eight periods from window to window, ps | standard deviation | range | fitted trend per 100 ns |
-|---|---|---|---|
-| ties, w=8u switch, earlier output buffer | 0.22 | -0.54 to +0.67 | -0.01 |
-| ties, w=8u switch, resized output buffer | 0.97 | -3.01 to +2.02 | +0.64 |
-| this cell, resized output buffer | 0.30 | -0.93 to +0.36 | +0.14 |
+| Eight periods from window to window at fast, ps | 25 ps limit: standard deviation, range | 10 ps limit: standard deviation, range |
+|---|---|---|
+| ties, w=8u switch, earlier output buffer (20 to 400 ns) | 0.22, -0.54 to +0.67 | not run |
+| ties, w=8u switch, resized output buffer | 0.80, -2.13 to +1.36 | 0.015, -0.03 to +0.03 |
+| this cell, resized output buffer | 0.52, -1.49 to +0.55 | 0.013, -0.05 to +0.02 |
 
-Nothing in the circuit settles over that time. Averaged over eight periods, the plate capacitors of p0 hold -19.1 mV to within 0.1 mV from 20 ns to 400 ns, vbp and vbn do not move, and the buffer's input stage output and its trim rail sn move by about 1 mV, up and down with the wander rather than ahead of it. The bench's creep is the difference of two single windows, so it draws one sample of this wander, and with the resized buffer that sample reached 1.93 ps. A free ring has no restoring force on its phase, so any error of the integration within a cycle stays in the phase and adds up from cycle to cycle. The resized buffer loads node `a` of its input inverter with a four times larger edge-restore gate, whose Miller charge returns to the ring node through the input inverter, and with it the ring wandered four times as much. We read this as the cause, but did not separate it further. In this cell the ring node carries 7.2 fF more of linear switch capacitance and the stage drives it with 18 % more current, so that Miller charge is a smaller share of the node's charge, and the wander at fast fell to 0.30 ps. The bench reads 0.42 ps there and 0.33 ps at tt against the row's 0.5 ps, which leaves little margin. A creep figure taken as the difference of means over several windows at each end would read the circuit rather than the wander, and the bench should move to it. The output buffer was not changed.
+Nothing in the circuit settles over that time. Averaged over eight periods, the plate capacitors of p0 hold -19.1 mV to within 0.1 mV from 20 ns to 400 ns, and vbp and vbn do not move. A free ring has no restoring force on its phase, so every integration error within a cycle stays in its phase and adds up. The resized buffer's larger stages switch harder right behind the ring node, and with a 25 ps limit their edges left enough error in the ring's phase to move eight periods by a few ps. The bench's creep is the difference of two single windows, so it drew one sample of this wander. So the 1.93 ps was a fault of the bench's step limit, not of the circuit, and no change of the circuit is needed or would be seen. The creep run now uses a 10 ps step limit, which cost 185 to 231 s more CPU at each corner. The resized ring, which was in the same run, reads 0.33 ps at tt and 0.42 ps at fast with the 25 ps limit only by chance. The output buffer was not changed.
 
 ## Start-up
 
@@ -135,8 +136,8 @@ Each cell below gives the figure before and after the resizing for injection, bo
 | ring supply at 600 MHz, uA | 553 / 625 | 458 / 466 | 710 / 774 |
 | idac supply at 600 MHz, uA | 345 / 350 | 340 / 332 | 382 / 382 |
 | `start_ns` | 4.68 / 4.92 | 6.12 / 6.60 | 5.12 / 5.04 |
-| `creep_ps` | 0.09 / 0.33 | 0.01 / 0.02 | 0.21 / 0.42 |
-| CPU time of the bench, s | 437 / 621 | 439 / 631 | 492 / 812 |
+| `creep_ps` with the earlier 25 ps step limit | 0.09 / 0.33 | 0.01 / 0.02 | 0.21 / 0.42 |
+| CPU time of the bench, s (after: creep run at a 25 ps / 10 ps step limit) | 437 / 621, 852 | 439 / 631, 808 | 492 / 812, 997 |
 
 The 5.2x starving moves the band ends up by 2.5 to 11 %, the slow ends most. The fastest band at slow gains 17 MHz of margin over the 691 MHz that the drawn ring needs, and the slowest band at fast still reaches 386.5 MHz, 3.5 % under 400 MHz. The ring is now less starved relative to its inverters, so the current tunes each band less. At slow every band tunes by 27.7 to 28.8 %, under the 30 % that the architecture plans, while the overlap of adjacent bands (33.7 %) stays well above the 10 % of the specification.
 
@@ -154,7 +155,7 @@ The bench steps the codes inside a transient and pauses it at each step (`stop w
 
 A band step leaves the idac current alone, and the frequency settles within 2 ns (at tt the readings 1 ns and 12 ns after a band step differed by 0.013 % or less). A code step moves the bias. At tt, slow and fast a step of 57 fine LSB or of 4 or 8 coarse LSB came within 0.01 % of the reading 5 ns later in 20 ns. An upward step of 127 fine LSB was still 0.014 % short at tt and 0.024 % at slow, so the bench reads fine 127 before fine 0. The first point of each transient, 10 ns after the start from the operating point, reads 0.01 % (band 7, bottom) and 0.02 % (band 0, top) above the value at 40 ns at tt. The earlier bench started every point from a latch and read it 10 ns later, which was 0.1 to 0.5 % low. For band 7 at its bottom at tt it gave 270.4 MHz with the present cell, against 271.1 MHz at 40 ns from the operating point.
 
-Then come the creep run (416 ns), the six start runs and the idac settling runs of the earlier bench, unchanged. At tt the three tuning transients took about 185 s, the creep run 173 s, the start runs 69 s and the idac settling 17 s (a development run of the same sequence). The earlier bench's dc sweep of 128 idac codes (90 s at tt), its supply-ramp run (127 s) and its grid of five coarse codes at fine 64 in every band (40 runs, about 430 s) are gone (times from a hand run of the earlier bench at tt), and with them `idac_step_error_lsb`, `iout_min_ua`, `iout_max_ua`, `startup_bias_ns` and `startup_f_mhz`. The idac bench measures the coarse step error and the bias start at every corner, and no row or document used the others. The bench's time limit is 45 minutes, more than three times the 812 s of fast in the run with the resized ring.
+Then come the creep run (416 ns), the six start runs and the idac settling runs of the earlier bench, unchanged. At tt the three tuning transients took about 185 s, the creep run 173 s (then with a 25 ps step limit), the start runs 69 s and the idac settling 17 s (a development run of the same sequence). The earlier bench's dc sweep of 128 idac codes (90 s at tt), its supply-ramp run (127 s) and its grid of five coarse codes at fine 64 in every band (40 runs, about 430 s) are gone (times from a hand run of the earlier bench at tt), and with them `idac_step_error_lsb`, `iout_min_ua`, `iout_max_ua`, `startup_bias_ns` and `startup_f_mhz`. The idac bench measures the coarse step error and the bias start at every corner, and no row or document used the others. The bench's time limit is 60 minutes, more than three times the 997 s of fast with the resized ring and the 10 ps creep run.
 
 ## Injection and lag
 
@@ -222,13 +223,13 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - At slow the phase-response deck gave five zeros a cycle and no lag, because alternate runs started the ring 60 ps apart. Each run held p0 and n0 low until 0.1 ns, and the start time from that symmetric state depended on which dc solution the run found. The deck now holds p0 alone, which gives every run the same start. The tt and fast figures above come from the symmetric hold, whose runs showed no such alternation.
 - With the ring slower at slow, the deck's first search run (band 4) saw fewer than five falls and printed a negative frequency, which happened to send the search the right way. It now reads such a run as 0 MHz, too slow.
 - The bottom plates of switched-off band capacitors had no dc path. They swung below ground with the node, the switch junctions conducted on the negative peaks and the plates charged up over hundreds of nanoseconds. Eight free periods of band 0 shortened by 8.2, 12.6 and 5.4 ps between 50 and 400 ns at tt, slow and fast (ring bench), and by 18 ps over 300 ns in the phases bench at tt in band 1. A PMOS tie from each plate to its node, gated by the band bit, now holds the capacitor near 0 V (see Band plates).
-- With the output buffers resized for matching, the creep row read 1.93 ps at fast. The eight free periods wander from window to window in that simulation rather than creep (see Creep). The resizing for injection brought the wander down, and the bench reads 0.42 ps.
+- With the output buffers resized for matching, the creep row read 1.93 ps at fast. The eight free periods wandered from window to window with the 25 ps step limit of the creep run, by up to 3 ps, and not at all with a 10 ps limit. The creep run now uses 10 ps (see Creep).
+- With a 50 ps step limit the creep run's eight periods jumped by 15 ps between 200 and 300 ns, and at 33 ps they scattered by 1 ps. 25 ps held them within 0.1 ps with the earlier output buffer, but not with the resized one.
 - With the w=20u switch, 5.2x starving and PMOS of w=5.28u the injection at slow stayed weak (largest advance 35.1 ps, pull 0.26 %, lag 4.90 ps), and the lag at tt rose to 4.00 ps. Weaker keepers or weaker main PMOS did not help at slow (see Injection and lag).
 - The phase deck's code search corrected fine alone after placing coarse on the line through coarse 32 and 55. With the faster ring, band 0 at slow bends enough that this put 600 MHz five coarse steps low, and fine ran past 127. The search now takes a secant on the code axis 32 coarse + fine.
 - The ties alone cost 8.3 MHz of band 0's top at slow (691.3 to 683.0 MHz). Splitting each band switch into two fingers around one drain on the plate gave 10.9 MHz back.
 - A PMOS of w=0.15u, l=1u from each plate to an ideal half-supply source, as the plan's divider element, rectified the swing (plates between -0.36 and +0.82 V at tt) and cost 8 MHz at tt. The divider was not built.
 - A first version of the stepped bench searched a coarse grid across bands. At tt it lost track of the band, set band 1, coarse 46, fine 0 (643.9 MHz) as the 600 MHz code, and ran the creep at band 0's top (811 MHz). The search was rewritten: one transient reads coarse 55 band by band, and a fine pair brackets 600 MHz at one coarse code.
-- With a 50 ps step limit the creep run's eight periods jumped by 15 ps between 200 and 300 ns where the cell has no creep, and at 33 ps they scattered by 1 ps. The creep run keeps 25 ps, where they stay within 0.1 ps.
 - Figures first computed while a transient's plot was current vanished with `destroy all`, so the first creep figures printed empty. They are now created before the run. `delete all`, which clears the pauses, also clears `save`, so `save` is repeated before every new transient.
 
 ## Open points
