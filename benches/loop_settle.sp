@@ -17,9 +17,10 @@
 * Codes and timing. nemil.corner sets these lines. The values here are a tt
 * start for hand runs.
 .param band=1 coarse=27 fine=77 dly=40 lag=4 trim=16
-.param tref=13.3333n tfirst=2n tstop=1.4u tmax=10p
+.param tref=13.3333n tfirst=2n tstop=1.4u tmax=10p tcheck=2u
 .csparam tstop={tstop}
 .csparam tmax={tmax}
+.csparam tcheck={tcheck}
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
 
 * supplies: pulse generator and detector apart from the logic's drivers and loads
@@ -145,11 +146,15 @@ option method=trap
 * The pulse generator holds its width and timing at large steps with a tight
 * reltol (see its notes), which costs less than a small step limit.
 option reltol=1e-4
+set noaskquit
+* The bench checks lock at tcheck and at every gating period after it, and
+* resumes the run until lock and its share are measured (see nemil.corner).
+stop when time = $&tcheck
 tran 10p $&tstop 0 $&tmax
 wrdata settle.txt v(ref_in) v(ref_clk) v(ref_pd) v(div) v(early) v(inj)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)
 + v(dly0) v(dly1) v(dly2) v(dly3) v(dly4) v(dly5) v(dly6) v(dly7) i(vcore)
 + v(inj_en) v(arm) v(tracking)
-rusage time
+echo "settle paused"
 .endc
 .end

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,7 +24,7 @@ TARGET_MHZ = 600.0
 GATE = 8
 WINDOW = 4
 STEP_PS = 50.0
-RECOVERY_CYCLES = 16
+RECOVERY_CYCLES = 4
 
 # code search
 SEARCH_COARSE = 55
@@ -46,18 +47,19 @@ PHASE_TO_PS = 0
 # lag and start
 MIN_SLOPE = 0.12
 MAX_LAG_PS = 5.0
-START_FINE_OFFSET = -2
 START_LATE_DEG = 20.0
 
 # Two-run scheme of the specification. The settling run has the ring and the
 # divider behavioural (benches/behavioural/ring_div8.sv), fitted to the decks
-# above, and runs SETTLE_CYCLES reference cycles. The transistor run starts
-# in lock from its codes and phase, holds for HELD_CYCLES reference cycles
-# after the controller's start-up (loops from edge 11), and then takes the
-# reference step. The tracking accumulator moves fine by a sixteenth of an
-# LSB a step, and from 2 LSB slow it settled in about 300 cycles at tt.
-SETTLE_CYCLES = 400
-SHARE_CYCLES = 80
+# above. It starts at the decks' lock code, and SHARE_CYCLES after the first
+# check (once a gating period) at which the last four gating periods are
+# locked it stops and takes the share over the windows since then, or else
+# it stops after SETTLE_CYCLES. The transistor run starts in lock from its codes and phase, holds for
+# HELD_CYCLES reference cycles after the controller's start-up (loops from
+# edge 11), and then takes the reference step.
+SETTLE_CYCLES = 200
+SHARE_CYCLES = 40
+SETTLE_FIRST_CHECK = GATE * WINDOW + GATE
 SETTLE_TFIRST_NS = 2.0
 # the reference source rises in 100 ps, so its 50 % crossing comes 50 ps after it starts
 REF_HALF_RISE_PS = 50.0
@@ -75,7 +77,7 @@ EVENT_TOLERANCE_PS = 2.0
 # loop run
 PROBE_NS = 20.0
 STEPS = STARTUP_CYCLES + HELD_CYCLES
-MARGIN_NS = 2.0
+MARGIN_NS = 5.0
 
 # divider state s3..s0 = 0011 for an operating point
 DIVIDER_STATE = (".ic v({instance}.xe0.pre)={{vdd}} v({instance}.xe1.pre)={{vdd}}\n"
@@ -164,11 +166,14 @@ class Corner:
             out.append(line)
         return "\n".join(out) + "\n"
 
-    def run(self, key, text, expect=(), cosim=False, files=None, controller="nemil_ctrl.vvp"):
+    def run(self, key, text, expect=(), cosim=False, files=None, controller="nemil_ctrl.vvp",
+            pause=None):
         """Run one deck in its own folder and return its figures and folder.
 
         files maps names to bytes written into the folder before the run, and
         controller names the compiled controller that the d_cosim copy loads.
+        With pause given, the deck runs in ngspice's pipe mode and stops at its
+        own first check (see steer_paused).
         """
         folder = self.folder / key
         if folder.exists():
@@ -191,8 +196,14 @@ class Corner:
         deck.write_text(self.compose(text, inc))
         env = dict(os.environ, PDK="ihp-sg13g2")
         with open(folder / "run.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                       stdout=log, stderr=subprocess.STDOUT)
+            if pause is None:
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                           stdout=log, stderr=subprocess.STDOUT)
+            else:
+                process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=folder, env=env,
+                                           stdin=subprocess.PIPE, stdout=log,
+                                           stderr=subprocess.STDOUT, text=True)
+                steer_paused(process, folder, text, pause)
             _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
@@ -213,6 +224,52 @@ class Corner:
             raise BenchError(f"{key}: figure {', '.join(bad)} is not a number")
         print(f"corner: {key} done in {cpu:.1f} s of CPU", file=sys.stderr)
         return figures, folder
+
+
+PAUSED = "settle paused"
+PAUSE_LINE = re.compile(rf"^{PAUSED}\s*$", re.M)
+
+
+def steer_paused(process, folder, text, pause):
+    """Resume a paused run until pause(folder) returns no further stop time.
+
+    The deck's control block stops its transient at the first check, writes
+    its waves and echoes PAUSED. At each pause the bench reads the waves and
+    either resumes the run to the next stop time (in seconds), writing the
+    waves again, or quits. A run that ends on its own tstop pauses once more
+    and is then quit.
+    """
+    control = text[text.lower().index(".control"):]
+    lines = control.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith("wrdata "))
+    write = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        write += " " + line[1:].strip()
+    log = folder / "run.log"
+    seen = 0
+    while True:
+        while True:
+            count = len(PAUSE_LINE.findall(log.read_text(errors="replace")))
+            if count > seen or process.poll() is not None:
+                break
+            time.sleep(1.0)
+        if process.poll() is not None:
+            return
+        seen = count
+        try:
+            stop = pause(folder)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        if stop is None:
+            break
+        process.stdin.write(f"stop when time = {stop:.6e}\nresume\n{write}\necho \"{PAUSED}\"\n")
+        process.stdin.flush()
+    process.stdin.write("quit\n")
+    process.stdin.close()
 
 
 def write_spiceinit(folder):
@@ -299,49 +356,13 @@ def slowest_band(reaches):
     return low
 
 
-# band bank plates
-RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
-PLATE_GUESS = 0.45
-PLATE_LOW, PLATE_HIGH = 0.25, 0.6
-# 2e-5 V/ns moves the ring period by about 0.2 ps over a microsecond
-PLATE_DRIFT_OK = 2e-5
-
-
-def off_plates(band, ring="xring"):
-    """Bottom-plate nodes of the band capacitors whose switch is off."""
-    bits = [bit for bit in range(3) if not (band >> bit) & 1]
-    return [f"{ring}.xload{node}.b{bit}" for node in RING_NODES for bit in bits]
-
-
-def plate_state(band, level_v, ring="xring"):
-    """.ic lines that start every off plate of the band bank at level_v."""
-    nodes = off_plates(band, ring)
-    if not nodes:
-        return ""
-    items = [f"v({node})={level_v:.4f}" for node in nodes]
-    lines = [".ic " + " ".join(items[:4])]
-    lines += ["+ " + " ".join(items[k:k + 4]) for k in range(4, len(items), 4)]
-    return "\n".join(lines) + "\n"
-
-
-def plate_level(low, high):
-    """Plate voltage at which it stops drifting, from (level, drift) at two starts."""
-    (v0, s0), (v1, s1) = low, high
-    if not s0 > 0 > s1:
-        raise BenchError(f"the band plates drift {s0:.3g} and {s1:.3g} V/ns from "
-                         f"{v0:.3f} and {v1:.3f} V, so their rest level lies outside")
-    return v0 + s0 * (v1 - v0) / (s0 - s1)
-
-
 class Search:
     def __init__(self, corner):
         self.corner = corner
         self.count = 0
         self.text = template("loop_codes.sp")
-        self.plate_v = PLATE_GUESS * corner.vdd
 
-    def probe(self, band, coarse, fine, tmax, period_guess_ps=2500.0, plate_v=None,
-              settle_ns=SETTLE_NS):
+    def probe(self, band, coarse, fine, tmax, period_guess_ps=2500.0, settle_ns=SETTLE_NS):
         self.count += 1
         stop = settle_ns + (SEARCH_PERIODS + 2.5) * period_guess_ps * 1e-3
         deck = fill_params(self.text, {
@@ -349,55 +370,11 @@ class Search:
             "tmeasure": f"{settle_ns}n", "periods": SEARCH_PERIODS,
             "tstop": f"{stop:.3f}n", "tmax": tmax})
 
-        # The off plates of the band bank float, so they start at their rest level,
-        # and one of them is watched for drift over the two halves of the window.
-        level = self.plate_v if plate_v is None else plate_v
-        deck = deck.replace(".control", plate_state(band, level) + ".control", 1)
         expect = ["period_ps", "f_mhz", "vbp_v", "vbn_v", "p0_to_div_ps", "p0_to_tap_ps"]
-        plates = off_plates(band)
-        if plates:
-            watch = (f"let half = (first + last)/2\n"
-                     f"meas tran plate_a avg v({plates[0]}) from=$&first to=$&half\n"
-                     f"meas tran plate_b avg v({plates[0]}) from=$&half to=$&last\n"
-                     f"let plate_drift = 2*(plate_b - plate_a)/(last - first)*1e-9\n"
-                     f"echo \"plate_drift_v_ns = $&plate_drift\"\n")
-            deck = deck.replace("rusage time", watch + "rusage time", 1)
-            expect.append("plate_drift_v_ns")
         figures, _ = self.corner.run(f"codes_{self.count:02d}", deck, expect=expect)
-        print(f"corner: band {band} coarse {coarse} fine {fine} tmax {tmax} plates {level:.3f} V: "
+        print(f"corner: band {band} coarse {coarse} fine {fine} tmax {tmax}: "
               f"{figures['f_mhz']:.3f} MHz", file=sys.stderr)
         return figures
-
-    def settle_plates(self, band, coarse, fine):
-        """Rest level of the off plates at this code, from up to three short probes.
-
-        The drift falls steeply with the level, so a straight line through the
-        two starts is only a first guess. A level whose drift is within
-        PLATE_DRIFT_OK is taken as it is.
-        """
-        if not off_plates(band):
-            return self.plate_v
-
-        def drift(level):
-            figures = self.probe(band, coarse, fine, SEARCH_TMAX, 1e6 / TARGET_MHZ, level)
-            return figures["plate_drift_v_ns"]
-
-        low = (PLATE_LOW * self.corner.vdd, None)
-        high = (PLATE_HIGH * self.corner.vdd, None)
-        high = (high[0], drift(high[0]))
-        if abs(high[1]) <= PLATE_DRIFT_OK:
-            self.plate_v = high[0]
-            return self.plate_v
-        low = (low[0], drift(low[0]))
-        guess = plate_level(low, high)
-        middle = (guess, drift(guess))
-        if abs(middle[1]) <= PLATE_DRIFT_OK:
-            self.plate_v = guess
-        elif middle[1] > 0:
-            self.plate_v = plate_level(middle, high)
-        else:
-            self.plate_v = plate_level(low, middle)
-        return self.plate_v
 
 
 def find_band_coarse(search):
@@ -592,7 +569,7 @@ def measure_threshold(corner):
     return figures["threshold_ps"]
 
 
-def measure_phase_response(corner, band, coarse, fine, width_ps, plate_v):
+def measure_phase_response(corner, band, coarse, fine, width_ps):
     """Advance of p0 against the phase of one pulse of the real width, over the window."""
     text = fill_params(template("ring_phase.sp"), {
         "band": band, "coarse": coarse, "fine": fine, "phase_count": 0,
@@ -603,8 +580,7 @@ def measure_phase_response(corner, band, coarse, fine, width_ps, plate_v):
     # dynamic nodes free, so they get the loop decks' legal state.
     if ".control" not in text:
         raise BenchError("ring_phase.sp has no .control block")
-    text = text.replace(".control", DIVIDER_STATE.format(instance="xdiv")
-                        + plate_state(band, plate_v) + ".control", 1)
+    text = text.replace(".control", DIVIDER_STATE.format(instance="xdiv") + ".control", 1)
     figures, folder = corner.run("phase", text, expect=("f_mhz",))
     table = np.genfromtxt(folder / "ring_phase.csv", delimiter=",", names=True)
     if table.size < 4:
@@ -616,10 +592,9 @@ def prepare(corner):
     """Codes, lag, start phase and delay code of the corner, from its block decks."""
     out = {}
 
-    # band and coarse, then the rest level of the band plates there
+    # band and coarse
     search = Search(corner)
     band, coarse, fine_guess, slope_mhz = find_band_coarse(search)
-    plate_v = search.settle_plates(band, coarse, fine_guess)
 
     # trim, pulse and detector
     delays, trim_lsb_ps, pulse = measure_pulsegen(corner)
@@ -627,7 +602,7 @@ def prepare(corner):
 
     # phase response to a pulse of the generator's own width
     phase_figures, phase_deg, shift_ps, tau_ps = measure_phase_response(
-        corner, band, coarse, fine_guess, pulse["pulse_width_ps"], plate_v)
+        corner, band, coarse, fine_guess, pulse["pulse_width_ps"])
     period_phase_ps = 1e6 / phase_figures["f_mhz"]
 
     # lag
@@ -639,43 +614,42 @@ def prepare(corner):
     lock_phase_deg, lag_slope = lock_point(phase_deg, shift_ps, period_phase_ps, lag_ps,
                                            branch=window_branch)
 
-    # fine for eight periods of Tref + lag, on the loop's step limit
+    # Fine for eight periods of Tref + lag, on the loop's step limit. Two
+    # points at most: the search's code and the code it predicts, since the
+    # line through them places the lock code within a fraction of an LSB.
     target_ps = (TREF * 1e12 + lag_ps) / 8
     first = search.probe(band, coarse, fine_guess, LOOP_TMAX, 1e6 / TARGET_MHZ,
                          settle_ns=FINE_SETTLE_NS)
     step_guess = -1e6 / TARGET_MHZ ** 2 * slope_mhz
-    fine_real = fine_guess + (target_ps - first["period_ps"]) / step_guess
-    points = {fine_guess: first}
-    start = None
-    for _ in range(3):
-        start = int(round(fine_real)) + START_FINE_OFFSET
-        if not 0 <= start <= 127:
-            raise BenchError(f"start fine code {start} outside 0 to 127")
-        if start not in points:
-            points[start] = search.probe(band, coarse, start, LOOP_TMAX, target_ps,
-                                         settle_ns=FINE_SETTLE_NS)
-        fine_real = fine_for_period([(code, f["period_ps"]) for code, f in points.items()],
-                                    target_ps)
-        if int(round(fine_real)) + START_FINE_OFFSET == start:
-            break
-    # The settling run's ring needs the period at two codes at least.
-    if len(points) < 2:
-        other = start + 4 if start + 4 <= 127 else start - 4
-        points[other] = search.probe(band, coarse, other, LOOP_TMAX, target_ps,
-                                     settle_ns=FINE_SETTLE_NS)
-    period_slope_ps, period_ref_ps = np.polyfit(
-        [float(code) for code in points], [f["period_ps"] for f in points.values()], 1)
-    period_ref_ps += period_slope_ps * start
-    settled = points[start]
-    codes_sorted = sorted(points)
-    low, high = points[codes_sorted[0]], points[codes_sorted[-1]]
-    span = codes_sorted[-1] - codes_sorted[0]
-    vbp_lsb = (high["vbp_v"] - low["vbp_v"]) / span
-    vbn_lsb = (high["vbn_v"] - low["vbn_v"]) / span
+    other = math.floor(fine_guess + (target_ps - first["period_ps"]) / step_guess)
+    if other == fine_guess:
+        other = fine_guess + 4 if fine_guess + 4 <= 127 else fine_guess - 4
+    if not 0 <= other <= 127:
+        raise BenchError(f"the lock code lies near fine {other}, outside 0 to 127")
+    points = {fine_guess: first,
+              other: search.probe(band, coarse, other, LOOP_TMAX, target_ps,
+                                  settle_ns=FINE_SETTLE_NS)}
+    fine_real = fine_for_period([(code, f["period_ps"]) for code, f in points.items()],
+                                target_ps)
+    start = math.floor(fine_real)
+    if not 0 <= start <= 127:
+        raise BenchError(f"start fine code {start} outside 0 to 127")
+
+    # figures at the start code, on the line through the two points
+    codes = [float(code) for code in points]
+
+    def at_start(name):
+        slope, offset = np.polyfit(codes, [f[name] for f in points.values()], 1)
+        return float(offset + slope * start), float(slope)
+
+    period_ref_ps, period_slope_ps = at_start("period_ps")
+    vbp_settled, vbp_lsb = at_start("vbp_v")
+    vbn_settled, vbn_lsb = at_start("vbn_v")
+    p0_to_div_ps, _ = at_start("p0_to_div_ps")
 
     # detector alignment
-    edge_ps = divided_edge(pulse["pulse_width_ps"], lock_phase_deg, settled["period_ps"],
-                           lag_ps, settled["p0_to_div_ps"])
+    edge_ps = divided_edge(pulse["pulse_width_ps"], lock_phase_deg, period_ref_ps,
+                           lag_ps, p0_to_div_ps)
     # A divided edge outside the trim starts dly at the near rail, so that the
     # run still gives every figure, and the miss is printed.
     wanted_ps = edge_ps - threshold_ps
@@ -687,21 +661,21 @@ def prepare(corner):
               f"dly starts at {dly}", file=sys.stderr)
 
     out.update(band=band, coarse=coarse, fine_lock=round(fine_real, 2), fine_start=start,
-               start_period_ps=settled["period_ps"], target_period_ps=target_ps,
-               vbp_settled_v=settled["vbp_v"], vbn_settled_v=settled["vbn_v"],
-               p0_to_div_ps=settled["p0_to_div_ps"], trim_lsb_ps=trim_lsb_ps,
+               start_period_ps=period_ref_ps, target_period_ps=target_ps,
+               vbp_settled_v=vbp_settled, vbn_settled_v=vbn_settled,
+               p0_to_div_ps=p0_to_div_ps, trim_lsb_ps=trim_lsb_ps,
                threshold_ps=threshold_ps, lag_wanted_ps=lag_wanted_ps, lag_codes=lag,
                lag_ps=lag_ps, lag_slope=lag_slope, lock_phase_deg=lock_phase_deg,
                dly_predicted=dly, dly_miss_ps=dly_miss_ps, inj_to_div_ps=edge_ps,
-               pulse_width_ps=pulse["pulse_width_ps"], plate_v=plate_v)
+               pulse_width_ps=pulse["pulse_width_ps"])
     for name in ("lag_slope", "lag_tau_ps"):
         if name in phase_figures:
             out[f"phase_{name}"] = phase_figures[name]
     out.update(start_target_deg=lock_phase_deg - START_LATE_DEG,
                src_to_inj_centre_ps=pulse["src_to_inj_centre_ps"],
                vbp_lsb_v=vbp_lsb, vbn_lsb_v=vbn_lsb,
-               period_fine_ref=start, period_ref_ps=float(period_ref_ps),
-               period_slope_ps=float(period_slope_ps), phase_points=len(tau_ps))
+               period_fine_ref=start, period_ref_ps=period_ref_ps,
+               period_slope_ps=period_slope_ps, phase_points=len(tau_ps))
     for k, (tau, shift) in enumerate(sorted(zip(tau_ps, shift_ps))):
         out[f"phase_tau_ps_{k}"] = float(tau)
         out[f"phase_shift_ps_{k}"] = float(shift)
@@ -808,11 +782,18 @@ def settle_cosim_text():
     return text.replace("$ROOT", str(ROOT))
 
 
-def settle_deck(plan, tstop_ns):
+def settle_time_ns(cycles):
+    """End of a settling run of that many reference cycles, half a cycle after the edge."""
+    return SETTLE_TFIRST_NS + (cycles + 0.5) * TREF * 1e9
+
+
+def settle_deck(plan, tstop_ns, tcheck_ns=None):
+    tcheck_ns = tstop_ns + 1 if tcheck_ns is None else tcheck_ns
     return fill_params(template("loop_settle.sp"), {
         "band": plan["band"], "coarse": plan["coarse"], "fine": plan["fine_start"],
         "dly": plan["dly_predicted"], "lag": plan["lag_codes"], "trim": 16,
-        "tfirst": f"{SETTLE_TFIRST_NS}n", "tstop": f"{tstop_ns:.3f}n", "tmax": SETTLE_TMAX})
+        "tfirst": f"{SETTLE_TFIRST_NS}n", "tstop": f"{tstop_ns:.3f}n", "tmax": SETTLE_TMAX,
+        "tcheck": f"{tcheck_ns:.3f}n"})
 
 
 def model_events(folder, vdd):
@@ -870,10 +851,30 @@ def settle_run(corner, plan):
     driver_ps = measure_driver(corner, plan)
     inc = settle_cosim_text()
     vvp = compile_settle_logic(corner, ring_fit_text(plan, driver_ps), "settle_logic")
-    tstop = SETTLE_TFIRST_NS + (SETTLE_CYCLES + 0.5) * TREF * 1e9
-    _, folder = corner.run("settle", settle_deck(plan, tstop),
+    tstop = settle_time_ns(SETTLE_CYCLES)
+
+    # Checked once a gating period until the last four are locked, then run
+    # SHARE_CYCLES more for the share.
+    locked_at = []
+
+    def pause(folder):
+        waves = wv.read_wrdata(folder / "settle.txt", SETTLE_NAMES)
+        end = waves["time"][-1]
+        if end >= tstop * 1e-9 - TREF / 4 or locked_at:
+            return None
+        lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW,
+                                     lag=plan["lag_codes"])
+        if lock["locked"]:
+            locked_at.append(end)
+            return min(end + SHARE_CYCLES * TREF, tstop * 1e-9)
+        return min(end + GATE * TREF, tstop * 1e-9)
+
+    deck = settle_deck(plan, tstop, settle_time_ns(SETTLE_FIRST_CHECK))
+    _, folder = corner.run("settle", deck, pause=pause,
                            files={"settle_top.vvp": vvp, "settle_cosim.inc": inc.encode()})
     pulses, divs, waves = model_events(folder, corner.vdd)
+    out["settle_cycles"] = int(round((waves["time"][-1] * 1e9 - SETTLE_TFIRST_NS) / (TREF * 1e9)
+                                     - 0.5))
 
     # the model's events against the analog edges
     errors = np.concatenate([div_delays(divs, waves, corner.vdd, 1)[1:] - driver_ps[0],
@@ -907,6 +908,13 @@ def settle_run(corner, plan):
     met = [loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW, stop=end,
                                  lag=plan["lag_codes"])["locked"] for end in ends]
     out["settle_locked_share"] = float(np.mean(met))
+
+    # first reference cycle at which the four gating periods before it were locked
+    first = [cycles for cycles in range(GATE * WINDOW + 1, out["settle_cycles"] + 1)
+             if loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW,
+                                      stop=settle_time_ns(cycles) * 1e-9,
+                                      lag=plan["lag_codes"])["locked"]]
+    out["settle_lock_cycle"] = first[0] if first else -1
 
     # the lock point: pulses in the window, and those outside the measured response
     window = pulses[pulses[:, 0] * 1e-12 >= waves["time"][-1] - GATE * WINDOW * TREF]
@@ -973,7 +981,9 @@ def closed_loop(corner, plan, settled):
     out = {}
     fine = transistor_fine(settled)
     out["fine_preset"] = fine
-    tstop = PROBE_NS + 2 * TREF * 1e9 + (STEPS + RECOVERY_CYCLES + 1) * TREF * 1e9 + MARGIN_NS
+    # The first edge comes at most a ring period after tprobe + 0.5 ns, and
+    # the last recovery cycle needs its out0, ref_pd and div edges.
+    tstop = PROBE_NS + (STEPS + RECOVERY_CYCLES - 1) * TREF * 1e9 + MARGIN_NS
     deck = fill_params(template("loop.sp"), {
         "band": plan["band"], "coarse": plan["coarse"], "fine": fine,
         "dly": settled["settle_dly"], "lag": plan["lag_codes"], "trim": 16,
@@ -981,8 +991,6 @@ def closed_loop(corner, plan, settled):
         "tprobe": f"{PROBE_NS}n", "period": f"{plan['start_period_ps']:.3f}p",
         "phase": f"{settled['settle_lock_phase_deg'] / 360:.5f}",
         "dinj": f"{plan['src_to_inj_centre_ps']:.2f}p"})
-    deck = deck.replace(".control", plate_state(plan["band"], plan["plate_v"], "xcore.xring")
-                        + ".control", 1)
     figures, folder = corner.run("loop", deck, cosim=True, controller="nemil_ctrl_tracking.vvp",
                                  expect=("tfirst_ns", "tstep_ns", "vbp_first_v", "vbn_first_v",
                                          "ring_period_ps"))
@@ -1029,7 +1037,7 @@ def closed_loop(corner, plan, settled):
 
 
 INTEGER_PLAN = ("band", "coarse", "fine_start", "lag_codes", "dly_predicted", "phase_points")
-NEEDED_PLAN = (*INTEGER_PLAN, "plate_v", "period_fine_ref", "period_ref_ps", "period_slope_ps")
+NEEDED_PLAN = (*INTEGER_PLAN, "period_fine_ref", "period_ref_ps", "period_slope_ps")
 
 
 def read_plan(path, changes=()):

@@ -324,7 +324,7 @@ def test_command_fails_outside_the_tool_without_a_corner(monkeypatch, capsys):
 
 # plans of earlier runs
 
-PLAN = ("band = 1\ncoarse = 28\nfine_lock = 64.77\nplate_v = 0.55\nfine_start = 63\nlag_codes = 4\n"
+PLAN = ("band = 1\ncoarse = 28\nfine_lock = 64.77\nfine_start = 63\nlag_codes = 4\n"
         "dly_predicted = 57\nphase_points = 0\nperiod_fine_ref = 63\nperiod_ref_ps = 1667.5\n"
         "period_slope_ps = -0.25\n")
 
@@ -371,35 +371,6 @@ def test_plan_without_its_phase_response_fails(tmp_path):
     path.write_text(PLAN.replace("phase_points = 0", "phase_points = 1") + "phase_tau_ps_0 = -250\n")
     with pytest.raises(cn.BenchError, match="phase_shift_ps_0"):
         cn.read_plan(path)
-
-
-# band bank plates
-
-def test_off_plates_follow_the_band_bits():
-    assert cn.off_plates(7) == []
-    plates = cn.off_plates(5, "xcore.xring")
-    assert len(plates) == 8
-    assert plates[0] == "xcore.xring.xloadp0.b1"
-    assert len(cn.off_plates(0)) == 24
-
-
-def test_plate_state_holds_every_off_plate():
-    text = cn.plate_state(1, 0.55)
-    assert text.startswith(".ic v(xring.xloadp0.b1)=0.5500 ")
-    assert text.count("=0.5500") == 16
-    assert all(line.startswith((".ic ", "+ ")) for line in text.splitlines())
-    assert cn.plate_state(7, 0.55) == ""
-
-
-def test_plate_level_between_the_starts():
-    assert cn.plate_level((0.3, 2e-6), (0.7, -6e-6)) == pytest.approx(0.4)
-    assert cn.plate_level((0.3, 6e-6), (0.7, -2e-6)) == pytest.approx(0.6)
-
-
-@pytest.mark.parametrize("low, high", [((0.3, 2e-6), (0.7, 1e-6)), ((0.3, -2e-6), (0.7, -6e-6))])
-def test_plate_level_outside_the_starts_fails(low, high):
-    with pytest.raises(cn.BenchError, match="outside"):
-        cn.plate_level(low, high)
 
 
 # settling run of the two-run scheme
