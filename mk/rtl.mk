@@ -13,10 +13,11 @@ $(RTL_BUILD)/nemil_ctrl.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s nemil_ctrl -o $@ $(RTL_SOURCES)
 
 # The same controller started in its tracking gear, for the loop bench's
-# transistor run that starts in lock.
-$(RTL_BUILD)/nemil_ctrl_tracking.vvp: $(RTL_SOURCES)
+# transistor run that starts in lock. The ring is already in phase there, so
+# one pull cycle does, which starts the loops three reference cycles earlier.
+$(RTL_BUILD)/nemil_ctrl_tracking.vvp: $(RTL_SOURCES) mk/rtl.mk
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s nemil_ctrl -Pnemil_ctrl.START_TRACKING=1 -o $@ $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s nemil_ctrl -Pnemil_ctrl.START_TRACKING=1 -Pnemil_ctrl.PULL_CYCLES=1 -o $@ $(RTL_SOURCES)
 
 rtl-test:
 	python3 -m pytest -q tests/test_rtl.py

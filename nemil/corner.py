@@ -39,9 +39,9 @@ SETTLE_NS = 8.0
 FINE_SETTLE_NS = 40.0
 SEARCH_PERIODS = 8
 
-# phase window: pulses from 250 ps after p0's free-running fall to the fall itself
-PHASE_PULSES = 6
-PHASE_FROM_PS = -250
+# phase window: pulses from 200 ps after p0's free-running fall to the fall itself
+PHASE_PULSES = 5
+PHASE_FROM_PS = -200
 PHASE_TO_PS = 0
 
 # lag and start
@@ -51,21 +51,22 @@ START_LATE_DEG = 20.0
 
 # Two-run scheme of the specification. The settling run has the ring and the
 # divider behavioural (benches/behavioural/ring_div8.sv), fitted to the decks
-# above. It starts at the decks' lock code, and SHARE_CYCLES after the first
-# check (once a gating period) at which the last four gating periods are
-# locked it stops and takes the share over the windows since then, or else
-# it stops after SETTLE_CYCLES. The transistor run starts in lock from its codes and phase, holds for
-# HELD_CYCLES reference cycles after the controller's start-up (loops from
-# edge 11), and then takes the reference step.
+# above. It starts at the decks' lock code and is checked once a gating
+# period. SHARE_CYCLES after the first check at which the last four gating
+# periods are locked it stops and takes the share over the windows since
+# then, or else it stops after SETTLE_CYCLES. The transistor run starts in
+# lock from its codes and phase, holds for HELD_CYCLES reference cycles after
+# the controller's start-up (loops from edge 8 with one pull cycle), and then
+# takes the reference step.
 SETTLE_CYCLES = 200
-SHARE_CYCLES = 40
+SHARE_CYCLES = 32
 SETTLE_FIRST_CHECK = GATE * WINDOW + GATE
 SETTLE_TFIRST_NS = 2.0
 # the reference source rises in 100 ps, so its 50 % crossing comes 50 ps after it starts
 REF_HALF_RISE_PS = 50.0
 SETTLE_TMAX = "200p"
 DRIVER_PROBE_NS = 45.0
-STARTUP_CYCLES = 12
+STARTUP_CYCLES = 9
 HELD_CYCLES = 10
 HELD_GATES = 1
 SETTLE_NAMES = loopmeas.SETTLE_NAMES
