@@ -7,6 +7,8 @@ set vs = "$&vsup"
 
 * first pulse at three trim codes
 * Each tran opens a new plot, so the constants travel as shell variables.
+* The first pulse comes on the second reference edge (13.9 ns) and ref_pd within
+* 1.7 ns of it at every code, so each run stops at 17.5 ns.
 foreach code 0 128 255
   let bit = 0
   let weight = 1
@@ -16,7 +18,7 @@ foreach code 0 128 255
     let bit = bit + 1
     let weight = 2*weight
   end
-  tran 1p 23n 0 2p
+  tran 1p 17.5n 0 2p
   meas tran t_inj when v(inj)=$vh rise=1
   meas tran t_end when v(inj)=$vh fall=1 td=$&t_inj
   let back = t_inj - 1.5n

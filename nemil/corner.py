@@ -24,7 +24,7 @@ TARGET_MHZ = 600.0
 GATE = 8
 WINDOW = 4
 STEP_PS = 50.0
-RECOVERY_CYCLES = 4
+RECOVERY_CYCLES = 2
 
 # code search
 SEARCH_COARSE = 55
@@ -59,7 +59,7 @@ START_LATE_DEG = 20.0
 # the controller's start-up (loops from edge 8 with one pull cycle), and then
 # takes the reference step.
 SETTLE_CYCLES = 200
-SHARE_CYCLES = 32
+SHARE_CYCLES = 16
 SETTLE_FIRST_CHECK = GATE * WINDOW + GATE
 SETTLE_TFIRST_NS = 2.0
 # the reference source rises in 100 ps, so its 50 % crossing comes 50 ps after it starts
