@@ -788,6 +788,11 @@ def settle_time_ns(cycles):
     return SETTLE_TFIRST_NS + (cycles + 0.5) * TREF * 1e9
 
 
+def settle_cycles(waves):
+    """Whole reference cycles in a settling record, as settle_time_ns counts them."""
+    return int(math.floor((waves["time"][-1] * 1e9 - SETTLE_TFIRST_NS) / (TREF * 1e9) - 0.5 + 1e-6))
+
+
 def settle_deck(plan, tstop_ns, tcheck_ns=None):
     tcheck_ns = tstop_ns + 1 if tcheck_ns is None else tcheck_ns
     return fill_params(template("loop_settle.sp"), {
@@ -854,28 +859,39 @@ def settle_run(corner, plan):
     vvp = compile_settle_logic(corner, ring_fit_text(plan, driver_ps), "settle_logic")
     tstop = settle_time_ns(SETTLE_CYCLES)
 
-    # Checked once a gating period until the last four are locked, then run
-    # SHARE_CYCLES more for the share.
-    locked_at = []
+    # Once a gating period the run pauses, and every window that ended since
+    # the last pause is judged. After the first locked one the run goes on for
+    # SHARE_CYCLES, so that the share can be taken.
+    lag = plan["lag_codes"]
+    found = {}
+    judged = [GATE * WINDOW]
+
+    def locked_at(waves, cycles):
+        return loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW,
+                                     stop=settle_time_ns(cycles) * 1e-9, lag=lag)["locked"]
 
     def pause(folder):
-        waves = wv.read_wrdata(folder / "settle.txt", SETTLE_NAMES)
-        end = waves["time"][-1]
-        if end >= tstop * 1e-9 - TREF / 4 or locked_at:
+        if found:
             return None
-        lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW,
-                                     lag=plan["lag_codes"])
-        if lock["locked"]:
-            locked_at.append(end)
-            return min(end + SHARE_CYCLES * TREF, tstop * 1e-9)
-        return min(end + GATE * TREF, tstop * 1e-9)
+        waves = wv.read_wrdata(folder / "settle.txt", SETTLE_NAMES)
+        cycles = settle_cycles(waves)
+        for end in range(judged[0] + 1, cycles + 1):
+            if locked_at(waves, end):
+                found["cycle"] = end
+                return settle_time_ns(min(end + SHARE_CYCLES, SETTLE_CYCLES)) * 1e-9
+        judged[0] = cycles
+        if cycles >= SETTLE_CYCLES:
+            return None
+        return settle_time_ns(min(cycles + GATE, SETTLE_CYCLES)) * 1e-9
 
     deck = settle_deck(plan, tstop, settle_time_ns(SETTLE_FIRST_CHECK))
     _, folder = corner.run("settle", deck, pause=pause,
                            files={"settle_top.vvp": vvp, "settle_cosim.inc": inc.encode()})
     pulses, divs, waves = model_events(folder, corner.vdd)
-    out["settle_cycles"] = int(round((waves["time"][-1] * 1e9 - SETTLE_TFIRST_NS) / (TREF * 1e9)
-                                     - 0.5))
+    cycles = settle_cycles(waves)
+    lock_cycle = found.get("cycle", cycles)
+    stop = settle_time_ns(lock_cycle) * 1e-9
+    out.update(settle_cycles=cycles, settle_lock_cycle=found.get("cycle", -1))
 
     # the model's events against the analog edges
     errors = np.concatenate([div_delays(divs, waves, corner.vdd, 1)[1:] - driver_ps[0],
@@ -897,30 +913,24 @@ def settle_run(corner, plan):
                          f"{out['settle_div_error_ps']:.2f} ps (div) and "
                          f"{out['settle_inj_error_ps']:.2f} ps (inj centre)")
 
-    # lock over the last four gating periods
-    lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW, lag=plan["lag_codes"])
+    # lock over the four gating periods before the first locked edge, or the
+    # last four when none was
+    lock = loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW, stop=stop, lag=lag)
     for name in ("locked", "phase_offset_ps", "phase_worst_ps", "fine", "fine_mean", "dly", "fine_span",
                  "dly_span", "gated_early", "gated_late", "injected_early", "injected_late"):
         out[f"settle_{name}"] = lock[name]
 
-    # How steady the lock is: the share of windows that meet the definition,
-    # over windows ending at each of the last SHARE_CYCLES reference edges.
-    ends = waves["time"][-1] - TREF * np.arange(SHARE_CYCLES)
-    met = [loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW, stop=end,
-                                 lag=plan["lag_codes"])["locked"] for end in ends]
-    out["settle_locked_share"] = float(np.mean(met))
-
-    # first reference cycle at which the four gating periods before it were locked
-    first = [cycles for cycles in range(GATE * WINDOW + 1, out["settle_cycles"] + 1)
-             if loopmeas.measure_loop(waves, corner.vdd, TREF, GATE, WINDOW,
-                                      stop=settle_time_ns(cycles) * 1e-9,
-                                      lag=plan["lag_codes"])["locked"]]
-    out["settle_lock_cycle"] = first[0] if first else -1
+    # How steady the lock is: the share of the windows ending at each of the
+    # SHARE_CYCLES reference edges after it (the last ones, when not locked).
+    first = lock_cycle + 1 if "cycle" in found else cycles - SHARE_CYCLES + 1
+    ends = [end for end in range(first, first + SHARE_CYCLES) if end <= cycles]
+    out["settle_locked_share"] = float(np.mean([locked_at(waves, end) for end in ends]))
 
     # the lock point: pulses in the window, and those outside the measured response
-    window = pulses[pulses[:, 0] * 1e-12 >= waves["time"][-1] - GATE * WINDOW * TREF]
+    window = pulses[(pulses[:, 0] * 1e-12 >= stop - GATE * WINDOW * TREF)
+                    & (pulses[:, 0] * 1e-12 <= stop)]
     if window.shape[0] == 0:
-        raise BenchError("settle: no pulse in the last four gating periods, so no lock phase")
+        raise BenchError("settle: no pulse in the lock window, so no lock phase")
     taus = [plan[f"phase_tau_ps_{k}"] for k in range(int(plan["phase_points"]))]
     outside = (pulses[:, 1] < min(taus)) | (pulses[:, 1] > max(taus))
     period = plan["period_ref_ps"] + plan["period_slope_ps"] * (lock["fine"] - plan["period_fine_ref"])
