@@ -39,9 +39,9 @@ SETTLE_NS = 8.0
 FINE_SETTLE_NS = 40.0
 SEARCH_PERIODS = 8
 
-# phase window: pulses from 200 ps after p0's free-running fall to the fall itself
-PHASE_PULSES = 5
-PHASE_FROM_PS = -200
+# phase window: pulses from 300 ps after p0's free-running fall to the fall itself
+PHASE_PULSES = 6
+PHASE_FROM_PS = -300
 PHASE_TO_PS = 0
 
 # lag and start
