@@ -302,6 +302,50 @@ def test_run_returns_figures_and_cpu(tmp_path, monkeypatch):
     assert corner.cpu["codes"] >= 0
 
 
+PIPE_NGSPICE = """#!/bin/sh
+echo "settle paused"
+while read -r line; do
+  echo "$line" >> commands.txt
+  case "$line" in
+    quit) exit 0 ;;
+    echo*) echo "settle paused" ;;
+  esac
+done
+"""
+
+
+def test_paused_run_resumes_until_told_to_stop(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(PIPE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+    monkeypatch.setattr(cn.time, "sleep", lambda seconds: None)
+    stops = [2e-6, 3e-6, None]
+    seen = []
+
+    def pause(folder):
+        seen.append(folder)
+        return stops[len(seen) - 1]
+
+    deck = "* t\n.control\ntran 1p 1n\nwrdata a.txt v(a)\n+ v(b)\necho \"settle paused\"\n.endc\n"
+    corner = hand_corner(tmp_path)
+    _, folder = corner.run("settle", deck, pause=pause)
+    commands = (folder / "commands.txt").read_text().splitlines()
+    assert len(seen) == 3
+    assert commands.count("resume") == 2
+    assert "stop when time = 2.000000e-06" in commands
+    assert "wrdata a.txt v(a) v(b)" in commands
+    assert commands[-1] == "quit"
+
+
+def test_settle_cycles_counts_whole_cycles():
+    end = cn.settle_time_ns(112) * 1e-9
+    assert cn.settle_cycles({"time": np.array([0.0, end])}) == 112
+    assert cn.settle_cycles({"time": np.array([0.0, end + 1e-12])}) == 112
+    assert cn.settle_cycles({"time": np.array([0.0, end - 2e-9])}) == 111
+
+
 @pytest.mark.parametrize("log, status, match", [
     ("period_ps = 1\n", 1, "exited with 1"),
     (" meas tran t1 when v(p0)=0.6 fall=3 failed!\nperiod_ps = 1\n", 0, "measure failed"),
