@@ -9,16 +9,15 @@ Every step is a short deck of its own, run in its own folder under the bench's r
 | Step | Deck | What it gives |
 |---|---|---|
 | Band and coarse | `benches/loop_codes.sp`, about eight code points | The slowest band that reaches 600 MHz at coarse 55, and coarse and fine for 600 MHz by a secant on the combined code (a coarse step taken as 32 fine LSB) |
-| Band plates | `loop_codes.sp`, one to three points | The rest level of the floating band capacitor plates (see below) |
 | Trim and pulse | `benches/pulsegen.sp` with `loop_pulsegen.sp` | `inj` to `ref_pd` at `dly` 0, 128 and 255, the pulse width and the reference to pulse delay |
 | Detector | `benches/bbpd.sp` with `loop_bbpd.sp` | Threshold of the detector by bisection, with `div` driven by a kit inv_4 |
-| Phase response | `benches/ring_phase.sp`, six pulses from 250 ps after p0's fall to the fall itself | Advance of p0 against the pulse phase, with a pulse of the generator's own width |
-| Fine | `loop_codes.sp` at 10 ps steps, two or three points | The fine code at which eight free periods last one reference period plus the lag, and the period against fine as a straight line through the points |
+| Phase response | `benches/ring_phase.sp`, six pulses from 300 ps after p0's fall to the fall itself | Advance of p0 against the pulse phase, with a pulse of the generator's own width |
+| Fine | `loop_codes.sp` at 10 ps steps, two points (the search's code and the code it predicts) | The fine code at which eight free periods last one reference period plus the lag, and the period, the bias and the divider delay against fine as straight lines through the two points |
 | Divider driver | `benches/loop_settle.sp`, 45 ns | Delay from a div event of the ring model to div's 50 % crossing through the bridge and the kit inv_4, rising and falling |
 
-The lag is the smallest advance at which the phase response is 0.12 ps per ps steep, rounded up to whole trim codes, and never more than 5 ps. The lock point is where the falling side of the response gives that advance. From it the bench predicts where the divided edge falls after the `inj` pulse in lock, and `dly_predicted` is the trim code that puts `ref_pd` there less the detector threshold. `fine_start` is the lock code rounded, less 2 LSB, so the ring starts slow.
+The lag is the smallest advance at which the phase response is 0.12 ps per ps steep, rounded up to whole trim codes, and never more than 5 ps. The lock point is where the falling side of the response gives that advance. From it the bench predicts where the divided edge falls after the `inj` pulse in lock, and `dly_predicted` is the trim code that puts `ref_pd` there less the detector threshold. `fine_start` is the lock code rounded down, so the ring starts less than one LSB slow.
 
-The off capacitors of the band bank hang from the ring nodes with their bottom plates floating behind an off switch. From the operating point those plates sit near 0.26 V at tt and then charge slowly through the switch's junction while the ring runs, which made the free period fall from 1670.1 to 1669.1 ps over 350 ns (tt, coarse 28, fine 63, 25 ps steps) and kept it moving for microseconds. Every deck of the bench therefore starts the off plates at one level by `.ic`, a level at which they hold still over the run. It is found from the drift of one plate over the probe window, with the plates started at 0.6 and 0.25 of the supply and then at the level between them. A level whose drift is below 2e-5 V/ns is taken as it is, since that moves the period by about 0.2 ps in a microsecond. The drift is small over a wide range, so the level is not sharp. At tt the plates drift +6.7 uV/ns from 0.45 V and -2.9 uV/ns from 0.6 V (20 to 35 ns after the start), while the bench took 0.69 V. The period moves by about 10 ps per volt of plate level, so the code that gives 600 MHz after a real start-up is only known to some 7 fine LSB. What matters for the bench is that every deck starts the plates at the same level.
+Every deck starts from its own operating point. The ring ties each switched-off band plate to its node through a small PMOS (see the ring notes), so the plates have a dc level and no deck presets them.
 
 Everything the closed deck needs goes to `plan.txt` in the run folder. A hand run can repeat the closed deck alone from that plan, with entries changed:
 
@@ -35,21 +34,21 @@ python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt2 --plan /tmp/loop_
 - A pulse whose centre comes tau before p0's natural fall (negative tau: after it) moves every later edge earlier by the advance that the phase-response deck measured at that tau, interpolated linearly. For a pulse later than the deck's window the advance falls to zero over 50 ps, and for one earlier it holds the window's last value. The bench counts the pulses outside the window (`settle_pulses_outside`).
 - The pulse centre is taken on the reference grid (the source's 50 % crossing plus the pulse generator's measured delay to the centre), because the bridge that brings `inj` in sees its edge only at the next analog time point. The bench checks every analog pulse centre against the model's (`settle_inj_error_ps`, at most 2 ps).
 - The divider counts p0's falls as the Johnson counter counts tap edges. On a pulse while `arm` is high, the tap edge of the fall before the pulse is E0 (when it comes at least 20 ps after the pulse), and div rises eight falls later, as the transistor divider does. div rises `p0_to_div_ps` after its fall less the driver delay, and reaches the detector through a kit inv_4 as in the threshold deck. The bench checks every div edge against the model's time (`settle_div_error_ps`, at most 2 ps).
-- The first pulse places the ring's phase about 20 degrees late of the lock point, and the run starts with fine 2 LSB slow and `dly` at the predicted code, as the transistor run of the first loop did.
+- The first pulse places the ring's phase about 20 degrees late of the lock point, and the run starts at the decks' codes: `fine_start` and `dly` at the predicted code.
 
-The run is 400 reference cycles, and lock is judged over the last four gating periods with the definition below (`settle_locked`). From 2 LSB slow the tracking accumulator, which moves `fine` by a sixteenth of an LSB a step, took about 300 cycles to settle at tt. The bench also prints how steady the lock is at the end, as the share of the four-period windows that meet the definition among those ending at each of the last 80 reference edges (`settle_locked_share`). Its maximum step is 200 ps with `reltol` 1e-4, which holds the pulse centre within 1 ps of the analog edge; a 50 ps limit at the default `reltol` gave pulses 92 to 111 ps wide and centres up to 10 ps off. `trtol` stays at 1, the default with XSPICE parts. At 7 the `ref_pd` edge moved by 0.2 to 0.5 ps rms from one cycle to the next at a fixed trim code, which the loops read as noise on their samples (see Problems met).
+The run lasts at most 200 reference cycles and stops once lock and its steadiness are known. ngspice runs it in pipe mode: the transient stops every gating period from cycle 40 on, the deck writes its waves, and the bench judges the four-period window (definition below) ending at every reference edge since the last stop. At the first edge whose window meets the definition (`settle_lock_cycle`, which gives `settle_locked`) the run goes on for 16 more cycles, and the share of the windows ending at those 16 edges that meet it is printed as `settle_locked_share`. The lock figures and the lock phase handed to the transistor run come from the first locked window. A run that never locks stops at 200 cycles and is judged over its last window. Its maximum step is 200 ps with `reltol` 1e-4, which holds the pulse centre within 1 ps of the analog edge; a 50 ps limit at the default `reltol` gave pulses 92 to 111 ps wide and centres up to 10 ps off. `trtol` stays at 1, the default with XSPICE parts. At 7 the `ref_pd` edge moved by 0.2 to 0.5 ps rms from one cycle to the next at a fixed trim code, which the loops read as noise on their samples (see Problems met).
 
 ## Transistor run started in lock
 
-`benches/loop.sp` then runs the whole core from the settling run's `fine` and alignment code, with the first pulse at the settling run's mean pulse phase over its window, so the ring starts in lock. `fine` steps between two codes in lock, and the controller starts its tracking accumulator half an LSB above the preset, so the preset is the code below the settling run's mean `fine` over its window (`fine_preset`). Its controller is built to start in its tracking gear (`nemil_ctrl_tracking.vvp`, parameter `START_TRACKING`, which the register block's override will replace). After the controller's start-up (loops from edge 11) it holds for ten reference cycles, and the reference then steps 50 ps and runs 16 more cycles. The run holds lock (`held`) when, over the gating period before the step, `fine` and the alignment code span at most 2 LSB, the injected samples show both signs and the phase limits below hold, and over the ten cycles every reference cycle holds eight ring periods and one divided edge (`count_right`). `locked` is 1 when the settling run locked and the transistor run held. The static phase error, the period jitter, the latency and the power come from the transistor run.
+`benches/loop.sp` then runs the whole core from the settling run's `fine` and alignment code, with the first pulse at the settling run's mean pulse phase over its window, so the ring starts in lock. `fine` steps between two codes in lock, and the controller starts its tracking accumulator half an LSB above the preset, so the preset is the code below the settling run's mean `fine` over its window (`fine_preset`). Its controller is built to start in its tracking gear (`nemil_ctrl_tracking.vvp`, parameter `START_TRACKING`, which the register block's override will replace). The ring starts in phase, so this controller pulls for one reference cycle instead of four (`PULL_CYCLES`, set in the same build), and its loops run from edge 8. The run then holds for ten reference cycles, and the reference steps 50 ps and runs two more cycles. The run holds lock (`held`) when, over the gating period before the step, `fine` and the alignment code span at most 2 LSB, the injected samples show both signs and the phase limits below hold, and over the ten cycles every reference cycle holds eight ring periods and one divided edge (`count_right`). `locked` is 1 when the settling run locked and the transistor run held. The static phase error, the period jitter, the latency and the power come from the transistor run.
 
 ## Closed deck
 
-`benches/loop.sp` starts from its DC operating point. The controller's output lines are held at their presets for the operating point only (`.ic`), standing in for the reset state of the register block, because the d_cosim bridges have no value there. The bias and the ring therefore start from the DC state of the preset codes, and the controller drives the same codes from about 40 ps on. The floating band plates and the divider's dynamic nodes are also set for the operating point. The ring runs free for 20 ns, then the deck places the first reference edge so that the first pulse lands at the phase the bench asks for: the settling run's lock phase in the two-run scheme (the first loop's single run placed it about 20 degrees late of the lock point). The controller injects on every edge until it arms the divider, and the loops run from edge 11 (see the controller notes for the timeline). The reference steps 50 ps later after `STEPS` cycles (22: the start-up and ten held cycles), and the run ends 16 cycles after the step.
+`benches/loop.sp` starts from its DC operating point. The controller's output lines are held at their presets for the operating point only (`.ic`), standing in for the reset state of the register block, because the d_cosim bridges have no value there. The bias and the ring therefore start from the DC state of the preset codes, and the controller drives the same codes from about 40 ps on. The divider's dynamic nodes are also set for the operating point. The ring runs free for 20 ns, then the deck places the first reference edge so that the first pulse lands at the phase the bench asks for: the settling run's lock phase in the two-run scheme (the first loop's single run placed it about 20 degrees late of the lock point). The controller injects on every edge until it arms the divider, and the loops run from edge 11 (see the controller notes for the timeline). The reference steps 50 ps later after `STEPS` cycles (19: the start-up and ten held cycles), and the run ends two cycles after the step.
 
 ## Lock
 
-The settling run judges lock over its last four gating periods (32 reference cycles). It counts as locked when all of these hold:
+The settling run judges lock over four gating periods (32 reference cycles). A window counts as locked when all of these hold:
 
 - `fine` and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB. `fine` is the code the DAC sees, which steps between two neighbouring codes in lock, so its span there is 1.
 - the gated detector samples show both signs, and so do the injected ones
@@ -134,7 +133,7 @@ Between these runs the gains were also swept in an Icarus run of the same contro
 
 Before the two-run scheme the bench ran one transistor deck of 40 reference cycles from the start offsets. It cost 1830 to 2031 s a corner in the CI sign-off run, over 30 CPU minutes at every corner, and did not lock at any (tt settling with the divided edge at -2 to +6 ps of `ref_pd`, slow with `dly` at its rail 0 before the pulse generator lost one fixed stage, fast with both codes still moving). The closed deck costs about 1.6 CPU seconds a simulated ns, the settling run about 0.26 at `trtol` 1. The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns): the period spans 0.571 ps at both 10 ps and 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The bench's time limit is set at three times its worst CPU time in the Figures with some margin for a loaded machine.
 
-The step recovery goes to `loop_step.csv` in the run folder, one row a reference cycle for 16 cycles after the 50 ps step (out0 and div against their pre-step delay from `ref_in`, with `fine` and `dly`).
+The step recovery goes to `loop_step.csv` in the run folder, one row a reference cycle for two cycles after the 50 ps step (out0 and div against their pre-step delay from `ref_in`, with `fine` and `dly`).
 
 ## Problems met
 
