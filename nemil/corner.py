@@ -267,7 +267,7 @@ def steer_paused(process, folder, text, pause):
             raise
         if stop is None:
             break
-        process.stdin.write(f"stop when time = {stop:.6e}\nresume\n{write}\necho \"{PAUSED}\"\n")
+        process.stdin.write(f"stop when time = {stop:.12e}\nresume\n{write}\necho \"{PAUSED}\"\n")
         process.stdin.flush()
     process.stdin.write("quit\n")
     process.stdin.close()
@@ -790,7 +790,7 @@ def settle_time_ns(cycles):
 
 def settle_cycles(waves):
     """Whole reference cycles in a settling record, as settle_time_ns counts them."""
-    return int(math.floor((waves["time"][-1] * 1e9 - SETTLE_TFIRST_NS) / (TREF * 1e9) - 0.5 + 1e-6))
+    return int(math.floor((waves["time"][-1] * 1e9 - SETTLE_TFIRST_NS) / (TREF * 1e9) - 0.5 + 1e-3))
 
 
 def settle_deck(plan, tstop_ns, tcheck_ns=None):

@@ -334,7 +334,7 @@ def test_paused_run_resumes_until_told_to_stop(tmp_path, monkeypatch):
     commands = (folder / "commands.txt").read_text().splitlines()
     assert len(seen) == 3
     assert commands.count("resume") == 2
-    assert "stop when time = 2.000000e-06" in commands
+    assert "stop when time = 2.000000000000e-06" in commands
     assert "wrdata a.txt v(a) v(b)" in commands
     assert commands[-1] == "quit"
 
@@ -343,6 +343,7 @@ def test_settle_cycles_counts_whole_cycles():
     end = cn.settle_time_ns(112) * 1e-9
     assert cn.settle_cycles({"time": np.array([0.0, end])}) == 112
     assert cn.settle_cycles({"time": np.array([0.0, end + 1e-12])}) == 112
+    assert cn.settle_cycles({"time": np.array([0.0, end - 0.25e-12])}) == 112
     assert cn.settle_cycles({"time": np.array([0.0, end - 2e-9])}) == 111
 
 

@@ -58,38 +58,51 @@ The controller's own lock detector needs 16 updates and is not used here. `nemil
 
 ## Figures
 
-The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells and controller, three runs sharing 8 cores.
+The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells (the ring with its 20 um injection switch and its PMOS plate ties, the resized output buffers) and controller, three runs sharing 8 cores with other work.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band, coarse, planned lock fine, start fine | 1, 26, 77.56, 76 | 0, 22, 59.86, 58 | 3, 36, 75.59, 74 |
+| Band, coarse, planned lock fine, start fine | 2, 40, 79.39, 79 | 0, 11, 78.54, 78 | 4, 37, 65.49, 65 |
 | Lag, trim codes (ps) | 4 (4.28) | 3 (4.00) | 6 (4.95) |
-| Lag for a slope of 0.12 ps per ps, and the slope at the chosen lag | 5.09 ps, 0.097 | 4.92 ps, 0.120 | 4.87 ps, 0.203 |
+| Lag for a slope of 0.12 ps per ps, and the slope at the chosen lag | 5.28 ps, 0.190 | 5.11 ps, 0.200 | 4.88 ps, 0.159 |
 | Detector threshold with the inv_4 driver (ps) | +7.9 | +9.6 | +7.3 |
-| `dly` planned | 87 | 26 | 194 |
-| Settling run: ring model against the analog edges, div and inj centre (ps) | 0.11, 0.19 | 0.21, 0.32 | 0.09, 0.10 |
-| Settling run: `settle_locked`, `settle_locked_share` | 1, 1.00 | 1, 1.00 | 1, 1.00 |
-| Settling run: mean `fine` and last `dly` in the window, spans | 77.16, 97; 1, 2 | 59.63, 28; 1, 1 | 75.69, 193; 1, 1 |
-| Settling run: gated samples early/late, injected early/late | 2/2, 4/24 | 2/2, 5/23 | 2/2, 4/24 |
-| Settling run: mean offset and worst edge pair (ps) | 10.4, 14.4 | 12.7, 16.4 | 8.9, 12.2 |
-| Settling run: pulse centre after p0's fall in the window (degrees) | 32.8 | 37.6 | 30.4 |
-| Transistor run: preset fine | 77 | 59 | 75 |
-| Transistor run: vbp, vbn at the first pulse against settled (fine LSB) | -0.05, -0.02 | +0.01, +0.04 | -0.05, -0.03 |
+| `dly` planned | 82 | 32 | 176 |
+| Settling run: ring model against the analog edges, div and inj centre (ps) | 0.11, 0.18 | 0.17, 0.30 | 0.07, 0.07 |
+| Settling run: first locked edge, cycles run, `settle_locked_share` | 66, 81, 1.00 | 66, 81, 0.47 | 94, 110, 1.00 |
+| Settling run: mean `fine` and last `dly` in the lock window, spans | 79.50, 79; 1, 2 | 78.50, 29; 1, 2 | 65.50, 176; 1, 2 |
+| Settling run: gated samples early/late, injected early/late | 2/2, 2/26 | 1/3, 1/27 | 2/2, 2/26 |
+| Settling run: mean offset and worst edge pair (ps) | 11.0, 14.6 | 13.9, 17.6 | 9.7, 13.3 |
+| Settling run: pulse centre after p0's fall in the lock window (degrees) | 37.1 | 37.7 | 33.6 |
+| Transistor run: preset fine | 79 | 78 | 65 |
+| Transistor run: vbp, vbn at the first pulse against settled (fine LSB) | -0.08, -0.00 | -0.02, +0.08 | -0.06, -0.04 |
 | Transistor run: `fine`, `dly` spans over the held gating period | 0, 1 | 0, 1 | 0, 1 |
 | Transistor run: ring periods and divided edges a reference cycle | 8, 1 | 8, 1 | 8, 1 |
-| Transistor run: injected samples early/late, correction | 7/0, down | 2/5, both signs | 1/6, both signs |
+| Transistor run: injected samples early/late, correction right | 5/2, 1 | 7/0, 1 | 0/7, 1 |
 | Transistor run: `held` | 1 | 1 | 1 |
 | `locked` | 1 | 1 | 1 |
-| Transistor run: static phase error and worst edge pair (ps) | 4.3, 6.0 | 14.6, 15.9 | 9.7, 11.1 |
-| Transistor run: period jitter p-p over the gating period (ps) | 7.0 | 8.8 | 7.2 |
-| Transistor run: reference to out0 latency (ps) | 620 | 891 | 433 |
-| Transistor run: core power (mW) | 2.52 | 2.17 | 3.04 |
-| Transistor run: out0 after the 50 ps step, first and 16th cycle (ps) | -51.2, -8.1 | -50.3, -6.4 | -50.6, -4.2 |
-| CPU: preparation, driver, settling run, transistor run (s) | 484 + 14 + 1370 + 1084 | 493 + 13 + 1320 + 1009 | 471 + 14 + 1432 + 1117 |
+| Transistor run: static phase error and worst edge pair (ps) | 10.5, 11.8 | 8.2, 10.1 | 11.9, 13.1 |
+| Transistor run: period jitter p-p over the gating period (ps) | 7.4 | 8.2 | 7.0 |
+| Transistor run: reference to out0 latency (ps) | 646 | 924 | 461 |
+| Transistor run: core power (mW) | 3.20 | 2.68 | 3.81 |
+| Transistor run: out0 after the 50 ps step, first and second cycle (ps) | -51.7, -47.2 | -51.7, -46.1 | -50.6, -44.8 |
+| CPU: codes, phase, pulse generator, detector, driver (s) | 245 + 252 + 44 + 12 + 14 | 252 + 233 + 48 + 14 + 14 | 280 + 265 + 47 + 12 + 15 |
+| CPU: settling run, transistor run, whole bench (s) | 315, 675, 1559 | 303, 598, 1462 | 445, 698, 1762 |
 
-At tt the phase response reaches a slope of 0.12 ps per ps only at a lag of 5.09 ps, above the 5 ps cap, so the lag is the 4 whole trim codes below the cap (4.28 ps), where the slope is 0.097. The settling run locked at every corner and held the definition in every window that ended in its last 80 reference cycles. `fine` stepped between two codes with a mean of 77.16 at tt, some 0.4 LSB below the planned lock code, and the alignment code dithered over 1 or 2 LSB. The lock transient at tt is `doc/img/loop_tt.png`: `fine` pulls in from 2 LSB slow within about 1.3 us, the alignment code follows the lock point down from its overshoot, and the divided edge sits about 10 ps after `ref_pd`, near the detector's threshold.
+The larger injection switch steepened the phase response, so the slope at the chosen lag is now 0.16 to 0.20 ps per ps at every corner, against 0.097 at tt before. The lag for a slope of exactly 0.12 still lies at 4.9 to 5.3 ps, because the response is flat below about 3 ps, so the lag stays at the whole trim codes at or below 5 ps.
 
-The transistor runs started from those states held them at every corner with the right count, and the alignment code corrected in the sign its samples asked for. Their divided edge sat 6.1 ps earlier (tt), 1.9 ps later (slow) and 0.8 ps later (fast) against `ref_pd` than in the settling run, so the ring model now places the lock point within a few ps of the transistors. The bias at the first pulse is within 0.05 fine LSB of the settled bias. Both came once the preparation took the period and the bias after the bias had settled (see Problems met). The period jitter includes the gated cycle, in which the ring falls behind by the lag and some more, and the recovery after it.
+The settling runs started at the decks' codes with the pulse 20 degrees late and met the definition first at edge 66 (tt and slow) and 94 (fast). At tt and fast every window of the 16 edges after that met it as well. At slow 7 of the 16 did, and the others failed on the alignment code's span of 3 LSB while it followed `fine` stepping between 78 and 79. Before that point the runs failed on the alignment code alone, which overshoots while the pulse pulls the ring in from its late start and then comes back one code at a time.
+
+The transistor runs started from the lock windows held them at every corner with the right count, and the alignment code corrected in the sign its samples asked for. Their divided edge sat 0.5 ps earlier (tt), 5.7 ps earlier (slow) and 2.2 ps later (fast) against `ref_pd` than in the settling run. The bias at the first pulse is within 0.1 fine LSB of the settled bias. The period jitter includes the gated cycle, in which the ring falls behind by the lag and some more, and the recovery after it. `doc/img/loop_tt.png` is the lock transient of an earlier settling run (400 cycles from 2 LSB slow, before the ring's plate ties), kept to show the shape of the pull-in.
+
+### CPU time
+
+The bench's budget is 30 CPU minutes a corner. The runs above took 1559, 1462 and 1762 CPU s at tt, slow and fast, against 2952 to 3034 s with the earlier bench. The same bench before these cuts (three fine points, 400 settling cycles, plate probes, 38-cycle transistor run) took 2428 s at tt and 2052 s at slow with the plate presets already out. The savings came from:
+
+- the settling run, which starts at the lock code and stops 16 cycles after its first locked window (81 to 110 cycles, 300 to 450 s, against 400 cycles and 1320 to 1430 s)
+- the transistor run, whose controller pulls for one cycle instead of four and which ends two cycles after the step and a few ns after its last edge (about 292 ns, 600 to 700 s, against 569 ns and 1010 to 1120 s)
+- two fine points instead of two or three, no plate probes, and pulse generator runs that stop at 17.5 ns
+
+The settling run costs about 3.8 CPU s a reference cycle with the machine loaded, and the transistor run about 2.3 s a simulated ns, so the lock time of the settling run now sets most of the spread between corners. The bench's time-out in `signoff/nemil.toml` is 90 minutes, three times the slowest corner.
 
 ### Attempts at lock in the settling run
 
@@ -131,7 +144,7 @@ Between these runs the gains were also swept in an Icarus run of the same contro
 
 ### The single transistor run
 
-Before the two-run scheme the bench ran one transistor deck of 40 reference cycles from the start offsets. It cost 1830 to 2031 s a corner in the CI sign-off run, over 30 CPU minutes at every corner, and did not lock at any (tt settling with the divided edge at -2 to +6 ps of `ref_pd`, slow with `dly` at its rail 0 before the pulse generator lost one fixed stage, fast with both codes still moving). The closed deck costs about 1.6 CPU seconds a simulated ns, the settling run about 0.26 at `trtol` 1. The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns): the period spans 0.571 ps at both 10 ps and 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The bench's time limit is set at three times its worst CPU time in the Figures with some margin for a loaded machine.
+Before the two-run scheme the bench ran one transistor deck of 40 reference cycles from the start offsets. It cost 1830 to 2031 s a corner in the CI sign-off run, over 30 CPU minutes at every corner, and did not lock at any (tt settling with the divided edge at -2 to +6 ps of `ref_pd`, slow with `dly` at its rail 0 before the pulse generator lost one fixed stage, fast with both codes still moving). The closed deck costs about 1.6 CPU seconds a simulated ns, the settling run about 0.26 at `trtol` 1. The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns): the period spans 0.571 ps at both 10 ps and 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The bench's time limit is three times its worst CPU time in the Figures.
 
 The step recovery goes to `loop_step.csv` in the run folder, one row a reference cycle for two cycles after the 50 ps step (out0 and div against their pre-step delay from `ref_in`, with `fine` and `dly`).
 
