@@ -31,18 +31,18 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`), and the CI sign-off run on a clean clone (`.ci/run`, 4754 s of wall time) printed the same loop figures to the last digit, with 2841, 2759 and 2962 CPU s at tt, slow and fast. The phase-spacing figures come from the CI sign-off run (`.ci/run` on a clean clone) with the committed cells.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`), three runs sharing 8 cores, with 1559, 1462 and 1762 CPU s at tt, slow and fast. The phase-spacing figures come from the CI sign-off run (`.ci/run` on a clean clone) with the committed cells.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Closed loop locked (settling run locked and transistor run held) | 1 | 1 | 1 | 1 | `loop` bench, both runs |
-| Settling run: `fine` and alignment-code spans over four gating periods (LSB) | 1, 2 | 1, 1 | 1, 1 | at most 2 each for lock | `loop` bench, settling run of 400 cycles (behavioural ring and divider, other blocks transistors, controller RTL) |
-| Static phase error, mean divided-edge offset at the detector (ps) | 4.3 | 14.6 | 9.7 | at most 25 | `loop` bench, transistor run, all seven blocks as transistors, controller RTL in d_cosim |
-| Period jitter p-p over a gating period (ps) | 7.0 | 8.8 | 7.2 | at most 12 | `loop` bench, transistor run, noiseless transient |
-| Reference to out0 latency (ps) | 620 | 891 | 433 | reported | `loop` bench, transistor run |
-| Core power at 600 MHz (mW) | 2.52 | 2.17 | 3.04 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
-| vbp, vbn at the first pulse against settled (fine LSB) | -0.05, -0.02 | +0.01, +0.04 | -0.05, -0.03 | within 1 | `loop` bench, transistor run |
-| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 498 + 1370 + 1084 | 506 + 1320 + 1009 | 485 + 1432 + 1117 | | hand runs, one thread, three runs on 8 cores |
+| Settling run: first locked edge, `fine` and alignment-code spans in that window (LSB) | 66; 1, 2 | 66; 1, 2 | 94; 1, 2 | at most 2 each for lock | `loop` bench, settling run of at most 200 cycles (behavioural ring and divider, other blocks transistors, controller RTL) |
+| Static phase error, mean divided-edge offset at the detector (ps) | 10.5 | 8.2 | 11.9 | at most 25 | `loop` bench, transistor run, all seven blocks as transistors, controller RTL in d_cosim |
+| Period jitter p-p over a gating period (ps) | 7.4 | 8.2 | 7.0 | at most 12 | `loop` bench, transistor run, noiseless transient |
+| Reference to out0 latency (ps) | 646 | 924 | 461 | reported | `loop` bench, transistor run |
+| Core power at 600 MHz (mW) | 3.20 | 2.68 | 3.81 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
+| vbp, vbn at the first pulse against settled (fine LSB) | -0.08, -0.00 | -0.02, +0.08 | -0.06, -0.04 | within 1 | `loop` bench, transistor run |
+| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 567 + 315 + 675 | 561 + 303 + 598 | 619 + 445 + 698 | | hand runs, one thread, three runs on 8 cores |
 | Lowest ring frequency, any band (MHz) | 271.1 | 221.8 | 348.0 | at most 400 | `ring` bench |
 | Highest ring frequency, any band (MHz) | 811.2 | 691.0 | 962.3 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 52.4 | 42.4 | 58.0 | at least 10 | `ring` bench |
@@ -67,7 +67,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 
 The tuning and start figures of the ring come from its bench in the same CI run, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The phase-response figures and the other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
-Lock on the closed-loop bench takes both runs. The settling run counts as locked when, over its last four gating periods (32 reference cycles), `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
+Lock on the closed-loop bench takes both runs. The settling run counts as locked at the first reference edge where, over the four gating periods (32 reference cycles) before it, `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
 
 The phase spacing of the eight outputs comes from the `phases` bench, eight fixed-seed mismatch samples a corner, each injection-locked at its own code with a 5 ps lag.
 
@@ -90,7 +90,7 @@ The machine needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages, builds the controller, runs the closed loop at the typical corner (about 50 CPU minutes: block decks, settling run, transistor run), and writes the lock transients `build/loop_settle_tt.png` and `build/loop_tt.png` and the results table `build/signoff/nemil.sim.loop/spec/table.md` |
+| `make loop` | Installs the Python packages, builds the controller, runs the closed loop at the typical corner (about 30 CPU minutes: block decks, settling run, transistor run), and writes the lock transients `build/loop_settle_tt.png` and `build/loop_tt.png` and the results table `build/signoff/nemil.sim.loop/spec/table.md` |
 | `make test` | Installs the Python packages, builds the controller and runs the unit tests of the measurement code and the RTL |
 
 Other targets: `make ring` (tuning curves at one corner, `CORNER=slow` and so on), `make review` (the short decks behind the design review table), `make signoff` (the whole sign-off), `make bringup BEHAVIOURAL="ring idac"` (the closed loop with named blocks replaced by their behavioural stand-ins, as used for bring-up). `.ci/run` is the CI script.

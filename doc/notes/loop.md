@@ -90,7 +90,7 @@ The figures below come from the schematic with estimated wire loads, in hand run
 
 The larger injection switch steepened the phase response, so the slope at the chosen lag is now 0.16 to 0.20 ps per ps at every corner, against 0.097 at tt before. The lag for a slope of exactly 0.12 still lies at 4.9 to 5.3 ps, because the response is flat below about 3 ps, so the lag stays at the whole trim codes at or below 5 ps.
 
-The settling runs started at the decks' codes with the pulse 20 degrees late and met the definition first at edge 66 (tt and slow) and 94 (fast). At tt and fast every window of the 16 edges after that met it as well. At slow 7 of the 16 did, and the others failed on the alignment code's span of 3 LSB while it followed `fine` stepping between 78 and 79. Before that point the runs failed on the alignment code alone, which overshoots while the pulse pulls the ring in from its late start and then comes back one code at a time.
+The settling runs started at the decks' codes with the pulse 20 degrees late and met the definition first at edge 66 (tt and slow) and 94 (fast). At tt and fast every window after that met it as well. At slow the windows ending at edges 67 to 74 missed it on the detector signs, because one kind of sample showed a single sign there, and those from edge 75 on met it again, so 7 of the 15 windows after the first counted. These runs stopped 0.25 ps before their last edge, because the stop time was written with six digits (now twelve), so they ran 15 cycles after the first locked window instead of 16. Before that point the windows failed on the alignment code's span (4 to 20 LSB), with `fine` spanning 1, and at fast also on the signs from edge 51 to 70. The alignment code overshoots while the pulse pulls the ring in from its late start and then comes back one code at a time.
 
 The transistor runs started from the lock windows held them at every corner with the right count, and the alignment code corrected in the sign its samples asked for. Their divided edge sat 0.5 ps earlier (tt), 5.7 ps earlier (slow) and 2.2 ps later (fast) against `ref_pd` than in the settling run. The bias at the first pulse is within 0.1 fine LSB of the settled bias. The period jitter includes the gated cycle, in which the ring falls behind by the lag and some more, and the recovery after it. `doc/img/loop_tt.png` is the lock transient of an earlier settling run (400 cycles from 2 LSB slow, before the ring's plate ties), kept to show the shape of the pull-in.
 
@@ -138,7 +138,7 @@ The runs below used the plans of the CI sign-off run at each corner (the last li
 | sigma-delta, 4 fractional bits | 320, 1 | locked, share 0.34 | locked, share 1.00 | locked, share 1.00 |
 | sigma-delta, 4 fractional bits, the bench's own plans | 400, 1 | locked, share 1.00 | locked, share 1.00 | locked, share 1.00 |
 
-The transistor runs after the last line held at fast only (see Problems met for tt and slow), and the runs in the Figures, with the two later fixes in Problems met, locked at every corner with a share of 1.00. With `trtol` at 7 the windows that failed did so on the alignment code's span (3 to 8 LSB), while `fine` spanned 1. Those runs had 0.2 to 0.5 ps rms of cycle-to-cycle noise on the `ref_pd` edge at a fixed code, which comes from the solver and not from the circuit. At `trtol` 1 it is 0.02 to 0.06 ps, and the 320-cycle run at tt met the definition only from cycle 296 on, because `fine` crept from 75.5 to 76.6 over cycles 40 to 250 and the alignment code followed it. That is why the run is now 400 cycles.
+The transistor runs after the last line held at fast only (see Problems met for tt and slow), and the 400-cycle runs that followed, with the two later fixes in Problems met, locked at every corner with a share of 1.00 over their last 80 windows. With `trtol` at 7 the windows that failed did so on the alignment code's span (3 to 8 LSB), while `fine` spanned 1. Those runs had 0.2 to 0.5 ps rms of cycle-to-cycle noise on the `ref_pd` edge at a fixed code, which comes from the solver and not from the circuit. At `trtol` 1 it is 0.02 to 0.06 ps, and the 320-cycle run at tt met the definition only from cycle 296 on, because `fine` crept from 75.5 to 76.6 over cycles 40 to 250 and the alignment code followed it. That is why the run is now 400 cycles.
 
 Between these runs the gains were also swept in an Icarus run of the same controller and ring model with an ideal pulse generator and detector, fitted to the same plans, 27 starts a setting (three corners, `fine` started 1 LSB either side of the plan, and a shift of the gated `ref_pd` edge of -1.5, 0 and 1.5 ps). That testbench was a quick aid and is not kept. With 3, 4 and 5 fractional bits, the tracking step capped at 1, 2 or 4 sixteenths and the alignment step in tracking capped at 1, 2 or 4 LSB, the design's gears with 4 fractional bits held lock best, in 99 % of the windows from cycle 240 to 480 without noise. Two further changes did worse: an alignment integrator with a half-LSB fraction in tracking, and one that moved only on two equal samples in a row. With 0.5 ps rms of noise added to `ref_pd` the share fell to between 0.53 and 0.75 for the eight settings tried with it, so the lock by this definition needs a clean reference edge. Real jitter on the samples is left for the model.
 
