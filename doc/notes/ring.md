@@ -192,4 +192,4 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - No mismatch run has been made.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 708 MHz.
-- The phase-response deck and the starts at the crossings have not been rerun with the ties, and the loop bench still presets the band plates at a measured rest level.
+- The phase-response deck and the starts at the crossings have not been rerun with the ties by hand. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
