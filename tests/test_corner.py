@@ -302,6 +302,51 @@ def test_run_returns_figures_and_cpu(tmp_path, monkeypatch):
     assert corner.cpu["codes"] >= 0
 
 
+PIPE_NGSPICE = """#!/bin/sh
+echo "settle paused"
+while read -r line; do
+  echo "$line" >> commands.txt
+  case "$line" in
+    quit) exit 0 ;;
+    echo*) echo "settle paused" ;;
+  esac
+done
+"""
+
+
+def test_paused_run_resumes_until_told_to_stop(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(PIPE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+    monkeypatch.setattr(cn.time, "sleep", lambda seconds: None)
+    stops = [2e-6, 3e-6, None]
+    seen = []
+
+    def pause(folder):
+        seen.append(folder)
+        return stops[len(seen) - 1]
+
+    deck = "* t\n.control\ntran 1p 1n\nwrdata a.txt v(a)\n+ v(b)\necho \"settle paused\"\n.endc\n"
+    corner = hand_corner(tmp_path)
+    _, folder = corner.run("settle", deck, pause=pause)
+    commands = (folder / "commands.txt").read_text().splitlines()
+    assert len(seen) == 3
+    assert commands.count("resume") == 2
+    assert "stop when time = 2.000000000000e-06" in commands
+    assert "wrdata a.txt v(a) v(b)" in commands
+    assert commands[-1] == "quit"
+
+
+def test_settle_cycles_counts_whole_cycles():
+    end = cn.settle_time_ns(112) * 1e-9
+    assert cn.settle_cycles({"time": np.array([0.0, end])}) == 112
+    assert cn.settle_cycles({"time": np.array([0.0, end + 1e-12])}) == 112
+    assert cn.settle_cycles({"time": np.array([0.0, end - 0.25e-12])}) == 112
+    assert cn.settle_cycles({"time": np.array([0.0, end - 2e-9])}) == 111
+
+
 @pytest.mark.parametrize("log, status, match", [
     ("period_ps = 1\n", 1, "exited with 1"),
     (" meas tran t1 when v(p0)=0.6 fall=3 failed!\nperiod_ps = 1\n", 0, "measure failed"),
@@ -324,7 +369,7 @@ def test_command_fails_outside_the_tool_without_a_corner(monkeypatch, capsys):
 
 # plans of earlier runs
 
-PLAN = ("band = 1\ncoarse = 28\nfine_lock = 64.77\nplate_v = 0.55\nfine_start = 63\nlag_codes = 4\n"
+PLAN = ("band = 1\ncoarse = 28\nfine_lock = 64.77\nfine_start = 63\nlag_codes = 4\n"
         "dly_predicted = 57\nphase_points = 0\nperiod_fine_ref = 63\nperiod_ref_ps = 1667.5\n"
         "period_slope_ps = -0.25\n")
 
@@ -371,35 +416,6 @@ def test_plan_without_its_phase_response_fails(tmp_path):
     path.write_text(PLAN.replace("phase_points = 0", "phase_points = 1") + "phase_tau_ps_0 = -250\n")
     with pytest.raises(cn.BenchError, match="phase_shift_ps_0"):
         cn.read_plan(path)
-
-
-# band bank plates
-
-def test_off_plates_follow_the_band_bits():
-    assert cn.off_plates(7) == []
-    plates = cn.off_plates(5, "xcore.xring")
-    assert len(plates) == 8
-    assert plates[0] == "xcore.xring.xloadp0.b1"
-    assert len(cn.off_plates(0)) == 24
-
-
-def test_plate_state_holds_every_off_plate():
-    text = cn.plate_state(1, 0.55)
-    assert text.startswith(".ic v(xring.xloadp0.b1)=0.5500 ")
-    assert text.count("=0.5500") == 16
-    assert all(line.startswith((".ic ", "+ ")) for line in text.splitlines())
-    assert cn.plate_state(7, 0.55) == ""
-
-
-def test_plate_level_between_the_starts():
-    assert cn.plate_level((0.3, 2e-6), (0.7, -6e-6)) == pytest.approx(0.4)
-    assert cn.plate_level((0.3, 6e-6), (0.7, -2e-6)) == pytest.approx(0.6)
-
-
-@pytest.mark.parametrize("low, high", [((0.3, 2e-6), (0.7, 1e-6)), ((0.3, -2e-6), (0.7, -6e-6))])
-def test_plate_level_outside_the_starts_fails(low, high):
-    with pytest.raises(cn.BenchError, match="outside"):
-        cn.plate_level(low, high)
 
 
 # settling run of the two-run scheme

@@ -9,16 +9,15 @@ Every step is a short deck of its own, run in its own folder under the bench's r
 | Step | Deck | What it gives |
 |---|---|---|
 | Band and coarse | `benches/loop_codes.sp`, about eight code points | The slowest band that reaches 600 MHz at coarse 55, and coarse and fine for 600 MHz by a secant on the combined code (a coarse step taken as 32 fine LSB) |
-| Band plates | `loop_codes.sp`, one to three points | The rest level of the floating band capacitor plates (see below) |
 | Trim and pulse | `benches/pulsegen.sp` with `loop_pulsegen.sp` | `inj` to `ref_pd` at `dly` 0, 128 and 255, the pulse width and the reference to pulse delay |
 | Detector | `benches/bbpd.sp` with `loop_bbpd.sp` | Threshold of the detector by bisection, with `div` driven by a kit inv_4 |
-| Phase response | `benches/ring_phase.sp`, six pulses from 250 ps after p0's fall to the fall itself | Advance of p0 against the pulse phase, with a pulse of the generator's own width |
-| Fine | `loop_codes.sp` at 10 ps steps, two or three points | The fine code at which eight free periods last one reference period plus the lag, and the period against fine as a straight line through the points |
+| Phase response | `benches/ring_phase.sp`, six pulses from 300 ps after p0's fall to the fall itself | Advance of p0 against the pulse phase, with a pulse of the generator's own width |
+| Fine | `loop_codes.sp` at 10 ps steps, two points (the search's code and the code it predicts) | The fine code at which eight free periods last one reference period plus the lag, and the period, the bias and the divider delay against fine as straight lines through the two points |
 | Divider driver | `benches/loop_settle.sp`, 45 ns | Delay from a div event of the ring model to div's 50 % crossing through the bridge and the kit inv_4, rising and falling |
 
-The lag is the smallest advance at which the phase response is 0.12 ps per ps steep, rounded up to whole trim codes, and never more than 5 ps. The lock point is where the falling side of the response gives that advance. From it the bench predicts where the divided edge falls after the `inj` pulse in lock, and `dly_predicted` is the trim code that puts `ref_pd` there less the detector threshold. `fine_start` is the lock code rounded, less 2 LSB, so the ring starts slow.
+The lag is the smallest advance at which the phase response is 0.12 ps per ps steep, rounded up to whole trim codes, and never more than 5 ps. The lock point is where the falling side of the response gives that advance. From it the bench predicts where the divided edge falls after the `inj` pulse in lock, and `dly_predicted` is the trim code that puts `ref_pd` there less the detector threshold. `fine_start` is the lock code rounded down, so the ring starts less than one LSB slow.
 
-The off capacitors of the band bank hang from the ring nodes with their bottom plates floating behind an off switch. From the operating point those plates sit near 0.26 V at tt and then charge slowly through the switch's junction while the ring runs, which made the free period fall from 1670.1 to 1669.1 ps over 350 ns (tt, coarse 28, fine 63, 25 ps steps) and kept it moving for microseconds. Every deck of the bench therefore starts the off plates at one level by `.ic`, a level at which they hold still over the run. It is found from the drift of one plate over the probe window, with the plates started at 0.6 and 0.25 of the supply and then at the level between them. A level whose drift is below 2e-5 V/ns is taken as it is, since that moves the period by about 0.2 ps in a microsecond. The drift is small over a wide range, so the level is not sharp. At tt the plates drift +6.7 uV/ns from 0.45 V and -2.9 uV/ns from 0.6 V (20 to 35 ns after the start), while the bench took 0.69 V. The period moves by about 10 ps per volt of plate level, so the code that gives 600 MHz after a real start-up is only known to some 7 fine LSB. What matters for the bench is that every deck starts the plates at the same level.
+Every deck starts from its own operating point. The ring ties each switched-off band plate to its node through a small PMOS (see the ring notes), so the plates have a dc level and no deck presets them.
 
 Everything the closed deck needs goes to `plan.txt` in the run folder. A hand run can repeat the closed deck alone from that plan, with entries changed:
 
@@ -35,21 +34,21 @@ python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt2 --plan /tmp/loop_
 - A pulse whose centre comes tau before p0's natural fall (negative tau: after it) moves every later edge earlier by the advance that the phase-response deck measured at that tau, interpolated linearly. For a pulse later than the deck's window the advance falls to zero over 50 ps, and for one earlier it holds the window's last value. The bench counts the pulses outside the window (`settle_pulses_outside`).
 - The pulse centre is taken on the reference grid (the source's 50 % crossing plus the pulse generator's measured delay to the centre), because the bridge that brings `inj` in sees its edge only at the next analog time point. The bench checks every analog pulse centre against the model's (`settle_inj_error_ps`, at most 2 ps).
 - The divider counts p0's falls as the Johnson counter counts tap edges. On a pulse while `arm` is high, the tap edge of the fall before the pulse is E0 (when it comes at least 20 ps after the pulse), and div rises eight falls later, as the transistor divider does. div rises `p0_to_div_ps` after its fall less the driver delay, and reaches the detector through a kit inv_4 as in the threshold deck. The bench checks every div edge against the model's time (`settle_div_error_ps`, at most 2 ps).
-- The first pulse places the ring's phase about 20 degrees late of the lock point, and the run starts with fine 2 LSB slow and `dly` at the predicted code, as the transistor run of the first loop did.
+- The first pulse places the ring's phase about 20 degrees late of the lock point, and the run starts at the decks' codes: `fine_start` and `dly` at the predicted code.
 
-The run is 400 reference cycles, and lock is judged over the last four gating periods with the definition below (`settle_locked`). From 2 LSB slow the tracking accumulator, which moves `fine` by a sixteenth of an LSB a step, took about 300 cycles to settle at tt. The bench also prints how steady the lock is at the end, as the share of the four-period windows that meet the definition among those ending at each of the last 80 reference edges (`settle_locked_share`). Its maximum step is 200 ps with `reltol` 1e-4, which holds the pulse centre within 1 ps of the analog edge; a 50 ps limit at the default `reltol` gave pulses 92 to 111 ps wide and centres up to 10 ps off. `trtol` stays at 1, the default with XSPICE parts. At 7 the `ref_pd` edge moved by 0.2 to 0.5 ps rms from one cycle to the next at a fixed trim code, which the loops read as noise on their samples (see Problems met).
+The run lasts at most 200 reference cycles and stops once lock and its steadiness are known. ngspice runs it in pipe mode: the transient stops every gating period from cycle 40 on, the deck writes its waves, and the bench judges the four-period window (definition below) ending at every reference edge since the last stop. At the first edge whose window meets the definition (`settle_lock_cycle`, which gives `settle_locked`) the run goes on for 16 more cycles, and the share of the windows ending at those 16 edges that meet it is printed as `settle_locked_share`. The lock figures and the lock phase handed to the transistor run come from the first locked window. A run that never locks stops at 200 cycles and is judged over its last window. Its maximum step is 200 ps with `reltol` 1e-4, which holds the pulse centre within 1 ps of the analog edge; a 50 ps limit at the default `reltol` gave pulses 92 to 111 ps wide and centres up to 10 ps off. `trtol` stays at 1, the default with XSPICE parts. At 7 the `ref_pd` edge moved by 0.2 to 0.5 ps rms from one cycle to the next at a fixed trim code, which the loops read as noise on their samples (see Problems met).
 
 ## Transistor run started in lock
 
-`benches/loop.sp` then runs the whole core from the settling run's `fine` and alignment code, with the first pulse at the settling run's mean pulse phase over its window, so the ring starts in lock. `fine` steps between two codes in lock, and the controller starts its tracking accumulator half an LSB above the preset, so the preset is the code below the settling run's mean `fine` over its window (`fine_preset`). Its controller is built to start in its tracking gear (`nemil_ctrl_tracking.vvp`, parameter `START_TRACKING`, which the register block's override will replace). After the controller's start-up (loops from edge 11) it holds for ten reference cycles, and the reference then steps 50 ps and runs 16 more cycles. The run holds lock (`held`) when, over the gating period before the step, `fine` and the alignment code span at most 2 LSB, the injected samples show both signs and the phase limits below hold, and over the ten cycles every reference cycle holds eight ring periods and one divided edge (`count_right`). `locked` is 1 when the settling run locked and the transistor run held. The static phase error, the period jitter, the latency and the power come from the transistor run.
+`benches/loop.sp` then runs the whole core from the settling run's `fine` and alignment code, with the first pulse at the settling run's mean pulse phase over its window, so the ring starts in lock. `fine` steps between two codes in lock, and the controller starts its tracking accumulator half an LSB above the preset, so the preset is the code below the settling run's mean `fine` over its window (`fine_preset`). Its controller is built to start in its tracking gear (`nemil_ctrl_tracking.vvp`, parameter `START_TRACKING`, which the register block's override will replace). The ring starts in phase, so this controller pulls for one reference cycle instead of four (`PULL_CYCLES`, set in the same build), and its loops run from edge 8. The run then holds for ten reference cycles, and the reference steps 50 ps and runs two more cycles. The run holds lock (`held`) when, over the gating period before the step, `fine` and the alignment code span at most 2 LSB, the injected samples show both signs and the phase limits below hold, and over the ten cycles every reference cycle holds eight ring periods and one divided edge (`count_right`). `locked` is 1 when the settling run locked and the transistor run held. The static phase error, the period jitter, the latency and the power come from the transistor run.
 
 ## Closed deck
 
-`benches/loop.sp` starts from its DC operating point. The controller's output lines are held at their presets for the operating point only (`.ic`), standing in for the reset state of the register block, because the d_cosim bridges have no value there. The bias and the ring therefore start from the DC state of the preset codes, and the controller drives the same codes from about 40 ps on. The floating band plates and the divider's dynamic nodes are also set for the operating point. The ring runs free for 20 ns, then the deck places the first reference edge so that the first pulse lands at the phase the bench asks for: the settling run's lock phase in the two-run scheme (the first loop's single run placed it about 20 degrees late of the lock point). The controller injects on every edge until it arms the divider, and the loops run from edge 11 (see the controller notes for the timeline). The reference steps 50 ps later after `STEPS` cycles (22: the start-up and ten held cycles), and the run ends 16 cycles after the step.
+`benches/loop.sp` starts from its DC operating point. The controller's output lines are held at their presets for the operating point only (`.ic`), standing in for the reset state of the register block, because the d_cosim bridges have no value there. The bias and the ring therefore start from the DC state of the preset codes, and the controller drives the same codes from about 40 ps on. The divider's dynamic nodes are also set for the operating point. The ring runs free for 20 ns, then the deck places the first reference edge so that the first pulse lands at the phase the bench asks for: the settling run's lock phase in the two-run scheme (the first loop's single run placed it about 20 degrees late of the lock point). The controller injects on every edge until it arms the divider, and the loops run from edge 11 (see the controller notes for the timeline). The reference steps 50 ps later after `STEPS` cycles (19: the start-up and ten held cycles), and the run ends two cycles after the step.
 
 ## Lock
 
-The settling run judges lock over its last four gating periods (32 reference cycles). It counts as locked when all of these hold:
+The settling run judges lock over four gating periods (32 reference cycles). A window counts as locked when all of these hold:
 
 - `fine` and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB. `fine` is the code the DAC sees, which steps between two neighbouring codes in lock, so its span there is 1.
 - the gated detector samples show both signs, and so do the injected ones
@@ -59,38 +58,51 @@ The controller's own lock detector needs 16 updates and is not used here. `nemil
 
 ## Figures
 
-The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells and controller, three runs sharing 8 cores.
+The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells (the ring with its 20 um injection switch and its PMOS plate ties, the resized output buffers) and controller, three runs sharing 8 cores with other work.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band, coarse, planned lock fine, start fine | 1, 26, 77.56, 76 | 0, 22, 59.86, 58 | 3, 36, 75.59, 74 |
+| Band, coarse, planned lock fine, start fine | 2, 40, 79.39, 79 | 0, 11, 78.54, 78 | 4, 37, 65.49, 65 |
 | Lag, trim codes (ps) | 4 (4.28) | 3 (4.00) | 6 (4.95) |
-| Lag for a slope of 0.12 ps per ps, and the slope at the chosen lag | 5.09 ps, 0.097 | 4.92 ps, 0.120 | 4.87 ps, 0.203 |
+| Lag for a slope of 0.12 ps per ps, and the slope at the chosen lag | 5.28 ps, 0.190 | 5.11 ps, 0.200 | 4.88 ps, 0.159 |
 | Detector threshold with the inv_4 driver (ps) | +7.9 | +9.6 | +7.3 |
-| `dly` planned | 87 | 26 | 194 |
-| Settling run: ring model against the analog edges, div and inj centre (ps) | 0.11, 0.19 | 0.21, 0.32 | 0.09, 0.10 |
-| Settling run: `settle_locked`, `settle_locked_share` | 1, 1.00 | 1, 1.00 | 1, 1.00 |
-| Settling run: mean `fine` and last `dly` in the window, spans | 77.16, 97; 1, 2 | 59.63, 28; 1, 1 | 75.69, 193; 1, 1 |
-| Settling run: gated samples early/late, injected early/late | 2/2, 4/24 | 2/2, 5/23 | 2/2, 4/24 |
-| Settling run: mean offset and worst edge pair (ps) | 10.4, 14.4 | 12.7, 16.4 | 8.9, 12.2 |
-| Settling run: pulse centre after p0's fall in the window (degrees) | 32.8 | 37.6 | 30.4 |
-| Transistor run: preset fine | 77 | 59 | 75 |
-| Transistor run: vbp, vbn at the first pulse against settled (fine LSB) | -0.05, -0.02 | +0.01, +0.04 | -0.05, -0.03 |
+| `dly` planned | 82 | 32 | 176 |
+| Settling run: ring model against the analog edges, div and inj centre (ps) | 0.11, 0.18 | 0.17, 0.30 | 0.07, 0.07 |
+| Settling run: first locked edge, cycles run, `settle_locked_share` | 66, 81, 1.00 | 66, 81, 0.47 | 94, 110, 1.00 |
+| Settling run: mean `fine` and last `dly` in the lock window, spans | 79.50, 79; 1, 2 | 78.50, 29; 1, 2 | 65.50, 176; 1, 2 |
+| Settling run: gated samples early/late, injected early/late | 2/2, 2/26 | 1/3, 1/27 | 2/2, 2/26 |
+| Settling run: mean offset and worst edge pair (ps) | 11.0, 14.6 | 13.9, 17.6 | 9.7, 13.3 |
+| Settling run: pulse centre after p0's fall in the lock window (degrees) | 37.1 | 37.7 | 33.6 |
+| Transistor run: preset fine | 79 | 78 | 65 |
+| Transistor run: vbp, vbn at the first pulse against settled (fine LSB) | -0.08, -0.00 | -0.02, +0.08 | -0.06, -0.04 |
 | Transistor run: `fine`, `dly` spans over the held gating period | 0, 1 | 0, 1 | 0, 1 |
 | Transistor run: ring periods and divided edges a reference cycle | 8, 1 | 8, 1 | 8, 1 |
-| Transistor run: injected samples early/late, correction | 7/0, down | 2/5, both signs | 1/6, both signs |
+| Transistor run: injected samples early/late, correction right | 5/2, 1 | 7/0, 1 | 0/7, 1 |
 | Transistor run: `held` | 1 | 1 | 1 |
 | `locked` | 1 | 1 | 1 |
-| Transistor run: static phase error and worst edge pair (ps) | 4.3, 6.0 | 14.6, 15.9 | 9.7, 11.1 |
-| Transistor run: period jitter p-p over the gating period (ps) | 7.0 | 8.8 | 7.2 |
-| Transistor run: reference to out0 latency (ps) | 620 | 891 | 433 |
-| Transistor run: core power (mW) | 2.52 | 2.17 | 3.04 |
-| Transistor run: out0 after the 50 ps step, first and 16th cycle (ps) | -51.2, -8.1 | -50.3, -6.4 | -50.6, -4.2 |
-| CPU: preparation, driver, settling run, transistor run (s) | 484 + 14 + 1370 + 1084 | 493 + 13 + 1320 + 1009 | 471 + 14 + 1432 + 1117 |
+| Transistor run: static phase error and worst edge pair (ps) | 10.5, 11.8 | 8.2, 10.1 | 11.9, 13.1 |
+| Transistor run: period jitter p-p over the gating period (ps) | 7.4 | 8.2 | 7.0 |
+| Transistor run: reference to out0 latency (ps) | 646 | 924 | 461 |
+| Transistor run: core power (mW) | 3.20 | 2.68 | 3.81 |
+| Transistor run: out0 after the 50 ps step, first and second cycle (ps) | -51.7, -47.2 | -51.7, -46.1 | -50.6, -44.8 |
+| CPU: codes, phase, pulse generator, detector, driver (s) | 245 + 252 + 44 + 12 + 14 | 252 + 233 + 48 + 14 + 14 | 280 + 265 + 47 + 12 + 15 |
+| CPU: settling run, transistor run, whole bench (s) | 315, 675, 1559 | 303, 598, 1462 | 445, 698, 1762 |
 
-At tt the phase response reaches a slope of 0.12 ps per ps only at a lag of 5.09 ps, above the 5 ps cap, so the lag is the 4 whole trim codes below the cap (4.28 ps), where the slope is 0.097. The settling run locked at every corner and held the definition in every window that ended in its last 80 reference cycles. `fine` stepped between two codes with a mean of 77.16 at tt, some 0.4 LSB below the planned lock code, and the alignment code dithered over 1 or 2 LSB. The lock transient at tt is `doc/img/loop_tt.png`: `fine` pulls in from 2 LSB slow within about 1.3 us, the alignment code follows the lock point down from its overshoot, and the divided edge sits about 10 ps after `ref_pd`, near the detector's threshold.
+The larger injection switch steepened the phase response, so the slope at the chosen lag is now 0.16 to 0.20 ps per ps at every corner, against 0.097 at tt before. The lag for a slope of exactly 0.12 still lies at 4.9 to 5.3 ps, because the response is flat below about 3 ps, so the lag stays at the whole trim codes at or below 5 ps.
 
-The transistor runs started from those states held them at every corner with the right count, and the alignment code corrected in the sign its samples asked for. Their divided edge sat 6.1 ps earlier (tt), 1.9 ps later (slow) and 0.8 ps later (fast) against `ref_pd` than in the settling run, so the ring model now places the lock point within a few ps of the transistors. The bias at the first pulse is within 0.05 fine LSB of the settled bias. Both came once the preparation took the period and the bias after the bias had settled (see Problems met). The period jitter includes the gated cycle, in which the ring falls behind by the lag and some more, and the recovery after it.
+The settling runs started at the decks' codes with the pulse 20 degrees late and met the definition first at edge 66 (tt and slow) and 94 (fast). At tt and fast every window after that met it as well. At slow the windows ending at edges 67 to 74 missed it on the detector signs, because one kind of sample showed a single sign there, and those from edge 75 on met it again, so 7 of the 15 windows after the first counted. These runs stopped 0.25 ps before their last edge, because the stop time was written with six digits (now twelve), so they ran 15 cycles after the first locked window instead of 16. Before that point the windows failed on the alignment code's span (4 to 20 LSB), with `fine` spanning 1, and at fast also on the signs from edge 51 to 70. The alignment code overshoots while the pulse pulls the ring in from its late start and then comes back one code at a time.
+
+The transistor runs started from the lock windows held them at every corner with the right count, and the alignment code corrected in the sign its samples asked for. Their divided edge sat 0.5 ps earlier (tt), 5.7 ps earlier (slow) and 2.2 ps later (fast) against `ref_pd` than in the settling run. The bias at the first pulse is within 0.1 fine LSB of the settled bias. The period jitter includes the gated cycle, in which the ring falls behind by the lag and some more, and the recovery after it. `doc/img/loop_tt.png` is the lock transient of an earlier settling run (400 cycles from 2 LSB slow, before the ring's plate ties), kept to show the shape of the pull-in.
+
+### CPU time
+
+The bench's budget is 30 CPU minutes a corner. The runs above took 1559, 1462 and 1762 CPU s at tt, slow and fast, against 2952 to 3034 s with the earlier bench. The same bench before these cuts (three fine points, 400 settling cycles, plate probes, 38-cycle transistor run) took 2428 s at tt and 2052 s at slow with the plate presets already out. The savings came from:
+
+- the settling run, which starts at the lock code and stops 16 cycles after its first locked window (81 to 110 cycles, 300 to 450 s, against 400 cycles and 1320 to 1430 s)
+- the transistor run, whose controller pulls for one cycle instead of four and which ends two cycles after the step and a few ns after its last edge (about 292 ns, 600 to 700 s, against 569 ns and 1010 to 1120 s)
+- two fine points instead of two or three, no plate probes, and pulse generator runs that stop at 17.5 ns
+
+The settling run costs about 3.8 CPU s a reference cycle with the machine loaded, and the transistor run about 2.3 s a simulated ns, so the lock time of the settling run now sets most of the spread between corners. The bench's time-out in `signoff/nemil.toml` is 90 minutes, three times the slowest corner.
 
 ### Attempts at lock in the settling run
 
@@ -126,15 +138,15 @@ The runs below used the plans of the CI sign-off run at each corner (the last li
 | sigma-delta, 4 fractional bits | 320, 1 | locked, share 0.34 | locked, share 1.00 | locked, share 1.00 |
 | sigma-delta, 4 fractional bits, the bench's own plans | 400, 1 | locked, share 1.00 | locked, share 1.00 | locked, share 1.00 |
 
-The transistor runs after the last line held at fast only (see Problems met for tt and slow), and the runs in the Figures, with the two later fixes in Problems met, locked at every corner with a share of 1.00. With `trtol` at 7 the windows that failed did so on the alignment code's span (3 to 8 LSB), while `fine` spanned 1. Those runs had 0.2 to 0.5 ps rms of cycle-to-cycle noise on the `ref_pd` edge at a fixed code, which comes from the solver and not from the circuit. At `trtol` 1 it is 0.02 to 0.06 ps, and the 320-cycle run at tt met the definition only from cycle 296 on, because `fine` crept from 75.5 to 76.6 over cycles 40 to 250 and the alignment code followed it. That is why the run is now 400 cycles.
+The transistor runs after the last line held at fast only (see Problems met for tt and slow), and the 400-cycle runs that followed, with the two later fixes in Problems met, locked at every corner with a share of 1.00 over their last 80 windows. With `trtol` at 7 the windows that failed did so on the alignment code's span (3 to 8 LSB), while `fine` spanned 1. Those runs had 0.2 to 0.5 ps rms of cycle-to-cycle noise on the `ref_pd` edge at a fixed code, which comes from the solver and not from the circuit. At `trtol` 1 it is 0.02 to 0.06 ps, and the 320-cycle run at tt met the definition only from cycle 296 on, because `fine` crept from 75.5 to 76.6 over cycles 40 to 250 and the alignment code followed it. That is why the run is now 400 cycles.
 
 Between these runs the gains were also swept in an Icarus run of the same controller and ring model with an ideal pulse generator and detector, fitted to the same plans, 27 starts a setting (three corners, `fine` started 1 LSB either side of the plan, and a shift of the gated `ref_pd` edge of -1.5, 0 and 1.5 ps). That testbench was a quick aid and is not kept. With 3, 4 and 5 fractional bits, the tracking step capped at 1, 2 or 4 sixteenths and the alignment step in tracking capped at 1, 2 or 4 LSB, the design's gears with 4 fractional bits held lock best, in 99 % of the windows from cycle 240 to 480 without noise. Two further changes did worse: an alignment integrator with a half-LSB fraction in tracking, and one that moved only on two equal samples in a row. With 0.5 ps rms of noise added to `ref_pd` the share fell to between 0.53 and 0.75 for the eight settings tried with it, so the lock by this definition needs a clean reference edge. Real jitter on the samples is left for the model.
 
 ### The single transistor run
 
-Before the two-run scheme the bench ran one transistor deck of 40 reference cycles from the start offsets. It cost 1830 to 2031 s a corner in the CI sign-off run, over 30 CPU minutes at every corner, and did not lock at any (tt settling with the divided edge at -2 to +6 ps of `ref_pd`, slow with `dly` at its rail 0 before the pulse generator lost one fixed stage, fast with both codes still moving). The closed deck costs about 1.6 CPU seconds a simulated ns, the settling run about 0.26 at `trtol` 1. The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns): the period spans 0.571 ps at both 10 ps and 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The bench's time limit is set at three times its worst CPU time in the Figures with some margin for a loaded machine.
+Before the two-run scheme the bench ran one transistor deck of 40 reference cycles from the start offsets. It cost 1830 to 2031 s a corner in the CI sign-off run, over 30 CPU minutes at every corner, and did not lock at any (tt settling with the divided edge at -2 to +6 ps of `ref_pd`, slow with `dly` at its rail 0 before the pulse generator lost one fixed stage, fast with both codes still moving). The closed deck costs about 1.6 CPU seconds a simulated ns, the settling run about 0.26 at `trtol` 1. The jitter was checked against the step limit on the free ring (tt, coarse 27, fine 77, 64 periods from 10 ns): the period spans 0.571 ps at both 10 ps and 5 ps steps, so the 10 ps step limit moves the p-p figure by far less than 0.5 ps. The bench's time limit is three times its worst CPU time in the Figures.
 
-The step recovery goes to `loop_step.csv` in the run folder, one row a reference cycle for 16 cycles after the 50 ps step (out0 and div against their pre-step delay from `ref_in`, with `fine` and `dly`).
+The step recovery goes to `loop_step.csv` in the run folder, one row a reference cycle for two cycles after the 50 ps step (out0 and div against their pre-step delay from `ref_in`, with `fine` and `dly`).
 
 ## Problems met
 

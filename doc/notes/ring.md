@@ -241,5 +241,5 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - At slow the current tunes each band by 27.7 to 28.8 %, under the planned 30 %.
 - No mismatch run has been made.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
-- At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 708 MHz.
-- The starts at the crossings have not been rerun with the ties or the resizing, the loop and phases benches have not been rerun with the resized ring, and the loop bench still presets the band plates at a measured rest level.
+- At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
+- The starts at the crossings have not been rerun with the ties or the resizing for injection. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
