@@ -790,7 +790,7 @@ def settle_time_ns(cycles):
 
 def settle_cycles(waves):
     """Whole reference cycles in a settling record, as settle_time_ns counts them."""
-    return int(math.floor((waves["time"][-1] * 1e9 - SETTLE_TFIRST_NS) / (TREF * 1e9) - 0.5 + 1e-3))
+    return int(math.floor((waves["time"][-1] * 1e9 - SETTLE_TFIRST_NS) / (TREF * 1e9) - 0.5 + 1e-6))
 
 
 def settle_deck(plan, tstop_ns, tcheck_ns=None):

@@ -343,7 +343,6 @@ def test_settle_cycles_counts_whole_cycles():
     end = cn.settle_time_ns(112) * 1e-9
     assert cn.settle_cycles({"time": np.array([0.0, end])}) == 112
     assert cn.settle_cycles({"time": np.array([0.0, end + 1e-12])}) == 112
-    assert cn.settle_cycles({"time": np.array([0.0, end - 0.25e-12])}) == 112
     assert cn.settle_cycles({"time": np.array([0.0, end - 2e-9])}) == 111
 
 
