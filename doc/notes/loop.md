@@ -150,10 +150,11 @@ The step recovery goes to `loop_step.csv` in the run folder, one row a reference
 
 ## Problems met
 
-Each entry names the hand run that showed it. All are tt runs of the closed deck with the schematic and estimated wire loads.
+Each entry names the run that showed it. All are runs with the schematic and estimated wire loads, of the closed deck at tt unless the entry says otherwise.
 
 | Problem | Cause | Fix |
 |---|---|---|
+| In the CI sign-off run the loop at fast gave no static phase error and no jitter (`locked` 0), while tt and slow locked. A `signoff sim` run at fast with the same cells (the ring with its PMOS plate ties and 8 um injection switch, the resized output buffers) showed the settling run unlocked at the end of its 400 cycles: the alignment code ran through 192 to 196 in a pattern that repeated every 48 cycles while `fine` stepped between 60 and 61, so its span of 4 LSB missed the definition in 76 of the last 80 windows. The phase met its limits (mean offset 9.0 ps, worst pair 13.2 ps). The run was stopped there, so its transistor run gave no figures. | The trim LSB is 0.83 ps at fast against 1.07 and 1.33 ps at tt and slow, so a given wander of the lock point spans more codes there. The plate presets did not move the plan: the fine points gave a lock code of 60.66 with the plates preset at 0.756 V and 60.68 without. The cause of the wander itself was not isolated further, because the start (2 LSB slow, `dly` 193), the phase window and the run length all changed in the same step. | Plate presets out, settling run from the lock code and judged at its first locked window with the share after it. A hand run at fast with the same cells and the new bench (`--settle-only`) met the definition first at edge 115 and in all 16 windows after it, with the alignment code steady at 186 and 187 (span 1). With the ring of the 20 um injection switch every corner locked (see Figures). Note that a run like the failed one would now count as locked at its first locked window, and its low share would show the wander. |
 | The bias at the first pulse was 10 to 11 fine LSB off its settled value. | The d_cosim bridges have no value at the operating point, so the codes came up at 0 and the bias settled from a full-scale step after t = 0. | The code lines are held at their presets for the operating point. In the next run vbp read -0.7 LSB and vbn -1.6 LSB off at the first pulse. |
 | The ring's phase against the pulse crept by about 1.2 ps a reference cycle with the codes fixed, and the pulse drifted into the flat stretch of the phase response (p0's fall moved from 3 to 138 ps before the `inj` rise over 60 cycles). | The free period fell from 1668.2 to 1666.7 ps over 700 ns as the floating band plates charged (see Preparation). The fine code planned from a 20 ns probe was therefore 6 to 8 LSB off by the end of the run. | The plates start at their rest level in every deck. The plates themselves need a defined level in the ring (listed for the ring). |
 | `dly` ran from 57 down to 13 with the injected samples reading early, while the divided edge stood 0 to 10 ps after `ref_pd`. | The detector flipped at about +10 ps in the loop (early at +9.9 ps, late at +11.5 ps), against -8.4 ps in its own bench. The threshold moves with the edge of `div`: -8.4 ps with the bench's inv_2 driver (106 ps rise) and +7.9 ps with an inv_4, while the divider's output rises in 52 ps. | The threshold deck drives `div` with an inv_4. The sensitivity of the detector to the `div` edge (16 ps) stays open for the detector. |
