@@ -15,7 +15,7 @@
 * lag: free-running drift a reference cycle that the locked run is set to
 * first_phase: first pulse centre after p0's free-running fall, degrees
 * settle, window: locked reference cycles before and inside the measurement
-.param tref={1/75e6} lag=5p first_phase=35 settle=6 window=2
+.param tref={1/75e6} lag=5p first_phase=35 settle=1 window=2
 .csparam vs={vdd}
 .csparam tref={tref}
 .csparam lag={lag}
@@ -130,15 +130,14 @@ option noinit
 * numerics.
 setplot const
 let vh = vs/2
+let lo = 0.1*vs
 let edge = 100p
 let width = tref/2 - edge
 let ftarget = 8/tref
 let fslow = 8/(tref + lag)
-let warm = 150n
-let hold = 3*tref
-let clock = 0
-let started = 0
-let transtop = warm + 5*hold + (settle + window + 4)*tref
+let ulag = (fslow/ftarget)^2.5
+let precise_at = 40n
+let transtop = precise_at + 40n + (settle + window + 4)*tref
 let band = 0
 let coarse = 55
 let fine = 64
@@ -148,6 +147,11 @@ let inj_delay = 0
 let inj_width = 0
 let free_end = 0
 let start = 0
+let clock = 0
+let tend = 0
+let tnow = 0
+let guess = 1/ftarget
+let got = 0
 let oscillating = 1
 
 * reference to pulse delay
@@ -160,33 +164,31 @@ let const.inj_width = inj_fall - inj_rise
 destroy all
 alter @vref[pulse] = [ $&vs 0 1 $&edge $&edge $&width $&tref ]
 
-* Jobs: three band tests at coarse 55 and fine 64, coarse 23, then up to
-* four precise steps in one transient. The band is the slowest one that
-* still reaches 600 MHz at coarse 55, as in the ring bench.
+* Crude search in one transient, paused at every step and read over four
+* periods of p0. Bands are tested at coarse 55 and fine 64 in binary order,
+* 2 ns after each band step, for the slowest band that still reaches 600 MHz
+* there, as in the ring bench. Then coarse 23 in that band, 12 ns after the
+* step, since the bias moves with the code. Each reading runs on until its
+* falls are in, because the start from the operating point takes up to about
+* 9 ns and a fixed run length read a slow start as a slow ring.
 let bandlow = 0
 let bandhigh = 7
 let bandfreq = vector(8)*0
-let pointcode = vector(8)*0
-let pointfreq = vector(8)*0
-let pointcoarse = vector(8)*0
-let pointprecise = vector(8)*0
-let points = 0
-let final = 0
-let rerun = 0
-while final = 0
-  let bandjob = 0
-  let precise = 1
+let crudefreq = 0
+let job = 0
+let started = 0
+let searching = 1
+while searching = 1
+  let job = 1
   if bandlow < bandhigh
-    let bandjob = 1
-    let precise = 0
     let band = floor((bandlow + bandhigh + 1)/2)
-    let coarse = 55
-    let fine = 64
   else
-    if points < 2
-      let precise = 0
-      let coarse = 55 - 32*points
-      let fine = 64
+    if bandfreq[bandlow] = 0
+      let band = bandlow
+    else
+      let job = 2
+      let band = bandlow
+      let coarse = 23
     end
   end
 
@@ -205,174 +207,265 @@ while final = 0
   end
   let runs = runs + 1
 
-  if precise = 0
-    * crude frequency, three periods from 4 ns after the first fall
-    tran 10p 16n 0 20p
-    let first_fall = 16n
-    let crude_begin = 0
-    let crude_end = 0
-    meas tran first_fall when v(xcore.p0)=$&vh fall=1 > /dev/null
-    let from = first_fall + 4n
-    meas tran crude_begin when v(xcore.p0)=$&vh fall=1 td=$&from > /dev/null
-    meas tran crude_end when v(xcore.p0)=$&vh fall=4 td=$&from > /dev/null
-    let rate = 0
-    if crude_end > crude_begin
-      let rate = 3/(crude_end - crude_begin)
-    end
-    let const.freq = rate
-    if first_fall >= 16n
-      let const.oscillating = 0
-    end
-    destroy all
-    let mhz = 1e-6*freq
-    echo "search: band $&band coarse $&coarse fine $&fine crude frequency $&mhz MHz"
-  else
-    * The bottom plates of the band capacitors that are switched off float
-    * and charge up for hundreds of ns, which speeds the ring by about 0.1 %.
-    * So the precise steps share one transient that has run warm first, and
-    * each later step changes the codes in the run and waits hold.
-    if started = 0
-      let started = 1
-      let clock = warm
-      stop when time > $&clock
-      tran 10p $&transtop 0 20p
-    else
-      let clock = clock + hold
-      setplot $runplot
-      delete all
-      stop when time > $&clock
-      resume
-    end
-
-    * free-running period over the last eight falls before the stop
-    let free_end = 0
-    let free_begin = 0
-    meas tran first_fall when v(xcore.p0)=$&vh fall=1 > /dev/null
-    meas tran free_end when v(xcore.p0)=$&vh fall=last > /dev/null
-    let from = free_end - 8.5*tref/8
-    meas tran free_begin when v(xcore.p0)=$&vh fall=1 td=$&from > /dev/null
-    let const.free_end = free_end
-    let const.start = first_fall
-    if free_begin > 0
-      let const.freq = 8/(free_end - free_begin)
-    else
-      let const.oscillating = 0
-    end
+  * wait for the ring to start, the first time
+  if started = 0
+    let started = 1
+    let clock = 0
+    let tend = 4n
+    delete all
+    stop when time > $&tend
+    tran 10p 200n 0 20p
     set runplot = "$curplot"
-    setplot const
-    let drift = 1e12*(8/freq - tref)
-    let at_ns = 1e9*clock
-    echo "search: band $&band coarse $&coarse fine $&fine free-running drift $&drift ps at $&at_ns ns"
+    let got = 0
+    while got = 0
+      let ring_start = 0
+      meas tran ring_start when v(xcore.p0)=$&lo fall=1 > /dev/null
+      if ring_start > 0
+        let got = 1
+        let tnow = ring_start
+      else
+        if tend > 50n
+          let got = 2
+        else
+          let tend = tend + 2n
+          delete all
+          stop when time > $&tend
+          resume
+        end
+      end
+    end
+    if got = 2
+      setplot const
+      let oscillating = 0
+      echo "phases: the ring did not start from its operating point at band $&band coarse $&coarse fine $&fine"
+      break
+    end
   end
 
-  if oscillating = 0
-    echo "phases: the ring did not oscillate from its operating point at band $&band coarse $&coarse fine $&fine"
+  * read four periods, from 2 ns after a band step or 12 ns after a code step
+  let clock = tnow + 2n
+  if job = 2
+    let clock = tnow + 12n
+  end
+  let tend = clock + 4.5*guess
+  let got = 0
+  while got = 0
+    delete all
+    stop when time > $&tend
+    resume
+    let reading_begin = 0
+    let reading_end = 0
+    meas tran reading_begin when v(xcore.p0)=$&vh fall=1 td=$&clock > /dev/null
+    meas tran reading_end when v(xcore.p0)=$&vh fall=5 td=$&clock > /dev/null
+    if reading_end > reading_begin
+      let got = 1
+      let const.guess = (reading_end - reading_begin)/4
+      let const.tnow = reading_end
+    else
+      let tend = tend + guess
+      if tend > clock + 40n
+        let got = 2
+      end
+    end
+  end
+  if got = 2
+    setplot const
+    let oscillating = 0
+    echo "phases: the ring stopped at band $&band coarse $&coarse fine $&fine"
     break
   end
+  let crudefreq = 1/guess
+  let mhz = 1e-6*crudefreq
+  echo "search: band $&band coarse $&coarse fine $&fine crude frequency $&mhz MHz"
 
-  if bandjob = 1
-    let bandfreq[band] = freq
-    if freq >= ftarget
+  if job = 1
+    let bandfreq[band] = crudefreq
+    if crudefreq >= ftarget
       let bandlow = band
     else
       let bandhigh = band - 1
     end
-    if bandlow = bandhigh
-      let band = bandlow
-      if bandfreq[band] > 0
-        let pointcode[0] = 55
-        let pointfreq[0] = bandfreq[band]
-        let points = 1
+  else
+    let searching = 0
+  end
+end
+setplot const
+destroy all
+
+* Secants on (f/ftarget)^2.5, which is close to linear in the code axis
+* coarse + (fine - 64)/32. Coarse is where 600 MHz falls, and fine then sets
+* the lag at that coarse code. The crude chord gives the first precise point
+* and the slope of the second. Coarse stays put after the first precise point.
+* Each precise point is read over the last eight free periods of p0 before
+* 40 ns, in its own transient from the operating point. The plates of the
+* switched-off band capacitors are tied to their nodes, so nothing creeps and
+* no warm-up is needed. The last precise transient goes on into the lock.
+let pointcode = vector(4)*0
+let pointlevel = vector(4)*0
+let pointcoarse = vector(4)*0
+let pointfine = vector(4)*0
+let pointmiss = vector(4)*0
+let repeat = 0
+let points = 0
+let crudelevel = (crudefreq/ftarget)^2.5
+let bandlevel = (bandfreq[band]/ftarget)^2.5
+let chord = (bandlevel - crudelevel)/(55 - 23)
+let code600 = 23 + (1 - crudelevel)/chord
+let codelag = 23 + (ulag - crudelevel)/chord
+let final = 0
+if oscillating = 1
+  if bandfreq[band] <= crudefreq
+    let oscillating = 0
+    echo "phases: band $&band reads no faster at coarse 55 than at coarse 23, so no code is set"
+  end
+end
+if oscillating = 1
+  let coarse = floor(code600)
+  if coarse > 63
+    let coarse = 63
+  end
+  if coarse < 0
+    let coarse = 0
+  end
+  let fine = floor(64 + 32*(codelag - coarse) + 0.5)
+end
+while final = 0
+  if oscillating = 0
+    break
+  end
+  if fine < 0
+    let fine = 0
+  end
+  if fine > 127
+    let fine = 127
+  end
+  foreach k 0 1 2 3 4 5
+    let val = vs*(floor(coarse/2^$k) - 2*floor(coarse/2^($k+1)))
+    alter vcoarse$k dc = $&val
+  end
+  foreach k 0 1 2 3 4 5 6
+    let val = vs*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
+    alter vfine$k dc = $&val
+  end
+  let runs = runs + 1
+
+  * eight free periods before 40 ns, or later if the ring started late
+  destroy all
+  let clock = precise_at
+  delete all
+  stop when time > $&clock
+  tran 10p $&transtop 0 20p
+  set runplot = "$curplot"
+  let got = 0
+  while got = 0
+    let ring_start = 0
+    let free_end = 0
+    let free_begin = 0
+    meas tran ring_start when v(xcore.p0)=$&lo fall=1 > /dev/null
+    meas tran free_end when v(xcore.p0)=$&vh fall=last > /dev/null
+    let from = free_end - 8.5*tref/8
+    meas tran free_begin when v(xcore.p0)=$&vh fall=1 td=$&from > /dev/null
+    let lead = free_begin - ring_start
+    if ring_start > 0
+      if lead > 4n
+        let got = 1
       end
     end
-  else
-    let pointcode[points] = coarse + (fine - 64)/32
-    let pointfreq[points] = freq
-    let pointcoarse[points] = coarse
-    let pointprecise[points] = precise
-    let points = points + 1
+    if got = 0
+      if clock > 80n
+        let got = 2
+      else
+        let clock = clock + 4n
+        delete all
+        stop when time > $&clock
+        resume
+      end
+    end
   end
+  if got = 2
+    setplot const
+    let oscillating = 0
+    echo "phases: the ring gave no eight periods by 80 ns at band $&band coarse $&coarse fine $&fine"
+    break
+  end
+  let const.freq = 8/(free_end - free_begin)
+  let const.free_end = free_end
+  let const.start = ring_start
+  setplot const
+  let drift = 1e12*(8/freq - tref)
+  echo "search: band $&band coarse $&coarse fine $&fine free-running drift $&drift ps"
 
-  * Secant through the last point and the other one nearest the target, on
-  * a code axis of coarse plus (fine - 64)/32. Coarse is where 600 MHz falls,
-  * and fine then sets the lag at that coarse code. Coarse stays put after
-  * the first precise run, and a precise run at the same coarse code is
-  * taken as partner first, so a coarse step error does not enter the slope.
-  let secant = 0
-  if points >= 2
-    let secant = 1
+  if repeat = 1
+    break
   end
-  if rerun = 1
-    let secant = 0
+  let pointcode[points] = coarse + (fine - 64)/32
+  let pointlevel[points] = (freq/ftarget)^2.5
+  let pointcoarse[points] = coarse
+  let pointfine[points] = fine
+  let pointmiss[points] = abs(drift - 1e12*lag)
+  let points = points + 1
+
+  * A slope under a third of the chord, from two codes a few LSB apart
+  * across a fine carry far from nominal, is replaced by the chord.
+  let last = points - 1
+  let slope = chord
+  if points > 1
+    if pointcode[last] <> pointcode[last - 1]
+      let slope = (pointlevel[last] - pointlevel[last - 1])/(pointcode[last] - pointcode[last - 1])
+    end
+  end
+  if slope < 0.3*chord
+    let slope = chord
+  end
+  let nextcoarse = coarse
+  if points = 1
+    let nextcoarse = floor(pointcode[last] + (1 - pointlevel[last])/slope)
+    if nextcoarse > 63
+      let nextcoarse = 63
+    end
+    if nextcoarse < 0
+      let nextcoarse = 0
+    end
+  end
+  let codelag = pointcode[last] + (ulag - pointlevel[last])/slope
+  let nextfine = floor(64 + 32*(codelag - nextcoarse) + 0.5)
+  if nextfine < 0
+    let nextfine = 0
+  end
+  if nextfine > 127
+    let nextfine = 127
+  end
+  if nextcoarse = coarse
+    if nextfine = fine
+      let final = 1
+    end
+  end
+  if pointmiss[last] <= 2
     let final = 1
   end
-  if secant = 1
-    let last = points - 1
-    let other = 0
-    let gap = 1e30
-    let j = 0
-    while j < last
-      let distance = abs(pointfreq[j] - fslow)
-      if pointprecise[j] = 0
-        let distance = distance + 1e20
-      end
-      if pointcoarse[j] <> pointcoarse[last]
-        let distance = distance + 1e20
-      end
-      if pointcode[j] <> pointcode[last]
-        if distance < gap
-          let gap = distance
-          let other = j
-        end
-      end
-      let j = j + 1
-    end
 
-    * A code set twice has no slope with itself, so the chord stands in.
-    let chord = (pointfreq[0] - pointfreq[1])/(pointcode[0] - pointcode[1])
-    let slope = chord
-    if pointcode[other] <> pointcode[last]
-      let slope = (pointfreq[last] - pointfreq[other])/(pointcode[last] - pointcode[other])
-    end
-    * Two codes a few LSB apart can straddle a fine carry whose step is far
-    * from nominal, and the crude points read low at slow. A slope under a
-    * third of the chord through the two crude points is replaced by the chord.
-    if slope < 0.3*chord
-      let slope = chord
-    end
-    let code600 = pointcode[last] + (ftarget - pointfreq[last])/slope
-    let codelag = pointcode[last] + (fslow - pointfreq[last])/slope
-    let nextcoarse = coarse
-    if points <= 3
-      let nextcoarse = floor(code600)
-    end
-    let nextfine = floor(64 + 32*(codelag - nextcoarse) + 0.5)
-    if nextfine < 0
-      let nextfine = 0
-    end
-    if nextfine > 127
-      let nextfine = 127
-    end
-    if precise = 1
-      if nextcoarse = coarse
-        if nextfine = fine
-          let final = 1
-        end
-      end
-    end
-    if final = 0
+  * A fine carry can step far from nominal, so the third point may land
+  * further from the lag than an earlier one. The best point is then set
+  * once more in a fourth transient, which goes on into the lock.
+  if final = 0
+    if points < 3
       let coarse = nextcoarse
       let fine = nextfine
-    end
-
-    * After four steps the code the secant gives is set and measured once
-    * more, and kept. An earlier reading is not reused, because the creep
-    * has moved it by up to 2 ps since.
-    if precise = 1
-      if points = 6
-        if final = 0
-          let rerun = 1
+    else
+      let best = 0
+      let j = 1
+      while j < 3
+        if pointmiss[j] < pointmiss[best]
+          let best = j
         end
+        let j = j + 1
+      end
+      if best = 2
+        let final = 1
+      else
+        let repeat = 1
+        let coarse = pointcoarse[best]
+        let fine = pointfine[best]
       end
     end
   end
