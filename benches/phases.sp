@@ -164,13 +164,14 @@ let const.inj_width = inj_fall - inj_rise
 destroy all
 alter @vref[pulse] = [ $&vs 0 1 $&edge $&edge $&width $&tref ]
 
-* Crude search in one transient, paused at every step and read over four
-* periods of p0. Bands are tested at coarse 55 and fine 64 in binary order,
-* 2 ns after each band step, for the slowest band that still reaches 600 MHz
-* there, as in the ring bench. Then coarse 23 in that band, 12 ns after the
-* step, since the bias moves with the code. Each reading runs on until its
-* falls are in, because the start from the operating point takes up to about
-* 9 ns and a fixed run length read a slow start as a slow ring.
+* Crude search, read over four periods of p0. Bands are tested at coarse 55
+* and fine 64 in binary order, in one transient paused 2 ns after each band
+* step, for the slowest band that still reaches 600 MHz there, as in the ring
+* bench. Coarse 23 in that band gets a transient of its own, because after a
+* code step inside the run the bias took over 30 ns to settle at slow. Each
+* reading runs on until its falls are in, because the start from the
+* operating point takes up to about 9 ns and a fixed run length read a late
+* start as a slow ring.
 let bandlow = 0
 let bandhigh = 7
 let bandfreq = vector(8)*0
@@ -189,6 +190,9 @@ while searching = 1
       let job = 2
       let band = bandlow
       let coarse = 23
+      setplot const
+      destroy all
+      let started = 0
     end
   end
 
@@ -242,11 +246,8 @@ while searching = 1
     end
   end
 
-  * read four periods, from 2 ns after a band step or 12 ns after a code step
+  * four periods from 2 ns after the start or a band step
   let clock = tnow + 2n
-  if job = 2
-    let clock = tnow + 12n
-  end
   let tend = clock + 4.5*guess
   let got = 0
   while got = 0
@@ -596,11 +597,11 @@ if oscillating = 1
   let inj_width_ps = 1e12*inj_width
 
   * A pulse far from p0's fall means the ring locked on the rising edge. A
-  * pulse that still moves by degrees a cycle means a ring that runs fast of
-  * the reference and slides through the flat stretch, which the bottom plate
-  * drift caused before the search ran warm. A fine search that ended off the
-  * reference's eighth leaves the ring at another frequency, and the pulse then
-  * lands near p0's fall only by chance.
+  * pulse that still moves by degrees a cycle means a ring that is still being
+  * pulled in, or one that runs fast of the reference and slides through the
+  * flat stretch. A fine search that ended off the reference's eighth leaves
+  * the ring at another frequency, and the pulse then lands near p0's fall
+  * only by chance.
   let f_target_mhz = 8e-6/tref
   let locked = 0
   if abs(pulse_position_deg) < 90
