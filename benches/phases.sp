@@ -164,7 +164,7 @@ let const.inj_width = inj_fall - inj_rise
 destroy all
 alter @vref[pulse] = [ $&vs 0 1 $&edge $&edge $&width $&tref ]
 
-* Crude search, read over four periods of p0. Bands are tested at coarse 55
+* Crude search, read over three periods of p0. Bands are tested at coarse 55
 * and fine 64 in binary order, in one transient paused 2 ns after each band
 * step, for the slowest band that still reaches 600 MHz there, as in the ring
 * bench. Coarse 23 in that band gets a transient of its own, because after a
@@ -246,9 +246,9 @@ while searching = 1
     end
   end
 
-  * four periods from 2 ns after the start or a band step
+  * three periods from 2 ns after the start or a band step
   let clock = tnow + 2n
-  let tend = clock + 4.5*guess
+  let tend = clock + 3.5*guess
   let got = 0
   while got = 0
     delete all
@@ -257,13 +257,13 @@ while searching = 1
     let reading_begin = 0
     let reading_end = 0
     meas tran reading_begin when v(xcore.p0)=$&vh fall=1 td=$&clock > /dev/null
-    meas tran reading_end when v(xcore.p0)=$&vh fall=5 td=$&clock > /dev/null
+    meas tran reading_end when v(xcore.p0)=$&vh fall=4 td=$&clock > /dev/null
     if reading_end > reading_begin
       let got = 1
-      let const.guess = (reading_end - reading_begin)/4
+      let const.guess = (reading_end - reading_begin)/3
       let const.tnow = reading_end
     else
-      let tend = tend + guess
+      let tend = tend + guess/2
       if tend > clock + 40n
         let got = 2
       end

@@ -6,23 +6,27 @@ The kit cells in the deck are `sg13g2_buf_2` (reference) and `sg13g2_buf_4` (eig
 
 ## Sequence
 
-A run is one mismatch sample. The ring starts from the DC operating point of the whole deck in every transient, never from `.ic`, and every transient uses the same 20 ps step limit.
+A run is one mismatch sample. The ring starts from the DC operating point of the whole deck in every transient, never from `.ic`, and every transient uses the same 20 ps step limit. Each reading runs the transient on in short steps until the falls it needs are in, so a ring that starts late is never read as a slow one.
 
 1. Reference to pulse delay. One reference edge in a 4 ns transient gives the delay from the source's rising edge to the centre of `inj`.
-2. Band. Three short transients (16 ns) at coarse 55 and fine 64 search the bands in binary order. The band is the slowest one that still reaches 600 MHz at coarse 55, which is the ring bench's rule (the highest coarse code not above 55). The frequency is taken over three periods from 4 ns after the first fall of p0. A ring that has not made four falls by the end of the transient reads as too slow.
-3. Coarse. One more short transient at coarse 23, and a secant between the two points, puts 600 MHz on the axis coarse + (fine − 64)/32. Coarse is the integer part there.
-4. Fine. One transient at the chosen codes runs for `warm` (150 ns) before its first measurement, which takes the last eight free-running periods of p0. A secant then sets fine so that eight free periods last Tref + D, where D is the lag (`lag`, 5 ps by default). The codes are changed inside the same transient, and the next measurement comes `hold` (three reference periods) later. The first step may still move coarse by one. A measurement at the same coarse code is preferred as the second point of the secant, so coarse step errors stay out of the slope. The search ends when the secant returns the code just set. After four steps the code that the secant gives is set, measured once more after `hold` and kept.
-5. Lock. The transient is not restarted. At the last stop the reference source is moved so that the first pulse lands `first_phase` (35°) after the next free-running fall of p0, and the run is resumed. Because the reference was held high until then, the enable latch has already taken `inj_en`, and the first rising edge gives a pulse.
+2. Band. One transient at coarse 55 and fine 64 tests the bands in binary order. It waits for the first fall of p0 through 10 % of the supply, and each later band is set while the run is paused. The frequency is read over three periods of p0 from 2 ns after the start or the band step. The band is the slowest one that still reaches 600 MHz at coarse 55, which is the ring bench's rule. When that is band 0 and band 0 was not tested, it is read as well.
+3. Coarse. A second short transient starts from the operating point at coarse 23 in that band and is read the same way. A line through the two readings of (f / 600 MHz)^2.5 against the code axis coarse + (fine − 64)/32 places 600 MHz, and coarse is its integer part. Fine is set where eight free periods last Tref + D, D being the lag (`lag`, 5 ps by default).
+4. Fine. Each precise point is a transient of its own from the operating point at its codes, paused at 40 ns, where the last eight free periods of p0 are read. The first point's reading and the crude slope set the second point, which may still move coarse by one. The third comes from the secant through the first two at the second's coarse code. A secant slope under 0.3 of the crude one (two codes across a fine carry far from nominal) is replaced by the crude slope. The search stops at a point within 2 ps of D, or when the secant returns the code just read, and after three points at most. If the third point is further from D than an earlier one, that code is set again in a fourth transient.
+5. Lock. The last transient is not restarted. At 40 ns the reference source is moved so that the first pulse lands `first_phase` (35°) after the next free-running fall of p0, and the run is resumed. Because the reference was held high until then, the enable latch has already taken `inj_en`, and the first rising edge gives a pulse. One locked reference cycle (`settle`) passes before the window.
 
-The fine search runs in one warm transient because the ring's free-running frequency creeps for hundreds of nanoseconds after the start. The bottom plates of the band capacitors that are switched off float behind their switches. They swing below ground with the node, the switch conducts on the negative peaks, and the plate charges up slowly. At tt sample 1 (band 1, so bits 1 and 2 float) the mean of `b1` rose from 0.14 V at 5 ns to 0.33 V at 160 ns, its lowest point rose from −0.47 V to −0.27 V, and eight free periods shortened from Tref + 5.0 ps at 26 ns to Tref − 13.1 ps at 300 ns. In the same run `vbp` and `vbn` were settled to within 0.1 mV by 20 ns. At 200 ns the creep is still about 0.5 ps of drift for every `hold`, so the lag in the window is one or two picoseconds smaller than `lag_ps`.
+The (f / 600 MHz)^2.5 axis makes the crude line nearly straight over coarse 23 to 55, so the first precise point lands 10 to 25 ps from D in most samples, and the second within 2 ps. A fine step is about 2 ps of drift, and some fine carries step much more (at fast sample 5 in a hand run, fine 64 to 63 at coarse 35 moved the drift from 3.4 to 11.4 ps), which is why the search accepts 2 ps and keeps the best of three points.
 
-D = 5 ps is the largest lag the plan allows. The pulse then advances p0 by the most every cycle, which gives the most injection distortion, so it is the hard case for this bench. The fine steps come out at about 2 ps of drift each under mismatch, some carries give 5 ps, and the creep adds to that, so the search lands within about 3 ps of D and at worst 4.3 ps above it (fast sample 1, where fine 79 to 80 stepped by 5.5 ps). The spacing hardly depends on the lag. At tt sample 1, two runs at lags of 4.9 ps and 1.9 ps (with two versions of the idac fine DAC) gave 3.38° and 3.39°, and at sample 2 lags of 4.5 ps and 6.8 ps gave 1.62° and 1.61°.
+Coarse 23 gets its own transient because a code step moves the idac bias, which settles slowly. In hand runs of one sample with the slow models at 125 °C, but at 1.26 V, coarse 23 read 592.97 MHz 12 ns after a step from coarse 55 inside the band transient, 587.90 MHz 30 ns after it, and 588.09 MHz from its own operating point. The 0.8 % error of the first reading put the first precise point 100 ps from D. A band step leaves the bias alone and settles within 2 ns (ring notes, Ring bench).
 
-The first pulse goes on the steep side of the phase response, at or just short of the lock point. At tt the pulse stayed within 4.5° of its first position over the eight locked cycles, and at slow it was still pulling in by 0.1 to 0.8° a cycle at the end of the window. A pulse placed in the flat stretch would take tens of cycles to drift back.
+The plates of the switched-off band capacitors are tied to their nodes in the ring, and the free-running period creeps by at most 0.21 ps over 350 ns (ring bench, `creep_ps`). The earlier bench, written while those plates floated, ran 150 ns before its first precise reading and stepped the fine code inside that one warm transient. Both are gone, and a precise reading 40 ns after the start from the operating point stands for the ring in lock.
+
+D = 5 ps is the largest lag the plan allows. The pulse then advances p0 by the most every cycle, which gives the most injection distortion, so it is the hard case for this bench. The spacing hardly depends on the lag. At tt sample 1 of an earlier bench, two runs at lags of 4.9 ps and 1.9 ps (with two versions of the idac fine DAC) gave 3.38° and 3.39°, and at sample 2 lags of 4.5 ps and 6.8 ps gave 1.62° and 1.61°.
+
+The first pulse goes on the steep side of the phase response, at or just short of the lock point. A pulse placed in the flat stretch would take tens of cycles to drift back. A lag well above D leaves the ring still being pulled in (11.4 ps moved the pulse by 1.9° a cycle in the hand run above), and `locked` then stays 0.
 
 ## Measurement
 
-After `settle` (6) locked reference cycles, the window holds the next `window` (2) reference cycles, that is 16 ring cycles. It starts at the midpoint of the reference source's rising edge, so the first out0 rise in the window is the injected one. Ring cycle m starts at the m-th rising crossing of out0 after that point, and outputs 1 to 7 are the next rising crossings of each in turn. All crossings are at half supply.
+After `settle` (1) locked reference cycle, the window holds the next `window` (2) reference cycles, that is 16 ring cycles. It starts at the midpoint of the reference source's rising edge, so the first out0 rise in the window is the injected one. Ring cycle m starts at the m-th rising crossing of out0 after that point, and outputs 1 to 7 are the next rising crossings of each in turn. All crossings are at half supply.
 
 | Figure | Definition |
 |---|---|
@@ -36,11 +40,11 @@ After `settle` (6) locked reference cycles, the window holds the next `window` (
 | `pulse_position_deg` | Pulse centre (mean of the rising and falling crossings of `inj`) minus the nearest falling crossing of p0, averaged over the window's pulses. |
 | `first_pulse_deg`, `pulse_step_deg` | The same for the first pulse, and the change over the last reference cycle, which shows how far the pull-in still has to go. |
 | `inj_delay_ps`, `inj_width_ps` | Reference source edge to pulse centre, and pulse width at half supply. |
-| `start_ns` | First fall of p0 from the operating point in the fine search transient. |
-| `search_runs` | Short transients and fine steps of the search, the repeated code included. |
-| `locked` | 1 when the pulse sits within 90° of p0's fall and moves less than 1.5° in the last reference cycle. |
+| `start_ns` | First fall of p0 through 10 % of the supply after the start from the operating point, in the last transient. |
+| `search_runs` | Crude readings and precise transients of the search, a repeated code included. |
+| `locked` | 1 when the pulse sits within 90° of p0's fall, moves less than 1.5° in the last reference cycle, and the ring runs within 0.5 MHz of eight times the reference. |
 
-The run prints no spacing when `locked` is 0, or when the ring does not oscillate from its operating point in any of the search runs. The row then fails. Each pulse position of the locked run is printed as a plain line for the pull-in.
+The run prints no spacing when `locked` is 0, or when the ring does not start or stops in any transient of the search. The row then fails. Each pulse position of the locked run is printed as a plain line for the pull-in. The measures that a reading repeats until its falls are in (`ring_start`, `reading_begin`, `reading_end`, `free_end`, `free_begin`) are the bench's `may_fail` in the sign-off configuration.
 
 ## Results
 
