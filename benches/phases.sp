@@ -152,6 +152,8 @@ let tend = 0
 let tnow = 0
 let guess = 1/ftarget
 let got = 0
+let held_p0 = 0
+let held_n0 = 0
 let oscillating = 1
 
 * reference to pulse delay
@@ -239,9 +241,13 @@ while searching = 1
       end
     end
     if got = 2
+      let level = v(xcore.p0)
+      let const.held_p0 = level[length(level) - 1]
+      let level = v(xcore.n0)
+      let const.held_n0 = level[length(level) - 1]
       setplot const
       let oscillating = 0
-      echo "phases: the ring did not start from its operating point at band $&band coarse $&coarse fine $&fine"
+      echo "phases: the ring did not start from its operating point at band $&band coarse $&coarse fine $&fine, p0 rests at $&held_p0 V and n0 at $&held_n0 V"
       break
     end
   end
@@ -310,9 +316,9 @@ let repeat = 0
 let points = 0
 let crudelevel = (crudefreq/ftarget)^2.5
 let bandlevel = (bandfreq[band]/ftarget)^2.5
-let chord = (bandlevel - crudelevel)/(55 - 23)
-let code600 = 23 + (1 - crudelevel)/chord
-let codelag = 23 + (ulag - crudelevel)/chord
+let chord = 0
+let code600 = 0
+let codelag = 0
 let final = 0
 if oscillating = 1
   if bandfreq[band] <= crudefreq
@@ -321,6 +327,9 @@ if oscillating = 1
   end
 end
 if oscillating = 1
+  let chord = (bandlevel - crudelevel)/(55 - 23)
+  let code600 = 23 + (1 - crudelevel)/chord
+  let codelag = 23 + (ulag - crudelevel)/chord
   let coarse = floor(code600)
   if coarse > 63
     let coarse = 63

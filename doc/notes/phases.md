@@ -135,8 +135,11 @@ The CPU of one sample was 237 to 334 s at tt, 285 to 432 s at slow and 336 to 40
 | The operating point of the whole deck did not converge (gmin and source stepping failed, then a transient operating point ran for over 20 CPU minutes). | The divider's TSPC nodes with the ring's mid-supply operating point on its clock make the system near singular. The ring, idac and buffers alone converge in 0.4 s. | `option rshunt=1e10`, 10 GΩ from every node, which leaks 60 pA at mid supply. The operating point then converges in about a second. |
 | The free-running period moved by 0.07 % between 10 ps and 20 ps step limits (1666.6 and 1667.8 ps at tt). | Trapezoidal integration error on the ring's phase. | Every transient of the bench uses the same 20 ps limit, so the lag is set and held in one numerics. Spacings differ by about 0.1° between the two step limits. |
 | With the ring of the first loop (keepers a third of the main inverters), one tt sample did not oscillate at band 2, coarse 32, fine 82, and at slow nominal the ring stayed at p0 = 0.20 V at band 1, coarse 23. | The latched operating point of the ring (the even loop of eight inverters). | Fixed in the ring by keepers of half the main size. The bench itself never presets the ring. |
-| The first full runs never locked. With the lag set to 5 ps at 26 ns, the pulse moved by 2 to 3° every reference cycle, from 37° at the first pulse to 121° after 31 cycles at tt sample 1, and `f_locked_mhz` read 600.5. The spacing printed from those runs was taken on a sliding ring. | The free-running frequency creeps up by about 0.13 % over the first 300 ns while the floating bottom plates of the switched-off band capacitors charge (see Sequence). A run with the reference toggling and `inj_en` low gave the same creep as one with the reference held, so neither the reference nor the pulse causes it. | The fine search runs warm in one transient, and `locked` now also needs the pulse to move less than 1.5° a cycle. The cause itself is in the ring's band bank. |
-| At slow the fine search ended up to 6 ps away from the 5 ps lag. Going back to the earlier code nearest the lag did not help: at slow sample 4 fine 90 read 2.3 ps at 180 ns and −0.03 ps when set again at 260 ns, and the pulse then moved by 1.1° a cycle. | Adjacent fine codes gave free-running lags 1 to 3.3 ps apart within one sample, and the creep moves every reading taken earlier, by about 1 ps for each `hold` at slow. | `warm` went from 100 to 150 ns, and after four steps the code that the secant gives is set and measured once more. |
+| The first full runs never locked. With the lag set to 5 ps at 26 ns, the pulse moved by 2 to 3° every reference cycle, from 37° at the first pulse to 121° after 31 cycles at tt sample 1, and `f_locked_mhz` read 600.5. The spacing printed from those runs was taken on a sliding ring. | The free-running frequency creeps up by about 0.13 % over the first 300 ns while the floating bottom plates of the switched-off band capacitors charge. A run with the reference toggling and `inj_en` low gave the same creep as one with the reference held, so neither the reference nor the pulse causes it. | The fine search first ran warm in one transient, and `locked` also needs the pulse to move less than 1.5° a cycle. The ring now ties every switched-off plate to its node, and the warm-up is gone. |
+| At slow the fine search ended up to 6 ps away from the 5 ps lag. Going back to the earlier code nearest the lag did not help: at slow sample 4 fine 90 read 2.3 ps at 180 ns and −0.03 ps when set again at 260 ns, and the pulse then moved by 1.1° a cycle. | Adjacent fine codes gave free-running lags 1 to 3.3 ps apart within one sample, and the creep moves every reading taken earlier, by about 1 ps for each `hold` at slow. | `warm` went from 100 to 150 ns, and after four steps the code that the secant gave was set and measured once more. With the plates tied, every precise point now has a transient of its own. |
 | At fast sample 2 the search set fine 69 twice, and the secant then divided by zero, which voids the run. | The partner of the secant was the earlier reading of the same code, the one nearest the lag. | Readings at the code just set are never taken as partner of the secant. |
 | `meas` printed every intermediate crossing as `name = value`, which the sign-off tool reads as figures. | ngspice prints each measure. | Every `meas` is sent to `/dev/null` and only the figures are echoed. |
 | `signoff sim ... --samples 8` started all eight samples at once. | The tool runs samples in parallel on every core unless told otherwise. | `-j 2` holds it to two at a time. |
+| In the CI sign-off run fast sample 5 printed `locked = 0` and no spacing, only the failed `crude_end` beside it. tt sample 1 and fast sample 3 had given no figure in earlier runs. | Each crude reading was a 16 ns transient read over three periods from 4 ns after the first fall. A hand run of fast sample 5 with that bench read band 3 at coarse 23 as 0 MHz, because the ring had not made its falls from the operating point in time. The secant then set coarse 52 and fine 81, a drift of 645 ps, far from 600 MHz. | Every reading runs on until its falls are in, bounded by a simulated length, and the band tests share one transient. The same sample then locks (Results). |
+| A hand run put its first precise point 100 ps from the lag at the slow models. | Coarse 23 was read 12 ns after a code step inside the band transient, and the bias had not settled (0.8 % fast). | Coarse 23 gets a short transient of its own from the operating point. |
+| In a hand run of fast sample 5 the third precise point drifted 11.4 ps against 3.4 ps for the second, and the pulse still moved 1.9° a cycle in the window. | The secant stepped fine from 64 to 63, a carry of about 8 ps. | A point within 2 ps of the lag ends the search, and a third point worse than an earlier one sets that code again. |
