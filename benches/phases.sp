@@ -179,6 +179,14 @@ let bandhigh = 7
 let bandfreq = vector(8)*0
 let crudefreq = 0
 let job = 0
+let nextjob = 2
+let nextcoarse = 23
+let level23 = 0
+let guess600 = 0
+let nearcode = 23
+let nearlevel = 0
+let farcode = 55
+let farlevel = 0
 let started = 0
 let searching = 1
 while searching = 1
@@ -189,9 +197,9 @@ while searching = 1
     if bandfreq[bandlow] = 0
       let band = bandlow
     else
-      let job = 2
+      let job = nextjob
       let band = bandlow
-      let coarse = 23
+      let coarse = nextcoarse
       setplot const
       destroy all
       let started = 0
@@ -292,8 +300,36 @@ while searching = 1
     else
       let bandhigh = band - 1
     end
-  else
+  end
+
+  * A line from coarse 23 that puts 600 MHz more than four codes below it
+  * is checked by one more reading at that code, because (f/ftarget)^2.5
+  * bends there. At slow 600 MHz falls at coarse 8 to 13 in band 0.
+  if job = 3
+    let nearcode = coarse
+    let nearlevel = (crudefreq/ftarget)^2.5
+    let farcode = 23
+    let farlevel = level23
     let searching = 0
+  end
+  if job = 2
+    let level23 = (crudefreq/ftarget)^2.5
+    let nearcode = 23
+    let nearlevel = level23
+    let farcode = 55
+    let farlevel = (bandfreq[band]/ftarget)^2.5
+    let searching = 0
+    if farlevel > nearlevel
+      let guess600 = 23 + (1 - level23)*(55 - 23)/(farlevel - level23)
+      if guess600 < 19
+        let searching = 1
+        let nextjob = 3
+        let nextcoarse = floor(guess600 + 0.5)
+        if nextcoarse < 0
+          let nextcoarse = 0
+        end
+      end
+    end
   end
 end
 setplot const
@@ -314,22 +350,20 @@ let pointfine = vector(4)*0
 let pointmiss = vector(4)*0
 let repeat = 0
 let points = 0
-let crudelevel = (crudefreq/ftarget)^2.5
-let bandlevel = (bandfreq[band]/ftarget)^2.5
 let chord = 0
 let code600 = 0
 let codelag = 0
 let final = 0
 if oscillating = 1
-  if bandfreq[band] <= crudefreq
+  if farlevel <= nearlevel
     let oscillating = 0
-    echo "phases: band $&band reads no faster at coarse 55 than at coarse 23, so no code is set"
+    echo "phases: band $&band reads no faster at coarse $&farcode than at coarse $&nearcode, so no code is set"
   end
 end
 if oscillating = 1
-  let chord = (bandlevel - crudelevel)/(55 - 23)
-  let code600 = 23 + (1 - crudelevel)/chord
-  let codelag = 23 + (ulag - crudelevel)/chord
+  let chord = (farlevel - nearlevel)/(farcode - nearcode)
+  let code600 = nearcode + (1 - nearlevel)/chord
+  let codelag = nearcode + (ulag - nearlevel)/chord
   let coarse = floor(code600)
   if coarse > 63
     let coarse = 63

@@ -10,7 +10,7 @@ A run is one mismatch sample. The ring starts from the DC operating point of the
 
 1. Reference to pulse delay. One reference edge in a 4 ns transient gives the delay from the source's rising edge to the centre of `inj`.
 2. Band. One transient at coarse 55 and fine 64 tests the bands in binary order. It waits for the first fall of p0 through 10 % of the supply, and each later band is set while the run is paused. The frequency is read over three periods of p0 from 2 ns after the start or the band step. The band is the slowest one that still reaches 600 MHz at coarse 55, which is the ring bench's rule. When that is band 0 and band 0 was not tested, it is read as well.
-3. Coarse. A second short transient starts from the operating point at coarse 23 in that band and is read the same way. A line through the two readings of (f / 600 MHz)^2.5 against the code axis coarse + (fine − 64)/32 places 600 MHz, and coarse is its integer part. Fine is set where eight free periods last Tref + D, D being the lag (`lag`, 5 ps by default).
+3. Coarse. A second short transient starts from the operating point at coarse 23 in that band and is read the same way. A line through the two readings of (f / 600 MHz)^2.5 against the code axis coarse + (fine − 64)/32 places 600 MHz, and coarse is its integer part. When that line puts 600 MHz more than four codes below coarse 23, one more short transient is read at the code it gives, and the line is drawn again through that reading and coarse 23. This happens at slow, where 600 MHz falls at coarse 8 to 13 in band 0, and the line from coarse 55 put the first precise point up to 220 ps from the lag. Fine is set where eight free periods last Tref + D, D being the lag (`lag`, 5 ps by default).
 4. Fine. Each precise point is a transient of its own from the operating point at its codes, paused at 40 ns, where the last eight free periods of p0 are read. The first point's reading and the crude slope set the second point, which may still move coarse by one. The third comes from the secant through the first two at the second's coarse code. A secant slope under 0.3 of the crude one (two codes across a fine carry far from nominal) is replaced by the crude slope. The search stops at a point within 2 ps of D, or when the secant returns the code just read, and after three points at most. If the third point is further from D than an earlier one, that code is set again in a fourth transient.
 5. Lock. The last transient is not restarted. At 40 ns the reference source is moved so that the first pulse lands `first_phase` (35°) after the next free-running fall of p0, and the run is resumed. Because the reference was held high until then, the enable latch has already taken `inj_en`, and the first rising edge gives a pulse. One locked reference cycle (`settle`) passes before the window.
 
