@@ -73,10 +73,8 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.38 | 4.11 | 3.30 | at most 4 | `phases` bench in the CI sign-off run, 8 samples a corner, 7 locked at tt and fast |
-| CPU time of one sample (s) | 365 to 475 | 364 to 508 | 420 to 519 | | one thread, 8 to 9 runs on 8 cores |
-
-With the output buffers resized for matching, a `signoff sim` run of the `phases` bench at slow (8 samples, all locked) gave at most 2.89 degrees. tt and fast have not been rerun with them.
+| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | not yet run | 3.88 | 4.32 | at most 4 | `signoff sim` runs of the `phases` bench with the present ring, 8 samples a corner; fast sample 1 gives no figure (the ring rests in its latch) |
+| CPU time of one sample (s) | not yet run | 198 to 310 | 161 to 297 | | one thread, two samples at a time on a shared machine |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 

@@ -52,7 +52,12 @@ All figures come from the schematic with the `cw_*` wire estimates, bench `phase
 
 ### Present bench and ring
 
-tt: not run with the present ring.
+tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`):
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | no figure |  |  |  |  |  |  |  | none |
+| 2 | no figure |  |  |  |  |  |  |  | none |
 
 slow (`signoff sim signoff/nemil.toml phases --corner slow --samples 8 -j 2`):
 
@@ -74,8 +79,11 @@ fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 8 -j 2`):
 | 1 | no figure |  |  |  |  |  |  |  | 33 |
 | 2 | 4.32 | 1.74 | 4.46 | 5.57 | 599.961 | -0.20 | 4, 38, 89 | 6 | 184 |
 | 3 | 2.73 | 1.64 | 3.51 | 4.80 | 599.912 | -0.36 | 4, 31, 75 | 6 | 185 |
-| 4 | no figure |  |  |  |  |  |  |  | none |
-| 5 | no figure |  |  |  |  |  |  |  | none |
+| 4 | 1.66 | 1.60 | 1.99 | 5.64 | 599.943 | -0.31 | 4, 35, 86 | 6 | 176 |
+| 5 | 1.91 | 1.65 | 1.96 | 5.69 | 599.928 | -0.25 | 4, 36, 76 | 6 | 176 |
+| 6 | 1.80 | 1.08 | 1.99 | 5.06 | 599.952 | -0.63 | 4, 36, 66 | 6 | 197 |
+| 7 | 2.47 | 1.72 | 2.58 | 4.47 | 600.030 | 0.17 | 4, 34, 87 | 5 | 161 |
+| 8 | 1.15 | 1.30 | 1.43 | 6.13 | 599.897 | -0.35 | 4, 31, 87 | 7 | 297 |
 
 These runs hold the ring after its last change (injection switch w=20u, header and footer at 5.2x of the idac references, main PMOS w=5.28u) and the resized output buffers. The row asks for at most 4° at every corner.
 
@@ -83,7 +91,7 @@ At slow all eight samples lock and the worst is 3.88° (sample 3, of which the r
 
 At slow the pulse still moved by 0.5 to 1.2° a cycle after the one locked cycle, and `f_locked_mhz` read 600.07 to 600.18, so the pull-in was not finished. With the larger switch the lock point for a 3 to 7 ps lag sits a few degrees later than the 35° where the first pulse goes. At fast the pulse moved by 0.6° a cycle or less. The search ended at lags of 3.3 to 6.7 ps at slow and 4.5 to 6.1 ps at fast.
 
-The CPU of one sample was 198 to 310 s at slow and 133 to 234 s at fast (36 s for fast sample 1, which stops at the latch). Slow sample 2 took a third precise point because its second landed 2.05 ps from the lag, just outside the 2 ps the search accepts, and at 310 s it is over the 5-minute budget of the architecture. The earlier bench took 364 to 519 s a sample in CI.
+The CPU of one sample was 198 to 310 s at slow and 161 to 297 s at fast (33 s for fast sample 1, which stops at the latch). Slow sample 2 took a third precise point because its second landed 2.05 ps from the lag, just outside the 2 ps the search accepts, and at 310 s it is over the 5-minute budget of the architecture. Fast sample 8 took 297 s here and 234 s in an earlier run of the same deck, so the load of the machine moves these times by a quarter. The earlier bench took 364 to 519 s a sample in CI.
 
 ### Present bench, ring before its last change
 
