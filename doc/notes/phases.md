@@ -14,15 +14,15 @@ A run is one mismatch sample. The ring starts from the DC operating point of the
 4. Fine. Each precise point is a transient of its own from the operating point at its codes, paused at 40 ns, where the last eight free periods of p0 are read. The first point's reading and the crude slope set the second point, which may still move coarse by one. The third comes from the secant through the first two at the second's coarse code. A secant slope under 0.3 of the crude one (two codes across a fine carry far from nominal) is replaced by the crude slope. The search stops at a point within 2 ps of D, or when the secant returns the code just read, and after three points at most. If the third point is further from D than an earlier one, that code is set again in a fourth transient.
 5. Lock. The last transient is not restarted. At 40 ns the reference source is moved so that the first pulse lands `first_phase` (35°) after the next free-running fall of p0, and the run is resumed. Because the reference was held high until then, the enable latch has already taken `inj_en`, and the first rising edge gives a pulse. One locked reference cycle (`settle`) passes before the window.
 
-The (f / 600 MHz)^2.5 axis makes the crude line nearly straight, so the first precise point lands within 25 ps of D at fast (0.5 to 19 ps off) and within 50 ps at slow, and the second within about 2 ps in most samples. A fine step is about 2 ps of drift, and some fine carries step much more (at fast sample 5 in a hand run, fine 64 to 63 at coarse 35 moved the drift from 3.4 to 11.4 ps), which is why the search accepts 2 ps and keeps the best of three points.
+The (f / 600 MHz)^2.5 axis makes the crude line nearly straight, so the first precise point lands within 25 ps of D at fast (0.5 to 19 ps off) and within 50 ps at slow, and the second within about 2 ps in most samples. A fine step is about 2 ps of drift, and some fine carries step much more (at fast sample 5 in a hand run with the ring before its last change, fine 64 to 63 at coarse 35 moved the drift from 3.4 to 11.4 ps), which is why the search accepts 2 ps and keeps the best of three points.
 
 Coarse 23 gets its own transient because a code step moves the idac bias, which settles slowly. In hand runs of one sample with the slow models at 125 °C, but at 1.26 V, coarse 23 read 592.97 MHz 12 ns after a step from coarse 55 inside the band transient, 587.90 MHz 30 ns after it, and 588.09 MHz from its own operating point. The 0.8 % error of the first reading put the first precise point 100 ps from D. A band step leaves the bias alone and settles within 2 ns (ring notes, Ring bench).
 
-The plates of the switched-off band capacitors are tied to their nodes in the ring, and the free-running period creeps by at most 0.21 ps over 350 ns (ring bench, `creep_ps`). The earlier bench, written while those plates floated, ran 150 ns before its first precise reading and stepped the fine code inside that one warm transient. Both are gone, and a precise reading 40 ns after the start from the operating point stands for the ring in lock.
+The plates of the switched-off band capacitors are tied to their nodes in the ring, and the free-running period creeps by 0.33, 0.02 and 0.42 ps over 350 ns at tt, slow and fast (ring bench, `creep_ps`, with the present ring). The earlier bench, written while those plates floated, ran 150 ns before its first precise reading and stepped the fine code inside that one warm transient. Both are gone, and a precise reading 40 ns after the start from the operating point stands for the ring in lock.
 
 D = 5 ps is the largest lag the plan allows. The pulse then advances p0 by the most every cycle, which gives the most injection distortion, so it is the hard case for this bench. The spacing hardly depends on the lag. At tt sample 1 of an earlier bench, two runs at lags of 4.9 ps and 1.9 ps (with two versions of the idac fine DAC) gave 3.38° and 3.39°, and at sample 2 lags of 4.5 ps and 6.8 ps gave 1.62° and 1.61°.
 
-The first pulse goes on the steep side of the phase response, at or just short of the lock point. A pulse placed in the flat stretch would take tens of cycles to drift back. A lag well above D leaves the ring still being pulled in (11.4 ps moved the pulse by 1.9° a cycle in the hand run above), and `locked` then stays 0.
+The first pulse goes on the steep side of the phase response, at or just short of the lock point. A pulse placed in the flat stretch would take tens of cycles to drift back. A lag well away from D leaves the ring still being pulled in, and `locked` then stays 0. In the hand run above 11.4 ps moved the pulse by 1.9° a cycle, and at slow with the present ring, before the extra crude reading, lags of 2.5 and 0.2 ps moved it by 1.5 and 1.7° a cycle.
 
 ## Measurement
 
