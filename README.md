@@ -73,8 +73,8 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | not yet run | 3.88 | 4.32 | at most 4 | `signoff sim` runs of the `phases` bench with the present ring, 8 samples a corner; fast sample 1 gives no figure (the ring rests in its latch) |
-| CPU time of one sample (s) | not yet run | 198 to 310 | 161 to 297 | | one thread, two samples at a time on a shared machine |
+| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.81 | 3.88 | 4.32 | at most 4 | `signoff sim` runs of the `phases` bench with the present ring, 8 samples a corner; fast sample 1 gives no figure (the ring rests in its latch) |
+| CPU time of one sample (s) | 181 to 249 | 198 to 310 | 161 to 297 | | one thread, two samples at a time on a shared machine |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 

@@ -56,8 +56,14 @@ tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`):
 
 | Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | no figure |  |  |  |  |  |  |  | none |
-| 2 | no figure |  |  |  |  |  |  |  | none |
+| 1 | 1.50 | 1.01 | 2.82 | 4.06 | 600.080 | 0.35 | 2, 33, 83 | 6 | 181 |
+| 2 | 3.81 | 1.55 | 3.99 | 4.51 | 600.059 | 0.35 | 2, 42, 75 | 6 | 200 |
+| 3 | 3.46 | 2.21 | 4.49 | 5.96 | 599.977 | -0.21 | 2, 34, 88 | 7 | 249 |
+| 4 | 1.67 | 1.55 | 2.21 | 6.19 | 600.027 | 0.13 | 2, 38, 93 | 7 | 232 |
+| 5 | 1.59 | 1.57 | 1.68 | 5.19 | 600.032 | 0.37 | 2, 40, 69 | 6 | 204 |
+| 6 | 2.14 | 1.18 | 2.19 | 5.08 | 600.055 | 0.28 | 2, 39, 73 | 6 | 207 |
+| 7 | 2.38 | 1.54 | 2.55 | 4.74 | 600.083 | 0.44 | 2, 38, 82 | 6 | 203 |
+| 8 | 1.02 | 1.13 | 1.22 | 3.08 | 600.097 | 0.62 | 2, 35, 78 | 6 | 192 |
 
 slow (`signoff sim signoff/nemil.toml phases --corner slow --samples 8 -j 2`):
 
@@ -87,11 +93,11 @@ fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 8 -j 2`):
 
 These runs hold the ring after its last change (injection switch w=20u, header and footer at 5.2x of the idac references, main PMOS w=5.28u) and the resized output buffers. The row asks for at most 4° at every corner.
 
-At slow all eight samples lock and the worst is 3.88° (sample 3, of which the ring's own nodes give 2.53°), so slow meets the row. At fast seven samples lock, and sample 2 misses with 4.32° (ring 1.74°), most of it from the buffers. Fast sample 1 gives no figure. Its dc operating point at band 4, coarse 55, fine 64 is the ring's latch, with p0 and n0 at 0.94 V and p1, n1, p3 and n3 at 0.24 to 0.26 V, and the ring stays there for the 52 ns the bench waits. A 30 ns hand run of the same deck showed no movement at all. A latch that holds under mismatch would hang the ring in silicon too, so this is a fault of the ring cell, and the bench does not preset the ring to get past it.
+At tt all eight samples lock, and the worst is 3.81° (sample 2, ring 1.55°), within 4°. At slow all eight samples lock and the worst is 3.88° (sample 3, of which the ring's own nodes give 2.53°), so slow meets the row. At fast seven samples lock, and sample 2 misses with 4.32° (ring 1.74°), most of it from the buffers. Fast sample 1 gives no figure. Its dc operating point at band 4, coarse 55, fine 64 is the ring's latch, with p0 and n0 at 0.94 V and p1, n1, p3 and n3 at 0.24 to 0.26 V, and the ring stays there for the 52 ns the bench waits. A 30 ns hand run of the same deck showed no movement at all. A latch that holds under mismatch would hang the ring in silicon too, so this is a fault of the ring cell, and the bench does not preset the ring to get past it.
 
 At slow the pulse still moved by 0.5 to 1.2° a cycle after the one locked cycle, and `f_locked_mhz` read 600.07 to 600.18, so the pull-in was not finished. With the larger switch the lock point for a 3 to 7 ps lag sits a few degrees later than the 35° where the first pulse goes. At fast the pulse moved by 0.6° a cycle or less. The search ended at lags of 3.3 to 6.7 ps at slow and 4.5 to 6.1 ps at fast.
 
-The CPU of one sample was 198 to 310 s at slow and 161 to 297 s at fast (33 s for fast sample 1, which stops at the latch). Slow sample 2 took a third precise point because its second landed 2.05 ps from the lag, just outside the 2 ps the search accepts, and at 310 s it is over the 5-minute budget of the architecture. Fast sample 8 took 297 s here and 234 s in an earlier run of the same deck, so the load of the machine moves these times by a quarter. The earlier bench took 364 to 519 s a sample in CI.
+The CPU of one sample was 181 to 249 s at tt, 198 to 310 s at slow and 161 to 297 s at fast (33 s for fast sample 1, which stops at the latch). Slow sample 2 took a third precise point because its second landed 2.05 ps from the lag, just outside the 2 ps the search accepts, and at 310 s it is over the 5-minute budget of the architecture. Fast sample 8 took 297 s here and 234 s in an earlier run of the same deck, so the load of the machine moves these times by a quarter. The earlier bench took 364 to 519 s a sample in CI.
 
 ### Present bench, ring before its last change
 
