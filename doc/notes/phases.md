@@ -6,23 +6,27 @@ The kit cells in the deck are `sg13g2_buf_2` (reference) and `sg13g2_buf_4` (eig
 
 ## Sequence
 
-A run is one mismatch sample. The ring starts from the DC operating point of the whole deck in every transient, never from `.ic`, and every transient uses the same 20 ps step limit.
+A run is one mismatch sample. The ring starts from the DC operating point of the whole deck in every transient, never from `.ic`, and every transient uses the same 20 ps step limit. Each reading runs the transient on in short steps until the falls it needs are in, so a ring that starts late is never read as a slow one.
 
 1. Reference to pulse delay. One reference edge in a 4 ns transient gives the delay from the source's rising edge to the centre of `inj`.
-2. Band. Three short transients (16 ns) at coarse 55 and fine 64 search the bands in binary order. The band is the slowest one that still reaches 600 MHz at coarse 55, which is the ring bench's rule (the highest coarse code not above 55). The frequency is taken over three periods from 4 ns after the first fall of p0. A ring that has not made four falls by the end of the transient reads as too slow.
-3. Coarse. One more short transient at coarse 23, and a secant between the two points, puts 600 MHz on the axis coarse + (fine − 64)/32. Coarse is the integer part there.
-4. Fine. One transient at the chosen codes runs for `warm` (150 ns) before its first measurement, which takes the last eight free-running periods of p0. A secant then sets fine so that eight free periods last Tref + D, where D is the lag (`lag`, 5 ps by default). The codes are changed inside the same transient, and the next measurement comes `hold` (three reference periods) later. The first step may still move coarse by one. A measurement at the same coarse code is preferred as the second point of the secant, so coarse step errors stay out of the slope. The search ends when the secant returns the code just set. After four steps the code that the secant gives is set, measured once more after `hold` and kept.
-5. Lock. The transient is not restarted. At the last stop the reference source is moved so that the first pulse lands `first_phase` (35°) after the next free-running fall of p0, and the run is resumed. Because the reference was held high until then, the enable latch has already taken `inj_en`, and the first rising edge gives a pulse.
+2. Band. One transient at coarse 55 and fine 64 tests the bands in binary order. It waits for the first fall of p0 through 10 % of the supply, and each later band is set while the run is paused. The frequency is read over three periods of p0 from 2 ns after the start or the band step. The band is the slowest one that still reaches 600 MHz at coarse 55, which is the ring bench's rule. When that is band 0 and band 0 was not tested, it is read as well.
+3. Coarse. A second short transient starts from the operating point at coarse 23 in that band and is read the same way. A line through the two readings of (f / 600 MHz)^2.5 against the code axis coarse + (fine − 64)/32 places 600 MHz, and coarse is its integer part. When that line puts 600 MHz more than four codes below coarse 23, one more short transient is read at the code it gives, and the line is drawn again through that reading and coarse 23. This happens at slow, where 600 MHz falls at coarse 8 to 13 in band 0, and the line from coarse 55 put the first precise point up to 220 ps from the lag. Fine is set where eight free periods last Tref + D, D being the lag (`lag`, 5 ps by default).
+4. Fine. Each precise point is a transient of its own from the operating point at its codes, paused at 40 ns, where the last eight free periods of p0 are read. The first point's reading and the crude slope set the second point, which may still move coarse by one. The third comes from the secant through the first two at the second's coarse code. A secant slope under 0.3 of the crude one (two codes across a fine carry far from nominal) is replaced by the crude slope. The search stops at a point within 2 ps of D, or when the secant returns the code just read, and after three points at most. If the third point is further from D than an earlier one, that code is set again in a fourth transient.
+5. Lock. The last transient is not restarted. At 40 ns the reference source is moved so that the first pulse lands `first_phase` (35°) after the next free-running fall of p0, and the run is resumed. Because the reference was held high until then, the enable latch has already taken `inj_en`, and the first rising edge gives a pulse. One locked reference cycle (`settle`) passes before the window.
 
-The fine search runs in one warm transient because the ring's free-running frequency creeps for hundreds of nanoseconds after the start. The bottom plates of the band capacitors that are switched off float behind their switches. They swing below ground with the node, the switch conducts on the negative peaks, and the plate charges up slowly. At tt sample 1 (band 1, so bits 1 and 2 float) the mean of `b1` rose from 0.14 V at 5 ns to 0.33 V at 160 ns, its lowest point rose from −0.47 V to −0.27 V, and eight free periods shortened from Tref + 5.0 ps at 26 ns to Tref − 13.1 ps at 300 ns. In the same run `vbp` and `vbn` were settled to within 0.1 mV by 20 ns. At 200 ns the creep is still about 0.5 ps of drift for every `hold`, so the lag in the window is one or two picoseconds smaller than `lag_ps`.
+The (f / 600 MHz)^2.5 axis makes the crude line nearly straight, so the first precise point lands within 25 ps of D at fast (0.5 to 19 ps off) and within 50 ps at slow, and the second within about 2 ps in most samples. A fine step is about 2 ps of drift, and some fine carries step much more (at fast sample 5 in a hand run with the ring before its last change, fine 64 to 63 at coarse 35 moved the drift from 3.4 to 11.4 ps), which is why the search accepts 2 ps and keeps the best of three points.
 
-D = 5 ps is the largest lag the plan allows. The pulse then advances p0 by the most every cycle, which gives the most injection distortion, so it is the hard case for this bench. The fine steps come out at about 2 ps of drift each under mismatch, some carries give 5 ps, and the creep adds to that, so the search lands within about 3 ps of D and at worst 4.3 ps above it (fast sample 1, where fine 79 to 80 stepped by 5.5 ps). The spacing hardly depends on the lag. At tt sample 1, two runs at lags of 4.9 ps and 1.9 ps (with two versions of the idac fine DAC) gave 3.38° and 3.39°, and at sample 2 lags of 4.5 ps and 6.8 ps gave 1.62° and 1.61°.
+Coarse 23 gets its own transient because a code step moves the idac bias, which settles slowly. In hand runs of one sample with the slow models at 125 °C, but at 1.26 V, coarse 23 read 592.97 MHz 12 ns after a step from coarse 55 inside the band transient, 587.90 MHz 30 ns after it, and 588.09 MHz from its own operating point. The 0.8 % error of the first reading put the first precise point 100 ps from D. A band step leaves the bias alone and settles within 2 ns (ring notes, Ring bench).
 
-The first pulse goes on the steep side of the phase response, at or just short of the lock point. At tt the pulse stayed within 4.5° of its first position over the eight locked cycles, and at slow it was still pulling in by 0.1 to 0.8° a cycle at the end of the window. A pulse placed in the flat stretch would take tens of cycles to drift back.
+The plates of the switched-off band capacitors are tied to their nodes in the ring, and the free-running period creeps by 0.33, 0.02 and 0.42 ps over 350 ns at tt, slow and fast (ring bench, `creep_ps`, with the present ring). The earlier bench, written while those plates floated, ran 150 ns before its first precise reading and stepped the fine code inside that one warm transient. Both are gone, and a precise reading 40 ns after the start from the operating point stands for the ring in lock.
+
+D = 5 ps is the largest lag the plan allows. The pulse then advances p0 by the most every cycle, which gives the most injection distortion, so it is the hard case for this bench. The spacing hardly depends on the lag. At tt sample 1 of an earlier bench, two runs at lags of 4.9 ps and 1.9 ps (with two versions of the idac fine DAC) gave 3.38° and 3.39°, and at sample 2 lags of 4.5 ps and 6.8 ps gave 1.62° and 1.61°.
+
+The first pulse goes on the steep side of the phase response, at or just short of the lock point. A pulse placed in the flat stretch would take tens of cycles to drift back. A lag well away from D leaves the ring still being pulled in, and `locked` then stays 0. In the hand run above 11.4 ps moved the pulse by 1.9° a cycle, and at slow with the present ring, before the extra crude reading, lags of 2.5 and 0.2 ps moved it by 1.5 and 1.7° a cycle.
 
 ## Measurement
 
-After `settle` (6) locked reference cycles, the window holds the next `window` (2) reference cycles, that is 16 ring cycles. It starts at the midpoint of the reference source's rising edge, so the first out0 rise in the window is the injected one. Ring cycle m starts at the m-th rising crossing of out0 after that point, and outputs 1 to 7 are the next rising crossings of each in turn. All crossings are at half supply.
+After `settle` (1) locked reference cycle, the window holds the next `window` (2) reference cycles, that is 16 ring cycles. It starts at the midpoint of the reference source's rising edge, so the first out0 rise in the window is the injected one. Ring cycle m starts at the m-th rising crossing of out0 after that point, and outputs 1 to 7 are the next rising crossings of each in turn. All crossings are at half supply.
 
 | Figure | Definition |
 |---|---|
@@ -36,17 +40,83 @@ After `settle` (6) locked reference cycles, the window holds the next `window` (
 | `pulse_position_deg` | Pulse centre (mean of the rising and falling crossings of `inj`) minus the nearest falling crossing of p0, averaged over the window's pulses. |
 | `first_pulse_deg`, `pulse_step_deg` | The same for the first pulse, and the change over the last reference cycle, which shows how far the pull-in still has to go. |
 | `inj_delay_ps`, `inj_width_ps` | Reference source edge to pulse centre, and pulse width at half supply. |
-| `start_ns` | First fall of p0 from the operating point in the fine search transient. |
-| `search_runs` | Short transients and fine steps of the search, the repeated code included. |
-| `locked` | 1 when the pulse sits within 90° of p0's fall and moves less than 1.5° in the last reference cycle. |
+| `start_ns` | First fall of p0 through 10 % of the supply after the start from the operating point, in the last transient. |
+| `search_runs` | Crude readings and precise transients of the search, a repeated code included. |
+| `locked` | 1 when the pulse sits within 90° of p0's fall, moves less than 1.5° in the last reference cycle, and the ring runs within 0.5 MHz of eight times the reference. |
 
-The run prints no spacing when `locked` is 0, or when the ring does not oscillate from its operating point in any of the search runs. The row then fails. Each pulse position of the locked run is printed as a plain line for the pull-in.
+The run prints no spacing when `locked` is 0, or when the ring does not start or stops in any transient of the search. The row then fails. Each pulse position of the locked run is printed as a plain line for the pull-in. The measures that a reading repeats until its falls are in (`ring_start`, `reading_begin`, `reading_end`, `free_end`, `free_begin`) are the bench's `may_fail` in the sign-off configuration.
 
 ## Results
 
-All figures come from the schematic with the `cw_*` wire estimates, bench `phases`, lag 5 ps, duty trim 16, eight fixed-seed mismatch samples a corner. CPU is one thread and covers the whole run of one sample.
+All figures come from the schematic with the `cw_*` wire estimates, bench `phases`, lag 5 ps, duty trim 16, eight fixed-seed mismatch samples a corner. CPU is ngspice's analysis time for the whole run of one sample on one thread, with two samples running at once and other simulations sharing the machine. `python3 benches/phases_table.py FOLDER` prints these tables from the run logs of a `signoff sim` folder.
 
-The sign-off run in CI on a clean clone, with the final cells, gave the figures below (`spacing_error_deg`, then the ring's own `ring_spacing_error_deg`, and the CPU time of the sample, with 8 to 9 runs sharing 8 cores).
+### Present bench and ring
+
+tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`):
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.50 | 1.01 | 2.82 | 4.06 | 600.080 | 0.35 | 2, 33, 83 | 6 | 181 |
+| 2 | 3.81 | 1.55 | 3.99 | 4.51 | 600.059 | 0.35 | 2, 42, 75 | 6 | 200 |
+| 3 | 3.46 | 2.21 | 4.49 | 5.96 | 599.977 | -0.21 | 2, 34, 88 | 7 | 249 |
+| 4 | 1.67 | 1.55 | 2.21 | 6.19 | 600.027 | 0.13 | 2, 38, 93 | 7 | 232 |
+| 5 | 1.59 | 1.57 | 1.68 | 5.19 | 600.032 | 0.37 | 2, 40, 69 | 6 | 204 |
+| 6 | 2.14 | 1.18 | 2.19 | 5.08 | 600.055 | 0.28 | 2, 39, 73 | 6 | 207 |
+| 7 | 2.38 | 1.54 | 2.55 | 4.74 | 600.083 | 0.44 | 2, 38, 82 | 6 | 203 |
+| 8 | 1.02 | 1.13 | 1.22 | 3.08 | 600.097 | 0.62 | 2, 35, 78 | 6 | 192 |
+
+slow (`signoff sim signoff/nemil.toml phases --corner slow --samples 8 -j 2`):
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2.42 | 1.03 | 3.12 | 6.65 | 600.108 | 0.92 | 0, 7, 83 | 8 | 273 |
+| 2 | 3.70 | 1.55 | 3.80 | 4.44 | 600.139 | 0.86 | 0, 13, 65 | 9 | 310 |
+| 3 | 3.88 | 2.53 | 5.65 | 3.59 | 600.101 | 0.67 | 0, 7, 81 | 8 | 227 |
+| 4 | 1.75 | 1.63 | 2.63 | 6.01 | 600.094 | 0.69 | 0, 10, 82 | 8 | 220 |
+| 5 | 1.21 | 1.45 | 2.24 | 3.78 | 600.127 | 0.77 | 0, 11, 78 | 9 | 248 |
+| 6 | 2.34 | 1.11 | 2.41 | 5.80 | 600.074 | 0.49 | 0, 10, 84 | 8 | 199 |
+| 7 | 1.99 | 1.41 | 2.20 | 3.32 | 600.180 | 1.19 | 0, 10, 79 | 8 | 208 |
+| 8 | 1.39 | 1.04 | 1.98 | 3.82 | 600.124 | 1.01 | 0, 9, 67 | 8 | 198 |
+
+fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 8 -j 2`):
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | no figure |  |  |  |  |  |  |  | 33 |
+| 2 | 4.32 | 1.74 | 4.46 | 5.57 | 599.961 | -0.20 | 4, 38, 89 | 6 | 184 |
+| 3 | 2.73 | 1.64 | 3.51 | 4.80 | 599.912 | -0.36 | 4, 31, 75 | 6 | 185 |
+| 4 | 1.66 | 1.60 | 1.99 | 5.64 | 599.943 | -0.31 | 4, 35, 86 | 6 | 176 |
+| 5 | 1.91 | 1.65 | 1.96 | 5.69 | 599.928 | -0.25 | 4, 36, 76 | 6 | 176 |
+| 6 | 1.80 | 1.08 | 1.99 | 5.06 | 599.952 | -0.63 | 4, 36, 66 | 6 | 197 |
+| 7 | 2.47 | 1.72 | 2.58 | 4.47 | 600.030 | 0.17 | 4, 34, 87 | 5 | 161 |
+| 8 | 1.15 | 1.30 | 1.43 | 6.13 | 599.897 | -0.35 | 4, 31, 87 | 7 | 297 |
+
+These runs hold the ring after its last change (injection switch w=20u, header and footer at 5.2x of the idac references, main PMOS w=5.28u) and the resized output buffers. The row asks for at most 4° at every corner.
+
+At tt all eight samples lock, and the worst is 3.81° (sample 2, ring 1.55°), within 4°. At slow all eight samples lock and the worst is 3.88° (sample 3, of which the ring's own nodes give 2.53°), so slow meets the row. At fast seven samples lock, and sample 2 misses with 4.32° (ring 1.74°), most of it from the buffers. Fast sample 1 gives no figure. Its dc operating point at band 4, coarse 55, fine 64 is the ring's latch, with p0 and n0 at 0.94 V and p1, n1, p3 and n3 at 0.24 to 0.26 V, and the ring stays there for the 52 ns the bench waits. A 30 ns hand run of the same deck showed no movement at all. A latch that holds under mismatch would hang the ring in silicon too, so this is a fault of the ring cell, and the bench does not preset the ring to get past it.
+
+At slow the pulse still moved by 0.5 to 1.2° a cycle after the one locked cycle, and `f_locked_mhz` read 600.07 to 600.18, so the pull-in was not finished. With the larger switch the lock point for a 3 to 7 ps lag sits a few degrees later than the 35° where the first pulse goes. At fast the pulse moved by 0.6° a cycle or less. The search ended at lags of 3.3 to 6.7 ps at slow and 4.5 to 6.1 ps at fast.
+
+The CPU of one sample was 181 to 249 s at tt, 198 to 310 s at slow and 161 to 297 s at fast (33 s for fast sample 1, which stops at the latch). Slow sample 2 took a third precise point because its second landed 2.05 ps from the lag, just outside the 2 ps the search accepts, and at 310 s it is over the 5-minute budget of the architecture. Fast sample 8 took 297 s here and 234 s in an earlier run of the same deck, so the load of the machine moves these times by a quarter. The earlier bench took 364 to 519 s a sample in CI.
+
+### Present bench, ring before its last change
+
+Before the ring's injection switch went to w=20u and its header and footer to 5.2x of the idac references, the same bench (without the extra crude reading at low codes, which no tt sample needs) locked all eight samples at tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`). tt sample 1 had given no figure in earlier runs of the old bench.
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.52 | 1.30 | 2.58 | 5.04 | 599.993 | -0.12 | 2, 51, 83 | 6 | 206 |
+| 2 | 4.41 | 1.97 | 4.63 | 5.63 | 599.996 | -0.41 | 1, 26, 74 | 6 | 203 |
+| 3 | 3.38 | 2.16 | 4.37 | 4.52 | 600.001 | -0.19 | 2, 53, 69 | 5 | 171 |
+| 4 | 2.18 | 1.49 | 2.74 | 4.48 | 600.007 | -0.05 | 1, 24, 69 | 7 | 267 |
+| 5 | 1.99 | 1.79 | 2.05 | 5.39 | 599.963 | -0.06 | 1, 24, 89 | 6 | 259 |
+| 6 | 1.98 | 1.04 | 2.15 | 5.34 | 599.952 | -0.20 | 1, 24, 83 | 6 | 255 |
+| 7 | 2.81 | 1.87 | 3.01 | 5.66 | 600.004 | -0.31 | 1, 23, 90 | 6 | 245 |
+| 8 | 1.19 | 1.30 | 1.41 | 5.83 | 599.971 | -0.17 | 2, 52, 80 | 5 | 185 |
+
+### Earlier bench
+
+The earlier bench read each crude point in a 16 ns transient, ran 150 ns warm before its fine steps and locked for six reference cycles before the window. The sign-off run in CI on a clean clone, with the cells of that time, gave the figures below (`spacing_error_deg`, then the ring's own `ring_spacing_error_deg`, and the CPU time of the sample, with 8 to 9 runs sharing 8 cores).
 
 | Sample | tt | slow | fast |
 |---|---|---|---|
@@ -60,48 +130,6 @@ The sign-off run in CI on a clean clone, with the final cells, gave the figures 
 | 8 | 2.92 / 2.31, 472 s | 3.14 / 2.04, 387 s | 2.36 / 2.16, 420 s |
 
 The row asks for at most 4° at every corner, and it is missed at all three: 4.40° at tt (sample 3), 4.47° at slow (sample 1) and 4.05° at fast (sample 3). At slow sample 4 the crude search saw no oscillation at band 4, coarse 55 and at band 0, coarse 23 within its 16 ns runs, so the secant ran to coarse 52 and the ring locked nowhere near 600 MHz (665.7 MHz, a lag of 196 ps). That run printed 8.19°, which is not a spacing of the locked ring. The bench now requires the locked frequency within 0.5 MHz of eight times the reference before it prints a spacing, so such a run gives no figure. A hand run of the same sample with that check printed `locked = 0` and no spacing. Why the ring gave no three periods in 16 ns at those two codes in this sample has not been traced.
-
-The earlier runs below were made while the cells still changed, and they are kept for the pull-in and lag figures.
-
-tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`):
-
-| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_position_deg | pulse_step_deg | Band, coarse, fine | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 3.39 | 3.36 | 3.50 | 1.9 | 600.092 | 39.3 | 0.79 | 1, 29, 65 | 309 |
-| 2 | 1.61 | 1.13 | 1.79 | 6.8 | 599.997 | 33.1 | 0.21 | 1, 26, 83 | 283 |
-| 3 | 3.08 | 2.61 | 3.20 | 3.8 | 600.024 | 35.7 | -0.16 | 1, 31, 75 | 261 |
-| 4 | 3.93 | 1.60 | 4.10 | 4.3 | 600.062 | 36.3 | 0.64 | 1, 34, 80 | 237 |
-| 5 | 3.83 | 1.27 | 4.00 | 5.0 | 600.015 | 34.9 | -0.13 | 1, 33, 58 | 270 |
-| 6 | 1.78 | 1.01 | 2.90 | 4.8 | 600.031 | 35.7 | 0.55 | 1, 29, 70 | 274 |
-| 7 | 2.72 | 2.49 | 2.86 | 5.5 | 600.002 | 34.5 | -0.50 | 1, 30, 76 | 334 |
-| 8 | 2.41 | 2.48 | 3.06 | 5.0 | 600.013 | 34.9 | -0.41 | 1, 24, 82 | 292 |
-
-The tt runs were made before four later changes to the bench (`warm` raised from 100 to 150 ns, the end rule of the fine search, the node shunt lowered from 10 to 1 GΩ, and the pull-in test in `locked`) and before two edits of the cells that followed, one to the idac fine DAC and one that took the start-up element off p0 in the ring. The slow and fast runs share one version of the cells. Only fast sample 2 ran with the last fix of the secant.
-
-slow (samples 1, 2, 4, 5 and 7 by `signoff sim signoff/nemil.toml phases --corner slow --samples 8 -j 2`, samples 3 and 6 by hand runs of the same deck with its seed set, because in the tool's run their operating points did not converge with the 10 GΩ shunt and both hit the 15-minute limit; sample 8 was not run):
-
-| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_position_deg | pulse_step_deg | Band, coarse, fine | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 4.45 | 2.65 | 4.75 | 5.8 | 600.096 | 39.5 | 0.53 | 0, 23, 70 | 362 |
-| 2 | 2.80 | 0.93 | 3.11 | 5.3 | 600.098 | 38.9 | 0.38 | 0, 21, 68 | 372 |
-| 3 | 4.17 | 2.90 | 4.30 | 4.1 | 600.096 | 38.4 | 0.77 | 0, 25, 73 | 374 |
-| 4 | 3.18 | 1.48 | 4.34 | 4.8 | 600.121 | 40.2 | 0.58 | 0, 26, 88 | 315 |
-| 5 | 2.84 | 0.99 | 3.03 | 5.5 | 600.083 | 38.1 | 0.11 | 0, 26, 81 | 432 |
-| 6 | 4.06 | 1.03 | 4.80 | 4.2 | 600.157 | 41.4 | 0.69 | 0, 23, 94 | 285 |
-| 7 | 2.30 | 1.34 | 2.38 | 5.3 | 600.105 | 39.2 | 0.22 | 0, 24, 66 | 329 |
-
-fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 8 -j 2`, with sample 2 from a hand run of the same deck after the fix of the secant below, because the tool's run of it stopped on a division by zero):
-
-| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_position_deg | pulse_step_deg | Band, coarse, fine | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 3.48 | 2.14 | 3.83 | 9.3 | 599.934 | 31.6 | -0.35 | 3, 37, 79 | 400 |
-| 2 | 2.07 | 1.02 | 2.32 | 3.7 | 599.986 | 35.0 | 0.25 | 3, 35, 69 | 360 |
-| 3 | 4.05 | 2.83 | 4.18 | 5.3 | 599.961 | 32.1 | -0.04 | 3, 40, 68 | 336 |
-| 4 | 1.99 | 1.21 | 2.77 | 4.3 | 599.995 | 34.4 | -0.12 | 3, 44, 87 | 336 |
-| 5 | 1.92 | 1.07 | 2.04 | 4.7 | 599.972 | 33.4 | 0.31 | 3, 42, 71 | 364 |
-| 6 | 2.50 | 1.12 | 3.06 | 5.6 | 599.957 | 32.8 | -0.21 | 3, 37, 86 | 358 |
-| 7 | 2.48 | 1.94 | 2.52 | 4.3 | 599.984 | 34.1 | 0.15 | 3, 39, 93 | 363 |
-| 8 | 2.36 | 2.16 | 2.49 | 4.5 | 599.970 | 33.9 | -0.75 | 3, 32, 85 | 351 |
 
 Most of the error at slow comes from the output buffers. Summing output minus ring spacing around the ring gives each buffer's delay against the mean of the eight. Those offsets have an rms of 0.84° (3.9 ps of a 304 ps buffer delay) over the tt samples, 1.05° (4.9 ps of 412 ps) over the slow samples and 0.66° (3.1 ps of 229 ps) over the fast samples. At fast sample 3 the ring's own pair 7 is already 42.2°, and the buffers take it to 40.9°. At slow sample 6 the ring alone is within 1.03°, while the buffers of out3 and out4 sit 1.4° late and 2.3° early, which makes pair 3 (out3 to out4) 40.9°. At slow sample 1 the ring's pair 1 is already 46.7°, and out1's buffer, 2.4° early, stretches the output pair to 49.5°. A mismatch of this size is expected from the trimmed-edge stage, whose input pair (0.5 and 1 µm at 0.13 µm) and narrow bank legs set each edge through a starved current. With eight pairs in each of eight samples, the worst pair sits near 2.5σ, so 4° needs the spacing of one pair within about 1.6° rms, buffers and ring together.
 
@@ -120,10 +148,6 @@ The output buffers were then resized for matching (output buffer notes, Matching
 
 The worst is 2.89° (sample 1), against 4.11° (sample 7) in the CI run before the resize. The buffer offsets, taken as above, have an rms of 0.60° (2.80 ps of a 430 ps buffer delay) over the 64 buffers, against 1.05° before. The run took 2213 s of CPU, 1137 s on two workers. tt and fast have not been rerun with the resized buffers.
 
-The pulse sits 33 to 39° after p0's fall at tt, 38 to 41° at slow and 32 to 35° at fast. At slow it still moved by 0.1 to 0.8° a cycle in the window, and `f_locked_mhz` read 600.08 to 600.16, so those runs end before the pull-in has finished. An earlier run of slow sample 1, with a shorter warm-up and an earlier idac, locked at a lag of 5.1 ps with the pulse moving 0.44° a cycle and gave 4.47° against 4.45°, so the spacing depends little on how far the pull-in has gone.
-
-The CPU of one sample was 237 to 334 s at tt, 285 to 432 s at slow and 336 to 400 s at fast in the earlier runs, and up to 519 s in the CI run, so the bench's time limit is 30 minutes. In CI the 24 runs come to about 130 CPU minutes. On eight cores with nothing else running that is three rounds of about seven minutes, roughly 20 minutes here and 40 minutes on a machine twice as slow.
-
 ## Design failures met
 
 | Failure | Cause | Fix |
@@ -131,8 +155,11 @@ The CPU of one sample was 237 to 334 s at tt, 285 to 432 s at slow and 336 to 40
 | The operating point of the whole deck did not converge (gmin and source stepping failed, then a transient operating point ran for over 20 CPU minutes). | The divider's TSPC nodes with the ring's mid-supply operating point on its clock make the system near singular. The ring, idac and buffers alone converge in 0.4 s. | `option rshunt=1e10`, 10 GΩ from every node, which leaks 60 pA at mid supply. The operating point then converges in about a second. |
 | The free-running period moved by 0.07 % between 10 ps and 20 ps step limits (1666.6 and 1667.8 ps at tt). | Trapezoidal integration error on the ring's phase. | Every transient of the bench uses the same 20 ps limit, so the lag is set and held in one numerics. Spacings differ by about 0.1° between the two step limits. |
 | With the ring of the first loop (keepers a third of the main inverters), one tt sample did not oscillate at band 2, coarse 32, fine 82, and at slow nominal the ring stayed at p0 = 0.20 V at band 1, coarse 23. | The latched operating point of the ring (the even loop of eight inverters). | Fixed in the ring by keepers of half the main size. The bench itself never presets the ring. |
-| The first full runs never locked. With the lag set to 5 ps at 26 ns, the pulse moved by 2 to 3° every reference cycle, from 37° at the first pulse to 121° after 31 cycles at tt sample 1, and `f_locked_mhz` read 600.5. The spacing printed from those runs was taken on a sliding ring. | The free-running frequency creeps up by about 0.13 % over the first 300 ns while the floating bottom plates of the switched-off band capacitors charge (see Sequence). A run with the reference toggling and `inj_en` low gave the same creep as one with the reference held, so neither the reference nor the pulse causes it. | The fine search runs warm in one transient, and `locked` now also needs the pulse to move less than 1.5° a cycle. The cause itself is in the ring's band bank. |
-| At slow the fine search ended up to 6 ps away from the 5 ps lag. Going back to the earlier code nearest the lag did not help: at slow sample 4 fine 90 read 2.3 ps at 180 ns and −0.03 ps when set again at 260 ns, and the pulse then moved by 1.1° a cycle. | Adjacent fine codes gave free-running lags 1 to 3.3 ps apart within one sample, and the creep moves every reading taken earlier, by about 1 ps for each `hold` at slow. | `warm` went from 100 to 150 ns, and after four steps the code that the secant gives is set and measured once more. |
+| The first full runs never locked. With the lag set to 5 ps at 26 ns, the pulse moved by 2 to 3° every reference cycle, from 37° at the first pulse to 121° after 31 cycles at tt sample 1, and `f_locked_mhz` read 600.5. The spacing printed from those runs was taken on a sliding ring. | The free-running frequency creeps up by about 0.13 % over the first 300 ns while the floating bottom plates of the switched-off band capacitors charge. A run with the reference toggling and `inj_en` low gave the same creep as one with the reference held, so neither the reference nor the pulse causes it. | The fine search first ran warm in one transient, and `locked` also needs the pulse to move less than 1.5° a cycle. The ring now ties every switched-off plate to its node, and the warm-up is gone. |
+| At slow the fine search ended up to 6 ps away from the 5 ps lag. Going back to the earlier code nearest the lag did not help: at slow sample 4 fine 90 read 2.3 ps at 180 ns and −0.03 ps when set again at 260 ns, and the pulse then moved by 1.1° a cycle. | Adjacent fine codes gave free-running lags 1 to 3.3 ps apart within one sample, and the creep moves every reading taken earlier, by about 1 ps for each `hold` at slow. | `warm` went from 100 to 150 ns, and after four steps the code that the secant gave was set and measured once more. With the plates tied, every precise point now has a transient of its own. |
 | At fast sample 2 the search set fine 69 twice, and the secant then divided by zero, which voids the run. | The partner of the secant was the earlier reading of the same code, the one nearest the lag. | Readings at the code just set are never taken as partner of the secant. |
 | `meas` printed every intermediate crossing as `name = value`, which the sign-off tool reads as figures. | ngspice prints each measure. | Every `meas` is sent to `/dev/null` and only the figures are echoed. |
 | `signoff sim ... --samples 8` started all eight samples at once. | The tool runs samples in parallel on every core unless told otherwise. | `-j 2` holds it to two at a time. |
+| In the CI sign-off run fast sample 5 printed `locked = 0` and no spacing, only the failed `crude_end` beside it. tt sample 1 and fast sample 3 had given no figure in earlier runs. | Each crude reading was a 16 ns transient read over three periods from 4 ns after the first fall. A hand run of fast sample 5 with that bench read band 3 at coarse 23 as 0 MHz, because the ring had not made its falls from the operating point in time. The secant then set coarse 52 and fine 81, a drift of 645 ps, far from 600 MHz. | Every reading runs on until its falls are in, bounded by a simulated length, and the band tests share one transient. The same sample then locks (Results). |
+| A hand run put its first precise point 100 ps from the lag at the slow models. | Coarse 23 was read 12 ns after a code step inside the band transient, and the bias had not settled (0.8 % fast). | Coarse 23 gets a short transient of its own from the operating point. |
+| In a hand run of fast sample 5 the third precise point drifted 11.4 ps against 3.4 ps for the second, and the pulse still moved 1.9° a cycle in the window. | The secant stepped fine from 64 to 63, a carry of about 8 ps. | A point within 2 ps of the lag ends the search, and a third point worse than an earlier one sets that code again. |
