@@ -14,11 +14,10 @@ import numpy as np
 from nemil import corner as cn
 
 # pulses of the phase-response deck
-UNIFORM_PULSES = 24
+UNIFORM_PULSES = 16
 DENSE_PULSES = 16
 DENSE_FROM_PS = -260
 DENSE_TO_PS = -40
-WIDTH_PS = 100
 
 # Shifts within this band of zero (the flat stretch while p0 is low) count as neither
 # sign, so that ripple of a few tenths of a ps there gives no extra lock points.
@@ -185,13 +184,17 @@ def run_deck(corner, text, expect):
 
 
 def run(corner):
+    # the pulse generator's own pulse width at this corner
+    _, _, pulse = cn.measure_pulsegen(corner)
+    width_ps = pulse["pulse_width_ps"]
+
     text = cn.fill_params(cn.template("ring_phase.sp"), {
         "phase_count": UNIFORM_PULSES, "dense_count": DENSE_PULSES,
-        "dense_from_ps": DENSE_FROM_PS, "dense_to_ps": DENSE_TO_PS, "width_ps": WIDTH_PS})
+        "dense_from_ps": DENSE_FROM_PS, "dense_to_ps": DENSE_TO_PS, "width_ps": f"{width_ps:.1f}"})
     deck, folder = run_deck(corner, text, expect=(
         "f_mhz", "code600_band", "code600_coarse", "code600_fine"))
     figures = measure(read_response(folder / "ring_phase.csv"), deck["f_mhz"])
-    figures.update({"f_mhz": deck["f_mhz"], "code_band": deck["code600_band"],
+    figures.update({"width_ps": width_ps, "f_mhz": deck["f_mhz"], "code_band": deck["code600_band"],
                     "code_coarse": deck["code600_coarse"], "code_fine": deck["code600_fine"]})
     return figures
 
