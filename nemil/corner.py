@@ -267,7 +267,7 @@ def steer_paused(process, folder, text, pause):
             raise
         if stop is None:
             break
-        process.stdin.write(f"stop when time = {stop:.12e}\nresume\n{write}\necho \"{PAUSED}\"\n")
+        process.stdin.write(f"stop when time = {stop:.6e}\nresume\n{write}\necho \"{PAUSED}\"\n")
         process.stdin.flush()
     process.stdin.write("quit\n")
     process.stdin.close()

@@ -334,7 +334,7 @@ def test_paused_run_resumes_until_told_to_stop(tmp_path, monkeypatch):
     commands = (folder / "commands.txt").read_text().splitlines()
     assert len(seen) == 3
     assert commands.count("resume") == 2
-    assert "stop when time = 2.000000000000e-06" in commands
+    assert "stop when time = 2.000000e-06" in commands
     assert "wrdata a.txt v(a) v(b)" in commands
     assert commands[-1] == "quit"
 
