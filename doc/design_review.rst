@@ -313,3 +313,110 @@ code. The findings and their fixes follow.
      - ``benches/pulsegen.sp`` by hand at tt, slow, fast and the four crossings: 89.9 to
        139.3 ps. Width mismatch (sigma up to 7.3 ps at slow) stays in
        ``signoff/pending``.
+
+Review of the locked loop
+-------------------------
+
+The loop locked at tt, slow and fast on the schematic by the two-run scheme, and its review
+read the netlists, the decks and the CI log. The findings and what has been done follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Phases bench at tt, band 1 with bits 1 and 2 off. The off plates swing below ground
+       with their node, the switch junction conducts on the negative peaks, and eight free
+       periods drift by 18 ps over 300 ns. Two phase samples did not lock, and the loop
+       bench preset the plates at a measured rest level.
+     - serious
+     - A minimum PMOS from every bottom plate to its node, gated by the band bit. While the
+       switch is off the tie keeps the capacitor near 0 V and the plate follows the node,
+       with no junction forward biased. The loop bench's presets and the phases bench's
+       warm-up are gone.
+     - ``ring`` bench case ``ring.creep_ps`` (band 0, every plate off, 600 MHz code), own
+       row ``ring_creep`` at most 0.5 ps: 0.03, 0.02 and 0.04 ps at tt, slow and fast (``signoff sim`` runs), against 1.93 ps at fast
+       in the last CI run, whose creep run used a 25 ps step limit and read the simulator's
+       window-to-window wander, not the plates. ``lock_corners`` with no presets.
+   * - R22
+     - Phase response at slow. The half-size keepers held p0 against the switch, one pulse
+       advanced p0 by at most 43.9 ps, the pull on a fast ring was 0.33 % over eight
+       cycles and a second stable zero appeared. At tt the lag at a slope of 0.12 was
+       5.09 ps.
+     - serious
+     - A w=20u injection switch in four fingers, header and footer at 5.2x the idac
+       references and main PMOS cut to w=5.28u with the keepers at half size, so the switch
+       pulls p0 down against the pull-up. The phase bench drives ``inj`` with the pulse
+       generator's own width at the corner (142 ps at slow), not a fixed 100 ps.
+     - ``phase`` bench at every corner with the own rows ``phase_zeros``, ``phase_lag``
+       and ``phase_pull``: one stable zero at every corner, lag 3.71, 3.48 and 3.45 ps and
+       pull 1.34, 1.28 and 1.32 % at tt, slow and fast in the CI sign-off run. The lag at tt
+       stands in ``signoff/pending``.
+   * - R23
+     - The schematic's fastest band reaches 691 MHz at slow with wire estimates, and a drawn
+       ring can run at 0.45 to 0.8 of its schematic.
+     - serious
+     - Node budget in femtofarads in the ring note (710.2 MHz at slow on the schematic). The
+       drawn stage, its measured ratio and the resize come with the layout.
+     - Part not built yet (``layout`` and ``layout_config`` in ``signoff/pending``).
+   * - R24
+     - Phases bench at slow, 4.11 degrees at one sample with the earlier buffers.
+     - serious
+     - Output buffers sized for delay matching (R29).
+     - ``phase_spacing`` at every corner: worst 3.81, 3.88 and 4.32 degrees at tt, slow and fast in
+       ``signoff sim`` runs, with fast sample 1 held in the ring's latch (``phase_spacing`` and
+       ``ring_latch_mismatch`` in ``signoff/pending``).
+   * - R25
+     - ``.ci/run`` took 4754 s, 79 of its 120 minutes, before four more benches come.
+     - serious
+     - Budgets a bench (R32).
+     - The CPU table and wall time at the end of the CI log.
+   * - R26
+     - The controller with its ring model held the lock definition in only 53 to 75 % of
+       windows under 0.5 ps rms of noise on ``ref_pd``.
+     - serious
+     - The model and the lock detector run under 1 ps rms of seeded reference jitter.
+     - Part not built yet (``model`` and ``logic_full`` in ``signoff/pending``).
+   * - R27
+     - The README's phase response was a stale hand run (lag 3.79, 4.63 and 3.32 ps against
+       the loop bench's 5.09, 4.92 and 4.87 ps).
+     - minor
+     - The README's phase-response figures come from the ``phase`` bench.
+     - ``phase`` bench (R22).
+   * - R28
+     - An rppd plate path behaves as an RC line and would add about 12 fF to a band-0 node,
+       taking band 0 at slow to about 570 MHz.
+     - serious
+     - A minimum PMOS tie to the node instead (R21), 0.25 to 0.4 fF on the node over the
+       swing, and no mid-supply level to route.
+     - ``ring`` bench: tuning rows and creep at every corner.
+   * - R29
+     - At 1.6 degrees rms a pair, a 4 degree worst of 64 spacings passes about half the seeds.
+     - serious
+     - The buffer's edge-setting stages sized for matching.
+     - ``outbuf_match`` bench: rising-delay sigma 2.35, 3.01 and 1.87 ps at tt, slow and fast over 512
+       buffers, and ``phase_spacing``.
+   * - R30
+     - Loss of lock on 16 equal signs would fire every 7 ms in lock.
+     - serious
+     - Loss of lock on the fine integrator's excursion, sized from a 10 ms seeded model run.
+     - Part not built yet (``logic_full`` and ``model`` in ``signoff/pending``).
+   * - R31
+     - The random-jitter budget assumed 8 MHz of injection bandwidth, against about 1.25 MHz.
+     - serious
+     - Budget 4 ps rms, and the model's figure stands.
+     - Part not built yet (``rj_rms`` in ``signoff/pending``).
+   * - R32
+     - The plan's budgets summed to 57 to 82 minutes of CI on 8 cores, and the loop ran last.
+     - serious
+     - The loop's rows first in the locked file, a settling run stopped on the lock
+       criterion, a shorter transistor run, a CPU line for every bench.
+     - ``loop`` bench 1806, 1751 and 2093 CPU s at tt, slow and fast in the CI sign-off
+       run (2835 to 3034 s before), over 30 minutes at fast (``loop_cpu`` in
+       ``signoff/pending``). ``.ci/run`` on a clean clone took 3421 s. The CPU table in the
+       CI log.

@@ -31,7 +31,7 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from hand runs of the bench at each corner with the committed cells and controller (`python3 -m nemil.corner --loop --corner CORNER`), three runs sharing 8 cores, with 1559, 1462 and 1762 CPU s at tt, slow and fast. The phase-spacing figures come from the CI sign-off run (`.ci/run` on a clean clone) with the committed cells.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run`, 3421 s of wall time on 8 cores), which took 1806, 1751 and 2093 CPU s for the loop at tt, slow and fast. Hand runs of the same bench (`python3 -m nemil.corner --loop --corner CORNER`) gave the same figures.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Reference to out0 latency (ps) | 646 | 924 | 461 | reported | `loop` bench, transistor run |
 | Core power at 600 MHz (mW) | 3.20 | 2.68 | 3.81 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
 | vbp, vbn at the first pulse against settled (fine LSB) | -0.08, -0.00 | -0.02, +0.08 | -0.06, -0.04 | within 1 | `loop` bench, transistor run |
-| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 567 + 315 + 675 | 561 + 303 + 598 | 619 + 445 + 698 | | hand runs, one thread, three runs on 8 cores |
+| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 578 + 392 + 836 | 583 + 389 + 779 | 663 + 597 + 833 | | CI sign-off run, one thread a run |
 | Lowest ring frequency, any band (MHz) | 299.5 | 240.7 | 386.5 | at most 400 | `ring` bench |
 | Highest ring frequency, any band (MHz) | 860.5 | 710.2 | 1045.1 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 47.5 | 33.7 | 55.4 | at least 10 | `ring` bench |
@@ -53,10 +53,10 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | 600 MHz code (band, coarse, fine) | 2, 41, 82 | 0, 13, 47 | 4, 37, 86 | | `ring` bench |
 | Ring supply current at 600 MHz (uA) | 625 | 466 | 774 | | `ring` bench |
 | Stable zeros of the phase response a cycle | 1 | 1 | 1 | exactly 1 (own row) | `phase` bench |
-| Tap edge shift minus p0 shift, worst over the cycle (ps) | 1.19 | 2.16 | 0.75 | | `phase` bench |
-| Largest advance of one pulse (ps) | 142.0 | 35.1 | 180.7 | | `phase` bench |
-| Lag at a phase-response slope of 0.12 ps per ps (ps) | 4.00 | 4.90 | 3.40 | at most 3.5 (own row) | `phase` bench |
-| Pull of one pulse on a fast / slow ring over eight cycles (%) | 1.07 / 1.73 | 0.26 / 0.82 | 1.36 / 1.81 | fast at least 0.5 (own row) | `phase` bench |
+| Tap edge shift minus p0 shift, worst over the cycle (ps) | 1.18 | 2.12 | 0.75 | | `phase` bench, CI sign-off run |
+| Largest advance of one pulse of the pulse generator's width (ps) | 178.7 | 170.2 | 176.5 | | `phase` bench, CI sign-off run |
+| Lag at a phase-response slope of 0.12 ps per ps (ps) | 3.71 | 3.48 | 3.45 | at most 3.5 (own row) | `phase` bench, CI sign-off run |
+| Pull of one pulse on a fast ring over eight cycles (%) | 1.34 | 1.28 | 1.32 | at least 0.5 (own row) | `phase` bench, CI sign-off run |
 | Injection pulse width (ps) | 115.8 | 139.2 | 89.8 | 80 to 150 | `pulsegen` bench by hand |
 | Delay trim LSB / range (ps) | 1.070 / 273 | 1.341 / 342 | 0.826 / 211 | plan at most 1.5 / at least 200 | `pulsegen` bench by hand |
 | Divider clock to `div` (ps) | 214 | 301 | 156 | | `div8` bench |
@@ -66,7 +66,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 
-The tuning, start and creep figures of the ring and the phase-response figures come from `signoff sim` runs of the `ring` and `phase` benches with the resized ring, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
+The tuning, start and creep figures of the ring (the same in the CI sign-off run) come from `signoff sim` runs of the `ring` bench with the resized ring, the phase-response figures from the CI sign-off run, where the `phase` bench drives `inj` with a pulse of the pulse generator's width at the corner, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
 Lock on the closed-loop bench takes both runs. The settling run counts as locked at the first reference edge where, over the four gating periods (32 reference cycles) before it, `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
 

@@ -159,9 +159,11 @@ Then come the creep run (416 ns), the six start runs and the idac settling runs 
 
 ## Injection and lag
 
-The `phase` bench (`python3 -m nemil.phase`, on `benches/ring_phase.sp`) finds the corner's 600 MHz code by a short search of its own and drops one 100 ps pulse through an sg13g2_buf_4 onto `inj`, at 24 phases across the cycle and at 16 more on the tail of p0's fall (pulse centre 40 to 260 ps after p0's 50 % crossing). It compares p0 and `tap` edges eight cycles later with a free-running run. The loads are those of the ring bench. The script reads the deck's response table, `ring_phase.csv`, and prints `stable_zeros`, `lag_ps` and `pull_fast_pct`, held by the project's own rows `phase_zeros` (exactly 1), `phase_lag` (at most 3.5 ps) and `phase_pull` (at least 0.5 %).
+The `phase` bench (`python3 -m nemil.phase`, on `benches/ring_phase.sp`) runs the pulse generator's deck for its pulse width at the corner, finds the corner's 600 MHz code by a short search of its own and drops one pulse of that width through an sg13g2_buf_4 onto `inj`, at 16 phases across the cycle and at 16 more on the tail of p0's fall (pulse centre 40 to 260 ps after p0's 50 % crossing). It compares p0 and `tap` edges eight cycles later with a free-running run. The loads are those of the ring bench. The script reads the deck's response table, `ring_phase.csv`, and prints `stable_zeros`, `lag_ps` and `pull_fast_pct`, held by the project's own rows `phase_zeros` (exactly 1), `phase_lag` (at most 3.5 ps) and `phase_pull` (at least 0.5 %).
 
 The pulse can only pull p0 down. A pulse shortly before p0's fall, or on the fall itself, brings the fall forward. A pulse while p0 rises holds it back. A pulse while p0 is already low moves nothing, and the response is flat from about 45 to 120 degrees after the fall. The one stable zero sits at the start of that flat stretch, where the restoring force is nearly zero, so the frequency loop holds a set lag and the lock point moves onto the tail of the fall, where the advance equals the lag. The lag is the smallest advance at which the slope of advance against pulse time reaches 0.12 ps per ps, interpolated between the middles of neighbouring steps of the dense pulses. A stable zero is a change from advance to delay as the pulse moves later, with shifts within 0.5 ps of zero counted as neither. The pull on a fast ring is the largest advance over eight free periods.
+
+With pulses of the pulse generator's width (118.3, 142.2 and 92.0 ps), the CI sign-off run gave one stable zero at every corner, a largest advance of 178.7, 170.2 and 176.5 ps, a pull on a fast ring of 1.34, 1.28 and 1.32 % and a lag of 3.71, 3.48 and 3.45 ps at tt, slow and fast, in 1729, 1538 and 1770 CPU s. The wider pulse at slow is what brings the advance there from 35 ps to 170 ps, so only the lag at tt still misses its row. The table below is the earlier run with a fixed 100 ps pulse and 24 uniform pulses.
 
 | Figure (schematic, phase bench) | tt | slow | fast |
 |---|---|---|---|
@@ -237,7 +239,7 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - The fine LSB at 600 MHz depends on where 600 MHz falls inside a band, because the LSB in percent shrinks as the coarse code rises.
 - The start from a latch relies on the split between p and n growing from a small seed. At the slowest setting it takes 6.2 ns at slow and 8.65 ns at ss, 1.14 V and -40 C, against 10 ns. A start-up device that pushes p0 out of the latch without breaking the dc symmetry would give margin.
 - At ff, 1.14 V and 125 C the dc operating point of the ring bench's circuit at the tt 600 MHz code (band 1, coarse 29, fine 25) did not converge: gmin and source stepping failed, and the transient operating point was stopped after 7.7 CPU minutes. The start at that crossing is not measured. The free ring has a balanced and two latched dc solutions, so every deck that starts it from its operating point can meet this. A nodeset on the eight nodes, or a bench that holds p0 through `inj` while the operating point is found, would avoid it.
-- At slow the largest advance is 35.1 ps against 142 ps at tt, so the pull on a fast ring is only 0.26 %, and the lag at a slope of 0.12 is 4.90 ps at slow and 4.00 ps at tt against 3.5 ps. The phase bench should drive `inj` from the pulse generator, whose pulse at slow is 139 ps wide rather than 100 ps, before the ring is sized again.
+- With the pulse generator's width the lag at tt is 3.71 ps against 3.5 ps. The phase bench takes about 29 CPU minutes a corner, most of it 32 separate transients from the operating point, against about 5 planned.
 - At slow the current tunes each band by 27.7 to 28.8 %, under the planned 30 %.
 - No mismatch run has been made.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
