@@ -90,7 +90,7 @@ The figures below come from the schematic with estimated wire loads, in hand run
 
 The larger injection switch steepened the phase response, so the slope at the chosen lag is now 0.16 to 0.20 ps per ps at every corner, against 0.097 at tt before. The lag for a slope of exactly 0.12 still lies at 4.9 to 5.3 ps, because the response is flat below about 3 ps, so the lag stays at the whole trim codes at or below 5 ps.
 
-The settling runs started at the decks' codes with the pulse 20 degrees late and met the definition first at edge 66 (tt and slow) and 94 (fast). At tt and fast every window after that met it as well. At slow the windows ending at edges 67 to 74 missed it on the detector signs, because one kind of sample showed a single sign there, and those from edge 75 on met it again, so 7 of the 15 windows after the first counted. These runs stopped 0.25 ps before their last edge, because the stop time was written with six digits (now twelve), so they ran 15 cycles after the first locked window instead of 16. Before that point the windows failed on the alignment code's span (4 to 20 LSB), with `fine` spanning 1, and at fast also on the signs from edge 51 to 70. The alignment code overshoots while the pulse pulls the ring in from its late start and then comes back one code at a time.
+The settling runs started at the decks' codes with the pulse 20 degrees late and met the definition first at edge 66 (tt and slow) and 94 (fast). At tt and fast every window after that met it as well. At slow the windows ending at edges 67 to 74 missed it on the detector signs, because one kind of sample showed a single sign there, and those from edge 75 on met it again, so 7 of the 15 windows after the first counted. These runs stopped 0.25 ps before their last edge, because the stop time is written with six digits, so they ran 15 cycles after the first locked window instead of 16. Before that point the windows failed on the alignment code's span (4 to 20 LSB), with `fine` spanning 1, and at fast also on the signs from edge 51 to 70. The alignment code overshoots while the pulse pulls the ring in from its late start and then comes back one code at a time.
 
 The transistor runs started from the lock windows held them at every corner with the right count, and the alignment code corrected in the sign its samples asked for. Their divided edge sat 0.5 ps earlier (tt), 5.7 ps earlier (slow) and 2.2 ps later (fast) against `ref_pd` than in the settling run. The bias at the first pulse is within 0.1 fine LSB of the settled bias. The period jitter includes the gated cycle, in which the ring falls behind by the lag and some more, and the recovery after it. `doc/img/loop_tt.png` is the lock transient of an earlier settling run (400 cycles from 2 LSB slow, before the ring's plate ties), kept to show the shape of the pull-in.
 
@@ -102,7 +102,7 @@ The bench's budget is 30 CPU minutes a corner. The runs above took 1559, 1462 an
 - the transistor run, whose controller pulls for one cycle instead of four and which ends two cycles after the step and a few ns after its last edge (about 292 ns, 600 to 700 s, against 569 ns and 1010 to 1120 s)
 - two fine points instead of two or three, no plate probes, and pulse generator runs that stop at 17.5 ns
 
-The settling run costs about 3.8 CPU s a reference cycle with the machine loaded, and the transistor run about 2.3 s a simulated ns, so the lock time of the settling run now sets most of the spread between corners. A `signoff sim` run of the bench at fast with the same cells printed the same figures as the hand run to the last digit and took 1920 CPU s (codes 352, phase 295, pulse generator 52, detector 14, driver 16, settling run 470, transistor run 721), over the budget, with the machine more loaded. The bench's time-out in `signoff/nemil.toml` is 100 minutes, three times that run.
+The settling run costs about 3.8 CPU s a reference cycle with the machine loaded, and the transistor run about 2.3 s a simulated ns, so the lock time of the settling run now sets most of the spread between corners. A `signoff sim` run of the bench at fast with the same cells printed the same figures as the hand run to the last digit and took 1920 CPU s (codes 352, phase 295, pulse generator 52, detector 14, driver 16, settling run 470, transistor run 721), over the budget, with the machine more loaded. In the CI sign-off run on a clean clone the bench took 1806, 1751 and 2093 CPU s at tt, slow and fast, with the same figures, and its time-out in `signoff/nemil.toml` is 110 minutes, three times the fast run.
 
 ### Attempts at lock in the settling run
 
@@ -167,4 +167,5 @@ Each entry names the run that showed it. All are runs with the schematic and est
 | Two runs gave a ring 0.5 % faster than planned (1659.4 against 1667.6 ps). | The ring cell changed between the preparation and the closed deck of these hand runs. | Each run of the bench takes its cells once, at its start. Hand runs that repeat the closed deck from an older plan are valid only while the cells are unchanged. |
 | The first settling run stopped at once: "This VVP simulation has already run and can not be reused". | d_cosim runs one Icarus simulation a process, and the deck had two, the controller and the ring model. | Both go into one top, `benches/behavioural/settle_top.sv`, with one d_cosim instance. |
 | The ring model's pulse phases came in steps of 10 ps, and the advance in steps of about 2 ps. | The bridge that brings `inj` into the logic sees its edge only at the next analog time point, and the run's step limit was 10 ps. | The model takes the pulse centre on the reference grid, and the bench checks it against the analog pulse (within 1.2 ps at every corner). |
+| With the stop time of each pause written with twelve digits, every settling run in a CI sign-off run failed with "averaging interval lies outside the record" at all three corners. | The record then ends a hair before the end of the window that the stop was set for, and the power average of that window needs the whole window inside the record. | The stop time is written with six digits again, which stops the run 0.25 ps before the edge and counts one cycle fewer, as in the runs that gave the figures above. |
 | With a 50 ps step limit the pulses of the settling run were 92 to 111 ps wide (117 ps in the pulse generator's bench) and their centres up to 10 ps off. | The pulse generator's edges need a tight tolerance or a small step. | `reltol` 1e-4 with a 200 ps step limit, as the pulse generator's own bench found; the ring model's p0 stays digital so that its edges cost no analog steps. |
