@@ -177,7 +177,7 @@ With pulses of the pulse generator's width (118.3, 142.2 and 92.0 ps), the CI si
 | `tap_shift_error_ps` | 1.19 | 2.16 | 0.75 |
 | CPU time, s | 1861 | 1728 | 1909 |
 
-The cell before, with the w=8u switch, 4.4x starving and PMOS of w=6.6u, gave with the earlier deck (hand runs, cell before the plate ties) 108.9, 43.9 and 163.8 ps of largest advance, 0.82, 0.33 and 1.23 % of pull, a lag of 3.79, 4.63 and 3.32 ps and two stable zeros at slow. So the larger switch and the weaker pull-up raise the advance by 30 % at tt and 10 % at fast, and take the second zero away at slow, but the advance at slow falls to 35.1 ps. The lag at tt moved from 3.79 to 4.00 ps, because the slope now reaches 0.12 ps per ps about 1 ps higher up the tail. Rows `phase_lag` (tt and slow) and `phase_pull` (slow) are missed and stand in the pending list.
+The cell before, with the w=8u switch, 4.4x starving and PMOS of w=6.6u, gave with the earlier deck (hand runs, cell before the plate ties) 108.9, 43.9 and 163.8 ps of largest advance, 0.82, 0.33 and 1.23 % of pull, a lag of 3.79, 4.63 and 3.32 ps and two stable zeros at slow. So the larger switch and the weaker pull-up raise the advance by 30 % at tt and 10 % at fast, and take the second zero away at slow, but the advance at slow falls to 35.1 ps. The lag at tt moved from 3.79 to 4.00 ps, because the slope now reaches 0.12 ps per ps about 1 ps higher up the tail. With that 100 ps pulse the rows `phase_lag` (tt and slow) and `phase_pull` (slow) were missed. With the pulse generator's width only `phase_lag` at tt is missed, and it stands in the pending list.
 
 The tail of the fall at each corner, from the 16 dense pulses (advance in ps at the middle of each step between neighbouring pulses, and the slope over that step in ps per ps):
 
@@ -227,7 +227,7 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - The bottom plates of switched-off band capacitors had no dc path. They swung below ground with the node, the switch junctions conducted on the negative peaks and the plates charged up over hundreds of nanoseconds. Eight free periods of band 0 shortened by 8.2, 12.6 and 5.4 ps between 50 and 400 ns at tt, slow and fast (ring bench), and by 18 ps over 300 ns in the phases bench at tt in band 1. A PMOS tie from each plate to its node, gated by the band bit, now holds the capacitor near 0 V (see Band plates).
 - With the output buffers resized for matching, the creep row read 1.93 ps at fast. The eight free periods wandered from window to window with the 25 ps step limit of the creep run, by up to 3 ps, and not at all with a 10 ps limit. The creep run now uses 10 ps (see Creep).
 - With a 50 ps step limit the creep run's eight periods jumped by 15 ps between 200 and 300 ns, and at 33 ps they scattered by 1 ps. 25 ps held them within 0.1 ps with the earlier output buffer, but not with the resized one.
-- With the w=20u switch, 5.2x starving and PMOS of w=5.28u the injection at slow stayed weak (largest advance 35.1 ps, pull 0.26 %, lag 4.90 ps), and the lag at tt rose to 4.00 ps. Weaker keepers or weaker main PMOS did not help at slow (see Injection and lag).
+- With the w=20u switch, 5.2x starving and PMOS of w=5.28u the injection at slow stayed weak (largest advance 35.1 ps, pull 0.26 %, lag 4.90 ps), and the lag at tt rose to 4.00 ps. Weaker keepers or weaker main PMOS did not help at slow (see Injection and lag). The bench's fixed 100 ps pulse was the cause at slow, where the pulse generator gives 142 ps. The phase bench now takes the pulse generator's width at the corner, which gives 170 ps of advance and 1.28 % of pull at slow.
 - The phase deck's code search corrected fine alone after placing coarse on the line through coarse 32 and 55. With the faster ring, band 0 at slow bends enough that this put 600 MHz five coarse steps low, and fine ran past 127. The search now takes a secant on the code axis 32 coarse + fine.
 - The ties alone cost 8.3 MHz of band 0's top at slow (691.3 to 683.0 MHz). Splitting each band switch into two fingers around one drain on the plate gave 10.9 MHz back.
 - A PMOS of w=0.15u, l=1u from each plate to an ideal half-supply source, as the plan's divider element, rectified the swing (plates between -0.36 and +0.82 V at tt) and cost 8 MHz at tt. The divider was not built.
