@@ -93,7 +93,7 @@ Nothing in the circuit settles over that time. Averaged over eight periods, the 
 
 ## Start-up
 
-With p(i) = n(i) the eight inverters form one even loop, which has latched states besides the oscillation. In a latch p0, n0, p2 and n2 sit at one level and the other four nodes at the other, and with p0 low the injection switch can do nothing. The keepers work against such a state, because each pair wants its p and n nodes apart. With keepers a third of the main inverters the latch held at tt (p0 = 0.217 V, p1 = 0.97 V, no movement in 40 ns through an injection pulse and a 20 fC push). At half size the latch is still a dc solution at slow (the dc operating point lands in it at some codes, with p0 = n0 at 0.25 V or 0.88 V), but it is unstable. Any difference between p and n grows, the pairs split and the ring oscillates. We kept the keepers at half size, because stronger keepers slow the ring and weaken the injection.
+With p(i) = n(i) the eight inverters form one even loop, which has latched states besides the oscillation. In a latch p0, n0, p2 and n2 sit at one level and the other four nodes at the other, and with p0 low the injection switch can do nothing. The keepers work against such a state, because each pair wants its p and n nodes apart. With keepers a third of the main inverters the latch held at tt (p0 = 0.217 V, p1 = 0.97 V, no movement in 40 ns through an injection pulse and a 20 fC push). At half size the latch is still a dc solution at every corner (the dc operating point lands in it at some codes, with p0 = n0 at 0.25 V or 0.88 V at slow), but it is unstable. Any difference between p and n grows, the pairs split and the ring oscillates. Keepers of this size do not remove the latched solutions, because in common mode each keeper pair loads its node like an inverter of about half the main one, so the loop of eight still has a gain well above one. We kept the keepers at half size, because stronger keepers slow the ring and a stronger keeper PMOS also holds p0 against the injection switch. Under mismatch the high latch has little margin (see Latches under mismatch).
 
 The ring bench checks start-up in six runs at every corner, at the 600 MHz code and at the slowest setting (band 7, coarse 0, fine 0). Case 0 starts from the dc operating point with no `.ic`. Cases 1 and 2 hold p0 and n0 low or high through small bench transistors (NMOS w=0.3u, PMOS w=0.6u) until 0.1 ns, which puts the ring into either latch, and then release them. The ring counts as started from the first swing of p0 through 10 % and 90 % of the supply after which every swing is full and regular to the end of the run. `start_ns` is the worst of the six and must stay below 10 ns (row `ring_start`). The slowest setting was the worst case in every run, because the split grows at a rate set by the stage current and the node capacitance.
 
@@ -115,6 +115,49 @@ The same six cases were run by hand at the crossings, with the tt 600 MHz code (
 | ff, 1.14 V, 125 C, passives bcs | not measured | the dc operating point of the first case did not converge (see Open points) |
 
 Note that a start from the dc operating point or from a held latch is seeded in simulation only by the small differences between the nodes' loads (p2 drives the divider, the other taps a capacitor) and by numerical error. In silicon, noise and mismatch give a larger seed, so these times are pessimistic.
+
+### Latches under mismatch
+
+In a high pair of a latch (p(i) = n(i) high) the main PMOS, whose gate sits at the low level, fights the keeper NMOS, whose gate sits at the high level. The two keeper NMOS of that stage share the footer, so they act as a differential pair on a current source with the main PMOS as its loads, and the latch stays unstable while that pair's gain is above one. A low pair is the mirror image, with the main NMOS against the keeper PMOS. The keeper NMOS on p0 is off while p0 is high and n0 low, which is when the injection switch pulls p0 down, so a wider keeper NMOS costs no injection. A wider keeper PMOS would hold p0 against the switch.
+
+We checked both latches in hand runs of the phases bench's circuit with eight mismatch samples at each corner (seeds 1 to 8, as `signoff sim` draws them), at band 4, coarse 55, fine 64, the code of that bench's first reading. `.ic` held p0 and n0 at the supply or at ground for the operating point, and the transient released them at once, which leaves the other six nodes in the high or the low latch. A run counts as held when p0 has not fallen through 10 % of the supply within 15 ns.
+
+| Keeper sizes (hand runs, schematic) | Runs | High latch held | Low latch held | Latest first fall of p0, ns |
+|---|---|---|---|---|
+| cell before, keeper NMOS w=1.65u | fast and slow, both latches | 0 of 16 | 0 of 16 | 4.39 (slow, sample 5) |
+| keeper NMOS w=1.32u, a fifth narrower | tt, slow and fast, high latch | 8 of 24 | | 12.4 (fast, sample 1) |
+| keeper NMOS w=1.40u | the eight samples held at 1.32u | 0 of 8 | | 8.41 (slow, sample 6) |
+| keeper NMOS w=1.49u | the same eight | 0 of 8 | | 4.74 (slow, sample 4) |
+| keeper PMOS w=2.11u, a fifth narrower | tt, slow and fast, low latch | | 0 of 24 | 8.80 (slow, sample 6) |
+| keeper NMOS w=1.82u (tried) | slow, high latch | 0 of 8 | | 3.88 (slow, sample 5) |
+
+The eight samples that held at w=1.32u were fast 5 and 7, slow 1, 4, 5, 6 and 7, and tt 1. So the high pair is the weak side, and with half-size keepers the high latch held once the keeper NMOS lost 15 to 20 % of its width at slow. The crossing at ss, 1.14 V and -40 C was no worse: all eight samples left the high latch by 4.35 ns at w=1.49u. At w=1.82u the keeper NMOS could lose 23 % before it reached w=1.40u, where every sample still left the latch.
+
+A wider keeper NMOS fights every rising edge, so it costs speed. The fastest band at slow (band 0, coarse 63, fine 127) in the same circuit without mismatch:
+
+| Change at slow (hand runs, schematic) | Band 0 top, MHz |
+|---|---|
+| cell before, keeper NMOS w=1.65u | 712.9 |
+| keeper NMOS w=1.82u | 703.7 |
+| keeper NMOS w=1.98u | 695.3 |
+| keeper NMOS w=2.2u | 684.1 |
+| main PMOS w=4.75u, keeper NMOS w=1.65u | 704.1 |
+| main PMOS w=4.4u, keeper NMOS w=1.65u | 696.5 |
+| header and footer at 5.5x, keeper NMOS w=1.65u | 734.2 |
+
+The ring bench reads this band about 2.7 MHz lower than this circuit (710.2 against 712.9 MHz with the cell before), and the drawn ring needs 691 MHz, so w=1.98u would leave almost nothing. A weaker main PMOS also weakens the pull-up against the keeper NMOS, but it costs as much speed and was not pursued. Stronger starving would pay for the speed, but it moves the slowest band at fast towards 400 MHz and the current tuning at slow further under 30 %.
+
+We tried the keeper NMOS at w=1.82u (both keeper NMOS of every stage) in the benches, with the cell otherwise unchanged. At tt the phase bench gave one stable zero, a lag of 3.75 ps (3.71 ps with the cell) and a pull of 1.30 % (1.34 %) in 1591 CPU s (`signoff sim signoff/nemil.toml phase --corner tt`). The ring bench at slow read the fastest band at 701.2 MHz, with every band tuning by 27.7 to 28.7 %, and moved the 600 MHz code to band 0, coarse 15, fine 76. There the operating point of start case 1 (p0 and n0 held low) did not converge. Gmin and source stepping failed, the transient operating point was still running after 48 minutes, and the bench timed out at 60 minutes, so it gave no `start_ns` or `creep_ps`. A hand operating point of that case in the bench's circuit failed in the same way with the cell as it is (keeper NMOS w=1.65u, transient operating point stopped with "timestep too small" after 91 CPU s), while fine 75 and 77 with w=1.82u and coarse 13, fine 47 (the cell's code) with either width converged in 2 to 3 s. So the failure belongs to the ring's many dc solutions at one code (see Open points), not to the width, but the ring bench cannot pass with it, and the cell keeps w=1.65u until the operating points converge at every code.
+
+### Fast sample 1 of the phases bench
+
+In the CI sign-off run the phases bench gave no figure at fast, sample 1. Its dc operating point at the first code was the high latch (p0 = 0.943 V, n0 = 0.940 V, p1 = 0.240 V, n1 = 0.256 V), and the ring did not move in 52 ns. That operating point is an unstable dc solution. In hand runs of the same deck, a current pulse from p0 to n0 of 2 nA for 100 ps at 1 ns (0.2 aC) started the ring at 4.49 ns, one of 0.2 nA (0.02 aC, a tenth of an electron) at 5.75 ns, and a pulse source of zero amplitude, whose breakpoints only change the time steps, at 7.06 ns. After the kick p0 - n0 grew by a factor e every 0.27 ns. A transient that starts exactly on a dc solution has nothing to leave it by, however unstable the solution is, and in that run nothing disturbed it. In silicon the thermal noise of a node (about 0.2 mV rms) would start it within about 3 ns.
+
+Slow sample 5 shows the same at the low latch. Its operating point at that code is p0 = 0.197 V, p1 = 0.883 V, and the transient left it after 9.16 ns on numerical error alone, with p0 - n0 growing by e every 0.4 ns.
+
+So the latch did not hold, but the hold runs above showed that its margin is thin. A wider keeper NMOS would not keep an operating point off a latch. With the keeper NMOS at w=1.82u the operating point of fast sample 1 at that code is the low latch (p0 = 0.247 V), which the transient left after 4.2 ns.
+
+A start port was weighed as well. It would hold p0 low and n0 high together during reset (never one alone, which leads to the other latch), with equal off devices on the other six nodes. Every operating point would then have one solution and every start the same seed. It needs a port on the ring and the core, a driver in every deck and an output of the sequencer, and the keepers already make both latches unstable, so it was not built here.
 
 ## Tuning
 
@@ -232,6 +275,7 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - The ties alone cost 8.3 MHz of band 0's top at slow (691.3 to 683.0 MHz). Splitting each band switch into two fingers around one drain on the plate gave 10.9 MHz back.
 - A PMOS of w=0.15u, l=1u from each plate to an ideal half-supply source, as the plan's divider element, rectified the swing (plates between -0.36 and +0.82 V at tt) and cost 8 MHz at tt. The divider was not built.
 - A first version of the stepped bench searched a coarse grid across bands. At tt it lost track of the band, set band 1, coarse 46, fine 0 (643.9 MHz) as the 600 MHz code, and ran the creep at band 0's top (811 MHz). The search was rewritten: one transient reads coarse 55 band by band, and a fine pair brackets 600 MHz at one coarse code.
+- In the CI sign-off run the phases bench gave no figure at fast, sample 1, because the ring sat still at its dc operating point, the high latch. The latch was an unstable dc solution, and a noiseless transient that starts exactly on one cannot leave it. Hold runs under mismatch then showed that the high latch held in 8 of 24 samples once the keeper NMOS lost a fifth of its width. A keeper NMOS of w=1.82u restored the margin but moved the slow 600 MHz code to one where the ring bench's operating point did not converge, so the cell is unchanged (see Latches under mismatch and Fast sample 1 of the phases bench).
 - Figures first computed while a transient's plot was current vanished with `destroy all`, so the first creep figures printed empty. They are now created before the run. `delete all`, which clears the pauses, also clears `save`, so `save` is repeated before every new transient.
 
 ## Open points
@@ -241,7 +285,8 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - At ff, 1.14 V and 125 C the dc operating point of the ring bench's circuit at the tt 600 MHz code (band 1, coarse 29, fine 25) did not converge: gmin and source stepping failed, and the transient operating point was stopped after 7.7 CPU minutes. The start at that crossing is not measured. The free ring has a balanced and two latched dc solutions, so every deck that starts it from its operating point can meet this. A nodeset on the eight nodes, or a bench that holds p0 through `inj` while the operating point is found, would avoid it.
 - With the pulse generator's width the lag at tt is 3.71 ps against 3.5 ps. The phase bench takes about 29 CPU minutes a corner, most of it 32 separate transients from the operating point, against about 5 planned.
 - At slow the current tunes each band by 27.7 to 28.8 %, under the planned 30 %.
-- No mismatch run has been made.
+- A deck that starts the ring from its dc operating point can land exactly on a latched solution and then leaves it only on numerical error, after 4 to 9 ns in the runs above or not at all. A start port (see Fast sample 1 of the phases bench) or a small seed in such decks would give every start the same cause.
+- The latches under mismatch were checked at one code with eight samples a corner. The starts at the ring bench's codes have not been run under mismatch.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
 - The starts at the crossings have not been rerun with the ties or the resizing for injection. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
