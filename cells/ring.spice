@@ -19,8 +19,9 @@ xnn outn inn bot vss sg13_lv_nmos w=3.3u l=0.13u ng=3 $ equal to xpn
 
 * keepers
 * With p(i) = n(i) the eight inverters form one even loop. Keepers of a third of the main
-* size left that latch stable at tt. At half size it is an unstable dc solution at every corner
-* without mismatch, but one mismatch sample at fast stayed in it (phases bench).
+* size left that latch stable at tt. At half size it is an unstable dc solution at every corner,
+* also in the mismatch samples run, but with little margin where p(i) = n(i) is high and the
+* main PMOS fights the keeper NMOS. With that NMOS a fifth narrower, 8 of 24 samples held.
 xkpp outp outn top vdd sg13_lv_pmos w=2.64u l=0.13u ng=2 $ half of xpp, the keeper that holds p0 high against the switch
 xkpn outp outn bot vss sg13_lv_nmos w=1.65u l=0.13u ng=2 $ half of xpn, two fingers for less drain on the node
 xknp outn outp top vdd sg13_lv_pmos w=2.64u l=0.13u ng=2 $ equal to xkpp
