@@ -168,13 +168,15 @@ class Corner:
         return "\n".join(out) + "\n"
 
     def run(self, key, text, expect=(), cosim=False, files=None, controller="nemil_ctrl.vvp",
-            pause=None):
+            pause=None, may_fail=None):
         """Run one deck in its own folder and return its figures and folder.
 
         files maps names to bytes written into the folder before the run, and
         controller names the compiled controller that the d_cosim copy loads.
         With pause given, the deck runs in ngspice's pipe mode and stops at its
-        own first check (see steer_paused).
+        own first check (see steer_paused). may_fail is a pattern that the
+        line of a failed measure may match, for a search that expects misses;
+        any other failed measure fails the run.
         """
         folder = self.folder / key
         if folder.exists():
@@ -213,7 +215,8 @@ class Corner:
         logtext = (folder / "run.log").read_text(errors="replace")
         if process.returncode != 0:
             raise BenchError(f"{key}: ngspice exited with {process.returncode}, see {folder}/run.log")
-        failed = FAILED_MEASURE.findall(logtext)
+        failed = [line for line in FAILED_MEASURE.findall(logtext)
+                  if may_fail is None or not may_fail.match(line)]
         if failed:
             raise BenchError(f"{key}: a measure failed ({failed[0].strip()}), see {folder}/run.log")
         figures = parse_figures(logtext)

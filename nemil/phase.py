@@ -2,10 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -155,34 +152,6 @@ def measure(table, f_mhz):
     }
 
 
-def run_deck(corner, text, expect):
-    """Run the deck in the corner's folder phase/ and return its figures and folder."""
-    folder = corner.folder / "phase"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    cn.write_spiceinit(folder)
-    (folder / "deck.sp").write_text(corner.compose(text))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    corner.cpu["phase"] = usage.ru_utime + usage.ru_stime
-    logtext = (folder / "run.log").read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise cn.BenchError(f"ngspice failed, see {folder}/run.log")
-    failed = [line for line in cn.FAILED_MEASURE.findall(logtext)
-              if not SEARCH_MEASURE.match(line)]
-    if failed:
-        raise cn.BenchError(f"a measure failed ({failed[0].strip()}), see {folder}/run.log")
-    figures = cn.parse_figures(logtext)
-    missing = [name for name in expect if not math.isfinite(figures.get(name, math.nan))]
-    if missing:
-        raise cn.BenchError(f"no figure {', '.join(missing)} in {folder}/run.log")
-    return figures, folder
-
-
 def run(corner):
     # the pulse generator's own pulse width at this corner
     _, _, pulse = cn.measure_pulsegen(corner)
@@ -191,7 +160,7 @@ def run(corner):
     text = cn.fill_params(cn.template("ring_phase.sp"), {
         "phase_count": UNIFORM_PULSES, "dense_count": DENSE_PULSES,
         "dense_from_ps": DENSE_FROM_PS, "dense_to_ps": DENSE_TO_PS, "width_ps": f"{width_ps:.1f}"})
-    deck, folder = run_deck(corner, text, expect=(
+    deck, folder = corner.run("phase", text, may_fail=SEARCH_MEASURE, expect=(
         "f_mhz", "code600_band", "code600_coarse", "code600_fine"))
     figures = measure(read_response(folder / "ring_phase.csv"), deck["f_mhz"])
     figures.update({"width_ps": width_ps, "f_mhz": deck["f_mhz"], "code_band": deck["code600_band"],

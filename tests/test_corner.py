@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -356,6 +357,24 @@ def test_run_fails_on_a_bad_simulation(tmp_path, monkeypatch, log, status, match
     fake_ngspice(tmp_path, monkeypatch, log, status)
     with pytest.raises(cn.BenchError, match=match):
         hand_corner(tmp_path).run("codes_01", "* t\n", expect=("period_ps",))
+
+
+SEARCH_MISS = re.compile(r"^\s*meas\S* tran t2 when .* td=\S+ failed!", re.M)
+
+
+def test_run_lets_a_search_miss_what_it_may(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch,
+                 " meas tran t2 when v(p0)=0.6 fall=5 td=5e-09 failed!\nperiod_ps = 1\n")
+    figures, _ = hand_corner(tmp_path).run("phase", "* t\n", expect=("period_ps",),
+                                           may_fail=SEARCH_MISS)
+    assert figures == {"period_ps": 1.0}
+
+
+def test_run_fails_on_a_miss_outside_the_search(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, " meas tran tp when v(p0)=0.6 fall=14 failed!\n"
+                 "period_ps = 1\n")
+    with pytest.raises(cn.BenchError, match="measure failed"):
+        hand_corner(tmp_path).run("phase", "* t\n", expect=("period_ps",), may_fail=SEARCH_MISS)
 
 
 def test_command_fails_outside_the_tool_without_a_corner(monkeypatch, capsys):
