@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nemil import corner as cn
+from nemil import deck as cn
+from nemil import plan
 
 # pulses of the phase-response deck
 UNIFORM_PULSES = 16
@@ -154,7 +155,7 @@ def measure(table, f_mhz):
 
 def run(corner):
     # the pulse generator's own pulse width at this corner
-    _, _, pulse = cn.measure_pulsegen(corner)
+    _, _, pulse = plan.measure_pulsegen(corner)
     width_ps = pulse["pulse_width_ps"]
 
     text = cn.fill_params(cn.template("ring_phase.sp"), {

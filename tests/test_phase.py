@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nemil import corner as cn
+from nemil import deck as cn
 from nemil import phase as ph
 
 CASES = Path(__file__).parent / "cases"
