@@ -14,7 +14,7 @@ from nemil.transistor import closed_loop
 
 def cpu_figures(corner):
     figures = {f"cpu_{group}_s": corner.cpu.get(group, 0.0)
-               for group in ("codes", "phase", "pulsegen", "bbpd", "driver", "settle", "loop")}
+               for group in ("codes", "pulsegen", "bbpd", "response", "driver", "settle", "loop")}
     figures["cpu_s"] = sum(corner.cpu.values())
     return figures
 

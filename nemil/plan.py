@@ -19,28 +19,28 @@ COARSE_LSB_GUESS = 0.004
 SEARCH_TMAX = "25p"
 LOOP_TMAX = "10p"
 SETTLE_NS = 8.0
-# The fine points set the settling run's period and the settled bias, so they
-# wait until the bias has settled with the ring running (at tt vbn is 1.8 fine
-# LSB off and the period 0.31 ps short at 8 ns, and both hold from 40 ns on).
-FINE_SETTLE_NS = 40.0
 SEARCH_PERIODS = 8
+
+# Fine points and phase window, in one run at the loop's step limit. The first
+# point waits until the bias has settled with the ring running (at tt vbn is
+# 1.8 fine LSB off and the period 0.31 ps short at 8 ns, and both hold from
+# 40 ns on), because it sets the settling run's period and the settled bias.
+# The second point aims at the target period before the lag is known, so it
+# takes a lag of LAG_GUESS_PS, which lands it within two codes of the lock code.
+FINE_SETTLE_NS = 40.0
+SWITCH_SETTLE_NS = 15.0
+LAG_GUESS_PS = 4.5
 
 # phase window: pulses from 300 ps after p0's free-running fall to the fall itself
 PHASE_PULSES = 6
 PHASE_FROM_PS = -300
 PHASE_TO_PS = 0
+PHASE_SPACING = 11
 
 # lag and start
 MIN_SLOPE = 0.12
 MAX_LAG_PS = 5.0
 START_LATE_DEG = 20.0
-
-# divider state s3..s0 = 0011 for an operating point
-DIVIDER_STATE = (".ic v({instance}.xe0.pre)={{vdd}} v({instance}.xe1.pre)={{vdd}}\n"
-                 "+ v({instance}.xe2.pre)=0 v({instance}.xe3.pre)=0 v({instance}.xer.pre)=0\n"
-                 "+ v({instance}.latch0)=0 v({instance}.latch1)=0 v({instance}.latch2)={{vdd}}\n"
-                 "+ v({instance}.latch3)={{vdd}} v({instance}.latchr)={{vdd}}\n")
-
 
 # code search
 
@@ -87,12 +87,12 @@ class Search:
         self.count = 0
         self.text = template("loop_codes.sp")
 
-    def probe(self, band, coarse, fine, tmax, period_guess_ps=2500.0, settle_ns=SETTLE_NS):
+    def probe(self, band, coarse, fine, tmax, period_guess_ps=2500.0):
         self.count += 1
-        stop = settle_ns + (SEARCH_PERIODS + 2.5) * period_guess_ps * 1e-3
+        stop = SETTLE_NS + (SEARCH_PERIODS + 2.5) * period_guess_ps * 1e-3
         deck = fill_params(self.text, {
             "band": band, "coarse": coarse, "fine": fine,
-            "tmeasure": f"{settle_ns}n", "periods": SEARCH_PERIODS,
+            "tmeasure": f"{SETTLE_NS}n", "periods": SEARCH_PERIODS,
             "tstop": f"{stop:.3f}n", "tmax": tmax})
 
         expect = ["period_ps", "f_mhz", "vbp_v", "vbn_v", "p0_to_div_ps", "p0_to_tap_ps"]
@@ -225,6 +225,35 @@ def smallest_lag(phase_deg, shift_ps, period_ps, min_slope=MIN_SLOPE, branch=sta
     raise BenchError(f"the phase response is nowhere {min_slope} ps per ps steep")
 
 
+def slope_lag(tau_ps, shift_ps, min_slope=MIN_SLOPE):
+    """Advance and tau at which the window first gets min_slope ps per ps steep.
+
+    Walking from the latest pulse (the most negative tau) towards the fall,
+    the slope is taken between neighbours, and the point is interpolated
+    between the middles of the last shallow step and the first steep one.
+    Returns None when the window starts steep or is nowhere that steep.
+    """
+    tau = np.asarray(tau_ps, dtype=float)
+    shift = np.asarray(shift_ps, dtype=float)
+    if tau.size < 3 or tau.size != shift.size or not np.all(np.isfinite(shift)):
+        raise BenchError("phase window needs at least three finite points")
+    order = np.argsort(tau)
+    tau, shift = tau[order], shift[order]
+    if np.any(np.diff(tau) <= 0):
+        raise BenchError("two pulses of the phase window share one time")
+    slopes = np.diff(shift) / np.diff(tau)
+    middles_tau = (tau[1:] + tau[:-1]) / 2
+    middles_shift = (shift[1:] + shift[:-1]) / 2
+    steep = np.nonzero(slopes >= min_slope)[0]
+    if steep.size == 0 or steep[0] == 0:
+        return None
+    k = int(steep[0])
+    share = (min_slope - slopes[k - 1]) / (slopes[k] - slopes[k - 1])
+    lag = middles_shift[k - 1] + share * (middles_shift[k] - middles_shift[k - 1])
+    where = middles_tau[k - 1] + share * (middles_tau[k] - middles_tau[k - 1])
+    return float(lag), float(where)
+
+
 def lag_codes(lag_ps, trim_lsb_ps, max_lag_ps=MAX_LAG_PS):
     """LAG in trim codes: the lag rounded up, unless that passes max_lag_ps."""
     if trim_lsb_ps <= 0 or lag_ps < 0:
@@ -294,23 +323,32 @@ def measure_threshold(corner):
     return figures["threshold_ps"]
 
 
-def measure_phase_response(corner, band, coarse, fine, width_ps):
-    """Advance of p0 against the phase of one pulse of the real width, over the window."""
-    text = fill_params(template("ring_phase.sp"), {
-        "band": band, "coarse": coarse, "fine": fine, "phase_count": 0,
-        "dense_count": PHASE_PULSES, "dense_from_ps": PHASE_FROM_PS,
-        "dense_to_ps": PHASE_TO_PS, "width_ps": f"{width_ps:.1f}"})
+def measure_response(corner, band, coarse, fine, width_ps, target_ps, step_ps):
+    """Fine points and the phase window of one pulse of the real width, in one run.
 
-    # At slow the deck's operating point did not converge with the divider's
-    # dynamic nodes free, so they get the loop decks' legal state.
-    if ".control" not in text:
-        raise BenchError("ring_phase.sp has no .control block")
-    text = text.replace(".control", DIVIDER_STATE.format(instance="xdiv") + ".control", 1)
-    figures, folder = corner.run("phase", text, expect=("f_mhz",))
-    table = np.genfromtxt(folder / "ring_phase.csv", delimiter=",", names=True)
-    if table.size < 4:
-        raise BenchError("ring_phase.csv holds fewer than four points")
-    return figures, table["phase_deg"], table["shift_p0_ps"], table["tau_ps"]
+    Returns the figures at the start code and at the second code, and the
+    window's phases, advances and taus.
+    """
+    period_ns = target_ps * 1e-3
+    cycles = (SEARCH_PERIODS + 4) + PHASE_PULSES * PHASE_SPACING + (SEARCH_PERIODS + 4)
+    stop = FINE_SETTLE_NS + SWITCH_SETTLE_NS + cycles * period_ns
+    text = fill_params(template("loop_response.sp"), {
+        "band": band, "coarse": coarse, "fine": fine, "tmeasure": f"{FINE_SETTLE_NS}n",
+        "periods": SEARCH_PERIODS, "tstop": f"{stop:.3f}n", "tmax": LOOP_TMAX,
+        "pulses": PHASE_PULSES, "from_ps": PHASE_FROM_PS, "to_ps": PHASE_TO_PS,
+        "width_ps": f"{width_ps:.1f}", "spacing": PHASE_SPACING,
+        "target_ps": f"{target_ps:.4f}", "step_ps": f"{step_ps:.5f}",
+        "tswitch_settle": f"{SWITCH_SETTLE_NS}n"})
+    names = ("period_ps", "vbp_v", "vbn_v", "p0_to_div_ps")
+    figures, folder = corner.run("response", text, expect=(
+        "f_mhz", *names, "other_fine", *(f"other_{name}" for name in names)))
+    table = np.genfromtxt(folder / "loop_response.csv", delimiter=",", names=True, ndmin=1)
+    if table.size != PHASE_PULSES:
+        raise BenchError(f"loop_response.csv holds {table.size} pulses, expected {PHASE_PULSES}")
+    start = {name: figures[name] for name in names}
+    other = {name: figures[f"other_{name}"] for name in names}
+    other["fine"] = int(round(figures["other_fine"]))
+    return start, other, table["phase_deg"], table["shift_p0_ps"], table["tau_ps"]
 
 
 def prepare(corner):
@@ -325,35 +363,32 @@ def prepare(corner):
     delays, trim_lsb_ps, pulse = measure_pulsegen(corner)
     threshold_ps = measure_threshold(corner)
 
-    # phase response to a pulse of the generator's own width
-    phase_figures, phase_deg, shift_ps, tau_ps = measure_phase_response(
-        corner, band, coarse, fine_guess, pulse["pulse_width_ps"])
-    period_phase_ps = 1e6 / phase_figures["f_mhz"]
+    # Fine points and the phase response to a pulse of the generator's own
+    # width, in one run. The line through the two fine points places the lock
+    # code within a fraction of an LSB.
+    step_guess = -1e6 / TARGET_MHZ ** 2 * slope_mhz
+    first, second, phase_deg, shift_ps, tau_ps = measure_response(
+        corner, band, coarse, fine_guess, pulse["pulse_width_ps"],
+        (TREF * 1e12 + LAG_GUESS_PS) / 8, step_guess)
+    other = second.pop("fine")
+    if not 0 <= other <= 127:
+        raise BenchError(f"the lock code lies near fine {other}, outside 0 to 127")
+    period_phase_ps = first["period_ps"]
 
     # lag
-    lag_wanted_ps = phase_figures.get("lag_ps")
-    if lag_wanted_ps is None or not phase_figures.get("lag_found"):
+    found = slope_lag(tau_ps, shift_ps)
+    if found is None:
         lag_wanted_ps = smallest_lag(phase_deg, shift_ps, period_phase_ps, branch=window_branch)
+    else:
+        lag_wanted_ps, lag_tau_ps = found
     lag = lag_codes(lag_wanted_ps, trim_lsb_ps)
     lag_ps = lag * trim_lsb_ps
     lock_phase_deg, lag_slope = lock_point(phase_deg, shift_ps, period_phase_ps, lag_ps,
                                            branch=window_branch)
 
-    # Fine for eight periods of Tref + lag, on the loop's step limit. Two
-    # points at most: the search's code and the code it predicts, since the
-    # line through them places the lock code within a fraction of an LSB.
+    # fine for eight periods of Tref + lag
     target_ps = (TREF * 1e12 + lag_ps) / 8
-    first = search.probe(band, coarse, fine_guess, LOOP_TMAX, 1e6 / TARGET_MHZ,
-                         settle_ns=FINE_SETTLE_NS)
-    step_guess = -1e6 / TARGET_MHZ ** 2 * slope_mhz
-    other = math.floor(fine_guess + (target_ps - first["period_ps"]) / step_guess)
-    if other == fine_guess:
-        other = fine_guess + 4 if fine_guess + 4 <= 127 else fine_guess - 4
-    if not 0 <= other <= 127:
-        raise BenchError(f"the lock code lies near fine {other}, outside 0 to 127")
-    points = {fine_guess: first,
-              other: search.probe(band, coarse, other, LOOP_TMAX, target_ps,
-                                  settle_ns=FINE_SETTLE_NS)}
+    points = {fine_guess: first, other: second}
     fine_real = fine_for_period([(code, f["period_ps"]) for code, f in points.items()],
                                 target_ps)
     start = math.floor(fine_real)
@@ -393,9 +428,8 @@ def prepare(corner):
                lag_ps=lag_ps, lag_slope=lag_slope, lock_phase_deg=lock_phase_deg,
                dly_predicted=dly, dly_miss_ps=dly_miss_ps, inj_to_div_ps=edge_ps,
                pulse_width_ps=pulse["pulse_width_ps"])
-    for name in ("lag_slope", "lag_tau_ps"):
-        if name in phase_figures:
-            out[f"phase_{name}"] = phase_figures[name]
+    if found is not None:
+        out.update(phase_lag_slope=MIN_SLOPE, phase_lag_tau_ps=lag_tau_ps)
     out.update(start_target_deg=lock_phase_deg - START_LATE_DEG,
                src_to_inj_centre_ps=pulse["src_to_inj_centre_ps"],
                vbp_lsb_v=vbp_lsb, vbn_lsb_v=vbn_lsb,

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nemil import plan
+from nemil import deck, plan
 
 CASES = Path(__file__).parent / "cases"
 
@@ -155,6 +155,31 @@ def test_window_smallest_lag():
     assert lag == pytest.approx(2.30)
 
 
+# tail of the fall, latest pulse first: slopes 0.02, 0.06, 0.10, 0.14, 0.20 over 15 ps steps
+TAIL_TAU = [-200, -185, -170, -155, -140, -125]
+TAIL_SHIFT = [0.0, 0.3, 1.2, 2.7, 4.8, 7.8]
+
+
+def test_slope_lag_between_the_middles():
+    lag, where = plan.slope_lag(TAIL_TAU, TAIL_SHIFT)
+    assert lag == pytest.approx(2.85)
+    assert where == pytest.approx(-155.0)
+
+
+def test_slope_lag_order_does_not_matter():
+    assert plan.slope_lag(TAIL_TAU[::-1], TAIL_SHIFT[::-1]) == plan.slope_lag(TAIL_TAU, TAIL_SHIFT)
+
+
+@pytest.mark.parametrize("minimum", [0.01, 0.3])
+def test_slope_lag_of_a_window_steep_at_once_or_nowhere(minimum):
+    assert plan.slope_lag(TAIL_TAU, TAIL_SHIFT, minimum) is None
+
+
+def test_slope_lag_of_two_pulses_at_one_time_fails():
+    with pytest.raises(plan.BenchError, match="share one time"):
+        plan.slope_lag([-200, -200, -150], [0.0, 0.3, 2.0])
+
+
 @pytest.mark.parametrize("phases, shifts", [([10.0, 20.0], [5.0, 1.0]),
                                             ([10.0, 20.0, 30.0], [5.0, 4.0, 3.0]),
                                             ([10.0, 20.0, 30.0], [5.0, float("nan"), 1.0])])
@@ -205,6 +230,52 @@ def test_later_lock_phase_gives_an_earlier_edge():
     late = plan.divided_edge(130.0, 40.0, 1800.0, 4.0, 700.0)
     assert early - late == pytest.approx(100.0)
 
+
+
+# fine points and phase window in one run
+
+RESPONSE_LOG = ("period_ps = 1665.62\nf_mhz = 600.378\nvbp_v = 0.559128\nvbn_v = 0.575612\n"
+                "p0_to_div_ps = 617.01\nother_fine = 65\nother_period_ps = 1667.36\n"
+                "other_vbp_v = 0.559395\nother_vbn_v = 0.575423\nother_p0_to_div_ps = 617.3\n")
+RESPONSE_TABLE = ("phase_deg,tau_ps,shift_p0_ps\n70.3777,-325.617,-0.266667\n"
+                  "51.871,-239.993,0.0683333\n38.9148,-180.048,1.55167\n"
+                  "25.9542,-120.082,10.8417\n12.9103,-59.7325,26.175\n359.888,0.5175,41.475\n")
+
+
+def response_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* fast\n")
+    netlist.write_text("* cells\n")
+    return deck.Corner("fast", 1.26, header, netlist, tmp_path / "run")
+
+
+def test_response_gives_both_points_and_the_window(tmp_path, fake_ngspice):
+    fake_ngspice(RESPONSE_LOG, files={"loop_response.csv": RESPONSE_TABLE})
+    corner = response_corner(tmp_path)
+    start, other, phase, shift, tau = plan.measure_response(corner, 4, 37, 73, 92.0, 1667.2, -0.21)
+    assert start == {"period_ps": 1665.62, "vbp_v": 0.559128, "vbn_v": 0.575612,
+                     "p0_to_div_ps": 617.01}
+    assert other["fine"] == 65 and other["period_ps"] == 1667.36
+    assert list(tau) == pytest.approx([-325.617, -239.993, -180.048, -120.082, -59.7325, 0.5175])
+    assert shift[-1] == pytest.approx(41.475) and phase[0] == pytest.approx(70.3777)
+    deck = (corner.folder / "response" / "deck.sp").read_text()
+    assert ".param band=4 coarse=37 fine=73 trim=16" in deck
+    assert "width_ps=92.0" in deck and "target_ps=1667.2000" in deck
+
+
+def test_response_short_of_a_pulse_fails(tmp_path, fake_ngspice):
+    short = RESPONSE_TABLE.rsplit("\n", 2)[0] + "\n"
+    fake_ngspice(RESPONSE_LOG, files={"loop_response.csv": short})
+    with pytest.raises(plan.BenchError, match="5 pulses, expected 6"):
+        plan.measure_response(response_corner(tmp_path), 4, 37, 73, 92.0, 1667.2, -0.21)
+
+
+def test_response_without_its_second_point_fails(tmp_path, fake_ngspice):
+    log = RESPONSE_LOG.replace("other_period_ps = 1667.36\n", "")
+    fake_ngspice(log, files={"loop_response.csv": RESPONSE_TABLE})
+    with pytest.raises(plan.BenchError, match="no figure other_period_ps"):
+        plan.measure_response(response_corner(tmp_path), 4, 37, 73, 92.0, 1667.2, -0.21)
 
 
 # plans of earlier runs
