@@ -13,7 +13,7 @@
 .include ctrl_cosim.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Codes and timing. nemil.corner sets these lines from the block decks of
+* Codes and timing. nemil.transistor sets these lines from the block decks of
 * the corner. The values here are a tt start for hand runs.
 .param band=1 coarse=27 fine=77 dly=40 lag=4 trim=16
 .param tref=13.3333n steps=64 step=50p tstop=1.1u tmax=10p

@@ -9,12 +9,12 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The settling run of the two-run scheme. The ring and the divider are the
-* behavioural model benches/behavioural/ring_div8.sv, fitted by nemil.corner
+* behavioural model benches/behavioural/ring_div8.sv, fitted by nemil.settle
 * to the ring's decks at the corner (period against fine, p0 to div, phase
 * response) and compiled into the run folder. The pulse generator, the
 * detector and the logic are those of the transistor deck.
 
-* Codes and timing. nemil.corner sets these lines. The values here are a tt
+* Codes and timing. nemil.settle sets these lines. The values here are a tt
 * start for hand runs.
 .param band=1 coarse=27 fine=77 dly=40 lag=4 trim=16
 .param tref=13.3333n tfirst=2n tstop=1.4u tmax=10p tcheck=2u
@@ -148,7 +148,7 @@ option method=trap
 option reltol=1e-4
 set noaskquit
 * The bench checks lock at tcheck and at every gating period after it, and
-* resumes the run until lock and its share are measured (see nemil.corner).
+* resumes the run until lock and its share are measured (see nemil.settle).
 stop when time = $&tcheck
 tran 10p $&tstop 0 $&tmax
 wrdata settle.txt v(ref_in) v(ref_clk) v(ref_pd) v(div) v(early) v(inj)

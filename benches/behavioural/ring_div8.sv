@@ -8,7 +8,7 @@
 // measured for a pulse at that phase. The divider counts p0's falls like the
 // Johnson counter and restarts on a pulse while arm is high.
 //
-// ring_fit.svh, written by nemil.corner into the run folder, defines:
+// ring_fit.svh, written by nemil.settle into the run folder, defines:
 //   FINE_REF, PERIOD_REF_PS, PERIOD_SLOPE_PS  period at fine = FINE_REF and
 //                                             its change a fine LSB
 //   P0_TO_DIV_PS   p0's fall to the divided edge, tap and divider included

@@ -68,7 +68,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 
 The tuning, start and creep figures of the ring (the same in the CI sign-off run) come from `signoff sim` runs of the `ring` bench with the resized ring, the phase-response figures from the CI sign-off run, where the `phase` bench drives `inj` with a pulse of the pulse generator's width at the corner, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
-Lock on the closed-loop bench takes both runs. The settling run counts as locked at the first reference edge where, over the four gating periods (32 reference cycles) before it, `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
+Lock on the closed-loop bench takes both runs. The settling run counts as locked at the first reference edge where, over the four gating periods (32 reference cycles) before it, `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/transistor.py` hold the same definition.
 
 The phase spacing of the eight outputs comes from the `phases` bench, eight fixed-seed mismatch samples a corner, each injection-locked at its own code with a 5 ps lag.
 
