@@ -78,3 +78,6 @@ def main(argv=None):
         print(f"{name} = {_format(value)}")
     return 0
 
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 from nemil import corner
 
 
@@ -30,3 +34,11 @@ def test_failed_run_still_prints_its_cost(tmp_path, fake_ngspice, monkeypatch, c
     assert "cpu_loop_s = " in out and "cpu_s = " in out
 
 
+
+
+def test_module_runs_as_the_command(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    result = subprocess.run([sys.executable, "-m", "nemil.corner", "--loop"], cwd=Path(corner.__file__).parents[1],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "--corner and --dir" in result.stderr

@@ -11,9 +11,10 @@ Every step is a short deck of its own, run in its own folder under the bench's r
 | Band and coarse | `benches/loop_codes.sp`, about eight code points | The slowest band that reaches 600 MHz at coarse 55, and coarse and fine for 600 MHz by a secant on the combined code (a coarse step taken as 32 fine LSB) |
 | Trim and pulse | `benches/pulsegen.sp` with `loop_pulsegen.sp` | `inj` to `ref_pd` at `dly` 0, 128 and 255, the pulse width and the reference to pulse delay |
 | Detector | `benches/bbpd.sp` with `loop_bbpd.sp` | Threshold of the detector by bisection, with `div` driven by a kit inv_4 |
-| Phase response | `benches/ring_phase.sp`, six pulses from 300 ps after p0's fall to the fall itself | Advance of p0 against the pulse phase, with a pulse of the generator's own width |
-| Fine | `loop_codes.sp` at 10 ps steps, two points (the search's code and the code it predicts) | The fine code at which eight free periods last one reference period plus the lag, and the period, the bias and the divider delay against fine as straight lines through the two points |
+| Fine points and phase window | `benches/loop_response.sp`, one run at 10 ps steps: the search's code, six pulses from 300 ps after p0's fall to the fall itself, then a second code | The fine code at which eight free periods last one reference period plus the lag, the period, the bias and the divider delay against fine as straight lines through the two points, and the advance of p0 against the pulse phase, with a pulse of the generator's own width |
 | Divider driver | `benches/loop_settle.sp`, 45 ns | Delay from a div event of the ring model to div's 50 % crossing through the bridge and the kit inv_4, rising and falling |
+
+The fine points and the phase window share one run, so that the bias settles once. `loop_response.sp` is the circuit of `loop_codes.sp` with the injection source free to pulse. ngspice stops the run after each step, reads what it needs, places the next pulse or code change and resumes. The run first waits 40 ns at the search's code, because the bias drifts for that long after the ring starts (at tt vbn is 1.8 fine LSB off and the period 0.31 ps short at 8 ns), and takes the first point over eight periods. Each pulse is then placed against a fall predicted from the last fall read and that period, and its advance is read at the eighth to tenth falls after it, as the ring phase deck reads it against a free-running run. The pulses come eleven periods apart. Last, fine moves to the second code, and the second point is taken 15 ns later. The second code aims at the target period with a lag of 4.5 ps, because the lag is not known until the window is in.
 
 The lag is the smallest advance at which the phase response is 0.12 ps per ps steep, rounded up to whole trim codes, and never more than 5 ps. The lock point is where the falling side of the response gives that advance. From it the bench predicts where the divided edge falls after the `inj` pulse in lock, and `dly_predicted` is the trim code that puts `ref_pd` there less the detector threshold. `fine_start` is the lock code rounded down, so the ring starts less than one LSB slow.
 
@@ -25,6 +26,20 @@ Everything the closed deck needs goes to `plan.txt` in the run folder. A hand ru
 python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt
 python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt2 --plan /tmp/loop_tt/plan.txt --set dly_predicted=40
 ```
+
+## Modules
+
+Each run of the bench has a module of its own.
+
+| Module | Contents |
+|---|---|
+| `nemil/corner.py` | The command's entry: options, plans of earlier hand runs, the order of the runs and the CPU figures |
+| `nemil/deck.py` | A deck composed with the corner's header and cells and run in its own folder, the pause and resume of a paused run, measures that a search may miss, the figures of a log, and the corner of a hand run |
+| `nemil/plan.py` | The block decks and the planning of codes, trim, lag, start phase and delay code, and plans written by earlier runs |
+| `nemil/settle.py` | The settling run: the ring model's fit and logic, the lock judged at each pause, the model's events against the analog edges, and its lock figures |
+| `nemil/transistor.py` | The transistor run started in lock: its deck, the hold, count and correction checks, and the step |
+
+The phase bench (`nemil/phase.py`) runs its deck through `nemil/deck.py` as well.
 
 ## Settling run
 
