@@ -31,7 +31,7 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run`, 3421 s of wall time on 8 cores), which took 1806, 1751 and 2093 CPU s for the loop at tt, slow and fast. Hand runs of the same bench (`python3 -m nemil.corner --loop --corner CORNER`) gave the same figures.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run`, 3421 s of wall time on 8 cores), which took 1806, 1751 and 2093 CPU s for the loop at tt, slow and fast. Hand runs of the same bench (`python3 -m nemil.corner --loop --corner CORNER`) gave the same figures. The bench has since taken its fine points and its phase window in one run, which moves the plan a little; its `signoff sim` figures at every corner are in the loop notes until the next CI run.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|

@@ -73,7 +73,7 @@ The controller's own lock detector needs 16 updates and is not used here. `nemil
 
 ## Figures
 
-The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells (the ring with its 20 um injection switch and its PMOS plate ties, the resized output buffers) and controller, three runs sharing 8 cores with other work.
+The figures below come from the schematic with estimated wire loads, from the bench before its fine points and phase window shared one run (see One run for the fine points and the phase window), in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells (the ring with its 20 um injection switch and its PMOS plate ties, the resized output buffers) and controller, three runs sharing 8 cores with other work.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -118,6 +118,29 @@ The bench's budget is 30 CPU minutes a corner. The runs above took 1559, 1462 an
 - two fine points instead of two or three, no plate probes, and pulse generator runs that stop at 17.5 ns
 
 The settling run costs about 3.8 CPU s a reference cycle with the machine loaded, and the transistor run about 2.3 s a simulated ns, so the lock time of the settling run now sets most of the spread between corners. A `signoff sim` run of the bench at fast with the same cells printed the same figures as the hand run to the last digit and took 1920 CPU s (codes 352, phase 295, pulse generator 52, detector 14, driver 16, settling run 470, transistor run 721), over the budget, with the machine more loaded. In the CI sign-off run on a clean clone the bench took 1806, 1751 and 2093 CPU s at tt, slow and fast, with the same figures, and its time-out in `signoff/nemil.toml` is 110 minutes, three times the fast run.
+
+With the fine points and the phase window in one run, `signoff sim` runs of the bench took 1375, 1277 and 1853 CPU s at tt, slow and fast (see the next section). The fast run is over the budget because its settling run locked 24 cycles later, and with the 15 % that CI machines add under load tt and slow stay under 30 minutes while fast does not.
+
+### One run for the fine points and the phase window
+
+The phase deck (seven transients of 32 ns, each from its own operating point) and the two fine points (57.5 ns each) took 400 to 570 CPU s a corner. They now share one run of about 200 ns (see Preparation). A test of that run at fast on the plan of the run before (band 4, coarse 37, fine 73, 92 ps pulses) gave the first point exactly as the separate fine run did (1665.62 ps, vbp 0.559128 V), the second point at fine 65 within 0.03 ps and 2 uV of the separate run at that code, and advances 0.03 to 0.45 ps smaller than the ring phase deck's. That deck pulses the ring about 10 ns after its start, before the bias has settled, and has the loads of the ring bench. The plan moved little: at fast the lock phase from 34.47 to 34.17 degrees and `dly_predicted` from 176 to 178, at tt from 37.57 to 37.39 degrees and from 82 to 83.
+
+The runs below are `signoff sim signoff/nemil.toml loop --corner C` runs with the committed cells, two at a time while other work shared the machine. The runs before the change are of the bench just before it, with the modules already split (the split changed no figure: at tt every printed figure and every generated deck of the two runs were identical).
+
+| Figure | tt before | tt | slow | fast before | fast |
+|---|---|---|---|---|---|
+| `locked` | 1 | 1 | 1 | 1 | 1 |
+| Settling run: first locked edge, cycles run | 66, 81 | 66, 81 | 58, 73 | 94, 110 | 118, 134 |
+| Static phase error (ps) | 10.45 | 9.51 | 4.45 | 11.85 | 10.87 |
+| Period jitter p-p (ps) | 7.36 | 7.39 | 8.22 | 6.98 | 7.01 |
+| Core power (mW) | 3.20 | 3.20 | 2.68 | 3.81 | 3.81 |
+| Latency (ps) | 646 | 646 | 924 | 461 | 461 |
+| CPU: codes, phase or response (s) | 252 + 253 | 91 + 265 | 129 + 264 | 291 + 276 | 153 + 328 |
+| CPU: pulse generator, detector, driver (s) | 42 + 11 + 14 | 43 + 12 + 18 | 48 + 12 + 16 | 41 + 11 + 16 | 49 + 12 + 19 |
+| CPU: settling run, transistor run (s) | 335, 643 | 351, 595 | 289, 520 | 476, 649 | 692, 600 |
+| CPU: whole bench (s) | 1549 | 1375 | 1277 | 1759 | 1853 |
+
+The codes search now holds five short runs only, and the preparation costs 150 s less at tt and 86 s less at fast, where the machine was more loaded during the new run. At fast the settling run met the lock definition 24 cycles later than before, so that corner got dearer as a whole. The lock edge moves by tens of cycles with small changes of the start (here the lock phase by 0.3 degrees and the start of `dly` by 2 codes), so the settling run now sets the bench's CPU at fast.
 
 ### Attempts at lock in the settling run
 
@@ -183,4 +206,5 @@ Each entry names the run that showed it. All are runs with the schematic and est
 | The first settling run stopped at once: "This VVP simulation has already run and can not be reused". | d_cosim runs one Icarus simulation a process, and the deck had two, the controller and the ring model. | Both go into one top, `benches/behavioural/settle_top.sv`, with one d_cosim instance. |
 | The ring model's pulse phases came in steps of 10 ps, and the advance in steps of about 2 ps. | The bridge that brings `inj` into the logic sees its edge only at the next analog time point, and the run's step limit was 10 ps. | The model takes the pulse centre on the reference grid, and the bench checks it against the analog pulse (within 1.2 ps at every corner). |
 | With the stop time of each pause written with twelve digits, every settling run in a CI sign-off run failed with "averaging interval lies outside the record" at all three corners. | The record then ends a hair before the end of the window that the stop was set for, and the power average of that window needs the whole window inside the record. | The stop time is written with six digits again, which stops the run 0.25 ps before the edge and counts one cycle fewer, as in the runs that gave the figures above. |
+| After the split by run, the `loop` bench printed nothing and `signoff sim` refused it ("never read $SIGNOFF_NETLIST"). | `nemil/corner.py` lost its `__main__` guard in the split, so `python3 -m nemil.corner` imported the module and exited 0. The unit tests call `main` directly and missed it. | The guard is back, and a test starts the command as the sign-off tool does. |
 | With a 50 ps step limit the pulses of the settling run were 92 to 111 ps wide (117 ps in the pulse generator's bench) and their centres up to 10 ps off. | The pulse generator's edges need a tight tolerance or a small step. | `reltol` 1e-4 with a 200 ps step limit, as the pulse generator's own bench found; the ring model's p0 stays digital so that its edges cost no analog steps. |
