@@ -118,13 +118,13 @@ Note that a start from the dc operating point or from a held latch is seeded in 
 
 ### Latches under mismatch
 
-In a high pair of a latch (p(i) = n(i) high) the main PMOS, whose gate sits at the low level, fights the keeper NMOS, whose gate sits at the high level. The two keeper NMOS of that stage share the footer, so they act as a differential pair on a current source with the main PMOS as its loads, and the latch stays unstable while that pair's gain is above one. A low pair is the mirror image, with the main NMOS against the keeper PMOS. The keeper NMOS on p0 is off while p0 is high and n0 low, which is when the injection switch pulls p0 down, so a wider keeper NMOS costs no injection. A wider keeper PMOS would hold p0 against the switch.
+In a high pair of a latch (p(i) = n(i) high) the main PMOS, whose gate sits at the low level, fights the keeper NMOS, whose gate sits at the high level. The two keeper NMOS of that stage share the footer, so they act as a differential pair on a current source with the main PMOS as its loads, and the latch stays unstable while that pair's gain is above one. A low pair is the mirror image, with the main NMOS against the keeper PMOS. The keeper NMOS on p0 is off while p0 is high and n0 low, which is when the injection switch pulls p0 down, so a wider keeper NMOS should cost little injection. A wider keeper PMOS would hold p0 against the switch.
 
 We checked both latches in hand runs of the phases bench's circuit with eight mismatch samples at each corner (seeds 1 to 8, as `signoff sim` draws them), at band 4, coarse 55, fine 64, the code of that bench's first reading. `.ic` held p0 and n0 at the supply or at ground for the operating point, and the transient released them at once, which leaves the other six nodes in the high or the low latch. A run counts as held when p0 has not fallen through 10 % of the supply within 15 ns.
 
 | Keeper sizes (hand runs, schematic) | Runs | High latch held | Low latch held | Latest first fall of p0, ns |
 |---|---|---|---|---|
-| cell before, keeper NMOS w=1.65u | fast and slow, both latches | 0 of 16 | 0 of 16 | 4.39 (slow, sample 5) |
+| cell, keeper NMOS w=1.65u | fast and slow, both latches | 0 of 16 | 0 of 16 | 4.39 (slow, sample 5) |
 | keeper NMOS w=1.32u, a fifth narrower | tt, slow and fast, high latch | 8 of 24 | | 12.4 (fast, sample 1) |
 | keeper NMOS w=1.40u | the eight samples held at 1.32u | 0 of 8 | | 8.41 (slow, sample 6) |
 | keeper NMOS w=1.49u | the same eight | 0 of 8 | | 4.74 (slow, sample 4) |
@@ -137,7 +137,7 @@ A wider keeper NMOS fights every rising edge, so it costs speed. The fastest ban
 
 | Change at slow (hand runs, schematic) | Band 0 top, MHz |
 |---|---|
-| cell before, keeper NMOS w=1.65u | 712.9 |
+| cell, keeper NMOS w=1.65u | 712.9 |
 | keeper NMOS w=1.82u | 703.7 |
 | keeper NMOS w=1.98u | 695.3 |
 | keeper NMOS w=2.2u | 684.1 |
@@ -145,7 +145,7 @@ A wider keeper NMOS fights every rising edge, so it costs speed. The fastest ban
 | main PMOS w=4.4u, keeper NMOS w=1.65u | 696.5 |
 | header and footer at 5.5x, keeper NMOS w=1.65u | 734.2 |
 
-The ring bench reads this band about 2.7 MHz lower than this circuit (710.2 against 712.9 MHz with the cell before), and the drawn ring needs 691 MHz, so w=1.98u would leave almost nothing. A weaker main PMOS also weakens the pull-up against the keeper NMOS, but it costs as much speed and was not pursued. Stronger starving would pay for the speed, but it moves the slowest band at fast towards 400 MHz and the current tuning at slow further under 30 %.
+The ring bench reads this band about 2.7 MHz lower than this circuit (710.2 against 712.9 MHz with the cell), and the drawn ring needs 691 MHz, so w=1.98u would leave almost nothing. A weaker main PMOS also weakens the pull-up against the keeper NMOS, but it costs as much speed and was not pursued. Stronger starving would pay for the speed, but it moves the slowest band at fast towards 400 MHz and the current tuning at slow further under 30 %.
 
 We tried the keeper NMOS at w=1.82u (both keeper NMOS of every stage) in the benches, with the cell otherwise unchanged. At tt the phase bench gave one stable zero, a lag of 3.75 ps (3.71 ps with the cell) and a pull of 1.30 % (1.34 %) in 1591 CPU s (`signoff sim signoff/nemil.toml phase --corner tt`). At slow it gave one stable zero, 3.48 ps (3.48 ps) and 1.24 % (1.28 %) in 1138 CPU s. The ring bench at slow read the fastest band at 701.2 MHz, with every band tuning by 27.7 to 28.7 %, and moved the 600 MHz code to band 0, coarse 15, fine 76. There the operating point of start case 1 (p0 and n0 held low) did not converge. Gmin and source stepping failed, the transient operating point was still running after 48 minutes, and the bench timed out at 60 minutes, so it gave no `start_ns` or `creep_ps`. A hand operating point of that case in the bench's circuit failed in the same way with the cell as it is (keeper NMOS w=1.65u, transient operating point stopped with "timestep too small" after 91 CPU s), while fine 75 and 77 with w=1.82u and coarse 13, fine 47 (the cell's code) with either width converged in 2 to 3 s. So the failure belongs to the ring's many dc solutions at one code (see Open points), not to the width, but the ring bench cannot pass with it, and the cell keeps w=1.65u until the operating points converge at every code.
 
