@@ -147,7 +147,7 @@ A wider keeper NMOS fights every rising edge, so it costs speed. The fastest ban
 
 The ring bench reads this band about 2.7 MHz lower than this circuit (710.2 against 712.9 MHz with the cell), and the drawn ring needs 691 MHz, so w=1.98u would leave almost nothing. A weaker main PMOS also weakens the pull-up against the keeper NMOS, but it costs as much speed and was not pursued. Stronger starving would pay for the speed, but it moves the slowest band at fast towards 400 MHz and the current tuning at slow further under 30 %.
 
-We tried the keeper NMOS at w=1.82u (both keeper NMOS of every stage) in the benches, with the cell otherwise unchanged. At tt the phase bench gave one stable zero, a lag of 3.75 ps (3.71 ps with the cell) and a pull of 1.30 % (1.34 %) in 1591 CPU s (`signoff sim signoff/nemil.toml phase --corner tt`). At slow it gave one stable zero, 3.48 ps (3.48 ps) and 1.24 % (1.28 %) in 1138 CPU s. The ring bench at slow read the fastest band at 701.2 MHz, with every band tuning by 27.7 to 28.7 %, and moved the 600 MHz code to band 0, coarse 15, fine 76. There the operating point of start case 1 (p0 and n0 held low) did not converge. Gmin and source stepping failed, the transient operating point was still running after 48 minutes, and the bench timed out at 60 minutes, so it gave no `start_ns` or `creep_ps`. A hand operating point of that case in the bench's circuit failed in the same way with the cell as it is (keeper NMOS w=1.65u, transient operating point stopped with "timestep too small" after 91 CPU s), while fine 75 and 77 with w=1.82u and coarse 13, fine 47 (the cell's code) with either width converged in 2 to 3 s. So the failure belongs to the ring's many dc solutions at one code (see Open points), not to the width, but the ring bench cannot pass with it, and the cell keeps w=1.65u until the operating points converge at every code.
+We tried the keeper NMOS at w=1.82u (both keeper NMOS of every stage) in the benches, with the cell otherwise unchanged. At tt the phase bench gave one stable zero, a lag of 3.75 ps (3.71 ps with the cell) and a pull of 1.30 % (1.34 %) in 1591 CPU s (`signoff sim signoff/nemil.toml phase --corner tt`). At slow it gave one stable zero, 3.48 ps (3.48 ps) and 1.24 % (1.28 %) in 1138 CPU s. The ring bench at fast met its rows: slowest band 383.1 MHz (386.5 MHz), overlap 56.0 %, `start_ns` 5.38 ns (5.04 ns) and `creep_ps` 0.02 ps, in 775 CPU s. The ring bench at slow read the fastest band at 701.2 MHz, with every band tuning by 27.7 to 28.7 %, and moved the 600 MHz code to band 0, coarse 15, fine 76. There the operating point of start case 1 (p0 and n0 held low) did not converge. Gmin and source stepping failed, the transient operating point was still running after 48 minutes, and the bench timed out at 60 minutes, so it gave no `start_ns` or `creep_ps`. A hand operating point of that case in the bench's circuit failed in the same way with the cell as it is (keeper NMOS w=1.65u, transient operating point stopped with "timestep too small" after 91 CPU s), while fine 75 and 77 with w=1.82u and coarse 13, fine 47 (the cell's code) with either width converged in 2 to 3 s. So the failure belongs to the ring's many dc solutions at one code (see Open points), not to the width, but the ring bench cannot pass with it, and the cell keeps w=1.65u until the operating points converge at every code.
 
 With w=1.82u the phases bench at fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 3 -j 1`) locked samples 1 to 3, with spacing errors of 1.91° (ring 1.26°), 4.19° (1.72°) and 2.74° (1.66°) in 188, 174 and 133 CPU s. Sample 1 started there only because its first operating point, the low latch, was left on numerical error after about 4 ns (see Fast sample 1 of the phases bench).
 
