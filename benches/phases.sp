@@ -473,6 +473,22 @@ while final = 0
   end
   let codelag = pointcode[last] + (ulag - pointlevel[last])/slope
   let nextfine = floor(64 + 32*(codelag - nextcoarse) + 0.5)
+
+  * A coarse carry, like the fine carry at 64, can step several LSB off its
+  * nominal (39, 63 to 38, 91 at tt read 9.7 ps for 5), and that took a third
+  * point. So the second point keeps the first point's coarse code when its
+  * fine code then stays 16 LSB inside the range and on the same side of 64.
+  if points = 1
+    let keptfine = floor(64 + 32*(codelag - coarse) + 0.5)
+    if keptfine >= 16
+      if keptfine <= 111
+        if (keptfine - 63.5)*(fine - 63.5) > 0
+          let nextcoarse = coarse
+          let nextfine = keptfine
+        end
+      end
+    end
+  end
   if nextfine < 0
     let nextfine = 0
   end
