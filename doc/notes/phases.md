@@ -11,10 +11,10 @@ A run is one mismatch sample. The ring starts from the DC operating point of the
 1. Reference to pulse delay. One reference edge in a 4 ns transient gives the delay from the source's rising edge to the centre of `inj`.
 2. Band. One transient at coarse 55 and fine 64 tests the bands in binary order. It waits for the first fall of p0 through 10 % of the supply, and each later band is set while the run is paused. The frequency is read over three periods of p0 from 2 ns after the start or the band step. The band is the slowest one that still reaches 600 MHz at coarse 55, which is the ring bench's rule. When that is band 0 and band 0 was not tested, it is read as well.
 3. Coarse. A second short transient starts from the operating point at coarse 23 in that band and is read the same way. A line through the two readings of (f / 600 MHz)^2.5 against the code axis coarse + (fine − 64)/32 places 600 MHz, and coarse is its integer part. When that line puts 600 MHz more than four codes below coarse 23, one more short transient is read at the code it gives, and the line is drawn again through that reading and coarse 23. This happens at slow, where 600 MHz falls at coarse 8 to 13 in band 0, and the line from coarse 55 put the first precise point up to 220 ps from the lag. Fine is set where eight free periods last Tref + D, D being the lag (`lag`, 5 ps by default).
-4. Fine. Each precise point is a transient of its own from the operating point at its codes, paused at 40 ns, where the last eight free periods of p0 are read. The first point's reading and the crude slope set the second point, which may still move coarse by one. The third comes from the secant through the first two at the second's coarse code. A secant slope under 0.3 of the crude one (two codes across a fine carry far from nominal) is replaced by the crude slope. The search stops at a point within 2 ps of D, or when the secant returns the code just read, and after three points at most. If the third point is further from D than an earlier one, that code is set again in a fourth transient.
+4. Fine. Each precise point is a transient of its own from the operating point at its codes, paused at 40 ns, where the last eight free periods of p0 are read. The first point's reading and the crude slope set the second point, which keeps the first point's coarse code when its fine code then stays 16 LSB inside the range and on the same side of 64, and otherwise may move coarse by one. The third comes from the secant through the first two at the second's coarse code. A secant slope under 0.3 of the crude one (two codes across a fine carry far from nominal) is replaced by the crude slope. The search stops at a point within 2 ps of D, or when the secant returns the code just read, and after three points at most. If the third point is further from D than an earlier one, that code is set again in a fourth transient.
 5. Lock. The last transient is not restarted. At 40 ns the reference source is moved so that the first pulse lands `first_phase` (35°) after the next free-running fall of p0, and the run is resumed. Because the reference was held high until then, the enable latch has already taken `inj_en`, and the first rising edge gives a pulse. One locked reference cycle (`settle`) passes before the window.
 
-The (f / 600 MHz)^2.5 axis makes the crude line nearly straight, so the first precise point lands within 25 ps of D at fast (0.5 to 19 ps off) and within 50 ps at slow, and the second within about 2 ps in most samples. A fine step is about 2 ps of drift, and some fine carries step much more (at fast sample 5 in a hand run with the ring before its last change, fine 64 to 63 at coarse 35 moved the drift from 3.4 to 11.4 ps), which is why the search accepts 2 ps and keeps the best of three points.
+The (f / 600 MHz)^2.5 axis makes the crude line nearly straight, so the first precise point lands within 25 ps of D at fast (0.5 to 19 ps off) and within 50 ps at slow, and the second within about 2 ps in most samples. A fine step is about 2 ps of drift, and some fine carries step much more (at fast sample 5 in a hand run with the ring before its last change, fine 64 to 63 at coarse 35 moved the drift from 3.4 to 11.4 ps), which is why the search accepts 2 ps and keeps the best of three points. A coarse carry can step as far. In tt sample 4 of the CI sign-off run the second point moved from coarse 39, fine 63 (−0.8 ps) to coarse 38, fine 91 and read 9.7 ps, so a third point was needed. With the second point held at coarse 39 a hand run of the same sample read 5.4 ps at fine 59 and locked after two precise points.
 
 Coarse 23 gets its own transient because a code step moves the idac bias, which settles slowly. In hand runs of one sample with the slow models at 125 °C, but at 1.26 V, coarse 23 read 592.97 MHz 12 ns after a step from coarse 55 inside the band transient, 587.90 MHz 30 ns after it, and 588.09 MHz from its own operating point. The 0.8 % error of the first reading put the first precise point 100 ps from D. A band step leaves the bias alone and settles within 2 ns (ring notes, Ring bench).
 
@@ -50,7 +50,55 @@ The run prints no spacing when `locked` is 0, or when the ring does not start or
 
 All figures come from the schematic with the `cw_*` wire estimates, bench `phases`, lag 5 ps, duty trim 16, eight fixed-seed mismatch samples a corner. CPU is ngspice's analysis time for the whole run of one sample on one thread, with two samples running at once and other simulations sharing the machine. `python3 benches/phases_table.py FOLDER` prints these tables from the run logs of a `signoff sim` folder.
 
-### Present bench and ring
+### Present bench, ring and buffers
+
+These runs hold the present ring, the output buffers of the second resize (output buffer notes, Second resize) and the search that keeps the second point's coarse code.
+
+fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 8 -j 2`):
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.71 | 1.12 | 2.41 | 4.62 | 599.964 | -0.16 | 5, 52, 83 | 6 | 250 |
+| 2 | 3.93 | 1.75 | 4.15 | 5.05 | 599.981 | -0.44 | 4, 38, 89 | 6 | 236 |
+| 3 | 2.76 | 1.64 | 3.26 | 4.07 | 599.987 | -0.46 | 4, 31, 75 | 6 | 268 |
+| 4 | 1.85 | 1.60 | 2.40 | 6.23 | 599.886 | -0.34 | 4, 35, 85 | 6 | 267 |
+| 5 | 2.27 | 1.65 | 2.45 | 5.24 | 599.988 | -0.46 | 4, 36, 76 | 6 | 269 |
+| 6 | 2.10 | 1.07 | 2.38 | 4.95 | 599.981 | -0.22 | 4, 36, 66 | 6 | 261 |
+| 7 | 2.47 | 1.71 | 2.74 | 6.54 | 599.920 | -0.51 | 4, 34, 86 | 5 | 178 |
+| 8 | 1.21 | 1.32 | 1.71 | 2.38 | 600.073 | 0.42 | 4, 31, 88 | 7 | 263 |
+
+slow (`signoff sim signoff/nemil.toml phases --corner slow --samples 8 -j 2`):
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2.57 | 1.02 | 3.17 | 5.60 | 600.133 | 0.97 | 0, 7, 83 | 8 | 187 |
+| 2 | 3.73 | 1.55 | 3.80 | 6.47 | 600.074 | 0.51 | 0, 12, 98 | 8 | 194 |
+| 3 | 3.96 | 2.54 | 5.51 | 5.33 | 600.051 | 0.40 | 0, 7, 80 | 8 | 191 |
+| 4 | 1.59 | 1.63 | 2.46 | 5.64 | 600.102 | 0.58 | 0, 10, 82 | 8 | 187 |
+| 5 | 1.35 | 1.46 | 2.21 | 4.08 | 600.191 | 1.12 | 0, 11, 79 | 8 | 170 |
+| 6 | 2.45 | 1.11 | 2.51 | 3.54 | 600.148 | 0.89 | 0, 10, 85 | 8 | 166 |
+| 7 | 2.20 | 1.41 | 2.44 | 5.25 | 600.112 | 0.86 | 0, 10, 78 | 8 | 179 |
+| 8 | 1.22 | 1.03 | 1.94 | 5.27 | 600.069 | 0.49 | 0, 8, 99 | 8 | 180 |
+
+tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`):
+
+| Sample | spacing_error_deg | ring_spacing_error_deg | spacing_error_cycle_deg | lag_ps | f_locked_mhz | pulse_step_deg | Band, coarse, fine | search_runs | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.67 | 1.02 | 2.74 | 4.71 | 600.065 | 0.36 | 2, 33, 82 | 7 | 209 |
+| 2 | 3.85 | 1.55 | 4.11 | 3.96 | 600.074 | 0.50 | 2, 42, 75 | 6 | 168 |
+| 3 | 3.52 | 2.20 | 4.71 | 5.39 | 599.998 | -0.09 | 2, 34, 88 | 6 | 193 |
+| 4 | 1.73 | 1.55 | 2.19 | 4.86 | 600.074 | 0.35 | 2, 39, 59 | 6 | 194 |
+| 5 | 1.69 | 1.57 | 1.77 | 4.60 | 600.033 | 0.47 | 2, 40, 69 | 6 | 177 |
+| 6 | 2.24 | 1.18 | 2.48 | 4.67 | 600.077 | 0.30 | 2, 39, 73 | 6 | 179 |
+| 7 | 2.13 | 1.53 | 2.30 | 5.64 | 600.055 | 0.30 | 2, 38, 81 | 6 | 167 |
+| 8 | 0.94 | 1.12 | 1.24 | 6.32 | 600.005 | 0.06 | 2, 35, 76 | 7 | 210 |
+The row asks for at most 4° at every corner, and every sample of the three corners now locks within it. The worst are 3.85° at tt (sample 2, ring 1.55°), 3.96° at slow (sample 3, ring 2.54°) and 3.93° at fast (sample 2, ring 1.75°), so the margin is small. Fast sample 2 improved from 4.32°. Its out5 buffer is still 1.54° early (1.75° before), and that buffer's input PMOS has a length draw 4 sigma short (output buffer notes, The input inverter in the phases bench). Fast sample 1 started from the balanced operating point this time and locked in band 5. The latched solution is still there, and which one the operating point finds depends on the netlist, so the ring's latch stays on the pending list.
+
+Taking output minus ring spacing around the ring, the buffers' offsets from the mean of each sample's eight have an rms over 64 buffers of 0.56° at tt, 0.65° at slow and 0.51° at fast (2.6, 3.0 and 2.4 ps). The CI sign-off run with the buffers of the first resize gave 0.54°, 0.65° and 0.63° (fast from its three samples with figures). The rising edge, which these offsets are, was kept where it was by the second resize.
+
+The CPU of one sample was 167 to 210 s at tt, 166 to 194 s at slow and 178 to 269 s at fast. The fast run shared the machine with a load average of about 8 on 8 cores, and its six-run samples took 236 to 269 s, while fast sample 2 took 189 s for the same six runs in a hand run with less load (buffers of the first resize). Every slow sample took eight runs (two precise points), against two of eight with nine in the CI sign-off run, and two samples at tt (1 and 8) and one at fast (8) took a third precise point.
+
+### Buffers of the first resize
 
 tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`):
 
@@ -91,7 +139,7 @@ fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 8 -j 2`):
 | 7 | 2.47 | 1.72 | 2.58 | 4.47 | 600.030 | 0.17 | 4, 34, 87 | 5 | 161 |
 | 8 | 1.15 | 1.30 | 1.43 | 6.13 | 599.897 | -0.35 | 4, 31, 87 | 7 | 297 |
 
-These runs hold the ring after its last change (injection switch w=20u, header and footer at 5.2x of the idac references, main PMOS w=5.28u) and the resized output buffers. The row asks for at most 4° at every corner.
+These runs hold the ring after its last change (injection switch w=20u, header and footer at 5.2x of the idac references, main PMOS w=5.28u), the output buffers of the first resize and the search before the coarse rule. The row asks for at most 4° at every corner.
 
 At tt all eight samples lock, and the worst is 3.81° (sample 2, ring 1.55°), within 4°. At slow all eight samples lock and the worst is 3.88° (sample 3, of which the ring's own nodes give 2.53°), so slow meets the row. At fast seven samples lock, and sample 2 misses with 4.32° (ring 1.74°), most of it from the buffers. Fast sample 1 gives no figure. Its dc operating point at band 4, coarse 55, fine 64 is the ring's latch, with p0 and n0 at 0.94 V and p1, n1, p3 and n3 at 0.24 to 0.26 V, and the ring stays there for the 52 ns the bench waits. A 30 ns hand run of the same deck showed no movement at all. A latch that holds under mismatch would hang the ring in silicon too, so this is a fault of the ring cell, and the bench does not preset the ring to get past it.
 
@@ -148,6 +196,31 @@ The output buffers were then resized for matching (output buffer notes, Matching
 
 The worst is 2.89° (sample 1), against 4.11° (sample 7) in the CI run before the resize. The buffer offsets, taken as above, have an rms of 0.60° (2.80 ps of a 430 ps buffer delay) over the 64 buffers, against 1.05° before. The run took 2213 s of CPU, 1137 s on two workers. tt and fast have not been rerun with the resized buffers.
 
+## CPU
+
+The step limit of 20 ps sets every time step of the deck (a 20 ns transient at slow took 1009 accepted points and no rejected one), and each step takes about four Newton iterations over the whole deck, so every simulated nanosecond costs about the same. Hand runs with the CPU time printed after each transient (one thread, the bench before the coarse rule below) split a sample as follows.
+
+| Part | slow sample 2 | fast sample 8 |
+|---|---|---|
+| Reference to pulse delay and crude readings | 59 s (six readings) | 55 s (four readings) |
+| Each precise transient to 40 ns | 33 to 36 s | 41 to 43 s |
+| Lock, settle and window after the last precise point | 52 s | 56 s |
+| Whole sample, three precise points | 216 s | 230 s |
+
+A sample therefore costs about 110 s plus about 40 s for each precise point. The slowest samples are those that need a third precise point, or a fourth when an earlier code is set again. The same work reads up to 45 % more CPU when the machine is loaded: in one CI sign-off run the tt samples with the same six runs took 150 to 218 s.
+
+In the CI sign-off run with the ring of that time, four of the 22 locked samples took a third point. At tt samples 3 and 4 the second point stepped across a coarse carry and missed the lag by 2.0 and 4.7 ps. The second point now keeps its coarse code (Sequence), and tt sample 4 locked after two precise points in 163 s by hand against 215 s in that run. At slow samples 2 and 5 the crude slope was 9 and 8 % off and the first point 28 and 45 ps from the lag, so the second point landed 2.05 and 4.0 ps from it. Those samples still take a third point.
+
+The attempts below were run by hand on single samples and not kept.
+
+| Attempt | Result |
+|---|---|
+| Precise reading at 28 or 32 ns instead of 40 ns | At the final code of slow sample 2, a 70 ns run from the operating point read 0.44, 2.18, 2.67, 3.02, 3.21 and 3.25 ps of drift over the eight periods ending at 28, 32, 36, 40, 50 and 60 ns. A reading before 40 ns misses the settled ring by 1 to 3 ps, against the 2 ps that the search accepts. |
+| A third crude reading near the predicted code, with the slope of the parabola through the three readings | At fast sample 8 coarse 32 read 597.5 MHz, and the first precise point fell at −86 ps of drift against 20.5 ps with the chord. A crude reading 2 ns after a start and one 2 ns after a band step are off by different amounts. |
+| A crude reading 2 ns after the start of the first precise transient, to scale the coarse 23 reading | At fast sample 8 the scaled slope came out 0.0087 against a chord of 0.0107 and about 0.0128 between the two precise points, so it moved the wrong way. |
+| `reltol` 2e-3, `vntol` 1e-5, `abstol` 1e-10 or `chgtol` 1e-13 | 3874 to 3917 Newton iterations in 20 ns against 3917, no gain. |
+| Step limit 30 ps | 34 % less CPU, but the drift read at 40 ns moved from 3.0 to 21.9 ps. The lag would be set in other numerics, and the spacing resolves fractions of a picosecond, so the limit stays at 20 ps. |
+
 ## Design failures met
 
 | Failure | Cause | Fix |
@@ -163,3 +236,4 @@ The worst is 2.89° (sample 1), against 4.11° (sample 7) in the CI run before t
 | In the CI sign-off run fast sample 5 printed `locked = 0` and no spacing, only the failed `crude_end` beside it. tt sample 1 and fast sample 3 had given no figure in earlier runs. | Each crude reading was a 16 ns transient read over three periods from 4 ns after the first fall. A hand run of fast sample 5 with that bench read band 3 at coarse 23 as 0 MHz, because the ring had not made its falls from the operating point in time. The secant then set coarse 52 and fine 81, a drift of 645 ps, far from 600 MHz. | Every reading runs on until its falls are in, bounded by a simulated length, and the band tests share one transient. The same sample then locks (Results). |
 | A hand run put its first precise point 100 ps from the lag at the slow models. | Coarse 23 was read 12 ns after a code step inside the band transient, and the bias had not settled (0.8 % fast). | Coarse 23 gets a short transient of its own from the operating point. |
 | In a hand run of fast sample 5 the third precise point drifted 11.4 ps against 3.4 ps for the second, and the pulse still moved 1.9° a cycle in the window. | The secant stepped fine from 64 to 63, a carry of about 8 ps. | A point within 2 ps of the lag ends the search, and a third point worse than an earlier one sets that code again. |
+| In the CI sign-off run tt samples 3 and 4 took a third precise point (213 and 215 s), because the second point read 2.96 and 9.68 ps against 5 ps. | The second point stepped across a coarse carry, from coarse 35, fine 61 to coarse 34, fine 90 and from coarse 39, fine 63 to coarse 38, fine 91. A carry can step several fine LSB off its nominal. | The second point keeps the first point's coarse code when its fine code stays 16 LSB inside the range and on the same side of 64. tt sample 4 then read 5.39 ps at coarse 39, fine 59 and locked after two precise points (163 s by hand). |
