@@ -61,8 +61,8 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Delay trim LSB / range (ps) | 1.070 / 273 | 1.341 / 342 | 0.826 / 211 | plan at most 1.5 / at least 200 | `pulsegen` bench by hand |
 | Divider clock to `div` (ps) | 214 | 301 | 156 | | `div8` bench |
 | Detector threshold / dead zone (ps) | -8.0 / 0 | -13.3 / 0 | -3.5 / 0 | | `bbpd` bench |
-| Buffer duty at trim 16 / trim LSB (%) | 49.86 / 0.44 | 51.01 / 0.64 | 49.88 / 0.32 | | `outbuf` bench, 600 MHz |
-| Buffer rising-delay sigma over 512 buffers (ps) | 2.35 | 3.01 | 1.87 | plan 3.2 | `outbuf_match` bench, 32 samples of sixteen buffers |
+| Buffer duty at trim 16 / trim LSB (%) | 49.60 / 0.45 | 50.79 / 0.67 | 49.70 / 0.33 | | `outbuf` bench, 600 MHz |
+| Buffer rising / falling delay sigma over 512 buffers (ps) | | 3.03 / 3.48 | 1.95 / 1.97 | plan 3.2 | `outbuf_match` bench, 32 samples of sixteen buffers |
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 
@@ -74,8 +74,8 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.81 | 3.88 | 4.32 | at most 4 | `signoff sim` runs of the `phases` bench with the present ring, 8 samples a corner; fast sample 1 gives no figure (the ring rests in its latch) |
-| CPU time of one sample (s) | 181 to 249 | 198 to 310 | 161 to 297 | | one thread, two samples at a time on a shared machine |
+| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.85 | 3.96 | 3.93 | at most 4 | `signoff sim` runs of the `phases` bench with the present ring and buffers, 8 samples a corner, all locked |
+| CPU time of one sample (s) | 167 to 210 | 166 to 194 | 178 to 269 | | one thread, two samples at a time on a shared machine |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 

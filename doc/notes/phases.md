@@ -209,7 +209,7 @@ The step limit of 20 ps sets every time step of the deck (a 20 ns transient at s
 
 A sample therefore costs about 110 s plus about 40 s for each precise point. The slowest samples are those that need a third precise point, or a fourth when an earlier code is set again. The same work reads up to 45 % more CPU when the machine is loaded: in one CI sign-off run the tt samples with the same six runs took 150 to 218 s.
 
-In the CI sign-off run with the ring of that time, four of the 22 locked samples took a third point. At tt samples 3 and 4 the second point stepped across a coarse carry and missed the lag by 2.0 and 4.7 ps. The second point now keeps its coarse code (Sequence), and tt sample 4 locked after two precise points in 163 s by hand against 215 s in that run. At slow samples 2 and 5 the crude slope was 9 and 8 % off and the first point 28 and 45 ps from the lag, so the second point landed 2.05 and 4.0 ps from it. Those samples still take a third point.
+In the CI sign-off run with the ring of that time, four of the 22 locked samples took a third point. At tt samples 3 and 4 the second point stepped across a coarse carry and missed the lag by 2.0 and 4.7 ps. The second point now keeps its coarse code (Sequence), and tt sample 4 locked after two precise points in 163 s by hand against 215 s in that run. At slow samples 2 and 5 the crude slope was 9 and 8 % off and the first point 28 and 45 ps from the lag, so the second point landed 2.05 and 4.0 ps from it. In the runs with the second resize both took two precise points, slow sample 2 because its second point stayed at coarse 12 (6.47 ps at fine 98). A second point that misses by more than 2 ps through the crude slope alone still takes a third, as at tt samples 1 and 8 (2.47 and 2.53 ps) and fast sample 8 (7.78 ps).
 
 The attempts below were run by hand on single samples and not kept.
 
