@@ -62,7 +62,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Divider clock to `div` (ps) | 214 | 301 | 156 | | `div8` bench |
 | Detector threshold / dead zone (ps) | -8.0 / 0 | -13.3 / 0 | -3.5 / 0 | | `bbpd` bench |
 | Buffer duty at trim 16 / trim LSB (%) | 49.60 / 0.45 | 50.79 / 0.67 | 49.70 / 0.33 | | `outbuf` bench, 600 MHz |
-| Buffer rising / falling delay sigma over 512 buffers (ps) | | 3.03 / 3.48 | 1.95 / 1.97 | plan 3.2 | `outbuf_match` bench, 32 samples of sixteen buffers |
+| Buffer rising / falling delay sigma over 512 buffers (ps) | 2.43 / 2.53 | 3.03 / 3.48 | 1.95 / 1.97 | plan 3.2 | `outbuf_match` bench, 32 samples of sixteen buffers |
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 

@@ -108,7 +108,7 @@ The present cell's changes against the first resize:
 - `xpre_n` from 7.2 to 9.6 µm. Its threshold on the slow rise of `c` counts for less, and its gate charge gives back the range and centres code 16.
 - `xdrv_n` from 4.4 to 5.6 µm, for a faster falling output.
 
-With 512 buffers the present cell gives 3.03 ps rising and 3.48 ps falling at slow, and 1.95 and 1.97 ps at fast (Mismatch figures). The falling edge at slow stays over 3.2 ps and is on the pending list.
+With 512 buffers the present cell gives 3.03 ps rising and 3.48 ps falling at slow, 2.43 and 2.53 ps at tt, and 1.95 and 1.97 ps at fast (Mismatch figures). The falling edge at slow stays over 3.2 ps and is on the pending list.
 
 ### The input inverter in the phases bench
 
@@ -120,12 +120,12 @@ The `outbuf_match` bench prints the mean delay of its sixteen buffers and their 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Rising delay sigma, `outbuf_match`, 512 buffers (ps) | 3.98, 2.35 | 5.15, 3.01, 3.03 | 3.03, 1.87, 1.95 |
-| Falling delay sigma, `outbuf_match`, 512 buffers (ps) | 4.83, 2.66 | 7.70, 3.64, 3.48 | 3.33, 2.07, 1.97 |
+| Rising delay sigma, `outbuf_match`, 512 buffers (ps) | 3.98, 2.35, 2.43 | 5.15, 3.01, 3.03 | 3.03, 1.87, 1.95 |
+| Falling delay sigma, `outbuf_match`, 512 buffers (ps) | 4.83, 2.66, 2.53 | 7.70, 3.64, 3.48 | 3.33, 2.07, 1.97 |
 | Rising delay sigma, `outbuf`, 32 samples (ps) | 4.65, 2.90 | 6.06, 3.73 | 3.53, 2.30 |
 | Falling delay sigma, `outbuf`, 32 samples (ps) | 4.43, 2.78 | 6.95, 3.73 | 3.11, 2.17 |
 | Duty sigma at code 16, `outbuf`, 32 samples (%) | 0.37, 0.23 | 0.55, 0.31 | 0.27, 0.19 |
-| Mean rising delay, `outbuf_match` (ps) | 306, 334 | 402, 430, 411 | 230, 258, 248 |
+| Mean rising delay, `outbuf_match` (ps) | 306, 334, 322 | 402, 430, 411 | 230, 258, 248 |
 
 With the first resize the rising sigma of 3.01 ps at slow is 0.65° at 600 MHz, inside the 0.7° budget, and the present cell gives 3.03 ps. The falling sigma came down from 3.64 to 3.48 ps at slow, still over 3.2 ps. A sigma from 32 values carries a standard error of about 13 %, and one from 512 values about 3 %. The `outbuf` figure at slow reads 3.73 ps mostly because of sample 21, whose code-16 buffer is 13.1 ps early, over four times the 3.01 ps sigma. Without that sample the same 31 values give 2.98 ps. We dumped the draws of that buffer and summed them through the fitted coefficients, which gives -13.3 ps. The largest terms are the length draws of `xdrv_p` (-3.3 ps), `xin_p` (-2.0 ps) and `xpre_p` (-1.7 ps), each 1.7 to 3.1 sigma short, all pushing the same way. Sample 21 is also the earliest one of the old cell, at -19.5 ps, because both cells have the same transistors in the same order and the kit draws them in that order. A further 64-sample run of the first resize at slow gave 3.66 ps over samples 1 to 64, and a hand run of the outbuf deck with all seven buffers at code 16 (600 MHz only) gave 3.13 ps over 448 buffers (seeds 1 to 64).
 
@@ -154,7 +154,7 @@ Against the first resize (same bench), the range and the mean step grew at every
 
 With the first resize, the same testbench extended to all 32 codes at 600 MHz (a hand run of a one-off deck by `benches/handrun.sh`, not kept as a bench) showed every step positive at tt, slow and fast. The smallest steps were 0.270, 0.411 and 0.187 % and the largest 0.914, 1.475 and 0.646 %. The 10 to 90 % edges of `out` at code 16 were 104 ps rising and 92 ps falling at tt, 142 and 137 ps at slow, and 76 and 68 ps at fast. Each of those runs took about 36 s of CPU.
 
-The duty detector's sign deck (`benches/dcc_sign.sp`, two buffers at code 16 with 47 % and 53 % ring-node duty) still gives 1 and 0 in all four decisions at tt, slow and fast with the resized buffers. The output crossing sits 0.06 to 0.17 % above the output mean (82 to 91 s of CPU a corner).
+The duty detector's sign deck (`benches/dcc_sign.sp`, two buffers at code 16 with 47 % and 53 % ring-node duty) gives 1 and 0 in all four decisions at tt, slow and fast with the present cell, as with the first resize (hand runs by `benches/handrun.sh`). The output's crossing duty now sits 0.17 to 0.32 % above the duty of its mean voltage, which is what the detector reads (0.06 to 0.17 % with the first resize, 82 to 91 s of CPU a corner). The faster falling output edge makes the waveform less symmetric, so the corrector will leave the crossing about 0.3 % high, which the duty budget has to carry.
 
 ### Power
 
@@ -167,7 +167,7 @@ Each buffer takes 229 µW at tt, 200 µW at slow and 262 µW at fast, 1 to 2 % m
 | `outbuf` bench, one corner | 15.5 to 16.0 s (the `signoff sim` process, two transients), 6.8 to 7.4 s in the log for the 400 MHz transient with the present cell |
 | `outbuf` bench, 32 samples | 463 to 473 s (about 240 s on two workers) |
 | `outbuf_match` bench, one sample | 9.0 to 12.2 s, 10.8 to 15.0 s on a loaded machine |
-| `outbuf_match` bench, 32 samples | 325 to 339 s (165 to 180 s on two workers), 392 s at fast and 418 s at slow with the present cell |
+| `outbuf_match` bench, 32 samples | 325 to 339 s (165 to 180 s on two workers), 359 s at tt, 392 s at fast and 418 s at slow with the present cell (tt on one worker) |
 | `outbuf_share.sh`, one run | about 10 s |
 
 The `outbuf` deck resets between its two transients, and ngspice's analysis time restarts there, so its log's last "Total analysis time" (about 7 s) covers the 400 MHz transient only.
