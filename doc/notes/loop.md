@@ -11,9 +11,10 @@ Every step is a short deck of its own, run in its own folder under the bench's r
 | Band and coarse | `benches/loop_codes.sp`, about eight code points | The slowest band that reaches 600 MHz at coarse 55, and coarse and fine for 600 MHz by a secant on the combined code (a coarse step taken as 32 fine LSB) |
 | Trim and pulse | `benches/pulsegen.sp` with `loop_pulsegen.sp` | `inj` to `ref_pd` at `dly` 0, 128 and 255, the pulse width and the reference to pulse delay |
 | Detector | `benches/bbpd.sp` with `loop_bbpd.sp` | Threshold of the detector by bisection, with `div` driven by a kit inv_4 |
-| Phase response | `benches/ring_phase.sp`, six pulses from 300 ps after p0's fall to the fall itself | Advance of p0 against the pulse phase, with a pulse of the generator's own width |
-| Fine | `loop_codes.sp` at 10 ps steps, two points (the search's code and the code it predicts) | The fine code at which eight free periods last one reference period plus the lag, and the period, the bias and the divider delay against fine as straight lines through the two points |
+| Fine points and phase window | `benches/loop_response.sp`, one run at 10 ps steps: the search's code, six pulses from 300 ps after p0's fall to the fall itself, then a second code | The fine code at which eight free periods last one reference period plus the lag, the period, the bias and the divider delay against fine as straight lines through the two points, and the advance of p0 against the pulse phase, with a pulse of the generator's own width |
 | Divider driver | `benches/loop_settle.sp`, 45 ns | Delay from a div event of the ring model to div's 50 % crossing through the bridge and the kit inv_4, rising and falling |
+
+The fine points and the phase window share one run, so that the bias settles once. `loop_response.sp` is the circuit of `loop_codes.sp` with the injection source free to pulse. ngspice stops the run after each step, reads what it needs, places the next pulse or code change and resumes. The run first waits 40 ns at the search's code, because the bias drifts for that long after the ring starts (at tt vbn is 1.8 fine LSB off and the period 0.31 ps short at 8 ns), and takes the first point over eight periods. Each pulse is then placed against a fall predicted from the last fall read and that period, and its advance is read at the eighth to tenth falls after it, as the ring phase deck reads it against a free-running run. The pulses come eleven periods apart. Last, fine moves to the second code, and the second point is taken 15 ns later. The second code aims at the target period with a lag of 4.5 ps, because the lag is not known until the window is in.
 
 The lag is the smallest advance at which the phase response is 0.12 ps per ps steep, rounded up to whole trim codes, and never more than 5 ps. The lock point is where the falling side of the response gives that advance. From it the bench predicts where the divided edge falls after the `inj` pulse in lock, and `dly_predicted` is the trim code that puts `ref_pd` there less the detector threshold. `fine_start` is the lock code rounded down, so the ring starts less than one LSB slow.
 
@@ -25,6 +26,20 @@ Everything the closed deck needs goes to `plan.txt` in the run folder. A hand ru
 python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt
 python3 -m nemil.corner --loop --corner tt --dir /tmp/loop_tt2 --plan /tmp/loop_tt/plan.txt --set dly_predicted=40
 ```
+
+## Modules
+
+Each run of the bench has a module of its own.
+
+| Module | Contents |
+|---|---|
+| `nemil/corner.py` | The command's entry: options, plans of earlier hand runs, the order of the runs and the CPU figures |
+| `nemil/deck.py` | A deck composed with the corner's header and cells and run in its own folder, the pause and resume of a paused run, measures that a search may miss, the figures of a log, and the corner of a hand run |
+| `nemil/plan.py` | The block decks and the planning of codes, trim, lag, start phase and delay code, and plans written by earlier runs |
+| `nemil/settle.py` | The settling run: the ring model's fit and logic, the lock judged at each pause, the model's events against the analog edges, and its lock figures |
+| `nemil/transistor.py` | The transistor run started in lock: its deck, the hold, count and correction checks, and the step |
+
+The phase bench (`nemil/phase.py`) runs its deck through `nemil/deck.py` as well.
 
 ## Settling run
 
@@ -58,7 +73,7 @@ The controller's own lock detector needs 16 updates and is not used here. `nemil
 
 ## Figures
 
-The figures below come from the schematic with estimated wire loads, in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells (the ring with its 20 um injection switch and its PMOS plate ties, the resized output buffers) and controller, three runs sharing 8 cores with other work.
+The figures below come from the schematic with estimated wire loads, from the bench before its fine points and phase window shared one run (see One run for the fine points and the phase window), in hand runs of the bench (`python3 -m nemil.corner --loop --corner tt`, `slow` and `fast`) with the committed cells (the ring with its 20 um injection switch and its PMOS plate ties, the resized output buffers) and controller, three runs sharing 8 cores with other work.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -103,6 +118,29 @@ The bench's budget is 30 CPU minutes a corner. The runs above took 1559, 1462 an
 - two fine points instead of two or three, no plate probes, and pulse generator runs that stop at 17.5 ns
 
 The settling run costs about 3.8 CPU s a reference cycle with the machine loaded, and the transistor run about 2.3 s a simulated ns, so the lock time of the settling run now sets most of the spread between corners. A `signoff sim` run of the bench at fast with the same cells printed the same figures as the hand run to the last digit and took 1920 CPU s (codes 352, phase 295, pulse generator 52, detector 14, driver 16, settling run 470, transistor run 721), over the budget, with the machine more loaded. In the CI sign-off run on a clean clone the bench took 1806, 1751 and 2093 CPU s at tt, slow and fast, with the same figures, and its time-out in `signoff/nemil.toml` is 110 minutes, three times the fast run.
+
+With the fine points and the phase window in one run, `signoff sim` runs of the bench took 1375, 1277 and 1853 CPU s at tt, slow and fast (see the next section). The fast run is over the budget because its settling run locked 24 cycles later, and with the 15 % that CI machines add under load tt and slow stay under 30 minutes while fast does not.
+
+### One run for the fine points and the phase window
+
+The phase deck (seven transients of 32 ns, each from its own operating point) and the two fine points (57.5 ns each) took 400 to 570 CPU s a corner. They now share one run of about 200 ns (see Preparation). A test of that run at fast on the plan of the run before (band 4, coarse 37, fine 73, 92 ps pulses) gave the first point exactly as the separate fine run did (1665.62 ps, vbp 0.559128 V), the second point at fine 65 within 0.03 ps and 2 uV of the separate run at that code, and advances 0.03 to 0.45 ps smaller than the ring phase deck's. That deck pulses the ring about 10 ns after its start, before the bias has settled, and has the loads of the ring bench. The plan moved little: at fast the lock phase from 34.47 to 34.17 degrees and `dly_predicted` from 176 to 178, at tt from 37.57 to 37.39 degrees and from 82 to 83.
+
+The runs below are `signoff sim signoff/nemil.toml loop --corner C` runs with the committed cells, two at a time while other work shared the machine. The runs before the change are of the bench just before it, with the modules already split (the split changed no figure: at tt every printed figure and every generated deck of the two runs were identical).
+
+| Figure | tt before | tt | slow | fast before | fast |
+|---|---|---|---|---|---|
+| `locked` | 1 | 1 | 1 | 1 | 1 |
+| Settling run: first locked edge, cycles run | 66, 81 | 66, 81 | 58, 73 | 94, 110 | 118, 134 |
+| Static phase error (ps) | 10.45 | 9.51 | 4.45 | 11.85 | 10.87 |
+| Period jitter p-p (ps) | 7.36 | 7.39 | 8.22 | 6.98 | 7.01 |
+| Core power (mW) | 3.20 | 3.20 | 2.68 | 3.81 | 3.81 |
+| Latency (ps) | 646 | 646 | 924 | 461 | 461 |
+| CPU: codes, phase or response (s) | 252 + 253 | 91 + 265 | 129 + 264 | 291 + 276 | 153 + 328 |
+| CPU: pulse generator, detector, driver (s) | 42 + 11 + 14 | 43 + 12 + 18 | 48 + 12 + 16 | 41 + 11 + 16 | 49 + 12 + 19 |
+| CPU: settling run, transistor run (s) | 335, 643 | 351, 595 | 289, 520 | 476, 649 | 692, 600 |
+| CPU: whole bench (s) | 1549 | 1375 | 1277 | 1759 | 1853 |
+
+The codes search now holds five short runs only, and the preparation costs 150 s less at tt and 86 s less at fast, where the machine was more loaded during the new run. At fast the settling run met the lock definition 24 cycles later than before, so that corner got dearer as a whole. The lock edge moves by tens of cycles with small changes of the start (here the lock phase by 0.3 degrees and the start of `dly` by 2 codes), so the settling run now sets the bench's CPU at fast.
 
 ### Attempts at lock in the settling run
 
@@ -168,4 +206,5 @@ Each entry names the run that showed it. All are runs with the schematic and est
 | The first settling run stopped at once: "This VVP simulation has already run and can not be reused". | d_cosim runs one Icarus simulation a process, and the deck had two, the controller and the ring model. | Both go into one top, `benches/behavioural/settle_top.sv`, with one d_cosim instance. |
 | The ring model's pulse phases came in steps of 10 ps, and the advance in steps of about 2 ps. | The bridge that brings `inj` into the logic sees its edge only at the next analog time point, and the run's step limit was 10 ps. | The model takes the pulse centre on the reference grid, and the bench checks it against the analog pulse (within 1.2 ps at every corner). |
 | With the stop time of each pause written with twelve digits, every settling run in a CI sign-off run failed with "averaging interval lies outside the record" at all three corners. | The record then ends a hair before the end of the window that the stop was set for, and the power average of that window needs the whole window inside the record. | The stop time is written with six digits again, which stops the run 0.25 ps before the edge and counts one cycle fewer, as in the runs that gave the figures above. |
+| After the split by run, the `loop` bench printed nothing and `signoff sim` refused it ("never read $SIGNOFF_NETLIST"). | `nemil/corner.py` lost its `__main__` guard in the split, so `python3 -m nemil.corner` imported the module and exited 0. The unit tests call `main` directly and missed it. | The guard is back, and a test starts the command as the sign-off tool does. |
 | With a 50 ps step limit the pulses of the settling run were 92 to 111 ps wide (117 ps in the pulse generator's bench) and their centres up to 10 ps off. | The pulse generator's edges need a tight tolerance or a small step. | `reltol` 1e-4 with a 200 ps step limit, as the pulse generator's own bench found; the ring model's p0 stays digital so that its edges cost no analog steps. |
