@@ -112,7 +112,7 @@ With 512 buffers the present cell gives 3.03 ps rising and 3.48 ps falling at sl
 
 ### The input inverter in the phases bench
 
-At fast sample 2 the phases bench gave 4.32° with the first resize, of which the ring's own pair gave 1.74°. In a hand run of that sample the delay from each ring node's falling crossing to its output's rising crossing was 264 to 272 ps for seven buffers and 260.2 ps for `out5`, 8.1 ps early. A dump of that buffer's draws shows `xin_p` with a length 8.1 nm short, 4.0 sigma, while no other device of it is beyond 1.6 sigma. The ring's falling edges in that deck take 203 to 212 ps from 80 to 20 % of the supply, far slower than the 150 ps edge through 2 kΩ of `outbuf_match`. On a slow edge the input inverter's own switching point decides when `a` starts to move, so its length draw weighs more in the product than in `outbuf_match`. No resize behind the input inverter removes it, and a longer `xin_p` adds load on every ring node, which the ring's sizing would have to take.
+At fast sample 2 the phases bench gave 4.32° with the first resize, of which the ring's own pair gave 1.74°. In a hand run of that sample the delay from each ring node's falling crossing to its output's rising crossing was 264 to 272 ps for seven buffers and 260.2 ps for `out5`, 8.1 ps early. A dump of that buffer's draws shows `xin_p` with a length 8.1 nm short, 4.0 sigma, while no other device of it is beyond 1.6 sigma. The ring's falling edges in that deck take 203 to 212 ps from 80 to 20 % of the supply, far slower than the 150 ps edge through 2 kΩ of `outbuf_match`. On a slow edge the input inverter's own switching point decides when `a` starts to move, so its length draw weighs more in the product than in `outbuf_match`. No resize behind the input inverter removes it, and a longer `xin_p` adds load on every ring node, which the ring's sizing would have to take. For scale, `xin_p` at 2.5 µm and 0.16 µm took the rising sigma at fast from 1.74 to 1.60 ps (`outbuf_share.sh fast all`, seeds 1 to 8, 128 buffers, present cell otherwise) for 54 % more gate area on the ring node from that device and 8 ps more delay. It is not in the cell.
 
 ### Mismatch figures
 
