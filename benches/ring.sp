@@ -254,6 +254,14 @@ while stage < 7
   end
   let clock = tnow + settle
   let tend = clock + (falls - 0.5)*guess
+
+  * The first transient of stage 2 is also start case 0 at the slowest setting, so it runs at
+  * least five periods past the reading's start.
+  if stage = 2
+    if job = 0
+      let tend = clock + 5*guess
+    end
+  end
   let tfirst = 0
   let tlast = 0
   let got = 0
@@ -339,6 +347,13 @@ while stage < 7
   else
   if stage = 2
     let bandlow[band] = fmhz
+    if job = 0
+      set tuningplot = $curplot
+      setplot const
+      let slowstartwave = {$tuningplot}.v(p0)
+      let slowstarttime = {$tuningplot}.time
+      setplot $tuningplot
+    end
     let job = job + 1
     if job = 8
       let stage = 3
@@ -543,15 +558,29 @@ foreach k 0 1 2 3 4 5 6
   let val = vs*(floor(creep_fine/2^$k) - 2*floor(creep_fine/2^($k+1)))
   alter vfine$k pwl = [ 0 $&val 1 $&val ]
 end
-let creepstop = 400n + 9.5/ftarget*1e-6
+let creepwindow = 9.5/ftarget*1e-6
+let earlyend = 50n + creepwindow
+let creepstop = 400n + creepwindow
 let creep_signed_ps = 0
 let creep_ps = 0
 let creep_f_mhz = 0
-* The creep run needs a 10 ps step limit. A free ring keeps every integration error in its
+
+* The two windows need a 10 ps step limit. A free ring keeps every integration error in its
 * phase, and at 25 ps eight periods wandered by up to 3 ps from window to window at fast with
-* the output buffers as loads, against 0.03 ps at 10 ps.
+* the output buffers as loads, against 0.03 ps at 10 ps. The limit holds from the start to
+* the end of the first window and from 5 ns before the second, and between them the run goes
+* on the truncation error alone.
+delete all
 save p0 p1 p2 p3 n0 n1 n2 n3 vbp vbn vring#branch vdac#branch
-tran 5p $&creepstop 0 10p
+stop when time > $&earlyend
+tran 10p $&creepstop 0
+delete all
+stop when time > 395n
+set nostepsizelimit
+resume
+unset nostepsizelimit
+delete all
+resume
 meas tran tearly when v(p0)=$&vh fall=1 td=50n > /dev/null
 meas tran tearly8 when v(p0)=$&vh fall=9 td=50n > /dev/null
 meas tran tlate when v(p0)=$&vh fall=1 td=400n > /dev/null
@@ -559,7 +588,10 @@ meas tran tlate8 when v(p0)=$&vh fall=9 td=400n > /dev/null
 let creep_signed_ps = 1e12*((tlate8 - tlate) - (tearly8 - tearly))
 let creep_ps = abs(creep_signed_ps)
 let creep_f_mhz = 8e-6/(tearly8 - tearly)
+let early8_ps = 1e12*(tearly8 - tearly)
+let late8_ps = 1e12*(tlate8 - tlate)
 echo "creep: band 0 coarse $&creep_coarse fine $&creep_fine f_mhz $&creep_f_mhz"
+echo "creep: eight periods $&early8_ps ps from 50 ns, $&late8_ps ps from 400 ns"
 destroy all
 
 * start cases
@@ -567,7 +599,9 @@ destroy all
 * with p0 = n0 = p2 = n2 low), case 2 from them held high, each released at 0.1 ns.
 * The ring oscillates from the first crossing of 10 % or 90 % of the supply after which
 * every swing of p0 crosses both, the swings keep coming until the end of the run, and at
-* least six follow. A ring that never gets there reports the length of its run.
+* least six follow. A ring that never gets there reports the length of its run. Case 0 at
+* the slowest setting is the first reading of the tuning's stage 2, which starts from the
+* operating point at that code and runs at least as long.
 alter vholdlow pwl = [ 0 0 1 0 ]
 let start_ns = 0
 let s = 0
@@ -604,12 +638,25 @@ while s < 6
   if startcase = 2
     alter vholdhigh pwl = [ 0 0 0.1n 0 0.12n $&vs 1 $&vs ]
   end
-  tran 10p $&tstop 0 20p
+  if s = 3
+    let startwave = slowstartwave
+    let starttime = slowstarttime
+  else
+    delete all
+    save p0
+    tran 10p $&tstop 0 20p
+    set startplot = $curplot
+    setplot const
+    let startwave = {$startplot}.v(p0)
+    let starttime = {$startplot}.time
+    destroy $startplot
+  end
 
   * p0 swing tracker, toggles at 10 % and 90 %, a turn short of the far level is a bad swing
-  let wave = v(p0)
-  let tv = time
+  let wave = startwave
+  let tv = starttime
   let points = length(tv)
+  let tstop = tv[points - 1]
   let toggles = vector(200)
   let count = 0
   let state = 0
