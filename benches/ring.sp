@@ -254,14 +254,6 @@ while stage < 7
   end
   let clock = tnow + settle
   let tend = clock + (falls - 0.5)*guess
-
-  * The first transient of stage 2 is also start case 0 at the slowest setting, so it runs at
-  * least five periods past the reading's start.
-  if stage = 2
-    if job = 0
-      let tend = clock + 5*guess
-    end
-  end
   let tfirst = 0
   let tlast = 0
   let got = 0
@@ -347,13 +339,6 @@ while stage < 7
   else
   if stage = 2
     let bandlow[band] = fmhz
-    if job = 0
-      set tuningplot = $curplot
-      setplot const
-      let slowstartwave = {$tuningplot}.v(p0)
-      let slowstarttime = {$tuningplot}.time
-      setplot $tuningplot
-    end
     let job = job + 1
     if job = 8
       let stage = 3
@@ -599,9 +584,7 @@ destroy all
 * with p0 = n0 = p2 = n2 low), case 2 from them held high, each released at 0.1 ns.
 * The ring oscillates from the first crossing of 10 % or 90 % of the supply after which
 * every swing of p0 crosses both, the swings keep coming until the end of the run, and at
-* least six follow. A ring that never gets there reports the length of its run. Case 0 at
-* the slowest setting is the first reading of the tuning's stage 2, which starts from the
-* operating point at that code and runs at least as long.
+* least six follow. A ring that never gets there reports the length of its run.
 alter vholdlow pwl = [ 0 0 1 0 ]
 let start_ns = 0
 let s = 0
@@ -638,25 +621,14 @@ while s < 6
   if startcase = 2
     alter vholdhigh pwl = [ 0 0 0.1n 0 0.12n $&vs 1 $&vs ]
   end
-  if s = 3
-    let startwave = slowstartwave
-    let starttime = slowstarttime
-  else
-    delete all
-    save p0
-    tran 10p $&tstop 0 20p
-    set startplot = $curplot
-    setplot const
-    let startwave = {$startplot}.v(p0)
-    let starttime = {$startplot}.time
-    destroy $startplot
-  end
+  delete all
+  save p0
+  tran 10p $&tstop 0 20p
 
   * p0 swing tracker, toggles at 10 % and 90 %, a turn short of the far level is a bad swing
-  let wave = startwave
-  let tv = starttime
+  let wave = v(p0)
+  let tv = time
   let points = length(tv)
-  let tstop = tv[points - 1]
   let toggles = vector(200)
   let count = 0
   let state = 0
