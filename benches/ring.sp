@@ -742,6 +742,8 @@ alter vinj dc = $&vs
 foreach k 0 1 2
   alter vband$k pwl = [ 0 0 1 0 ]
 end
+delete all
+save vbp vbn
 let idac_settle_ns = 0
 let idac_settle_search_ns = 0
 foreach step 0 1
