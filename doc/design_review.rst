@@ -289,9 +289,9 @@ code. The findings and their fixes follow.
      - Every run is bounded by its simulated length, and every bench's ``minutes`` is at
        least three times its measured CPU time.
      - Each bench's ``minutes`` in ``signoff/nemil.toml`` is at least three times its
-       worst CPU time measured here (``loop`` 160 against 3034 s in hand runs, ``ring`` 80
-       against 1555 s, ``phases`` 30 against 526 s a sample, ``idac`` 35 against 580 s,
-       the last three from CI runs on 8 cores), and the CPU table in the CI log sits
+       worst CPU time measured here (``loop`` 160 against 3034 s in hand runs, ``ring`` 47
+       against 811 s in a ``signoff sim`` run, ``phases`` 30 against 526 s a sample, ``idac`` 35
+       against 580 s, the last two from CI runs on 8 cores), and the CPU table in the CI log sits
        beside them.
    * - m4
      - The ring bench loaded every node with an assumed buffer input, and the loop ran
@@ -340,7 +340,8 @@ read the netlists, the decks and the CI log. The findings and what has been done
        with no junction forward biased. The loop bench's presets and the phases bench's
        warm-up are gone.
      - ``ring`` bench case ``ring.creep_ps`` (band 0, every plate off, 600 MHz code), own
-       row ``ring_creep`` at most 0.5 ps: 0.03, 0.02 and 0.04 ps at tt, slow and fast (``signoff sim`` runs), against 1.93 ps at fast
+       row ``ring_creep`` at most 0.5 ps: 0.05, 0.02 and 0.03 ps at tt, slow and fast (``signoff sim`` runs, 10 ps step limit in the
+       creep windows), against 1.93 ps at fast
        in the last CI run, whose creep run used a 25 ps step limit and read the simulator's
        window-to-window wander, not the plates. ``lock_corners`` with no presets.
    * - R22

@@ -47,7 +47,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Highest ring frequency, any band (MHz) | 860.5 | 710.2 | 1045.1 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 47.5 | 33.7 | 55.4 | at least 10 | `ring` bench |
 | Ring start from its operating point and both latched states, worst (ns) | 4.92 | 6.60 | 5.04 | at most 10 (own row) | `ring` bench |
-| Change of eight free periods from 50 to 400 ns in band 0 (ps) | 0.03 | 0.02 | 0.04 | at most 0.5 (own row) | `ring` bench |
+| Change of eight free periods from 50 to 400 ns in band 0 (ps) | 0.05 | 0.02 | 0.03 | at most 0.5 (own row) | `ring` bench |
 | Bias start from the supply ramp to within one fine LSB (ns) | 66.5 | 78.4 | 56.3 | at most 100 (own row) | `idac` bench |
 | Coarse LSB / fine LSB at 600 MHz (%) | 0.362 / 0.0112 | 0.463 / 0.0137 | 0.399 / 0.0132 | plan 0.48 / 0.015 | `ring` bench |
 | 600 MHz code (band, coarse, fine) | 2, 41, 82 | 0, 13, 47 | 4, 37, 86 | | `ring` bench |
@@ -66,7 +66,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 
-The tuning, start and creep figures of the ring (the same in the CI sign-off run) come from `signoff sim` runs of the `ring` bench with the resized ring, the phase-response figures from the CI sign-off run, where the `phase` bench drives `inj` with a pulse of the pulse generator's width at the corner, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
+The tuning and start figures of the ring (the same in the CI sign-off run) and its creep figures (creep run with the 10 ps step limit in its two windows only) come from `signoff sim` runs of the `ring` bench with the resized ring, the phase-response figures from the CI sign-off run, where the `phase` bench drives `inj` with a pulse of the pulse generator's width at the corner, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
 Lock on the closed-loop bench takes both runs. The settling run counts as locked at the first reference edge where, over the four gating periods (32 reference cycles) before it, `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
 

@@ -68,7 +68,7 @@ The plan had a MOS element of 0.3 to 1 Mohm from every plate to a shared, decoup
 
 ### Creep
 
-The ring bench measures the creep in band 0, where all 24 plates are off, at band 0's code for 600 MHz. It starts the ring from the dc operating point and compares eight free periods of p0 after 50 ns with eight after 400 ns, with a 10 ps step limit. `creep_ps` is the magnitude (row `ring_creep`, at most 0.5 ps), and `creep_signed_ps` is negative when the ring speeds up. At fast, band 0 is above 600 MHz even at coarse 0, fine 0, so the run is made there. The cell with floating plates was run through the same bench by hand.
+The ring bench measures the creep in band 0, where all 24 plates are off, at band 0's code for 600 MHz. It starts the ring from the dc operating point and compares eight free periods of p0 after 50 ns with eight after 400 ns. The step limit is 10 ps from the start to the end of the first window and again from 395 ns to the end of the run, and in between the steps follow the truncation error alone (see Step limit of the creep run). `creep_ps` is the magnitude (row `ring_creep`, at most 0.5 ps), and `creep_signed_ps` is negative when the ring speeds up. At fast, band 0 is above 600 MHz even at coarse 0, fine 0, so the run is made there. The cell with floating plates was run through the same bench by hand.
 
 | Creep (schematic, ring bench) | tt | slow | fast |
 |---|---|---|---|
@@ -79,7 +79,8 @@ The ring bench measures the creep in band 0, where all 24 plates are off, at ban
 | ties and w=8u switch, earlier output buffer, 25 ps, ps | +0.09 | +0.01 | +0.21 |
 | ties and w=8u switch, resized output buffer, 25 ps, ps | not run | not run | +1.93 |
 | this cell, resized output buffer, 25 ps, ps | +0.33 | +0.02 | +0.42 |
-| this cell, resized output buffer, 10 ps (the bench now), ps | +0.03 | -0.02 | +0.04 |
+| this cell, resized output buffer, 10 ps throughout, ps | +0.03 | -0.02 | +0.04 |
+| this cell, 10 ps in the windows only (the bench now), ps | -0.05 | -0.02 | +0.03 |
 
 With the output buffers resized for matching, the creep at fast read 1.93 ps. We repeated the bench's creep transient by hand with the same circuit (start from the operating point, band 0 at coarse 0, fine 0) and read every window of eight falls of p0. With the bench's 25 ps step limit the eight periods did not creep but wandered from window to window by up to 3 ps, with no lasting trend. With a 10 ps limit the wander was gone (fast, hand runs of the creep transient, windows from 20 to 190 ns):
 
@@ -89,7 +90,21 @@ With the output buffers resized for matching, the creep at fast read 1.93 ps. We
 | ties, w=8u switch, resized output buffer | 0.80, -2.13 to +1.36 | 0.015, -0.03 to +0.03 |
 | this cell, resized output buffer | 0.52, -1.49 to +0.55 | 0.013, -0.05 to +0.02 |
 
-Nothing in the circuit settles over that time. Averaged over eight periods, the plate capacitors of p0 hold -19.1 mV to within 0.1 mV from 20 ns to 400 ns, and vbp and vbn do not move. A free ring has no restoring force on its phase, so every integration error within a cycle stays in its phase and adds up. The resized buffer's larger stages switch harder right behind the ring node, and with a 25 ps limit their edges left enough error in the ring's phase to move eight periods by a few ps. The bench's creep is the difference of two single windows, so it drew one sample of this wander. So the 1.93 ps was a fault of the bench's step limit, not of the circuit, and no change of the circuit is needed or would be seen. The creep run now uses a 10 ps step limit, which cost 185 to 231 s more CPU at each corner. The resized ring, which was in the same run, reads 0.33 ps at tt and 0.42 ps at fast with the 25 ps limit only by chance. The output buffer was not changed.
+Nothing in the circuit settles over that time. Averaged over eight periods, the plate capacitors of p0 hold -19.1 mV to within 0.1 mV from 20 ns to 400 ns, and vbp and vbn do not move. A free ring has no restoring force on its phase, so every integration error within a cycle stays in its phase and adds up. The resized buffer's larger stages switch harder right behind the ring node, and with a 25 ps limit their edges left enough error in the ring's phase to move eight periods by a few ps. The bench's creep is the difference of two single windows, so it drew one sample of this wander. So the 1.93 ps was a fault of the bench's step limit, not of the circuit, and no change of the circuit is needed or would be seen. The creep run then took a 10 ps step limit throughout, which cost 185 to 231 s more CPU at each corner. The resized ring, which was in the same run, reads 0.33 ps at tt and 0.42 ps at fast with the 25 ps limit only by chance. The output buffer was not changed.
+
+#### Step limit of the creep run
+
+Only the two windows need the fine limit. Between them the run has to carry the slow state (plate charge, bias) from 66 ns to 395 ns, and the ring's phase there does not enter the figure. ngspice reads the step limit again whenever a paused transient resumes, so the creep run is started with `tran 10p ...` and no explicit limit, and `set nostepsizelimit` is held while it runs from the end of the first window to 395 ns. Without a limit the steps follow the truncation error at the default trtol, about 23 ps on average at fast. The start from the operating point keeps the 10 ps limit, because a start without it leaves the plates in a different state for hundreds of nanoseconds (a tuning reading 20 ns after such a start came out 0.14 % fast at tt).
+
+| Creep run (schematic, the ring bench's creep transient) | tt, ps | slow, ps | fast, ps | CPU of the creep run at fast, s |
+|---|---|---|---|---|
+| 10 ps throughout (the bench before, `signoff sim`) | +0.03 | -0.02 | +0.04 | 532 |
+| 10 ps in the windows, truncation error between (the bench now, `signoff sim`) | -0.05 | -0.02 | +0.03 | 402 |
+| the same, steps between the windows paced to about 23 ps by an idle 6 GHz source on 1 pF (hand run) | +0.05 | not run | not run | |
+| 10 ps in the windows, truncation error at trtol 50 between (hand run) | not run | not run | -0.77 | 245 |
+| 25 ps throughout (see above) | +0.33 | +0.02 | +0.42 | |
+
+The hand runs are the creep transient alone, on the bench's circuit at band 0, coarse 0, fine 0. The first window keeps the 10 ps limit from the start, and its eight periods read 12238.6 ps at tt and 10178.07 ps at fast in every run. The creep of the runs that resolve the ring between the windows stays within 0.08 ps of the 10 ps run, against a window-to-window wander of 0.013 ps standard deviation at 10 ps and a row of 0.5 ps, so the figure is converged to about 0.1 ps. With trtol 50 the steps grew to about 165 ps, eight periods between the windows came out anywhere from 6.7 to 12.8 ns, and the slow state at 400 ns was off by 0.8 ps, so the middle of the run must still resolve the ring. The paced source was run at tt only, for its figure. Its CPU was not compared with the truncation error alone under the same machine load, so it was not taken up.
 
 ## Start-up
 
@@ -155,7 +170,21 @@ The bench steps the codes inside a transient and pauses it at each step (`stop w
 
 A band step leaves the idac current alone, and the frequency settles within 2 ns (at tt the readings 1 ns and 12 ns after a band step differed by 0.013 % or less). A code step moves the bias. At tt, slow and fast a step of 57 fine LSB or of 4 or 8 coarse LSB came within 0.01 % of the reading 5 ns later in 20 ns. An upward step of 127 fine LSB was still 0.014 % short at tt and 0.024 % at slow, so the bench reads fine 127 before fine 0. The first point of each transient, 10 ns after the start from the operating point, reads 0.01 % (band 7, bottom) and 0.02 % (band 0, top) above the value at 40 ns at tt. The earlier bench started every point from a latch and read it 10 ns later, which was 0.1 to 0.5 % low. For band 7 at its bottom at tt it gave 270.4 MHz with the present cell, against 271.1 MHz at 40 ns from the operating point.
 
-Then come the creep run (416 ns), the six start runs and the idac settling runs of the earlier bench, unchanged. At tt the three tuning transients took about 185 s, the creep run 173 s (then with a 25 ps step limit), the start runs 69 s and the idac settling 17 s (a development run of the same sequence). The earlier bench's dc sweep of 128 idac codes (90 s at tt), its supply-ramp run (127 s) and its grid of five coarse codes at fine 64 in every band (40 runs, about 430 s) are gone (times from a hand run of the earlier bench at tt), and with them `idac_step_error_lsb`, `iout_min_ua`, `iout_max_ua`, `startup_bias_ns` and `startup_f_mhz`. The idac bench measures the coarse step error and the bias start at every corner, and no row or document used the others. The bench's time limit is 60 minutes, more than three times the 997 s of fast with the resized ring and the 10 ps creep run.
+Then come the creep run (416 ns, see Step limit of the creep run), the six start runs and two idac settling runs of 150 ns with the ring held by `inj`. The earlier bench's dc sweep of 128 idac codes, its supply-ramp run and its grid of five coarse codes at fine 64 in every band (40 runs, about 430 s at tt) are gone, and with them `idac_step_error_lsb`, `iout_min_ua`, `iout_max_ua`, `startup_bias_ns` and `startup_f_mhz`. The idac bench measures the coarse step error and the bias start at every corner, and no row or document used the others.
+
+Nearly all of the bench's CPU goes into evaluating the transistors. In a 15 ns piece of the creep run at tt, loading the matrix took 14.4 s of 15.6 s, and factoring and solving it 0.8 s, so KLU in place of Sparse and `option bypass` changed nothing. The CPU therefore follows the number of time points. With eight phases and eight output buffers something switches every 100 ps or less, so the truncation error alone keeps the steps near 23 ps, and a stretch without a step limit cost no less than one at 25 ps (tuning settles at tt). The 416 ns of the creep run alone took 532 s at fast with a 10 ps limit throughout.
+
+CPU of the bench, from `signoff sim` runs with `rusage` marks between the parts (ngspice CPU seconds, machine shared with up to eight other simulations, so a part's CPU moves by up to 20 % from run to run):
+
+| Part | tt before | tt now | slow before | slow now | fast before | fast now |
+|---|---|---|---|---|---|---|
+| tuning, three transients | 217 | 202 | | 212 | 307 | 312 |
+| creep run | 466 | 306 | | 198 | 532 | 402 |
+| six start runs | 90 | 71 | | 89 | 79 | 79 |
+| idac settling | 26 | 17 | | 18 | 19 | 19 |
+| whole bench | 798 | 595 | 857 (CI) | 517 | 936 | 811 |
+
+Before is the bench with the 10 ps limit throughout the creep run, now is the limit in the creep windows only. Every other figure of the bench came out as before to the printed digits at all three corners, and the creep moved by -0.08, 0 and -0.01 ps at tt, slow and fast. Slow before is the CI sign-off run, which gives the total alone. The bench's time limit is 47 minutes, three times the 811 s of fast with 15 % for the load of a CI run.
 
 ## Injection and lag
 
@@ -227,6 +256,8 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - The bottom plates of switched-off band capacitors had no dc path. They swung below ground with the node, the switch junctions conducted on the negative peaks and the plates charged up over hundreds of nanoseconds. Eight free periods of band 0 shortened by 8.2, 12.6 and 5.4 ps between 50 and 400 ns at tt, slow and fast (ring bench), and by 18 ps over 300 ns in the phases bench at tt in band 1. A PMOS tie from each plate to its node, gated by the band bit, now holds the capacitor near 0 V (see Band plates).
 - With the output buffers resized for matching, the creep row read 1.93 ps at fast. The eight free periods wandered from window to window with the 25 ps step limit of the creep run, by up to 3 ps, and not at all with a 10 ps limit. The creep run now uses 10 ps (see Creep).
 - With a 50 ps step limit the creep run's eight periods jumped by 15 ps between 200 and 300 ns, and at 33 ps they scattered by 1 ps. 25 ps held them within 0.1 ps with the earlier output buffer, but not with the resized one.
+- A first cut of the bench's CPU let every long settle run without a step limit, the starts from the operating point included. Band 0's top, read 3 ns after the limit came back, was 0.18 % fast at tt, and fine 127 of the 600 MHz search 0.14 % fast, which moved the 600 MHz fine code from 82 to 74. The start from the operating point now always keeps its limit. Settles after a code step within a running ring gave the same readings to six digits without a limit, but no CPU was saved there, so the tuning transients keep their 25 ps limit throughout.
+- Reading start case 0 at the slowest setting from the tuning's stage 2, which starts from the operating point at that code with a 25 ps limit, moved its start from 4.25 ns to 4.97 ns at tt, because a start from the operating point is seeded by numerical error alone. It saved 17 s and was dropped, so the six start runs are as before.
 - With the w=20u switch, 5.2x starving and PMOS of w=5.28u the injection at slow stayed weak (largest advance 35.1 ps, pull 0.26 %, lag 4.90 ps), and the lag at tt rose to 4.00 ps. Weaker keepers or weaker main PMOS did not help at slow (see Injection and lag). The bench's fixed 100 ps pulse was the cause at slow, where the pulse generator gives 142 ps. The phase bench now takes the pulse generator's width at the corner, which gives 170 ps of advance and 1.28 % of pull at slow.
 - The phase deck's code search corrected fine alone after placing coarse on the line through coarse 32 and 55. With the faster ring, band 0 at slow bends enough that this put 600 MHz five coarse steps low, and fine ran past 127. The search now takes a secant on the code axis 32 coarse + fine.
 - The ties alone cost 8.3 MHz of band 0's top at slow (691.3 to 683.0 MHz). Splitting each band switch into two fingers around one drain on the plate gave 10.9 MHz back.
@@ -241,6 +272,7 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - At ff, 1.14 V and 125 C the dc operating point of the ring bench's circuit at the tt 600 MHz code (band 1, coarse 29, fine 25) did not converge: gmin and source stepping failed, and the transient operating point was stopped after 7.7 CPU minutes. The start at that crossing is not measured. The free ring has a balanced and two latched dc solutions, so every deck that starts it from its operating point can meet this. A nodeset on the eight nodes, or a bench that holds p0 through `inj` while the operating point is found, would avoid it.
 - With the pulse generator's width the lag at tt is 3.71 ps against 3.5 ps. The phase bench takes about 29 CPU minutes a corner, most of it 32 separate transients from the operating point, against about 5 planned.
 - At slow the current tunes each band by 27.7 to 28.8 %, under the planned 30 %.
+- The ring bench takes 595, 517 and 811 CPU s at tt, slow and fast against the 10 CPU minutes that the architecture plans for tuning, start and creep together. The creep run alone needs more than 300 s at fast at any step that resolves the ring, so the plan does not hold with the present loads.
 - No mismatch run has been made.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
