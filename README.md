@@ -31,7 +31,7 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run`, 3421 s of wall time on 8 cores), which took 1806, 1751 and 2093 CPU s for the loop at tt, slow and fast. Hand runs of the same bench (`python3 -m nemil.corner --loop --corner CORNER`) gave the same figures.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run`, 3421 s of wall time on 8 cores), which took 1806, 1751 and 2093 CPU s for the loop at tt, slow and fast. Hand runs of the same bench (`python3 -m nemil.corner --loop --corner CORNER`) gave the same figures. The bench has since taken its fine points and its phase window in one run, which moves the plan a little; its `signoff sim` figures at every corner are in the loop notes until the next CI run.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 
 The tuning and start figures of the ring (the same in the CI sign-off run) and its creep figures (creep run with the 10 ps step limit in its two windows only) come from `signoff sim` runs of the `ring` bench with the resized ring, the phase-response figures from the CI sign-off run, where the `phase` bench drives `inj` with a pulse of the pulse generator's width at the corner, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
-Lock on the closed-loop bench takes both runs. The settling run counts as locked at the first reference edge where, over the four gating periods (32 reference cycles) before it, `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/corner.py` hold the same definition.
+Lock on the closed-loop bench takes both runs. The settling run counts as locked at the first reference edge where, over the four gating periods (32 reference cycles) before it, `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/transistor.py` hold the same definition.
 
 The phase spacing of the eight outputs comes from the `phases` bench, eight fixed-seed mismatch samples a corner, each injection-locked at its own code with a 5 ps lag.
 
