@@ -112,6 +112,12 @@ xload5 load5 out5 vdd 0 sg13g2_buf_4
 xload6 load6 out6 vdd 0 sg13g2_buf_4
 xload7 load7 out7 vdd 0 sg13g2_buf_4
 
+* start seed
+* The transient has no device noise, so a run whose operating point lands exactly on the
+* ring's unstable latched solution never leaves it. 0.2 aC from p0 to n0 at 1 ns stands in
+* for that noise and moves a running ring by far less than a femtosecond.
+iseed xcore.p0 xcore.n0 pulse(0 2n 1n 10p 10p 100p 1)
+
 .save v(xcore.inj) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7)
 .save v(xcore.p0) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3)
 

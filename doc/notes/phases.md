@@ -141,7 +141,7 @@ fast (`signoff sim signoff/nemil.toml phases --corner fast --samples 8 -j 2`):
 
 These runs hold the ring after its last change (injection switch w=20u, header and footer at 5.2x of the idac references, main PMOS w=5.28u), the output buffers of the first resize and the search before the coarse rule. The row asks for at most 4° at every corner.
 
-At tt all eight samples lock, and the worst is 3.81° (sample 2, ring 1.55°), within 4°. At slow all eight samples lock and the worst is 3.88° (sample 3, of which the ring's own nodes give 2.53°), so slow meets the row. At fast seven samples lock, and sample 2 misses with 4.32° (ring 1.74°), most of it from the buffers. Fast sample 1 gives no figure. Its dc operating point at band 4, coarse 55, fine 64 is the ring's latch, with p0 and n0 at 0.94 V and p1, n1, p3 and n3 at 0.24 to 0.26 V, and the ring stays there for the 52 ns the bench waits. A 30 ns hand run of the same deck showed no movement at all. That operating point is an unstable dc solution, which a current pulse of 0.02 aC from p0 to n0 leaves within 5 ns, and the noiseless transient had nothing to leave it by (ring notes, Start-up). The hold runs made for it showed the latch's margin under mismatch to be thin (ring notes, Latches under mismatch). With the keeper NMOS tried at w=1.82u, samples 1 to 3 at fast locked with 1.91°, 4.19° and 2.74° (ring 1.26°, 1.72° and 1.66°), but that ring was not kept. The bench does not preset the ring.
+At tt all eight samples lock, and the worst is 3.81° (sample 2, ring 1.55°), within 4°. At slow all eight samples lock and the worst is 3.88° (sample 3, of which the ring's own nodes give 2.53°), so slow meets the row. At fast seven samples lock, and sample 2 misses with 4.32° (ring 1.74°), most of it from the buffers. Fast sample 1 gives no figure. Its dc operating point at band 4, coarse 55, fine 64 is the ring's latch, with p0 and n0 at 0.94 V and p1, n1, p3 and n3 at 0.24 to 0.26 V, and the ring stays there for the 52 ns the bench waits. A 30 ns hand run of the same deck showed no movement at all. That operating point is an unstable dc solution, which a current pulse of 0.02 aC from p0 to n0 leaves within 5 ns, and the noiseless transient had nothing to leave it by (ring notes, Start-up). The hold runs made for it showed the latch's margin under mismatch to be thin (ring notes, Latches under mismatch). With the keeper NMOS tried at w=1.82u, samples 1 to 3 at fast locked with 1.91°, 4.19° and 2.74° (ring 1.26°, 1.72° and 1.66°), but that ring was not kept. The bench does not preset the ring. Instead every transient now gives it a seed of 0.2 aC from p0 to n0 at 1 ns (2 nA for 100 ps), which stands in for the device noise that the transient lacks. It lets a run whose operating point lands exactly on a latched solution leave it within about 5 ns, and it moves a running ring by far less than a femtosecond.
 
 At slow the pulse still moved by 0.5 to 1.2° a cycle after the one locked cycle, and `f_locked_mhz` read 600.07 to 600.18, so the pull-in was not finished. With the larger switch the lock point for a 3 to 7 ps lag sits a few degrees later than the 35° where the first pulse goes. At fast the pulse moved by 0.6° a cycle or less. The search ended at lags of 3.3 to 6.7 ps at slow and 4.5 to 6.1 ps at fast.
 
