@@ -1,4 +1,4 @@
-"""Phase response of the ring to one injection pulse: stable zeros, lag and pull."""
+"""Phase response of the ring to single injection pulses: stable zeros, lag and pull."""
 
 import argparse
 import math
@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from nemil import corner as cn
+from nemil import waves as wv
 
 # pulses of the phase-response deck
 UNIFORM_PULSES = 16
@@ -25,9 +26,13 @@ DEADBAND_PS = 0.5
 MIN_SLOPE = 0.12
 CYCLES = 8
 
-# The deck's code search reads five falls from 5 ns, which a band too slow for 600 MHz
-# does not reach, and it reads that as 0 MHz. Any other failed measure fails the run.
-SEARCH_MEASURE = re.compile(r"^\s*meas\S* tran (t1|t2) when .* td=\S+ failed!", re.M | re.I)
+# each shift is the mean over falls LATER to LATER + READINGS - 1 after the pulse's fall
+LATER = 8
+READINGS = 3
+
+# The deck's code search runs on until its falls are in, and a measure of them fails
+# while they are not. Any other failed measure fails the run.
+SEARCH_MEASURE = re.compile(r"^\s*meas\S* tran (tfirst|tlast) when .* td=\S+ failed!", re.M | re.I)
 
 COLUMNS = ("phase_deg", "tau_ps", "shift_p0_ps", "shift_tap_ps", "uniform")
 
@@ -59,6 +64,87 @@ def read_response(path):
     if not np.all(np.isfinite(data)):
         raise cn.BenchError(f"{path} holds a value that is not a number")
     return {name: data[:, names.index(name)] for name in COLUMNS}
+
+
+def train_response(waves, vdd, free_from, uniform_count, pulse_count, later=LATER,
+                   readings=READINGS):
+    """Response table of a pulse train in one transient, in the columns of read_response.
+
+    The free period is the mean over the falls of p0 from free_from up to the first
+    pulse. Each pulse is placed against the fall at or before its centre, extrapolated
+    from the last fall before it by whole free periods, and its shift is the mean lead
+    of falls later on over that extrapolation. The tap is read in the same way from its
+    last rise before the pulse. The first uniform_count pulses are the uniform ones.
+    """
+    time = waves["time"]
+    half = vdd / 2
+    falls = wv.crossings(time, waves["p0"], half, "fall")
+    taps = wv.crossings(time, waves["tap"], half, "rise")
+    starts = wv.crossings(time, waves["inj"], half, "rise")
+    ends = wv.crossings(time, waves["inj"], half, "fall")
+    if starts.size != pulse_count or ends.size != pulse_count:
+        raise cn.BenchError(f"the train holds {starts.size} pulse starts and {ends.size} "
+                            f"ends, expected {pulse_count}")
+    if np.any(ends <= starts) or np.any(starts[1:] <= ends[:-1]):
+        raise cn.BenchError("the pulses of the train do not alternate start and end")
+
+    # free period
+    free = falls[(falls >= free_from) & (falls < starts[0])]
+    if free.size > 1:
+        free = free[free < starts[0] - np.median(np.diff(free)) / 4]
+    if free.size < 5:
+        raise cn.BenchError(f"{free.size} free falls before the first pulse, at least 5 needed")
+    period = (free[-1] - free[0]) / (free.size - 1)
+    free_periods = np.diff(free)
+    if free_periods.max() - free_periods.min() > 0.01 * period:
+        raise cn.BenchError("the free ring's period moves by more than 1 % before the first pulse")
+
+    def lead(edges, reference):
+        # reference minus the nearest edge, which must lie within half a period
+        k = int(np.argmin(np.abs(edges - reference)))
+        shift = reference - edges[k]
+        if abs(shift) >= period / 2:
+            raise cn.BenchError(f"no edge within half a period of {reference * 1e9:.4f} ns")
+        return shift
+
+    rows = {name: np.zeros(pulse_count) for name in COLUMNS}
+    settled = -np.inf
+    for j in range(pulse_count):
+        # reference edges, before the pulse's switch opens
+        before = starts[j] - period / 4
+        p0_before, tap_before = falls[falls < before], taps[taps < before]
+        if p0_before.size == 0 or tap_before.size == 0:
+            raise cn.BenchError(f"pulse {j} comes before any edge of p0 and tap")
+        reference = p0_before[-1]
+        if reference < settled:
+            raise cn.BenchError(f"pulse {j} comes before the shift of the pulse before is read")
+        tap_delay = (tap_before[-1] - reference) % period
+        centre = (starts[j] + ends[j]) / 2
+        edge = reference + period * np.floor((centre - reference) / period)
+        tau = edge - centre
+        tau -= period * np.floor(tau / period + 0.5)
+
+        # shifts
+        reads = edge + np.arange(later, later + readings) * period
+        horizon = reads[-1] + tap_delay + period / 4
+        if horizon > time[-1] or (j + 1 < pulse_count and horizon > starts[j + 1]):
+            raise cn.BenchError(f"the shift of pulse {j} is not read before the next pulse or the end")
+        settled = reads[-1] - period / 4
+        rows["shift_p0_ps"][j] = 1e12 * np.mean([lead(falls, value) for value in reads])
+        rows["shift_tap_ps"][j] = 1e12 * np.mean([lead(taps, value + tap_delay) for value in reads])
+        rows["tau_ps"][j] = 1e12 * tau
+        rows["phase_deg"][j] = 360 * ((centre - edge) / period % 1)
+        rows["uniform"][j] = 1.0 if j < uniform_count else 0.0
+    rows["period_ps"] = 1e12 * period
+    return rows
+
+
+def write_response(path, table):
+    """The response table as read_response reads it, sorted by phase."""
+    order = np.argsort(table["phase_deg"], kind="stable")
+    lines = [",".join(COLUMNS)]
+    lines += [",".join(f"{table[name][k]:.6f}" for name in COLUMNS) for k in order]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def stable_zeros(phase_deg, advance_ps, deadband_ps=DEADBAND_PS):
@@ -188,14 +274,25 @@ def run(corner):
     _, _, pulse = cn.measure_pulsegen(corner)
     width_ps = pulse["pulse_width_ps"]
 
-    text = cn.fill_params(cn.template("ring_phase.sp"), {
+    pulses = UNIFORM_PULSES + DENSE_PULSES
+    text = cn.fill_params(cn.template("ring_train.sp"), {
         "phase_count": UNIFORM_PULSES, "dense_count": DENSE_PULSES,
-        "dense_from_ps": DENSE_FROM_PS, "dense_to_ps": DENSE_TO_PS, "width_ps": f"{width_ps:.1f}"})
+        "dense_from_ps": DENSE_FROM_PS, "dense_to_ps": DENSE_TO_PS, "width_ps": f"{width_ps:.1f}",
+        "later": LATER})
     deck, folder = run_deck(corner, text, expect=(
-        "f_mhz", "code600_band", "code600_coarse", "code600_fine"))
+        "f_mhz", "code600_band", "code600_coarse", "code600_fine", "free_from_ns", "pulse_count"))
+    if deck["pulse_count"] != pulses:
+        raise cn.BenchError(f"the deck placed {deck['pulse_count']:g} pulses, expected {pulses}")
+    try:
+        waves = wv.read_wrdata(folder / "ring_train.txt", ("p0", "tap", "inj"))
+    except (OSError, wv.WaveFormatError) as error:
+        raise cn.BenchError(str(error)) from None
+    table = train_response(waves, corner.vdd, 1e-9 * deck["free_from_ns"], UNIFORM_PULSES, pulses)
+    write_response(folder / "ring_phase.csv", table)
     figures = measure(read_response(folder / "ring_phase.csv"), deck["f_mhz"])
     figures.update({"width_ps": width_ps, "f_mhz": deck["f_mhz"], "code_band": deck["code600_band"],
-                    "code_coarse": deck["code600_coarse"], "code_fine": deck["code600_fine"]})
+                    "code_coarse": deck["code600_coarse"], "code_fine": deck["code600_fine"],
+                    "free_period_ps": table["period_ps"]})
     return figures
 
 
@@ -214,6 +311,8 @@ def main(argv=None):
         print(f"phase: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = sum(corner.cpu.values())
+    for part, seconds in corner.cpu.items():
+        figures[f"cpu_{part}_s"] = seconds
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = nan")
     return 0

@@ -5,6 +5,7 @@ import pytest
 
 from nemil import corner as cn
 from nemil import phase as ph
+from nemil import waves as wv
 
 CASES = Path(__file__).parent / "cases"
 
@@ -166,9 +167,9 @@ def test_measure_needs_both_sets_of_pulses(tmp_path):
 # failed measures
 
 def test_only_the_search_may_miss_its_falls():
-    log = (" meas tran t2 when v(p0)=6.000000e-01 fall=5.000000e+00 td=5.000000e-09 failed!\n"
-           " meas tran tp when v(p0)=6.000000e-01 fall=1.400000e+01 failed!\n"
-           " meas tran t1 when v(p0)=6.000000e-01 fall=1.000000e+01 failed!\n")
+    log = (" meas tran tlast when v(p0)=6.000000e-01 fall=5.000000e+00 td=5.000000e-09 failed!\n"
+           " meas tran lastfall when v(p0)=6.000000e-01 fall=last failed!\n"
+           " meas tran freelast when v(p0)=6.000000e-01 fall=9.000000e+00 td=4.000000e-08 failed!\n")
     allowed = [bool(ph.SEARCH_MEASURE.match(line)) for line in cn.FAILED_MEASURE.findall(log)]
     assert allowed == [True, False, False]
 
@@ -182,3 +183,57 @@ def test_slow_response_of_the_phase_bench():
     assert figures["lag_ps"] == pytest.approx(4.8994, abs=1e-3)
     assert figures["pull_fast_pct"] == pytest.approx(0.26292, abs=1e-4)
     assert figures["advance_max_ps"] == pytest.approx(35.0533)
+
+
+# pulse train in one transient
+
+def train_waves():
+    # made up by tests/cases/phase_train.py: period 1.6 ns, pulses at 90 and 315 degrees
+    # and 150 and 60 ps after a fall, leaving leads of 2, 40, 3 and 0.5 ps that creep on
+    # by 0.1 ps a cycle over the readings, with the tap 0.05 ps further ahead
+    return wv.read_wrdata(CASES / "phase_train.txt", ("p0", "tap", "inj"))
+
+
+def test_train_reads_known_shifts():
+    table = ph.train_response(train_waves(), 1.2, 2e-9, 2, 4)
+    assert table["period_ps"] == pytest.approx(1600)
+    assert table["phase_deg"] == pytest.approx([90, 315, 33.75, 13.5])
+    assert table["tau_ps"] == pytest.approx([-400, 200, -150, -60])
+    assert table["shift_p0_ps"] == pytest.approx([2.1, 40.1, 3.1, 0.6], abs=1e-6)
+    assert table["shift_tap_ps"] == pytest.approx([2.15, 40.15, 3.15, 0.65], abs=1e-6)
+    assert list(table["uniform"]) == [1, 1, 0, 0]
+
+
+def test_train_reading_earlier_sees_no_creep():
+    table = ph.train_response(train_waves(), 1.2, 2e-9, 2, 4, later=5)
+    assert table["shift_p0_ps"] == pytest.approx([2, 40, 3, 0.5], abs=1e-6)
+
+
+def test_train_table_round_trip(tmp_path):
+    table = ph.train_response(train_waves(), 1.2, 2e-9, 2, 4)
+    ph.write_response(tmp_path / "ring_phase.csv", table)
+    back = ph.read_response(tmp_path / "ring_phase.csv")
+    assert back["phase_deg"] == pytest.approx([13.5, 33.75, 90, 315])
+    assert back["shift_p0_ps"] == pytest.approx([0.6, 3.1, 2.1, 40.1], abs=1e-5)
+
+
+def test_train_with_a_pulse_missing_fails():
+    with pytest.raises(cn.BenchError, match="4 pulse starts and 4 ends, expected 5"):
+        ph.train_response(train_waves(), 1.2, 2e-9, 2, 5)
+
+
+def test_train_needs_free_falls():
+    with pytest.raises(cn.BenchError, match="free falls before the first pulse"):
+        ph.train_response(train_waves(), 1.2, 12e-9, 2, 4)
+
+
+def test_train_read_too_late_fails():
+    with pytest.raises(cn.BenchError, match="not read before the next pulse"):
+        ph.train_response(train_waves(), 1.2, 2e-9, 2, 4, later=9)
+
+
+def test_train_cut_short_fails():
+    waves = train_waves()
+    keep = waves["time"] < 75e-9
+    with pytest.raises(cn.BenchError, match="not read before the next pulse or the end"):
+        ph.train_response({name: wave[keep] for name, wave in waves.items()}, 1.2, 2e-9, 2, 4)
