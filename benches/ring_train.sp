@@ -200,9 +200,10 @@ let code600_fine = 0
 * 600 MHz code
 * The band is the slowest one that reaches 600 MHz at coarse 55 (fine 64), as in the
 * ring bench. Coarse and fine come from coarse 32 and 55 in that band and two secant
-* steps. The readings share one transient with a 25 ps step limit. A band step is read
-* 2 ns after it and a coarse or fine step 20 ns after it, because the bias takes that
-* long to follow.
+* steps. The readings share one transient with a 25 ps step limit, each over four
+* periods. A band step is read 2 ns after it and a coarse or fine step 20 ns after it,
+* because the bias follows a code step with a time constant of about 4 ns (at tt the
+* step to coarse 32 still read 0.4 % fast 10 ns after it).
 let searching = 0
 if band_set < 0
   let searching = 1
@@ -277,11 +278,8 @@ while step < steps
       let settle = 5n
     end
     let falls = 5
-    if step > 3
-      let falls = 9
-    end
 
-    * run until the falls are in, a quarter of the estimated period at a time
+    * run until the falls are in, a period at a time
     * A band below 500 MHz gives no five falls in the first 8 ns, and the run goes on
     * until it does or until twenty times the falls' time has gone.
     let clock = tnow + settle
@@ -304,7 +302,7 @@ while step < steps
       if tlast > tfirst
         let got = 1
       else
-        let tend = tend + guess/4
+        let tend = tend + guess
         if tend > clock + 20*falls*guess
           let got = 2
         end

@@ -269,10 +269,24 @@ def run_deck(corner, text, expect):
     return figures, folder
 
 
+def pulsegen_text():
+    """The loop bench's pulse generator deck at trim code 128 alone, whose width it prints."""
+    circuit = cn.strip_control(cn.template("pulsegen.sp"))
+    control = cn.template("loop_pulsegen.sp")
+    codes = re.compile(r"^foreach code 0 128 255$", re.M)
+    if len(codes.findall(control)) != 1:
+        raise cn.BenchError("loop_pulsegen.sp has no single loop over codes 0, 128 and 255")
+    control = codes.sub("foreach code 128", control)
+    return control.splitlines()[0] + "\n" + circuit + "\n".join(control.splitlines()[1:]) + "\n"
+
+
+def pulse_width(corner):
+    figures, _ = corner.run("pulsegen", pulsegen_text(), expect=("pulse_width_ps",))
+    return figures["pulse_width_ps"]
+
+
 def run(corner):
-    # the pulse generator's own pulse width at this corner
-    _, _, pulse = cn.measure_pulsegen(corner)
-    width_ps = pulse["pulse_width_ps"]
+    width_ps = pulse_width(corner)
 
     pulses = UNIFORM_PULSES + DENSE_PULSES
     text = cn.fill_params(cn.template("ring_train.sp"), {

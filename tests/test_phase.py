@@ -237,3 +237,12 @@ def test_train_cut_short_fails():
     keep = waves["time"] < 75e-9
     with pytest.raises(cn.BenchError, match="not read before the next pulse or the end"):
         ph.train_response({name: wave[keep] for name, wave in waves.items()}, 1.2, 2e-9, 2, 4)
+
+
+# pulse width
+
+def test_pulse_width_deck_runs_code_128_alone():
+    text = ph.pulsegen_text()
+    assert "foreach code 128\n" in text
+    assert "0 128 255" not in text
+    assert "pulse_width_ps" in text
