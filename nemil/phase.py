@@ -70,8 +70,8 @@ def train_response(waves, vdd, free_from, uniform_count, pulse_count, later=LATE
     The free period is the mean over the falls of p0 from free_from up to the first
     pulse. Each pulse is placed against the fall at or before its centre, extrapolated
     from the last fall before it by whole free periods, and its shift is the mean lead
-    of falls later on over that extrapolation. The tap is read in the same way from its
-    last rise before the pulse. The first uniform_count pulses are the uniform ones.
+    of falls later on over that extrapolation. The tap is read in the same way, its free
+    delay after each of those falls. The first uniform_count pulses are the uniform ones.
     """
     time = waves["time"]
     half = vdd / 2

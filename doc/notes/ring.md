@@ -159,11 +159,28 @@ Then come the creep run (416 ns), the six start runs and the idac settling runs 
 
 ## Injection and lag
 
-The `phase` bench (`python3 -m nemil.phase`, on `benches/ring_phase.sp`) runs the pulse generator's deck for its pulse width at the corner, finds the corner's 600 MHz code by a short search of its own and drops one pulse of that width through an sg13g2_buf_4 onto `inj`, at 16 phases across the cycle and at 16 more on the tail of p0's fall (pulse centre 40 to 260 ps after p0's 50 % crossing). It compares p0 and `tap` edges eight cycles later with a free-running run. The loads are those of the ring bench. The script reads the deck's response table, `ring_phase.csv`, and prints `stable_zeros`, `lag_ps` and `pull_fast_pct`, held by the project's own rows `phase_zeros` (exactly 1), `phase_lag` (at most 3.5 ps) and `phase_pull` (at least 0.5 %).
+The `phase` bench (`python3 -m nemil.phase`, on `benches/ring_train.sp`) takes the pulse generator's pulse width at the corner from that block's deck, finds the corner's 600 MHz code by a short search of its own and starts the ring at that code. It then drops pulses of that width through an sg13g2_buf_4 onto `inj`, one after another in the same run, at 16 phases across the cycle and at 16 more on the tail of p0's fall (pulse centre 40 to 260 ps after p0's 50 % crossing). The shift of each pulse is read at p0's falls 8 to 10 cycles later against the free-running ring, and so is that of `tap`. The loads are those of the ring bench. The script reads the shifts from the waves, writes the response table `ring_phase.csv` and prints `stable_zeros`, `lag_ps` and `pull_fast_pct`, held by the project's own rows `phase_zeros` (exactly 1), `phase_lag` (at most 3.5 ps) and `phase_pull` (at least 0.5 %). The method and its checks are under Phase bench below.
 
 The pulse can only pull p0 down. A pulse shortly before p0's fall, or on the fall itself, brings the fall forward. A pulse while p0 rises holds it back. A pulse while p0 is already low moves nothing, and the response is flat from about 45 to 120 degrees after the fall. The one stable zero sits at the start of that flat stretch, where the restoring force is nearly zero, so the frequency loop holds a set lag and the lock point moves onto the tail of the fall, where the advance equals the lag. The lag is the smallest advance at which the slope of advance against pulse time reaches 0.12 ps per ps, interpolated between the middles of neighbouring steps of the dense pulses. A stable zero is a change from advance to delay as the pulse moves later, with shifts within 0.5 ps of zero counted as neither. The pull on a fast ring is the largest advance over eight free periods.
 
-With pulses of the pulse generator's width (118.3, 142.2 and 92.0 ps), the CI sign-off run gave one stable zero at every corner, a largest advance of 178.7, 170.2 and 176.5 ps, a pull on a fast ring of 1.34, 1.28 and 1.32 % and a lag of 3.71, 3.48 and 3.45 ps at tt, slow and fast, in 1729, 1538 and 1770 CPU s. The wider pulse at slow is what brings the advance there from 35 ps to 170 ps, so only the lag at tt still misses its row. The table below is the earlier run with a fixed 100 ps pulse and 24 uniform pulses.
+With pulses of the pulse generator's width (118.3, 142.2 and 92.0 ps), the CI sign-off run, which still gave every pulse a run of its own, gave one stable zero at every corner, a largest advance of 178.7, 170.2 and 176.5 ps, a pull on a fast ring of 1.34, 1.28 and 1.32 % and a lag of 3.71, 3.48 and 3.45 ps at tt, slow and fast, in 1729, 1538 and 1770 CPU s. The wider pulse at slow is what brings the advance there from 35 ps to 170 ps. The pulse train gives the figures below (`signoff sim` runs of the phase bench), with the CI run's in parentheses, so only the lag at tt still misses its row.
+
+| Figure (schematic, phase bench) | tt | slow | fast |
+|---|---|---|---|
+| pulse width, ps | 118.3 (118.3) | 142.2 (142.2) | 92.0 (92.0) |
+| code (band, coarse, fine) and free frequency from 40 ns | 2, 41, 83, 600.90 MHz | 0, 12, 83, 601.02 MHz | 4, 37, 87, 600.42 MHz |
+| `stable_zeros` | 1 (1) | 1 (1) | 1 (1) |
+| largest advance, ps | 178.7 (178.7) | 168.7 (170.2) | 175.0 (176.5) |
+| largest delay, ps | 249.5 | 262.1 | 222.8 |
+| `pull_fast_pct` / pull on a slow ring, % | 1.34 (1.34) / 1.87 | 1.27 (1.28) / 1.97 | 1.31 (1.32) / 1.67 |
+| `lag_ps` at a slope of 0.12 | 3.67 (3.71) | 3.35 (3.48) | 3.43 (3.45) |
+| pulse centre at the lag, ps after the 50 % crossing of p0 | 176 | 181 | 162 |
+| `tap_shift_error_ps` | 0.04 (1.18) | 0.04 (2.12) | 0.04 (0.75) |
+| CPU time, s | 773 (1729) | 844 (1538) | 982 (1770) |
+
+The train reads the tap at the rise that follows each reading fall of p0 (the earlier deck counted the tap's rises from the start of its run), and the tap follows p0 to within 0.05 ps at every phase. The earlier deck's larger figures were not looked into.
+
+The table below is the earlier run with a fixed 100 ps pulse and 24 uniform pulses.
 
 | Figure (schematic, phase bench) | tt | slow | fast |
 |---|---|---|---|
@@ -206,9 +223,35 @@ At slow the response never gets steeper than 0.167 ps per ps, against about 0.25
 
 None moves the advance at slow by more than 7 %, so the pull-up is not what limits it there. The pulse itself is the likely limit. The bench's pulse is 100 ps wide at every corner, while the pulse generator gives 139.2 ps at slow (`pulsegen` bench by hand), and at 125 C the buffer's edge and the switch's drive are weakest. A bench pulse from the pulse generator itself would show whether the real pulse meets the rows. The run with the w=32u switch was not looked into further.
 
-The `tap` edge moves with p0 to within 0.1 ps wherever the pulse advances the ring. It lags p0's shift by up to 2.2 ps only for pulses that hold p0 back (195 to 210 degrees), far from the lock point.
+In the earlier deck the `tap` edge moved with p0 to within 0.1 ps wherever the pulse advanced the ring, and lagged p0's shift by up to 2.2 ps only for pulses that held p0 back (195 to 210 degrees), far from the lock point.
 
 The LAG register counts delay-trim steps, so the loop rounds the lag up to whole steps.
+
+### Phase bench
+
+The bench makes two ngspice runs. The first is the loop bench's pulse generator deck at trim code 128 alone, the code whose pulse width that deck prints. The second, `benches/ring_train.sp`, first searches the code in one transient with a 25 ps step limit, which it pauses (`stop when time` and `resume`) to step the codes as the ring bench does. Bands are read at coarse 55, fine 64 by bisection, each over four periods from 2 ns after the band step, then coarse 32 and two secant steps, each over four periods from 20 ns after the step. The deck then starts the ring at the chosen code from its operating point in a second transient with a 10 ps step limit, and reads the free period over eight periods from 40 ns, once the bias has followed the running ring.
+
+The pulses follow in that transient. At each pause the deck takes the last fall of p0, extrapolates it by the free period to the first fall whose pulse would start after the pause, places the pulse at its target time after that fall and runs on to three quarters of a period past p0's tenth fall after it, so that the tap edge after the last reading is in. The next pulse then comes in the following cycle, so every pulse takes 11 cycles (18.3 ns at 600 MHz). The delay from the pulse source to the centre of `inj` is taken from the pulse before, and for the first pulse from a run at tt.
+
+The script reads p0, `tap` and `inj` from the waves (`train_response` in `nemil/phase.py`). The free period is the mean over p0's falls from 40 ns to the first pulse. A pulse's reference is the last fall of p0 at least a quarter period before the pulse's `inj` edge, extrapolated by whole free periods to the fall at or before the pulse centre. Its shift is the mean lead of the measured falls 8, 9 and 10 periods after that fall over the extrapolation, which is what the earlier bench compared with a run without the pulse. The tap is read at the rise that follows each of those falls by the tap's free delay. The three figures and the largest advance keep their definitions.
+
+A pulse leaves the ring with a new phase and, within a few cycles, its old frequency. In a hand run at tt with 15 cycles a pulse (nine pulses, code 2, 41, 83, 118.3 ps), p0's lead still moved after the two largest shifts, by 0.1 ps from the readings at falls 8 to 10 to fall 14 after an advance of 78.5 ps and by 0.08 ps after a delay of 223.5 ps, and held within 0.02 ps after the pulses on the tail of the fall. A pulse depends on the ones before it by 0.1 ps at most in that run. In the same run a pulse 149.5 ps after its fall, right after the 223.5 ps delay, read 7.69 ps, and the pulse at 146.4 ps, which came after a small shift, read 8.29 ps, which the slope of 0.198 ps per ps there (tt run of the bench) carries to 7.67 ps. Pulses 119.8 and 120.0 ps after their falls, after shifts of 8.3 and 3.5 ps, read 14.27 and 14.32 ps, where the slope of 0.24 ps per ps would have the later one 0.05 ps lower, so the two differ by 0.1 ps. The second came two pulses after the 78.5 ps advance.
+
+The train was also set against single pulses, each in a run of its own at the same code and width, placed as in the CI sign-off run (at p0's sixth fall, about 10 ns after a start from the operating point) and 24 cycles later, once the bias has settled (hand runs of `benches/ring_phase.sp`). The train's shift at each single pulse's time is interpolated between its two nearest pulses.
+
+{COMPARE}
+
+The pulses of the CI run came while the bias was still following the running ring. At tt the free ring there ran at 600.43 MHz, against 600.90 MHz from 40 ns on (both at the 10 ps limit). Placed later, the single pulses come within 0.1 ps of the train, and that rest is of the size of the error of the straight line between the train's pulses 13 to 15 ps apart. The largest advance of the train is within 1 % of the CI run's at every corner, and the lag within {LAGDIFF} ps.
+
+| CPU s (`signoff sim` runs, one thread) | tt | slow | fast |
+|---|---|---|---|
+| pulse generator deck, trim code 128 | 15.6 | 16.2 | 17.1 |
+| code search, one transient at 25 ps | 67.3 | 74.4 | 129.1 |
+| free ring from 40 ns and the 32 pulses at 10 ps | 690.6 | 753.3 | 835.4 |
+| whole bench | 773.5 | 843.9 | 981.6 |
+| CI sign-off run, one run a pulse | 1729 | 1538 | 1770 |
+
+The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a pulse, which is most of the bench. The CPU times above are from runs that shared the machine with other simulations. We tried three ways to cut them further, none taken. With a 20 ps step limit the train ran at 0.64 CPU s a simulated ns against 1.10 at tt, but the free ring ran 0.08 % slower (600.40 against 600.90 MHz), each fall scattered by 0.03 ps against 0.005 ps, and the shifts moved by up to 0.2 ps on the tail of the fall and by 0.85 ps at a 78 ps advance (hand runs of the nine-pulse train). The KLU solver took 36.3 s for a 32 ns run at tt that took 31 s with the default solver. Search readings 10 ns after a code step cut the search from 67 to 48 s at tt, but ended nine fine steps off (see Design failures met).
 
 ## Design failures met
 
@@ -233,13 +276,14 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 - A PMOS of w=0.15u, l=1u from each plate to an ideal half-supply source, as the plan's divider element, rectified the swing (plates between -0.36 and +0.82 V at tt) and cost 8 MHz at tt. The divider was not built.
 - A first version of the stepped bench searched a coarse grid across bands. At tt it lost track of the band, set band 1, coarse 46, fine 0 (643.9 MHz) as the 600 MHz code, and ran the creep at band 0's top (811 MHz). The search was rewritten: one transient reads coarse 55 band by band, and a fine pair brackets 600 MHz at one coarse code.
 - Figures first computed while a transient's plot was current vanished with `destroy all`, so the first creep figures printed empty. They are now created before the run. `delete all`, which clears the pauses, also clears `save`, so `save` is repeated before every new transient.
+- The pulse-train deck's code search first read a coarse or fine step 10 ns after it. The bias follows a code step with a time constant of about 4 ns, so at tt the step to coarse 32 read 581.2 MHz instead of 578.5 MHz, and the search ended at fine 92, nine steps above the code that it finds with 20 ns (601.5 MHz against 600.9 MHz in the free run at the 10 ps limit). The readings wait 20 ns again, over four periods instead of eight.
 
 ## Open points
 
 - The fine LSB at 600 MHz depends on where 600 MHz falls inside a band, because the LSB in percent shrinks as the coarse code rises.
 - The start from a latch relies on the split between p and n growing from a small seed. At the slowest setting it takes 6.2 ns at slow and 8.65 ns at ss, 1.14 V and -40 C, against 10 ns. A start-up device that pushes p0 out of the latch without breaking the dc symmetry would give margin.
 - At ff, 1.14 V and 125 C the dc operating point of the ring bench's circuit at the tt 600 MHz code (band 1, coarse 29, fine 25) did not converge: gmin and source stepping failed, and the transient operating point was stopped after 7.7 CPU minutes. The start at that crossing is not measured. The free ring has a balanced and two latched dc solutions, so every deck that starts it from its operating point can meet this. A nodeset on the eight nodes, or a bench that holds p0 through `inj` while the operating point is found, would avoid it.
-- With the pulse generator's width the lag at tt is 3.71 ps against 3.5 ps. The phase bench takes about 29 CPU minutes a corner, most of it 32 separate transients from the operating point, against about 5 planned.
+- With the pulse generator's width the lag at tt is 3.67 ps against 3.5 ps. The phase bench takes 13 to 17 CPU minutes a corner with its pulses in one transient, most of it the 32 pulses at 11 cycles each, against about 5 planned.
 - At slow the current tunes each band by 27.7 to 28.8 %, under the planned 30 %.
 - No mismatch run has been made.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
