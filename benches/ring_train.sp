@@ -391,16 +391,42 @@ delete all
 destroy all
 let clock = 40n
 let tend = clock + 8.5*guess
-stop when time > $&tend
-save p0 tap inj
-tran 5p $&tstop 0 10p
-meas tran freefirst when v(p0)=$&vh fall=1 td=$&clock
-meas tran freelast when v(p0)=$&vh fall=9 td=$&clock
-let period = (freelast - freefirst)/8
-let f_mhz = 1e-6/period
+let fresh = 1
+let got = 0
+while got = 0
+  delete all
+  stop when time > $&tend
+  if fresh
+    let fresh = 0
+    save p0 tap inj
+    tran 5p $&tstop 0 10p
+  else
+    resume
+  end
+  let tfirst = 0
+  let tlast = 0
+  meas tran tfirst when v(p0)=$&vh fall=1 td=$&clock
+  meas tran tlast when v(p0)=$&vh fall=9 td=$&clock
+  if tlast > tfirst
+    let got = 1
+  else
+    let tend = tend + guess
+    if tend > clock + 180*guess
+      let got = 2
+    end
+  end
+end
 let free_from_ns = 1e9*clock
 let timeline = time
 let tnow = timeline[length(timeline) - 1]
+
+* A ring that gives no nine falls gets no pulses, and the bench fails on the count.
+if got = 1
+  let period = (tlast - tfirst)/8
+  let f_mhz = 1e-6/period
+else
+  let pulses = 0
+end
 
 * pulse list, target centre times after the fall that each pulse is placed against
 * The uniform phases come first, in degrees after the fall, then the dense window.

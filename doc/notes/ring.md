@@ -239,9 +239,21 @@ A pulse leaves the ring with a new phase and, within a few cycles, its old frequ
 
 The train was also set against single pulses, each in a run of its own at the same code and width, placed as in the CI sign-off run (at p0's sixth fall, about 10 ns after a start from the operating point) and 24 cycles later, once the bias has settled (hand runs of `benches/ring_phase.sp`). The train's shift at each single pulse's time is interpolated between its two nearest pulses.
 
-{COMPARE}
+| Single pulse (hand runs, bench code and width) | pulse centre after p0's fall, ps | single pulse, ps | train, ps | train minus single, ps |
+|---|---|---|---|---|
+| tt, at the sixth fall, as in the CI run | 119.8 | 14.51 | 14.35 | -0.16 |
+| | 146.6 | 8.42 | 8.30 | -0.12 |
+| | 173.5 | 3.93 | 3.86 | -0.07 |
+| | 256.5 | -0.17 | -0.22 | -0.05 |
+| tt, at the 30th fall | 119.7 | 14.48 | 14.38 | -0.10 |
+| | 146.6 | 8.37 | 8.30 | -0.07 |
+| | 174.1 | 3.81 | 3.79 | -0.02 |
+| slow, at the sixth fall, as in the CI run | 173.0 | 4.46 | 4.37 | -0.10 |
+| | 186.0 | 2.84 | 2.73 | -0.11 |
+| slow, at the 30th fall | 173.0 | 4.39 | 4.36 | -0.03 |
+| | 186.0 | 2.78 | 2.73 | -0.05 |
 
-The pulses of the CI run came while the bias was still following the running ring. At tt the free ring there ran at 600.43 MHz, against 600.90 MHz from 40 ns on (both at the 10 ps limit). Placed later, the single pulses come within 0.1 ps of the train, and that rest is of the size of the error of the straight line between the train's pulses 13 to 15 ps apart. The largest advance of the train is within 1 % of the CI run's at every corner, and the lag within {LAGDIFF} ps.
+The pulses of the CI run came while the bias was still following the running ring. The free ring there ran at 600.43 MHz at tt and 600.13 MHz at slow, against 600.90 and 601.02 MHz from 40 ns on (all at the 10 ps limit). Placed 24 cycles later, the single pulses come within 0.1 ps of the train, and that rest is of the size of the error of the straight line between the train's pulses 13 to 16 ps apart. So the train reads the tail of the fall 0.1 ps lower than the CI run did, which is likely the main part of the lag's change (-0.04, -0.13 and -0.02 ps at tt, slow and fast). The largest advance of the train is within 1 % of the CI run's at every corner.
 
 | CPU s (`signoff sim` runs, one thread) | tt | slow | fast |
 |---|---|---|---|
