@@ -239,6 +239,14 @@ def test_train_cut_short_fails():
         ph.train_response({name: wave[keep] for name, wave in waves.items()}, 1.2, 2e-9, 2, 4)
 
 
+def test_train_on_a_ring_still_settling_fails():
+    waves = train_waves()
+    time = waves["time"]
+    waves["time"] = np.where(time < 6e-9, 1.03 * time, time + 0.03 * 6e-9)
+    with pytest.raises(cn.BenchError, match="moves by more than 1 %"):
+        ph.train_response(waves, 1.2, 1e-9, 2, 4)
+
+
 # pulse width
 
 def test_pulse_width_deck_runs_code_128_alone():
@@ -246,3 +254,4 @@ def test_pulse_width_deck_runs_code_128_alone():
     assert "foreach code 128\n" in text
     assert "0 128 255" not in text
     assert "pulse_width_ps" in text
+
