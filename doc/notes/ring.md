@@ -229,7 +229,7 @@ The LAG register counts delay-trim steps, so the loop rounds the lag up to whole
 
 ### Phase bench
 
-The bench makes two ngspice runs. The first is the loop bench's pulse generator deck at trim code 128 alone, the code whose pulse width that deck prints. The second, `benches/ring_train.sp`, first searches the code in one transient with a 25 ps step limit, which it pauses (`stop when time` and `resume`) to step the codes as the ring bench does. Bands are read at coarse 55, fine 64 by bisection, each over four periods from 2 ns after the band step, then coarse 32 and two secant steps, each over four periods from 20 ns after the step. The deck then starts the ring at the chosen code from its operating point in a second transient with a 10 ps step limit, and reads the free period over eight periods from 40 ns. From the operating point the period starts 11 to 16 ps long and settles as the bias follows the running ring, with a time constant of about 3 ns at fast, 4 ns at tt and 6 ns at slow. From 40 ns on every period is within 0.02 ps of the mean at every corner (the bench's runs).
+The bench makes two ngspice runs. The first is the loop bench's pulse generator deck at trim code 128 alone, the code whose pulse width that deck prints. The second, `benches/ring_train.sp`, first searches the code in one transient with a 25 ps step limit, which it pauses (`stop when time` and `resume`) to step the codes as the ring bench does. Bands are read at coarse 55, fine 64 by bisection, each over four periods from 2 ns after the band step, then coarse 32 and two secant steps, each over four periods from 20 ns after the step. The deck then starts the ring at the chosen code from its operating point in a second transient with a 10 ps step limit, and reads the free period over eight periods from 40 ns. After the start from the operating point the period is 11 to 16 ps long at 6 ns and settles as the bias follows the running ring, with a time constant of about 3 ns at fast, 4 ns at tt and 6 ns at slow. From 40 ns on every period is within 0.02 ps of the mean at every corner (the bench's runs).
 
 The pulses follow in that transient. At each pause the deck takes the last fall of p0, extrapolates it by the free period to the first fall whose pulse would start after the pause, places the pulse at its target time after that fall and runs on to three quarters of a period past p0's tenth fall after it, so that the tap edge after the last reading is in. The next pulse then comes in the following cycle, so every pulse takes 11 cycles (18.3 ns at 600 MHz). The delay from the pulse source to the centre of `inj` is taken from the pulse before, and for the first pulse from a run at tt.
 
