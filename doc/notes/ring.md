@@ -255,6 +255,8 @@ The train was also set against single pulses, each in a run of its own at the sa
 
 The pulses of the CI run came while the bias was still following the running ring. The free ring there ran at 600.43 MHz at tt and 600.13 MHz at slow, against 600.90 and 601.02 MHz from 40 ns on (all at the 10 ps limit). Placed 24 cycles later, the single pulses come within 0.1 ps of the train, and that rest is of the size of the error of the straight line between the train's pulses 13 to 16 ps apart. So the train reads the tail of the fall 0.1 ps lower than the CI run did, which is likely the main part of the lag's change (-0.04, -0.13 and -0.02 ps at tt, slow and fast). The largest advance of the train is within 1 % of the CI run's at every corner.
 
+A hand run of the earlier deck at tt (its search, the free-running reference and four pulses) took 9.3 to 9.9 s for each of the four 15 ns search runs, 27 s for each of the two 50 ns ones, 31 s for the reference and 32 to 38 s for each pulse, and the pulse generator deck at its three trim codes took 47 s. So the 32 pulses were about 1100 s of a bench of about 1300 s on this machine. The pulse train cuts the bench as follows.
+
 | CPU s (`signoff sim` runs, one thread) | tt | slow | fast |
 |---|---|---|---|
 | pulse generator deck, trim code 128 | 15.6 | 16.2 | 17.1 |
