@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nemil import corner as cn
+from nemil import deck as cn
 from nemil import waves as wv
 
 # pulses of the phase-response deck
