@@ -265,7 +265,7 @@ A hand run of the earlier deck at tt (its search, the free-running reference and
 | whole bench | 773.5 | 843.9 | 981.6 |
 | CI sign-off run, one run a pulse | 1729 | 1538 | 1770 |
 
-The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a pulse, which is most of the bench. The CPU times above are from runs that shared the machine with other simulations. We tried four ways to cut them further, none taken. With a 20 ps step limit the train ran at 0.64 CPU s a simulated ns against 1.10 at tt, but the free ring ran 0.08 % slower (600.40 against 600.90 MHz), each fall scattered by about 0.03 ps against 0.01 ps, and the shifts moved by up to 0.4 ps on the tail of the fall and by about 0.9 ps at an advance of 78 ps and a delay of 224 ps (hand runs of the nine-pulse train). With a 15 ps limit the same train ran at 0.73 CPU s a simulated ns, the free ring 0.03 % slower, and the shifts on the tail of the fall moved by up to 0.2 ps, which could move the lag by about as much. The KLU solver took 36.3 s for a 32 ns run at tt that took 31 s with the default solver. Search readings 10 ns after a code step cut the search from 67 to 48 s at tt, but ended nine fine steps off (see Design failures met).
+The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a pulse, which is most of the bench. The CPU times above are from runs that shared the machine with other simulations, and a second run at tt on the same sources gave the same figures in 820 s. We tried four ways to cut them further, none taken. With a 20 ps step limit the train ran at 0.64 CPU s a simulated ns against 1.10 at tt, but the free ring ran 0.08 % slower (600.40 against 600.90 MHz), each fall scattered by about 0.03 ps against 0.01 ps, and the shifts moved by up to 0.4 ps on the tail of the fall and by about 0.9 ps at an advance of 78 ps and a delay of 224 ps (hand runs of the nine-pulse train). With a 15 ps limit the same train ran at 0.73 CPU s a simulated ns, the free ring 0.03 % slower, and the shifts on the tail of the fall moved by up to 0.2 ps, which could move the lag by about as much. The KLU solver took 36.3 s for a 32 ns run at tt that took 31 s with the default solver. Search readings 10 ns after a code step cut the search from 67 to 48 s at tt, but ended nine fine steps off (see Design failures met).
 
 ## Design failures met
 
