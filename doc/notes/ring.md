@@ -330,7 +330,7 @@ The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a puls
 - The fine LSB at 600 MHz depends on where 600 MHz falls inside a band, because the LSB in percent shrinks as the coarse code rises.
 - The start from a latch relies on the split between p and n growing from a small seed. At the slowest setting it takes 6.2 ns at slow and 8.65 ns at ss, 1.14 V and -40 C, against 10 ns. A start-up device that pushes p0 out of the latch without breaking the dc symmetry would give margin.
 - At ff, 1.14 V and 125 C the dc operating point of the ring bench's circuit at the tt 600 MHz code (band 1, coarse 29, fine 25) did not converge: gmin and source stepping failed, and the transient operating point was stopped after 7.7 CPU minutes. The start at that crossing is not measured. The free ring has a balanced and two latched dc solutions, so every deck that starts it from its operating point can meet this. A nodeset on the eight nodes, or a bench that holds p0 through `inj` while the operating point is found, would avoid it.
-- With the pulse generator's width the lag at tt is 3.67 ps against 3.5 ps. The phase bench takes 13 to 17 CPU minutes a corner with its pulses in one transient, most of it the 32 pulses at 11 cycles each, against about 5 planned.
+- With the pulse generator's width the lag at tt is 3.70 ps against 3.5 ps (3.67 ps before the output buffer was resized). The phase bench takes 13 to 17 CPU minutes a corner with its pulses in one transient, most of it the 32 pulses at 11 cycles each, against about 5 planned.
 - At slow the current tunes each band by 27.7 to 28.8 %, under the planned 30 %.
 - The ring bench takes 595, 517 and 811 CPU s at tt, slow and fast against the 10 CPU minutes that the architecture plans for tuning, start and creep together. The creep run alone needs more than 300 s at fast at any step that resolves the ring, so the plan does not hold with the present loads.
 - No mismatch run has been made.
