@@ -145,8 +145,9 @@ option method=trap
 * on its samples, for 0.6 of the CPU time.
 * The pulse generator holds its width and timing at large steps with a tight
 * reltol (see its notes), which costs less than a small step limit. At 2e-4
-* the run takes 0.76 of the CPU time of 1e-4 and moves ref_pd by 0.26 ps.
-option reltol=2e-4
+* the run at fast still locked at edge 118 but none of the 16 windows after it
+* met the lock definition.
+option reltol=1e-4
 set noaskquit
 * The bench checks lock at tcheck and at every gating period after it, and
 * resumes the run until lock and its share are measured (see nemil.settle).
