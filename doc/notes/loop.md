@@ -142,6 +142,26 @@ The runs below are `signoff sim signoff/nemil.toml loop --corner C` runs with th
 
 The codes search now holds five short runs only, and the preparation costs 150 s less at tt and 86 s less at fast, where the machine was more loaded during the new run. At fast the settling run met the lock definition 24 cycles later than before, so that corner got dearer as a whole. The lock edge moves by tens of cycles with small changes of the start (here the lock phase by 0.3 degrees and the start of `dly` by 2 codes), so the settling run now sets the bench's CPU at fast.
 
+### Where the settling run's CPU goes
+
+A 30-cycle run of the settling deck alone at fast (deck, cells and plan of the CI sign-off run, band 4, coarse 37, fine 65, `dly` 176, printed with `rusage all`) took 117 CPU s, 3.9 s a reference cycle. Transistor evaluation is 92 % of it (matrix load 108 s), factoring and solving 4 s. The run took 731 time points a reference cycle and rejected another 266, with 3.4 Newton iterations a point, and two thirds of its steps were under 5 ps. The steps are short around the transistor edges only:
+
+| Stretch of the reference cycle | Edges in it | Time points a cycle |
+|---|---|---|
+| 0 to 1.33 ns after the reference rises | reference buffer, pulse, `ref_pd` and `div` rising | 313 |
+| 6.67 to 8.33 ns | reference fall, `ref_clk` and the code lines, `div` and `ref_pd` falling | 298 |
+| the other 10 ns | none | 120 |
+
+The 200 ps step limit hardly matters, because between the edges the steps are already near it. The ring model's edges cost little as well. Every p0 edge of the model is an Icarus event, and d_cosim reported 461 time reversals in the 30 cycles, about one an event. A model that takes its falls up only at div events, pulses and new fine codes, with the same equations, cut them to 24 and the CPU by 2 % (114.6 s), so it was not kept. The tolerances set the cost, so they were tried against the same 30 cycles and then against the lock figures:
+
+| Change | CPU (30 cycles) | `ref_pd` against `reltol` 1e-4 | Whole settling run at fast |
+|---|---|---|---|
+| none | 117.1 s | | locked at edge 118, share 1.00 |
+| `xtrtol` 2 | 94.0 s | 0.27 ps later, 0.14 ps rms | not run |
+| `reltol` 2e-4 | 89.2 s | 0.26 ps later, 0.10 ps rms | locked at edge 118, share 0.00 |
+
+With `reltol` at 2e-4 the run met the definition at the same edge, and then missed it in every one of the 16 windows after it, so the lock by this definition needs the tight tolerance, as the `trtol` runs found before (see Fine as a sigma-delta sequence). That run also took 528 CPU s against 505 s at 1e-4, because the machine was more loaded, which shows how much the CPU figures of single runs move here. The transistor run costs about 2 CPU s a simulated ns at its 10 ps step limit, which the jitter figure needs, and it is as short as the held cycles and the step allow, so it was left as it is.
+
 ### Attempts at lock in the settling run
 
 The settling run is cheap enough to try the controller's gains. Each attempt changed only the controller (and the run length) against the tt plan of the bench (a hand plan with `dly` at 92 for the first five, the bench's own plan with `dly` at 87 for the rest), with the ring model and everything else as above. None was kept, because none locked at tt with the bench's plan, within 200 cycles or, for the two tried, 400.
