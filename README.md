@@ -31,32 +31,32 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run`, 3421 s of wall time on 8 cores), which took 1806, 1751 and 2093 CPU s for the loop at tt, slow and fast. Hand runs of the same bench (`python3 -m nemil.corner --loop --corner CORNER`) gave the same figures. The bench has since taken its fine points and its phase window in one run, which moves the plan a little; its `signoff sim` figures at every corner are in the loop notes until the next CI run.
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run` at the merge of the settling-run notes, 3024 s of wall time on 8 cores), which took 1973, 1706 and 2125 CPU s for the loop at tt, slow and fast. The bench takes its fine points and its phase window in one run (`benches/loop_response.sp`), and the output buffers were resized for matching, which moved the plans and the first locked edges (loop notes).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Closed loop locked (settling run locked and transistor run held) | 1 | 1 | 1 | 1 | `loop` bench, both runs |
-| Settling run: first locked edge, `fine` and alignment-code spans in that window (LSB) | 66; 1, 2 | 66; 1, 2 | 94; 1, 2 | at most 2 each for lock | `loop` bench, settling run of at most 200 cycles (behavioural ring and divider, other blocks transistors, controller RTL) |
-| Static phase error, mean divided-edge offset at the detector (ps) | 10.5 | 8.2 | 11.9 | at most 25 | `loop` bench, transistor run, all seven blocks as transistors, controller RTL in d_cosim |
-| Period jitter p-p over a gating period (ps) | 7.4 | 8.2 | 7.0 | at most 12 | `loop` bench, transistor run, noiseless transient |
-| Reference to out0 latency (ps) | 646 | 924 | 461 | reported | `loop` bench, transistor run |
-| Core power at 600 MHz (mW) | 3.20 | 2.68 | 3.81 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
-| vbp, vbn at the first pulse against settled (fine LSB) | -0.08, -0.00 | -0.02, +0.08 | -0.06, -0.04 | within 1 | `loop` bench, transistor run |
-| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 578 + 392 + 836 | 583 + 389 + 779 | 663 + 597 + 833 | | CI sign-off run, one thread a run |
+| Settling run: first locked edge, `fine` and alignment-code spans in that window (LSB) | 114; 1, 2 | 82; 1, 2 | 138; 1, 2 | at most 2 each for lock | `loop` bench, settling run of at most 200 cycles (behavioural ring and divider, other blocks transistors, controller RTL) |
+| Static phase error, mean divided-edge offset at the detector (ps) | 9.4 | 3.8 | 9.7 | at most 25 | `loop` bench, transistor run, all seven blocks as transistors, controller RTL in d_cosim |
+| Period jitter p-p over a gating period (ps) | 6.4 | 8.3 | 3.9 | at most 12 | `loop` bench, transistor run, noiseless transient |
+| Reference to out0 latency (ps) | 629 | 903 | 433 | reported | `loop` bench, transistor run |
+| Core power at 600 MHz (mW) | 3.23 | 2.70 | 3.84 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
+| vbp, vbn at the first pulse against settled (fine LSB) | -0.18, -0.09 | +0.06, +0.51 | -0.11, -0.13 | within 1 | `loop` bench, transistor run |
+| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 544 + 659 + 771 | 518 + 472 + 715 | 604 + 811 + 709 | | CI sign-off run, one thread a run |
 | Lowest ring frequency, any band (MHz) | 299.5 | 240.7 | 386.5 | at most 400 | `ring` bench |
-| Highest ring frequency, any band (MHz) | 860.5 | 710.2 | 1045.1 | at least 600 | `ring` bench |
+| Highest ring frequency, any band (MHz) | 860.8 | 710.2 | 1044.9 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 47.5 | 33.7 | 55.4 | at least 10 | `ring` bench |
-| Ring start from its operating point and both latched states, worst (ns) | 4.92 | 6.60 | 5.04 | at most 10 (own row) | `ring` bench |
-| Change of eight free periods from 50 to 400 ns in band 0 (ps) | 0.05 | 0.02 | 0.03 | at most 0.5 (own row) | `ring` bench |
-| Bias start from the supply ramp to within one fine LSB (ns) | 66.5 | 78.4 | 56.3 | at most 100 (own row) | `idac` bench |
+| Ring start from its operating point and both latched states, worst (ns) | 4.92 | 7.09 | 5.05 | at most 10 (own row) | `ring` bench |
+| Change of eight free periods from 50 to 400 ns in band 0 (ps) | 0.05 | 0.12 | 0.01 | at most 0.5 (own row) | `ring` bench |
+| Bias start from the supply ramp to within one fine LSB (ns) | 66.9 | 80.4 | 56.7 | at most 100 (own row) | `idac` bench |
 | Coarse LSB / fine LSB at 600 MHz (%) | 0.362 / 0.0112 | 0.463 / 0.0137 | 0.399 / 0.0132 | plan 0.48 / 0.015 | `ring` bench |
-| 600 MHz code (band, coarse, fine) | 2, 41, 82 | 0, 13, 47 | 4, 37, 86 | | `ring` bench |
+| 600 MHz code (band, coarse, fine) | 2, 41, 80 | 0, 13, 47 | 4, 37, 88 | | `ring` bench |
 | Ring supply current at 600 MHz (uA) | 625 | 466 | 774 | | `ring` bench |
 | Stable zeros of the phase response a cycle | 1 | 1 | 1 | exactly 1 (own row) | `phase` bench |
-| Tap edge shift minus p0 shift, worst over the cycle (ps) | 1.18 | 2.12 | 0.75 | | `phase` bench, CI sign-off run |
-| Largest advance of one pulse of the pulse generator's width (ps) | 178.7 | 170.2 | 176.5 | | `phase` bench, CI sign-off run |
-| Lag at a phase-response slope of 0.12 ps per ps (ps) | 3.71 | 3.48 | 3.45 | at most 3.5 (own row) | `phase` bench, CI sign-off run |
-| Pull of one pulse on a fast ring over eight cycles (%) | 1.34 | 1.28 | 1.32 | at least 0.5 (own row) | `phase` bench, CI sign-off run |
+| Tap edge shift minus p0 shift, worst over the cycle (ps) | 0.04 | 0.04 | 0.06 | | `phase` bench, CI sign-off run |
+| Largest advance of one pulse of the pulse generator's width (ps) | 179.0 | 168.1 | 175.9 | | `phase` bench, CI sign-off run |
+| Lag at a phase-response slope of 0.12 ps per ps (ps) | 3.70 | 3.36 | 3.49 | at most 3.5 (own row) | `phase` bench, CI sign-off run |
+| Pull of one pulse on a fast ring over eight cycles (%) | 1.34 | 1.26 | 1.32 | at least 0.5 (own row) | `phase` bench, CI sign-off run |
 | Injection pulse width (ps) | 115.8 | 139.2 | 89.8 | 80 to 150 | `pulsegen` bench by hand |
 | Delay trim LSB / range (ps) | 1.070 / 273 | 1.341 / 342 | 0.826 / 211 | plan at most 1.5 / at least 200 | `pulsegen` bench by hand |
 | Divider clock to `div` (ps) | 214 | 301 | 156 | | `div8` bench |
@@ -66,7 +66,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Duty detector decision for a common error of +3 % and -3 %, both chop states | 1, 0 | 1, 0 | 1, 0 | follows the sign | `dcc_sign` deck |
 | Cost of one transistor evaluation (us) | 3.88 | | | | `make devcost` in the last CI run, 25-stage ring |
 
-The tuning and start figures of the ring (the same in the CI sign-off run) and its creep figures (creep run with the 10 ps step limit in its two windows only) come from `signoff sim` runs of the `ring` bench with the resized ring, the phase-response figures from the CI sign-off run, where the `phase` bench drives `inj` with a pulse of the pulse generator's width at the corner, and the bias start figures from `signoff sim` runs of the `idac` bench with the final cells. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
+The ring, phase-response and bias start figures come from the same CI sign-off run. The `phase` bench places 32 pulses of the pulse generator's width at the corner in one transient of the free ring (ring notes), so its tap-shift error is 0.04 to 0.06 ps against 0.75 to 2.12 ps with a run a pulse, and its lag moved by -0.12 to +0.04 ps, mostly because the pulses no longer come while the bias is still settling. At fast the settling run locked at edge 138, but none of the 16 windows after it met the lock definition again (its injected samples read 3 early and 25 late), while the transistor run held. The share was 1.00 at tt and slow. The creep run keeps its 10 ps step limit in its two windows only. The other block figures come from hand runs of each block's deck at the three corners, recorded with their CPU times in `doc/notes/`. Stretch rows and the rows of parts not built yet are in `signoff/pending`.
 
 Lock on the closed-loop bench takes both runs. The settling run counts as locked at the first reference edge where, over the four gating periods (32 reference cycles) before it, `fine` (the DAC code, which steps between two neighbouring codes in lock) and the alignment integrator (`dly` with the lag taken off gated edges) each span at most 2 LSB, the gated detector samples and the injected ones each show both signs, and the mean offset from `ref_pd` to `div` at the detector inputs is at most 25 ps with every edge pair within 50 ps. The transistor run, started in lock, holds when over the gating period before the reference step the codes span at most 2 LSB and the same phase limits hold, every one of the ten reference cycles before the step holds eight ring periods and one divided edge, and the alignment code corrects in the sign its samples ask for (or the samples show both signs). `loop.locked` is 1 when both hold. `nemil/loopmeas.py` and `nemil/transistor.py` hold the same definition.
 
@@ -74,8 +74,8 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.85 | 3.96 | 3.93 | at most 4 | `signoff sim` runs of the `phases` bench with the present ring and buffers, 8 samples a corner, all locked |
-| CPU time of one sample (s) | 167 to 210 | 166 to 194 | 178 to 269 | | one thread, two samples at a time on a shared machine |
+| Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.85 | 3.95 | 3.89 | at most 4 | CI sign-off run of the `phases` bench, 8 samples a corner, all locked |
+| CPU time of one sample (s) | 195 to 297 | 232 to 284 | 231 to 383 | | CI sign-off run, one thread a sample |
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
