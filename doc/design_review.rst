@@ -360,9 +360,9 @@ read the netlists, the decks and the CI log. The findings and what has been done
        pulls p0 down against the pull-up. The phase bench drives ``inj`` with the pulse
        generator's own width at the corner (142 ps at slow), not a fixed 100 ps.
      - ``phase`` bench at every corner with the own rows ``phase_zeros``, ``phase_lag``
-       and ``phase_pull``: one stable zero at every corner, lag 3.71, 3.48 and 3.45 ps and
-       pull 1.34, 1.28 and 1.32 % at tt, slow and fast in the CI sign-off run. The lag at tt
-       stands in ``signoff/pending``.
+       and ``phase_pull``: one stable zero at every corner, lag 3.70, 3.36 and 3.49 ps and
+       pull 1.34, 1.26 and 1.32 % at tt, slow and fast in the last CI sign-off run, with the
+       32 pulses in one transient. The lag at tt stands in ``signoff/pending``.
    * - R23
      - The schematic's fastest band reaches 691 MHz at slow with wire estimates, and a drawn
        ring can run at 0.45 to 0.8 of its schematic.
@@ -374,14 +374,18 @@ read the netlists, the decks and the CI log. The findings and what has been done
      - Phases bench at slow, 4.11 degrees at one sample with the earlier buffers.
      - serious
      - Output buffers sized for delay matching (R29).
-     - ``phase_spacing`` at every corner: worst 3.81, 3.88 and 4.32 degrees at tt, slow and fast in
-       ``signoff sim`` runs, with fast sample 1 held in the ring's latch (``phase_spacing`` and
-       ``ring_latch_mismatch`` in ``signoff/pending``).
+     - ``phase_spacing`` at every corner: worst 3.85, 3.95 and 3.89 degrees at tt, slow and fast
+       in the last CI sign-off run, all 24 samples locked, after a second buffer resize
+       (outbuf notes). The margin is thin, and the falling-edge spread at slow
+       (``outbuf_fall_match``) and the ring's start port (``ring_latch_mismatch``) stay in
+       ``signoff/pending``.
    * - R25
      - ``.ci/run`` took 4754 s, 79 of its 120 minutes, before four more benches come.
      - serious
      - Budgets a bench (R32).
-     - The CPU table and wall time at the end of the CI log.
+     - The CPU table and wall time at the end of the CI log. The last CI sign-off run took
+       3024 s of wall time. The loop, ring, phase and phases benches are still over their
+       budgets at some corners (``loop_cpu``, ``ring_cpu``, ``phase_cpu``, ``phases_cpu``).
    * - R26
      - The controller with its ring model held the lock definition in only 53 to 75 % of
        windows under 0.5 ps rms of noise on ``ref_pd``.
