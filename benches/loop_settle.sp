@@ -144,7 +144,9 @@ option method=trap
 * 0.5 ps rms from cycle to cycle at one trim code, which the loop read as noise
 * on its samples, for 0.6 of the CPU time.
 * The pulse generator holds its width and timing at large steps with a tight
-* reltol (see its notes), which costs less than a small step limit.
+* reltol (see its notes), which costs less than a small step limit. At 2e-4
+* the run at fast still locked at edge 118 but none of the 16 windows after it
+* met the lock definition.
 option reltol=1e-4
 set noaskquit
 * The bench checks lock at tcheck and at every gating period after it, and
