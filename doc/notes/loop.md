@@ -162,7 +162,7 @@ The 200 ps step limit hardly matters, because between the edges the steps are al
 
 With `reltol` at 2e-4 the run met the definition at the same edge, and then missed it in every one of the 16 windows after it, so the lock by this definition needs the tight tolerance, as the `trtol` runs found before (see Fine as a sigma-delta sequence). That run also took 528 CPU s against 505 s at 1e-4, because the machine was more loaded, which shows how much the CPU figures of single runs move here. The transistor run costs about 2 CPU s a simulated ns at its 10 ps step limit, which the jitter figure needs, and it is as short as the held cycles and the step allow, so it was left as it is.
 
-No change was kept, so the bench is as before. A `signoff sim` run at fast before the merge of the resized output buffer printed the figures of the run before it (locked, first locked edge 118 of 134 cycles, share 1.00, static phase error 10.87 ps, jitter 7.01 ps, 3.81 mW, 461 ps) in 1530 CPU s (codes 127, response 252, pulse generator 42, detector 11, driver 15, settling run 505, transistor run 578). With the resized output buffer the plans moved (fine lock 78.93 at tt, 65.04 at fast), and a hand run at tt locked at edge 114 of 130 with a share of 1.00, static phase error 9.35 ps, jitter 6.36 ps, 3.23 mW and 629 ps, in 1856 CPU s (settling run 663, transistor run 710). The `signoff sim` run at fast with that buffer spent 827 CPU s in its settling run, so both corners are now over the budget, set by the settling run's lock edge.
+No change was kept, so the bench is as before. A `signoff sim` run at fast before the merge of the resized output buffer printed the figures of the run before it (locked, first locked edge 118 of 134 cycles, share 1.00, static phase error 10.87 ps, jitter 7.01 ps, 3.81 mW, 461 ps) in 1530 CPU s (codes 127, response 252, pulse generator 42, detector 11, driver 15, settling run 505, transistor run 578). With the resized output buffer the plans moved (fine lock 78.93 at tt, 65.04 at fast), and a hand run at tt locked at edge 114 of 130 with a share of 1.00, static phase error 9.35 ps, jitter 6.36 ps, 3.23 mW and 629 ps, in 1856 CPU s (settling run 663, transistor run 710). The `signoff sim` run at fast with that buffer locked at edge 138 of 154 with a share of 0.00 at `reltol` 1e-4 (transistor run held, static phase error 9.68 ps, jitter 3.92 ps, 3.84 mW, 433 ps) in 2126 CPU s (settling run 827, transistor run 725). A share of 0.00 therefore also comes at 1e-4 with another plan, so the `reltol` 2e-4 run above is one sample and not proof that the tolerance alone lost the lock. Both corners are now over the budget, set by the settling run's lock edge.
 
 ### Attempts at lock in the settling run
 
