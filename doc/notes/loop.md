@@ -164,7 +164,7 @@ With `reltol` at 2e-4 the run met the definition at the same edge, and then miss
 
 No change was kept, so the bench is as before. A `signoff sim` run at fast before the merge of the resized output buffer printed the figures of the run before it (locked, first locked edge 118 of 134 cycles, share 1.00, static phase error 10.87 ps, jitter 7.01 ps, 3.81 mW, 461 ps) in 1530 CPU s (codes 127, response 252, pulse generator 42, detector 11, driver 15, settling run 505, transistor run 578). With the resized output buffer the plans moved (fine lock 78.93 at tt, 65.04 at fast), and a hand run at tt locked at edge 114 of 130 with a share of 1.00, static phase error 9.35 ps, jitter 6.36 ps, 3.23 mW and 629 ps, in 1856 CPU s (settling run 663, transistor run 710). The `signoff sim` run at fast with that buffer locked at edge 138 of 154 with a share of 0.00 at `reltol` 1e-4 (transistor run held, static phase error 9.68 ps, jitter 3.92 ps, 3.84 mW, 433 ps) in 2126 CPU s (settling run 827, transistor run 725). A share of 0.00 therefore also comes at 1e-4 with another plan, so the `reltol` 2e-4 run above is one sample and not proof that the tolerance alone lost the lock. Both corners are now over the budget, set by the settling run's lock edge.
 
-In the CI sign-off run at 1fab338 the settling run at fast met the definition at edge 138 and in none of the 16 windows after it (share 0), while the transistor run held. Read from its waves, `fine` stopped stepping between 66 and 67 at edge 139 and stayed at 66, and the alignment code kept climbing from 161 to 165 over the last 24 cycles, with 25 of the 28 injected samples late. So the alignment loop was still following a lock point that moved when the dither stopped, and the run ended before it caught up. The same run at tt and slow held a share of 1. This has not been traced further.
+In the CI sign-off run at 1fab338 the settling run at fast met the definition at edge 138 and in none of the 16 windows after it (share 0), while the transistor run held. Read from its waves, `fine` stopped stepping between 66 and 67 at edge 139 and stayed at 66, and the alignment code kept climbing from 161 to 165 over the last 24 cycles, and 25 of the 28 injected samples in its lock window read late. So the alignment loop was still following a lock point that moved when the dither stopped, and the run ended before it caught up. The same run at tt and slow held a share of 1. This has not been traced further.
 
 ### Attempts at lock in the settling run
 
