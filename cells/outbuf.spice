@@ -49,11 +49,11 @@ xup3 sp trim3 vdd vdd sg13_lv_pmos w=2.4u l=2u ng=16 $ 8 units
 xup4 sp trim4 vdd vdd sg13_lv_pmos w=4.8u l=2u ng=32 $ 16 units
 
 * predriver
-xpre_n d c vss vss sg13_lv_nmos w=9.6u l=0.15u ng=4 $ area for its threshold on the slow rise of c, gate sets the range
+xpre_n d c vss vss sg13_lv_nmos w=9.6u l=0.15u ng=4 $ area for its threshold on the slow rise of c, gate sets the trim range
 xpre_p d c vdd vdd sg13_lv_pmos w=8u l=0.18u ng=4 $ ratio centres code 16 at 50 %, long against length mismatch
 cw_d d vss 1f $ 5 um
 
 * output driver
-xdrv_n out d vss vss sg13_lv_nmos w=5.6u l=0.16u ng=4 $ 100 fF wire plus buf_4 in about 100 ps
+xdrv_n out d vss vss sg13_lv_nmos w=5.6u l=0.16u ng=4 $ 100 fF wire plus buf_4 in about 100 ps, wider for the spread of the falling edge
 xdrv_p out d vdd vdd sg13_lv_pmos w=12u l=0.18u ng=4 $ long against length mismatch, wide to match the fall
 .ends outbuf

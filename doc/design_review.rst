@@ -294,9 +294,9 @@ code. The findings and their fixes follow.
      - Every run is bounded by its simulated length, and every bench's ``minutes`` is at
        least three times its measured CPU time.
      - Each bench's ``minutes`` in ``signoff/nemil.toml`` is at least three times its
-       worst CPU time measured here, from the last CI sign-off run on 8 cores (``loop`` 110
-       against 2125 s, ``ring`` 47 against 1181 s, ``phase`` 75 against 971 s, ``phases`` 20
-       against 383 s a sample, ``idac`` 45 against 889 s), and the CPU table in the CI log sits
+       worst CPU time measured here, from the last CI sign-off run on 8 cores (``loop`` 120
+       against 2125 s, ``ring`` 65 against 1181 s, ``phase`` 75 against 971 s, ``phases`` 25
+       against 383 s a sample, ``idac`` 50 against 889 s), and the CPU table in the CI log sits
        beside them.
    * - m4
      - The ring bench loaded every node with an assumed buffer input, and the loop ran

@@ -117,7 +117,7 @@ The bench's budget is 30 CPU minutes a corner. The runs above took 1559, 1462 an
 - the transistor run, whose controller pulls for one cycle instead of four and which ends two cycles after the step and a few ns after its last edge (about 292 ns, 600 to 700 s, against 569 ns and 1010 to 1120 s)
 - two fine points instead of two or three, no plate probes, and pulse generator runs that stop at 17.5 ns
 
-The settling run costs about 3.8 CPU s a reference cycle with the machine loaded, and the transistor run about 2.3 s a simulated ns, so the lock time of the settling run now sets most of the spread between corners. A `signoff sim` run of the bench at fast with the same cells printed the same figures as the hand run to the last digit and took 1920 CPU s (codes 352, phase 295, pulse generator 52, detector 14, driver 16, settling run 470, transistor run 721), over the budget, with the machine more loaded. In the CI sign-off run on a clean clone the bench took 1806, 1751 and 2093 CPU s at tt, slow and fast, with the same figures, and its time-out in `signoff/nemil.toml` is 110 minutes, three times the fast run.
+The settling run costs about 3.8 CPU s a reference cycle with the machine loaded, and the transistor run about 2.3 s a simulated ns, so the lock time of the settling run now sets most of the spread between corners. A `signoff sim` run of the bench at fast with the same cells printed the same figures as the hand run to the last digit and took 1920 CPU s (codes 352, phase 295, pulse generator 52, detector 14, driver 16, settling run 470, transistor run 721), over the budget, with the machine more loaded. In the CI sign-off run on a clean clone the bench took 1806, 1751 and 2093 CPU s at tt, slow and fast, with the same figures. In the CI sign-off run at 1fab338 it took 1973, 1706 and 2125 CPU s, and its time-out in `signoff/nemil.toml` is 120 minutes, over three times the fast run.
 
 With the fine points and the phase window in one run, `signoff sim` runs of the bench took 1375, 1277 and 1853 CPU s at tt, slow and fast (see the next section). The fast run is over the budget because its settling run locked 24 cycles later, and with the 15 % that CI machines add under load tt and slow stay under 30 minutes while fast does not.
 

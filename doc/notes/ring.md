@@ -229,7 +229,7 @@ CPU of the bench, from `signoff sim` runs with `rusage` marks between the parts 
 | idac settling | 26 | 17 | | 18 | 19 | 19 |
 | whole bench | 798 | 595 | 857 (CI) | 517 | 936 | 811 |
 
-Before is the bench with the 10 ps limit throughout the creep run, now is the limit in the creep windows only. Every other figure of the bench came out as before to the printed digits at all three corners, and the creep moved by -0.08, 0 and -0.01 ps at tt, slow and fast. Slow before is the CI sign-off run, which gives the total alone. The bench's time limit is 47 minutes, three times the 811 s of fast with 15 % for the load of a CI run.
+Before is the bench with the 10 ps limit throughout the creep run, now is the limit in the creep windows only. Every other figure of the bench came out as before to the printed digits at all three corners, and the creep moved by -0.08, 0 and -0.01 ps at tt, slow and fast. Slow before is the CI sign-off run, which gives the total alone. The bench's time limit is 65 minutes, over three times the 1181 s that fast took in the CI sign-off run at 1fab338, which shared the machine at its start.
 
 ## Injection and lag
 
@@ -252,7 +252,7 @@ With pulses of the pulse generator's width (118.3, 142.2 and 92.0 ps), the CI si
 | `tap_shift_error_ps` | 0.04 (1.18) | 0.04 (2.12) | 0.04 (0.75) |
 | CPU time, s | 773 (1729) | 844 (1538) | 982 (1770) |
 
-The table comes from the output buffer before its last resizing (trim-stage PMOS, predriver and driver NMOS, see the output buffer notes). With the resized buffer on every node, tt gave code 2, 41, 80 at 600.72 MHz, one stable zero, a largest advance of 179.0 ps, a pull of 1.34 % and a lag of 3.70 ps in 948 CPU s (slow gave code 0, 12, 83 at 601.04 MHz, one zero, 168.1 ps, 1.26 % and 3.36 ps in 913 s, and fast was not rerun; `signoff sim` runs). The bench's time-out is 75 minutes, three times the largest CPU time with 15 % for the load of a CI run and room for a slower fast corner with the resized buffer.
+The table comes from the output buffer before its last resizing (trim-stage PMOS, predriver and driver NMOS, see the output buffer notes). With the resized buffer on every node, tt gave code 2, 41, 80 at 600.72 MHz, one stable zero, a largest advance of 179.0 ps, a pull of 1.34 % and a lag of 3.70 ps in 948 CPU s (slow gave code 0, 12, 83 at 601.04 MHz, one zero, 168.1 ps, 1.26 % and 3.36 ps in 913 s, and fast was not rerun; `signoff sim` runs). The bench's time-out is 75 minutes, three times the largest CPU time with 15 % for the load of a CI run and room for a slower fast corner with the resized buffer (971 s at fast in the CI sign-off run at 1fab338).
 
 The train reads the tap at the rise that follows each reading fall of p0 (the earlier deck counted the tap's rises from the start of its run), and the tap follows p0 to within 0.05 ps at every phase. The earlier deck's larger figures were not looked into.
 
