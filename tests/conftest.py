@@ -2,6 +2,8 @@ import os
 
 import pytest
 
+from nemil import deck
+
 
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
@@ -17,3 +19,12 @@ def fake_ngspice(tmp_path, monkeypatch):
         script.chmod(0o755)
         monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     return install
+
+
+def corner_in(tmp_path, name="tt", vdd=1.2):
+    """A corner with an empty header and netlist, run in tmp_path/run."""
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(f"* {name}\n")
+    netlist.write_text("* cells\n")
+    return deck.Corner(name, vdd, header, netlist, tmp_path / "run")

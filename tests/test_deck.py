@@ -4,6 +4,7 @@ import re
 import numpy as np
 import pytest
 
+from conftest import corner_in
 from nemil import deck
 
 
@@ -58,11 +59,7 @@ def test_control_block_is_stripped():
 # runs
 
 def hand_corner(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text("* cells\n")
-    return deck.Corner("tt", 1.2, header, netlist, tmp_path / "run")
+    return corner_in(tmp_path)
 
 
 def test_compose_swaps_models_and_cells(tmp_path, monkeypatch):

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nemil import deck, plan
+from conftest import corner_in
+from nemil import plan
 
 CASES = Path(__file__).parent / "cases"
 
@@ -243,11 +244,7 @@ RESPONSE_TABLE = ("phase_deg,tau_ps,shift_p0_ps\n70.3777,-325.617,-0.266667\n"
 
 
 def response_corner(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* fast\n")
-    netlist.write_text("* cells\n")
-    return deck.Corner("fast", 1.26, header, netlist, tmp_path / "run")
+    return corner_in(tmp_path, "fast", 1.26)
 
 
 def test_response_gives_both_points_and_the_window(tmp_path, fake_ngspice):
