@@ -58,6 +58,12 @@ def strip_control(text):
     return "\n".join(out) + "\n"
 
 
+def with_circuit(control, circuit):
+    """The control deck with a block's circuit put in after its title line."""
+    lines = control.splitlines()
+    return lines[0] + "\n" + circuit + "\n".join(lines[1:]) + "\n"
+
+
 @dataclass
 class Corner:
     name: str

@@ -246,7 +246,7 @@ def pulsegen_text():
     if len(codes.findall(control)) != 1:
         raise cn.BenchError("loop_pulsegen.sp has no single loop over codes 0, 128 and 255")
     control = codes.sub("foreach code 128", control)
-    return control.splitlines()[0] + "\n" + circuit + "\n".join(control.splitlines()[1:]) + "\n"
+    return cn.with_circuit(control, circuit)
 
 
 def pulse_width(corner):

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nemil.deck import BenchError, fill_params, parse_figures, strip_control, template
+from nemil.deck import (BenchError, fill_params, parse_figures, strip_control, template,
+                        with_circuit)
 
 TREF = 13.3333e-9
 TARGET_MHZ = 600.0
@@ -295,7 +296,7 @@ def divided_edge(pulse_width_ps, lock_phase_deg, period_ps, lag_ps, p0_to_div_ps
 def measure_pulsegen(corner):
     circuit = strip_control(template("pulsegen.sp"))
     control = template("loop_pulsegen.sp")
-    text = control.splitlines()[0] + "\n" + circuit + "\n".join(control.splitlines()[1:]) + "\n"
+    text = with_circuit(control, circuit)
     figures, _ = corner.run("pulsegen", text, expect=(
         "inj_to_pd_ps_0", "inj_to_pd_ps_128", "inj_to_pd_ps_255", "pulse_width_ps",
         "src_to_inj_centre_ps"))
@@ -316,7 +317,7 @@ def measure_threshold(corner):
         raise BenchError("bbpd.sp has no single inv_2 div driver to replace")
     circuit = driver.sub(r"\1sg13g2_inv_4", circuit)
     control = template("loop_bbpd.sp")
-    text = control.splitlines()[0] + "\n" + circuit + "\n".join(control.splitlines()[1:]) + "\n"
+    text = with_circuit(control, circuit)
     figures, _ = corner.run("bbpd", text, expect=("threshold_ps", "bracket_moved"))
     if figures["bracket_moved"] != 1:
         raise BenchError("the detector threshold lies outside -60 to 40 ps")

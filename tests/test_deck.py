@@ -159,3 +159,8 @@ def test_run_fails_on_a_miss_outside_the_search(tmp_path, fake_ngspice):
         hand_corner(tmp_path).run("phase", "* t\n", expect=("period_ps",), may_fail=SEARCH_MISS)
 
 
+
+
+def test_with_circuit_puts_the_circuit_after_the_title():
+    text = deck.with_circuit("* title\n.control\nrun\n.endc\n", "r1 a 0 1k\n")
+    assert text == "* title\nr1 a 0 1k\n.control\nrun\n.endc\n"
