@@ -158,7 +158,7 @@ The duty detector's sign deck (`benches/dcc_sign.sp`, two buffers at code 16 wit
 
 ### Power
 
-Each buffer takes 229 µW at tt, 200 µW at slow and 262 µW at fast, 1 to 2 % more than the 225, 197 and 258 µW of the first resize and against 151, 134 and 171 µW of the first cell. Eight buffers take 1.83 mW at tt, 0.63 mW above the 1.2 mW of the plan's power table. The loop bench's core power (2.52 mW at tt, with the first cell's buffers) has not been rerun, and 0.63 mW more would still leave it well inside the 12 mW limit.
+Each buffer takes 229 µW at tt, 200 µW at slow and 262 µW at fast, 1 to 2 % more than the 225, 197 and 258 µW of the first resize and against 151, 134 and 171 µW of the first cell. Eight buffers take 1.83 mW at tt, 0.63 mW above the 1.2 mW of the plan's power table. The loop bench's core power with the present cell is 3.23 mW at tt (CI sign-off run at 1fab338, transistor run), well inside the 12 mW limit.
 
 ### CPU
 

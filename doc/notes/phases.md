@@ -92,7 +92,7 @@ tt (`signoff sim signoff/nemil.toml phases --corner tt --samples 8 -j 2`):
 | 6 | 2.24 | 1.18 | 2.48 | 4.67 | 600.077 | 0.30 | 2, 39, 73 | 6 | 179 |
 | 7 | 2.13 | 1.53 | 2.30 | 5.64 | 600.055 | 0.30 | 2, 38, 81 | 6 | 167 |
 | 8 | 0.94 | 1.12 | 1.24 | 6.32 | 600.005 | 0.06 | 2, 35, 76 | 7 | 210 |
-The row asks for at most 4° at every corner, and every sample of the three corners now locks within it. The worst are 3.85° at tt (sample 2, ring 1.55°), 3.96° at slow (sample 3, ring 2.54°) and 3.93° at fast (sample 2, ring 1.75°), so the margin is small. Fast sample 2 improved from 4.32°. Its out5 buffer is still 1.54° early (1.75° before), and that buffer's input PMOS has a length draw 4 sigma short (output buffer notes, The input inverter in the phases bench). Fast sample 1 started from the balanced operating point this time and locked in band 5. The latched solution is still there, and which one the operating point finds depends on the netlist, so the ring's latch stays on the pending list.
+The CI sign-off run at 1fab338, with the start seed, gave the same picture: worst 3.85° at tt (sample 2), 3.95° at slow (sample 3) and 3.89° at fast (sample 2), all 24 samples locked, in 195 to 383 CPU s a sample. The row asks for at most 4° at every corner, and every sample of the three corners now locks within it. The worst are 3.85° at tt (sample 2, ring 1.55°), 3.96° at slow (sample 3, ring 2.54°) and 3.93° at fast (sample 2, ring 1.75°), so the margin is small. Fast sample 2 improved from 4.32°. Its out5 buffer is still 1.54° early (1.75° before), and that buffer's input PMOS has a length draw 4 sigma short (output buffer notes, The input inverter in the phases bench). Fast sample 1 started from the balanced operating point this time and locked in band 5. The latched solution is still there, and which one the operating point finds depends on the netlist, so the ring's latch stays on the pending list.
 
 Taking output minus ring spacing around the ring, the buffers' offsets from the mean of each sample's eight have an rms over 64 buffers of 0.56° at tt, 0.65° at slow and 0.51° at fast (2.6, 3.0 and 2.4 ps). The CI sign-off run with the buffers of the first resize gave 0.54°, 0.65° and 0.63° (fast from its three samples with figures). The rising edge, which these offsets are, was kept where it was by the second resize.
 

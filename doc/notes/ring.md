@@ -379,7 +379,7 @@ The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a puls
 - With the pulse generator's width the lag at tt is 3.70 ps against 3.5 ps (3.67 ps before the output buffer was resized). The phase bench takes 13 to 17 CPU minutes a corner with its pulses in one transient, most of it the 32 pulses at 11 cycles each, against about 5 planned.
 - At slow the current tunes each band by 27.7 to 28.8 %, under the planned 30 %.
 - The ring bench takes 595, 517 and 811 CPU s at tt, slow and fast against the 10 CPU minutes that the architecture plans for tuning, start and creep together. The creep run alone needs more than 300 s at fast at any step that resolves the ring, so the plan does not hold with the present loads.
-- A deck that starts the ring from its dc operating point can land exactly on a latched solution and then leaves it only on numerical error, after 4 to 9 ns in the runs above or not at all. A start port (see Fast sample 1 of the phases bench) or a small seed in such decks would give every start the same cause.
+- A deck that starts the ring from its dc operating point can land exactly on a latched solution and then leaves it only on numerical error, after 4 to 9 ns in the runs above or not at all. A start port (see Fast sample 1 of the phases bench) or a small seed in such decks would give every start the same cause. The phases bench now gives every transient a seed of 0.2 aC from p0 to n0 at 1 ns. The ring, phase and loop decks have none.
 - The latches under mismatch were checked at one code with eight samples a corner. The starts at the ring bench's codes have not been run under mismatch.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
