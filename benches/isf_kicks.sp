@@ -12,7 +12,7 @@
 * The circuit is that of loop_response.sp, injection parked low, with a current source
 * that pushes charge into p0. The kick measure sets these lines.
 .param band=2 coarse=40 fine=78 trim=16
-.param tlimited=3n tsettle=30n periods=4 tstop=400n tmax=10p target_ps=1667.4
+.param tlimited=3n tsettle=36n periods=2 tstop=400n tmax=10p target_ps=1667.4
 .param kicks=32 halves=4 gap=2 dq_fc=2 kick_sigma_ps=10
 * The kick phases, as shares of the period after p0's fall, are the list on the
 * compose line below, which the kick measure writes.
@@ -139,7 +139,7 @@ bkick 0 p0 i = 1e-3*v(kicklevel)*exp(-0.5*((time - 1e-9*v(kickat))/(kick_sigma_p
 set num_threads=1
 option method=trap
 
-* free period once the bias has settled with the ring running
+* free period once the bias has settled with the ring running, for placing the kicks
 * The start from the operating point keeps the step limit, and the settle after it
 * runs on the truncation error alone (nostepsizelimit), which carries the bias and
 * the band plates at half the cost. ngspice takes the limit (here the print step, as
@@ -242,6 +242,12 @@ while j < total
   end
   let j = j + 1
 end
+
+* the last kick's reading
+let tnext = tkick + (gap + 0.5)*period
+delete all
+stop when time > $&tnext
+resume
 wrdata isf_kicks.txt v(p0) v(tap)
 echo "kick_count = $&total"
 rusage time

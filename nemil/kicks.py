@@ -25,8 +25,8 @@ DQ_FC = 2.0
 KICK_SIGMA_PS = 10
 GAP = 2
 SKIP = GAP - 1
-SETTLE_NS = 30.0
-FREE_PERIODS = 4
+SETTLE_NS = 36.0
+FREE_PERIODS = 2
 STEP_LIMIT = "10p"
 
 # acceptance
@@ -37,11 +37,42 @@ RESIDUAL_LIMIT_PS = 0.2
 
 # switch deck
 SWITCH_POINTS = 32
+WIDTH_TOLERANCE_PS = 0.5
 
 COLUMNS = ("theta_rad", "dq_c", "advance_p0_s", "advance_tap_s")
 
 
 # shift reading
+
+def crossings(time, values, level, edge):
+    """Crossing times of level, from a cubic through the two samples either side.
+
+    Steps that follow the truncation error are far longer than an edge's curvature
+    allows for a straight line between two samples, so each crossing of the linear
+    reading is refined on the cubic through four samples.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    rough = wv.crossings(time, values, level, edge)
+    index = np.searchsorted(time, rough) - 1
+    refined = rough.copy()
+    for k, (start, guess) in enumerate(zip(index, rough)):
+        if start < 1 or start + 2 >= time.size:
+            continue
+        span = slice(start - 1, start + 3)
+        origin, scale = time[start], time[start + 1] - time[start]
+        coefficients = np.polyfit((time[span] - origin) / scale, values[span] - level, 3)
+        derivative = np.polyder(coefficients)
+        x = (guess - origin) / scale
+        for _ in range(6):
+            slope = np.polyval(derivative, x)
+            if slope == 0:
+                break
+            x -= np.polyval(coefficients, x) / slope
+        if 0 <= x <= 1:
+            refined[k] = origin + x * scale
+    return refined
+
 
 def cycle_numbers(edges, period):
     """Whole cycles of each edge after the first, for edges that move by far less than
@@ -155,8 +186,8 @@ def kick_table(waves, centres, charges, vdd, free_from, skip=SKIP):
     """Phase, charge and advance on p0 and on the tap of every kick, and the period."""
     time = waves["time"]
     half = vdd / 2
-    falls = wv.crossings(time, waves["p0"], half, "fall")
-    rises = wv.crossings(time, waves["tap"], half, "rise")
+    falls = crossings(time, waves["p0"], half, "fall")
+    rises = crossings(time, waves["tap"], half, "rise")
     falls, rises = falls[falls >= free_from], rises[rises >= free_from]
     free = falls[falls < centres[0]]
     if free.size < 3:
@@ -281,19 +312,37 @@ def switch_charge(waves, vdd, period, points=SWITCH_POINTS):
 
 
 def measure_switch(corner, waves, table, width_ps, points=SWITCH_POINTS):
+    """Switch charge with the pulse at the plan's width on inj.
+
+    The driver's rise and fall delays differ, so the width at the switch's gate
+    is read and the source width set again, at most twice, to land within
+    WIDTH_TOLERANCE_PS.
+    """
     period = table["period_s"]
     times, levels = free_cycle(waves, table["free_fall_s"], period)
-    cycles = points + 3
-    text = cn.fill_params(cn.template("isf_switch.sp"), {
-        "period_ps": f"{period * 1e12:.4f}", "points": points, "width_ps": f"{width_ps:.2f}",
-        "first_ps": f"{period * 1e12:.4f}", "tstop": f"{(points + 2) * period * 1e9:.4f}n"})
-    files = {"drain.inc": drain_source(times, levels, cycles).encode()}
-    _, folder = corner.run("switch", text, expect=("switch_done",), files=files)
-    try:
-        switch = wv.read_wrdata(folder / "isf_switch.txt", ("p0", "inj", "drain"))
-    except (OSError, wv.WaveFormatError) as error:
-        raise cn.BenchError(str(error)) from None
-    return switch_charge(switch, corner.vdd, period, points)
+    files = {"drain.inc": drain_source(times, levels, points + 3).encode()}
+    source_ps = width_ps
+    tried = []
+    for attempt in range(3):
+        text = cn.fill_params(cn.template("isf_switch.sp"), {
+            "period_ps": f"{period * 1e12:.4f}", "points": points, "width_ps": f"{source_ps:.2f}",
+            "first_ps": f"{period * 1e12:.4f}", "tstop": f"{(points + 2) * period * 1e9:.4f}n"})
+        _, folder = corner.run("switch", text, expect=("switch_done",), files=files)
+        try:
+            switch = wv.read_wrdata(folder / "isf_switch.txt", ("p0", "inj", "drain"))
+        except (OSError, wv.WaveFormatError) as error:
+            raise cn.BenchError(str(error)) from None
+        theta, charge, widths = switch_charge(switch, corner.vdd, period, points)
+        miss_ps = float(np.mean(widths)) * 1e12 - width_ps
+        if abs(miss_ps) <= WIDTH_TOLERANCE_PS:
+            return theta, charge, widths
+        tried.append((source_ps, miss_ps))
+        if len(tried) == 1:
+            source_ps -= miss_ps
+        else:
+            (first, first_miss), (second, second_miss) = tried[-2:]
+            source_ps = second - second_miss * (second - first) / (second_miss - first_miss)
+    raise cn.BenchError(f"the pulse on inj is {miss_ps:+.2f} ps off the width {width_ps:.2f} ps")
 
 
 def measure_node(corner, band):
