@@ -1,15 +1,13 @@
-"""Impulse sensitivity function of the ring: Fourier coefficients, noise folding and lock range.
-
-Gamma is sampled against theta, the ring's phase in radians over [0, 2 pi) counted
-from p0's falling half-supply crossing. A kick of charge dq into the node at theta
-advances the later edges by dphi = Gamma(theta) * dq / qmax, as in "A General Theory
-of Phase Noise in Electrical Oscillators", section III.
-"""
+"""Impulse sensitivity function (Gamma) of the ring: coefficients, noise folding and lock range."""
 
 import math
 
 import numpy as np
 
+
+# theta is in radians over [0, 2 pi) from p0's falling half-supply crossing. A kick of
+# charge dq into the node at theta advances the later edges by Gamma(theta) dq / qmax
+# radians ("A General Theory of Phase Noise in Electrical Oscillators", section III).
 
 def _samples(theta, gamma, minimum):
     """theta and gamma as float arrays sorted by theta, checked."""
@@ -99,14 +97,13 @@ def gamma_rms(theta, gamma):
 
 
 def htm_row(ctilde, qmax):
-    """Phase row of the harmonic transfer matrix, as a dict from k (-kmax .. kmax) to a weight.
+    """Phase row of the harmonic transfer matrix, as a dict from k (-kmax .. kmax) to ctilde_k / qmax.
 
-    Entry k is the weight (per coulomb) with which current at f + k f0 drives the
-    phase rate at f, so a current tone near f0 lands on the carrier through entry
-    1 and its image near -f0 through entry -1. The product Gamma(w0 t) i(t)
-    shifts the current band near k f0 down by ctilde_-k, so entry k is
-    ctilde_-k / qmax = conj(ctilde_k) / qmax, and |entry k| = |ctilde_k| / qmax.
-    The phase itself is the phase rate divided by j 2 pi f.
+    Entry k shifts current at f - k f0 to the phase rate at f, so a current band
+    near -k f0 reaches the carrier through entry k and its mirror near +k f0
+    through entry -k, which is the conjugate. This is the row of "Rigorous LTV
+    framework: Zadeh's time-varying transfer function and the harmonic transfer
+    matrix", step 5. The phase is the phase rate divided by j 2 pi f.
     """
     ctilde = np.asarray(ctilde, dtype=complex).ravel()
     if ctilde.size == 0 or not np.all(np.isfinite(ctilde)):
@@ -114,8 +111,8 @@ def htm_row(ctilde, qmax):
     qmax = _positive(qmax, "qmax")
     row = {0: complex(ctilde[0].real) / qmax}
     for k in range(1, ctilde.size):
-        row[k] = complex(np.conj(ctilde[k])) / qmax
-        row[-k] = complex(ctilde[k]) / qmax
+        row[k] = complex(ctilde[k]) / qmax
+        row[-k] = complex(np.conj(ctilde[k])) / qmax
     return row
 
 
@@ -191,6 +188,9 @@ def tone_amplitude(signal, t, f):
 
 def lock_range_pct(theta, gamma, charge_c, qmax_c, ratio=8):
     """Lock range in percent of f0, 100 * max |q(theta) Gamma(theta)| / (2 pi ratio qmax).
+
+    This is the bound of the NEMIL specification, requirement 2, with the charge
+    the switch passes over the cycle in place of a constant q_inj.
 
     charge_c is the switch's charge per injection sampled at the same theta as
     gamma, or one number for a constant charge.

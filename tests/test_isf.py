@@ -49,7 +49,7 @@ def test_a_sine_gamma_folds_only_near_f0():
     row = isf.htm_row(isf.fourier(THETA, sine(THETA)), QMAX)
     assert sorted(row) == [-3, -2, -1, 0, 1, 2, 3]
     assert all(abs(row[k]) < 1e-12 / QMAX for k in (-3, -2, 0, 2, 3))
-    assert row[1] == pytest.approx(-0.5j / QMAX) and row[-1] == pytest.approx(0.5j / QMAX)
+    assert row[1] == pytest.approx(0.5j / QMAX) and row[-1] == pytest.approx(-0.5j / QMAX)
 
 
 def test_coefficient_power_equals_the_rms():
@@ -119,10 +119,11 @@ def test_rms_of_garbled_samples_fails():
 # transfer row
 
 def test_htm_row_gives_the_phase_of_each_sideband():
+    # a tone near +k f0 folds through entry -k
     row = isf.htm_row(isf.fourier(THETA, spec_gamma(THETA)), QMAX)
     omega = TWO_PI * F0 / 100
     for k in (1, 2, 3):
-        assert sideband(spec_gamma, k) == pytest.approx(row[k] * 1e-6 / (1j * omega), rel=0.01)
+        assert sideband(spec_gamma, k) == pytest.approx(row[-k] * 1e-6 / (1j * omega), rel=0.01)
     with pytest.raises(ValueError):
         isf.htm_row(SPEC_CTILDE, 0.0)
 
