@@ -32,12 +32,16 @@ HELD_CYCLES = 10
 RECOVERY_CYCLES = 16
 
 # locked runs
+LOCK_CYCLES = 400
+LOCK_WINDOW = 32
 SETTLE_CYCLES = 240
 SPUR_CYCLES = 512
 TRACK_CYCLES = 640
 TRACK_STEP_LSB = 2
 RJ_CYCLES = 8192
 RJ_BAND_HZ = (10e3, 37.5e6)
+# the gating and the fine dither repeat within 16 reference cycles in steady lock
+RJ_LINE_CYCLES = 16
 R17_SLOPES = (0.1, 0.2, 0.3)
 R17_CYCLES = 800
 R17_START_LSB = 2
@@ -470,7 +474,8 @@ def step_rows(results, step_edge=STEP_EDGE, before=HELD_CYCLES, cycles=RECOVERY_
 
 def read_step_rows(path):
     """Rows of a loop_step.csv written by the loop bench."""
-    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    lines = [line.strip() for line in Path(path).read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
     if not lines:
         raise ValueError(f"{path}: empty")
     names = lines[0].split(",")
@@ -549,8 +554,13 @@ def reference_spur(times_ps, tref_ps=TREF_PS, gate=8):
     return levels, worst
 
 
-def integrated_jitter_ps(times_ps, band_hz=RJ_BAND_HZ):
-    """Rms jitter of a train of edges over band_hz, from the periodogram of its time error."""
+def integrated_jitter_ps(times_ps, band_hz=RJ_BAND_HZ, line_hz=None):
+    """Rms jitter of a train of edges over band_hz, from the periodogram of its time error.
+
+    With line_hz given, the bins at its multiples are summed apart, and the
+    result is the total, the part in those lines and the part outside them.
+    The record should then hold whole periods of line_hz.
+    """
     times = _finite_array(times_ps, "edge times", 16)
     phase, period = edge_phase(times)
     error = phase / (2 * np.pi) * period * 1e-12
@@ -566,9 +576,19 @@ def integrated_jitter_ps(times_ps, band_hz=RJ_BAND_HZ):
         raise ValueError("the band reaches past half the edge rate")
     spectrum = np.fft.rfft(error - np.mean(error))
     frequency = np.fft.rfftfreq(count, interval)
-    density = 2 * interval / count * np.abs(spectrum) ** 2
+    # power of each bin, whose sum over all bins is the variance
+    power = 2 * np.abs(spectrum) ** 2 / count ** 2
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    return float(np.sqrt(np.sum(density[inside]) / (count * interval)) * 1e12)
+    total = float(np.sqrt(np.sum(power[inside])) * 1e12)
+    if line_hz is None:
+        return total
+    resolution = 1 / (count * interval)
+    harmonic = frequency / line_hz
+    on_line = np.abs(harmonic - np.round(harmonic)) * line_hz < 0.5 * resolution
+    on_line &= np.round(harmonic) > 0
+    lines = float(np.sqrt(np.sum(power[inside & on_line])) * 1e12)
+    rest = float(np.sqrt(np.sum(power[inside & ~on_line])) * 1e12)
+    return total, lines, rest
 
 
 def first_order_bandwidth_mhz(times_ns, values, step_ns, final_share=1 / 3):
@@ -728,6 +748,49 @@ def run(plan, noise, case, folder):
 
 # figures
 
+EDGE_COLUMNS = ("edge", "pulse", "fine", "dly", "early", "pd_ps")
+
+
+def _edge_arrays(results):
+    arrays = {name: np.asarray(results[name]) for name in EDGE_COLUMNS}
+    arrays["div_rises_ps"] = np.asarray(results["div_rises_ps"], dtype=float)
+    return arrays, arrays["edge"].size
+
+
+def locked_share(results, lag, first_end, every=8):
+    """Share of the LOCK_WINDOW-cycle windows ending every `every` edges from first_end that are locked."""
+    arrays, count = _edge_arrays(results)
+    verdicts = []
+    for end in range(first_end, count + 1, every):
+        window = {name: values[:end] if name in EDGE_COLUMNS else values
+                  for name, values in arrays.items()}
+        verdicts.append(lock_figures(window, end - LOCK_WINDOW + 1, lag)["locked"])
+    if not verdicts:
+        raise ValueError("no lock window in the record")
+    return float(np.mean(verdicts))
+
+
+def lock_case(plan, folder):
+    """Lock from the settling run's start: the reset controller, fine_start, the pulse 20 degrees late.
+
+    Returns the first edge whose window of LOCK_WINDOW cycles meets the loop
+    bench's definition (-1 when none does), the share of the windows after it
+    that meet it, and the CPU.
+    """
+    results = run(plan, Noise.none(), {"name": "lock", "cycles": LOCK_CYCLES, "setting": "reset",
+                                       "start_deg": plan["start_target_deg"]}, folder)
+    lag = int(plan["lag_codes"])
+    arrays, count = _edge_arrays(results)
+    judged = {}
+    for end in range(LOCK_WINDOW, count + 1):
+        window = {name: values[:end] if name in EDGE_COLUMNS else values
+                  for name, values in arrays.items()}
+        judged[end] = lock_figures(window, end - LOCK_WINDOW + 1, lag)["locked"]
+    first = next((end for end in sorted(judged) if judged[end]), -1)
+    share = float(np.mean([judged[end] for end in judged if end > first])) if first > 0 else 0.0
+    return first, share, results["cpu_s"]
+
+
 def step_case(plan, folder, injection=None):
     case = {"name": "step", "cycles": STEP_EDGE + RECOVERY_CYCLES, "step_edge": STEP_EDGE}
     if injection is not None:
@@ -765,7 +828,10 @@ def rj_case(plan, noise, folder):
     results = run(plan, noise, {"name": "rj", "cycles": cycles}, folder)
     falls = np.asarray(results["falls_ps"])
     start = results["ref_ps"][SETTLE_CYCLES]
-    return integrated_jitter_ps(falls[falls >= start][:8 * RJ_CYCLES]), results["cpu_s"]
+    total, lines, rest = integrated_jitter_ps(falls[falls >= start][:8 * RJ_CYCLES],
+                                              line_hz=1e12 / TREF_PS / RJ_LINE_CYCLES)
+    share = locked_share(results, int(plan["lag_codes"]), SETTLE_CYCLES + LOCK_WINDOW)
+    return total, lines, rest, share, results["cpu_s"]
 
 
 def r17_case(plan, folder, slope):
@@ -803,6 +869,7 @@ def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True):
     noise = noise or Noise()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    start = _cpu_now()
     out = {}
 
     rows, cpu = step_case(plan, folder)
@@ -813,6 +880,9 @@ def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True):
     if transistor_rows:
         out["model_error_pct"] = model_error_pct(rows, transistor_rows)
 
+    first, share, cpu = lock_case(plan, folder)
+    out.update(lock_edge=first, lock_share=share, cpu_lock_s=cpu)
+
     bandwidth, tau, change, cpu = track_case(plan, noise, folder)
     out.update(track_bw_mhz=bandwidth, track_tau_ns=tau, track_change_lsb=change, cpu_track_s=cpu)
 
@@ -821,15 +891,21 @@ def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True):
                ref_spur_gate_dbc=levels["gate"], ref_spur_at_gate=int(worst == "gate"),
                cpu_spur_s=cpu)
 
-    jitter, cpu = rj_case(plan, noise, folder)
-    out.update(rj_check_ps=jitter, cpu_rj_s=cpu)
+    total, lines, rest, share, cpu = rj_case(plan, noise, folder)
+    out.update(rj_check_ps=total, rj_check_lines_ps=lines, rj_check_random_ps=rest,
+               rj_locked_share=share, cpu_rj_s=cpu)
 
     if checks:
+        # R17 holds when every slope settles within one fine LSB of drift of the lag.
+        lsb_drift = 8 * abs(plan["period_slope_ps"])
+        settled = []
         for slope in R17_SLOPES:
             actual, drift, lag, cpu = r17_case(plan, folder, slope)
             tag = f"{int(round(slope * 100)):02d}"
             out.update({f"r17_slope_{tag}": actual, f"r17_drift_ps_{tag}": drift,
-                        f"r17_lag_ps_{tag}": lag, f"cpu_r17_{tag}_s": cpu})
+                        f"cpu_r17_{tag}_s": cpu})
+            settled.append(abs(drift - lag) <= lsb_drift)
+        out.update(r17_lag_ps=lag, r17_tolerance_ps=lsb_drift, r17_held=int(all(settled)))
         injection = fitted_synthetic(plan, WindowInjection.from_plan(plan))
         out.update(isf_synthetic_steepness=injection.steepness,
                    isf_fit_rms_ps=injection.residual_rms_ps,
@@ -839,9 +915,15 @@ def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True):
             tag = f"{'fast' if offset > 0 else 'slow'}_{abs(offset):g}".replace(".", "p")
             out.update({f"r10_{tag}_side": {"none": 0, "falling": 1, "rising": 2}[side],
                         f"r10_{tag}_phase_deg": phase, f"cpu_r10_{tag}_s": cpu})
-    out["cpu_model_s"] = sum(value for name, value in out.items()
-                             if name.startswith("cpu_") and name != "cpu_model_s")
+    # the cases' own CPU is that of their simulators, the whole adds this process's
+    out["cpu_model_s"] = _cpu_now() - start
     return out
+
+
+def _cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def write_rows(path, rows):
