@@ -804,8 +804,12 @@ def spur_case(plan, folder):
     results = run(plan, Noise.none(), {"name": "spur", "cycles": cycles}, folder)
     falls = np.asarray(results["falls_ps"])
     start = results["ref_ps"][SETTLE_CYCLES]
-    levels, worst = reference_spur(falls[falls >= start][:8 * SPUR_CYCLES])
-    return levels, worst, results["cpu_s"]
+    used = falls[falls >= start][:8 * SPUR_CYCLES]
+    levels, worst = reference_spur(used)
+    # the fine dither repeats within 16 cycles, so its lines are looked for as well
+    fref = 1e12 / TREF_PS
+    lines = [pm_spur_dbc(used, fref * k / RJ_LINE_CYCLES) for k in range(1, RJ_LINE_CYCLES + 1)]
+    return levels, worst, max(lines), results["cpu_s"]
 
 
 def track_case(plan, noise, folder):
@@ -886,10 +890,10 @@ def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True):
     bandwidth, tau, change, cpu = track_case(plan, noise, folder)
     out.update(track_bw_mhz=bandwidth, track_tau_ns=tau, track_change_lsb=change, cpu_track_s=cpu)
 
-    levels, worst, cpu = spur_case(plan, folder)
+    levels, worst, largest, cpu = spur_case(plan, folder)
     out.update(ref_spur_dbc=levels[worst], ref_spur_fref_dbc=levels["fref"],
                ref_spur_gate_dbc=levels["gate"], ref_spur_at_gate=int(worst == "gate"),
-               cpu_spur_s=cpu)
+               ref_spur_line_dbc=largest, cpu_spur_s=cpu)
 
     total, lines, rest, share, cpu = rj_case(plan, noise, folder)
     out.update(rj_check_ps=total, rj_check_lines_ps=lines, rj_check_random_ps=rest,
