@@ -1,0 +1,118 @@
+# Edge-by-edge model
+
+The model follows the ring one p0 fall at a time, with the divider, the pulse generator and the detector around it, and lets the controller RTL close both loops. `nemil/model.py` holds the model and its measurements, and `nemil/model_tb.py` is the cocotb test that runs `nemil_ctrl` in Icarus and calls the model once a reference edge. Every number the model needs comes from the loop bench's plan of the corner (`plan.txt`), so the model sees the same ring, trim and detector as the settling run. All figures in this note are model figures.
+
+## Equations
+
+The ring is the list of p0's falling edges. With `fine` the code the DAC sees in the current reference cycle, each fall comes one period after the last:
+
+    t[n+1] = t[n] + period_ref_ps + period_slope_ps (fine - period_fine_ref) + offset + w[n] + f[n]
+
+`w[n]` is white period jitter (`white_ps` rms) and `f[n]` flicker frequency noise with a single-sided fractional-frequency density S_y(f) = h / f (`flicker_h`), made by shaping seeded white noise in the frequency domain. `offset` is zero except in the cases that step the ring's period. A new `fine` takes effect at the reference edge and scales what is left of the period in progress, as in the settling run's ring model, so the model sees the sigma-delta dither without the bias filter of the idac.
+
+Reference edge k comes at k Tref plus 1 ps rms of seeded white jitter (noisy runs only) and plus the 50 ps step from edge 20 in the step case. Its pulse is centred `src_to_inj_centre_ps` later and is `pulse_width_ps` wide. The pulse acts on the next fall when that fall comes within a quarter period after the pulse centre, and on the last fall otherwise, and tau is that fall's time less the pulse centre (negative when the pulse comes after the fall). Every later fall and every divided edge not yet reached at the pulse's rise come earlier by the advance A(tau).
+
+Two injections give A(tau):
+
+| Injection | Advance |
+|---|---|
+| Measured window | Linear between the six pulses of the plan's phase window. Later than the window (more negative tau) it falls to zero over 50 ps, and nearer the fall than the window's last pulse it holds that pulse's advance. This is the settling run's response. |
+| ISF and switch charge | A(tau) = k T / (2 pi) times the integral over the pulse of Gamma(theta) q'(theta) dtheta / qmax, with the pulse centred at theta = -2 pi tau / T. q'(theta) is the charge the closed switch moves into p0 a radian of phase (negative, since it pulls p0 down). The single factor k is fitted to the measured window by least squares, and the fit's rms and worst residual are printed. |
+
+Until the measured ISF exists, the ISF injection runs on a stand-in: Gamma = -cos(theta), and a switch charge proportional to p0's level, 0.5 (1 - tanh(a sin theta)). The steepness a is picked from 1.5 to 12 by the smallest residual against the window, which gave a = 2 at every corner (rms 1.9 to 2.2 ps, worst 2.8 to 3.7 ps). The stand-in is only used where the response over the whole cycle matters (the R10 check below).
+
+The divider counts falls modulo 8, and `div` rises `p0_to_div_ps` after every eighth fall. On a pulse while `arm` is high it restarts as the transistor divider does (the rule of the settling run's ring model). `ref_pd` comes `inj_to_div_ps - threshold_ps + (dly - dly_predicted) trim_lsb_ps` after the pulse's rise, whether the pulse is gated or not, and the detector reads `early` when `div` is already high at `ref_pd` plus the threshold. In lock that puts the divided edge exactly at the threshold.
+
+## Logic in the loop
+
+cocotb drives `ref_clk` at 13.333 ns and reads the codes where the circuit would take them:
+
+| When | Read or written | Why |
+|---|---|---|
+| 1 ns after the rising edge | `fine`, `arm` and the tracking accumulator read; the model runs the edge; `early` written | `fine` and `arm` are registered on the rising edge, and the detector decides shortly after it |
+| 1 ns after the falling edge | `dly` and `inj_en` read for the next rising edge | The pulse generator retimes `inj_en` and the trim register loads on the falling edge |
+
+The reference edges, their jitter and their step live in the model only. The logic's clock stays ideal, because the RTL only counts cycles. Parameters go in through `case.json` and results come back in `results.json`, both in the case's own folder under the run folder, where cocotb's runner also builds the controller. `run(plan, noise, case, folder)` in `nemil/model.py` does all of this and returns the model's record.
+
+## Cases
+
+| Case | Controller | Start | Cycles | Noise | Gives |
+|---|---|---|---|---|---|
+| `step` | Tracking gear, one pull cycle (the transistor run's build) | Plan's codes and lock phase | 19 on time, 16 after a 50 ps late step | none | Step recovery, `model_error_pct` |
+| `lock` | As reset (acquisition, four pull cycles) | `fine_start`, `dly_predicted`, pulse 20 degrees late (the settling run's start) | 400 | none | First edge whose 32-cycle window meets the loop bench's lock definition, and the share of windows after it |
+| `track` | Tracking gear | Plan's codes and lock phase | 240, then the period steps up by two fine LSB for 640 | 1 ps on the reference | `track_bw_mhz` |
+| `spur` | Tracking gear | Plan's codes and lock phase | 240, then 512 measured | none | `ref_spur_dbc` |
+| `rj` | Tracking gear | Plan's codes and lock phase | 240, then 8192 measured | 1 ps on the reference, ring noise as given | `rj_check_ps` |
+| `r17_*` | Tracking gear | Two fine LSB slow of the plan | 800 | none | Settled drift for slopes 0.1, 0.2 and 0.3 |
+| `r10_*` | As reset | Pulse 20 degrees late, ring 1 % or 0.2 % fast or slow | 600 | none | Side of p0 that the pulse settles on |
+
+The step recovery follows `loopmeas.step_recovery`: each reference edge is paired with the p0 fall that follows it by about the latency before the step (out0 follows that fall by a fixed buffer delay), and the delay is taken less its mean over the ten edges before the step. `model_error_pct` is the largest difference of out0 from the transistor run over the cycles both hold, in percent of the 50 ps step.
+
+`track_bw_mhz` is 1 / (2 pi tau), with tau the time from the period step until the tracking accumulator (`fine` with its four fractional bits) first crosses 63.2 % of its change. The change is taken from the mean before the step to the mean over the last third of the record. The tracking loop is bang-bang, so this figure belongs to a step of two LSB and would be larger for a smaller step.
+
+`ref_spur_dbc` is the phase modulation of the p0 falls (out0's edges) at f_ref and at f_ref / 8, the gating period, as narrow-band PM sidebands 20 log10(A / 2) for a phase tone of peak A. The larger is printed, and `ref_spur_at_gate` says which (1 for f_ref / 8). The largest line at any multiple of f_ref / 16, where the fine dither repeats, is printed as `ref_spur_line_dbc`.
+
+`rj_check_ps` integrates the periodogram of the falls' time error from 10 kHz to 37.5 MHz over 8192 reference cycles (109 us). The bins at multiples of f_ref / 16 are also summed apart (`rj_check_lines_ps`), and the rest is `rj_check_random_ps`. The analytic figure of the ISF and device noise is to be compared with it once the ring noise comes in as arguments.
+
+## Figures
+
+The figures come from `python3 -m nemil.model --plan plan.txt --dir DIR --step loop_step.csv` on the plans and step rows of the loop bench in the last CI sign-off run (schematic, 75 MHz reference), with 1 ps of reference jitter in the noisy cases and no ring noise. Each corner took 22 to 24 CPU s in all, and each case 1.5 to 3.6 s.
+
+Output phase after the 50 ps reference step (ps, out0 against `ref_in`):
+
+| Cycle | tt model | tt transistor | slow model | slow transistor | fast model | fast transistor |
+|---|---|---|---|---|---|---|
+| 1 | -50.5 | -51.4 | -50.6 | -51.9 | -50.6 | -48.8 |
+| 2 | -44.9 | -46.6 | -45.5 | -47.0 | -45.6 | -45.6 |
+| 3 | -40.8 | | -41.7 | | -41.6 | |
+| 4 | -37.0 | | -38.1 | | -37.8 | |
+| 5 | -33.3 | | -34.7 | | -34.0 | |
+| 6 | -29.8 | | -31.5 | | -30.3 | |
+| 7 | -26.5 | | -28.5 | | -26.7 | |
+| 8 | -23.3 | | -25.6 | | -23.2 | |
+| 9 | -20.3 | | -23.0 | | -20.0 | |
+| 10 | -14.6 | | -17.9 | | -15.0 | |
+| 11 | -12.3 | | -15.7 | | -13.0 | |
+| 12 | -11.8 | | -15.4 | | -13.1 | |
+| 13 | -10.0 | | -13.4 | | -11.5 | |
+| 14 | -9.9 | | -13.3 | | -11.8 | |
+| 15 | -8.4 | | -11.4 | | -10.3 | |
+| 16 | -8.6 | | -11.4 | | -10.8 | |
+
+After the step the pulses land on the flat part of the response, so the ring runs almost free and comes back by about its drift a cycle (4 to 5 ps, close to the lag) until the pulse reaches the steep side again, from about cycle 11 on. The first edge after the step is gated in both runs. The transistor run holds two cycles only so far, and moved by 4.8 ps (tt) from the first to the second, against 5.7 ps in the model.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| `model_error_pct` over the two transistor cycles | 3.4 | 3.0 | 3.7 |
+| Lock from the settling run's start: first locked edge, share after it | 103, 1.00 | 75, 1.00 | 123, 0.66 |
+| `track_bw_mhz` (tau) | 0.096 (1653 ns) | 0.073 (2180 ns) | 0.091 (1754 ns) |
+| `ref_spur_dbc` (at f_ref / 8) | -50.6 | -50.8 | -50.8 |
+| Spur at f_ref, largest dither line (dBc) | -50.9, -50.6 | -51.9, -50.8 | -51.9, -50.8 |
+| `rj_check_ps`: total, lines, rest | 2.93, 1.22, 2.67 | 2.91, 1.12, 2.69 | 3.01, 1.39, 2.67 |
+| Share of locked windows in the `rj` run | 0.66 | 0.73 | 0.60 |
+
+For comparison, the settling runs with the same plans locked at edges 114 (tt, hand run), 82 (slow) and 138 (fast), the last with a share of 0 (loop notes). The model's fast corner also holds lock in only two thirds of its windows after the first.
+
+With 1 ps of white jitter on the reference and no ring noise, the output carries about 2.7 ps rms of jitter outside the gating lines, and the loop bench's lock definition holds in 60 to 73 % of the four-period windows. The noise makes the tracking accumulator wander by some 1.6 LSB, and each LSB moves the lock point by about 13 ps, so the alignment code wanders over some 19 codes. The noiseless run at tt gives 1.37 ps in all, 1.28 ps of it in the lines. This agrees with the earlier Icarus sweep in the loop notes, where 0.5 ps on `ref_pd` brought the share down to 0.53 to 0.75.
+
+## Design review checks
+
+R17 asks that tracking settles at a drift equal to the lag for phase-response slopes of 0.1 to 0.3 ps per ps. The window is scaled until its slope at the lag is the one asked, and the ring starts two fine LSB slow. The drift of eight free periods against the reference cycle, from the mean `fine` over the last 400 cycles, settled within one fine LSB of drift (8 times the period slope) of the lag at every corner and slope:
+
+| Slope | tt | slow | fast |
+|---|---|---|---|
+| 0.1 | 4.63 | 4.50 | 5.57 |
+| 0.2 | 5.38 | 4.80 | 5.57 |
+| 0.3 | 5.38 | 4.26 | 6.44 |
+| Lag, tolerance | 4.28, 1.49 | 4.00, 1.93 | 4.95, 1.75 |
+
+The drift settles on the slow side of the lag, because a gated sample counts only when it disagrees with the injected one before it, and that dead zone is as wide as the alignment dither.
+
+R10 says a ring that runs fast locks with the pulse on p0's rising edge and one that runs slow on the falling edge. These runs need the response over the whole cycle, so they use the ISF injection with the stand-in Gamma above, not a measured one. A ring 1 % off does not lock at any corner, either way, because one pulse advances p0 by at most about 44 ps against the 133 ps of drift a reference cycle. At 0.2 % the model shows R10 at every corner: the fast ring locks with the pulse 168 to 171 degrees after p0's fall, on the rising edge, where `dly` runs to its rail at 0, `aligned` never rises and `fine` never moves (R13). The slow ring locks on the falling edge (11.6, 14.3 and -0.9 degrees at tt, slow and fast). At tt and slow the alignment loop then finds the divided edge and `fine` climbs towards lock (78 to 96 and to 92 in 600 cycles). At fast the divided edge of that lock point lies beyond the trim, so `dly` sits at 255 and `fine` never moves, which is the short trim range listed in the pending list.
+
+## Open points
+
+- The model takes each `fine` code at once, without the idac's bias filter, so its spur and dither lines are an upper bound.
+- The transistor run records two cycles after the step, so `model_error_pct` covers two of the 16 cycles.
+- `lock_time_50mhz_us` needs the searches and the full sequencer, and is not printed.
+- Under the reference's own jitter the lock by the loop bench's definition holds in only 60 to 73 % of windows (see Figures).
