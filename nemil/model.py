@@ -16,8 +16,6 @@ from nemil.deck import ROOT, BenchError
 from nemil.plan import TREF, read_plan
 
 TREF_PS = TREF * 1e12
-# the logic's clock, on Icarus's 1 ps grid
-CLOCK_PS = int(round(TREF_PS))
 
 # divider restart, as in the settling run's ring model
 CAPTURE_PS = 20.0
@@ -273,11 +271,12 @@ class EdgeModel:
     """
 
     def __init__(self, plan, injection, noise=None, cycles=1000, start_deg=None,
-                 step_edge=None, step_ps=STEP_PS, period_step=None, start_fine=None):
+                 step_edge=None, step_ps=STEP_PS, period_step=None, start_fine=None,
+                 tref_ps=TREF_PS):
         noise = noise or Noise.none()
         self.plan = plan
         self.injection = injection
-        self.tref = TREF_PS
+        self.tref = tref_ps
         self.period_ref = plan["period_ref_ps"]
         self.period_slope = plan["period_slope_ps"]
         self.fine_ref = plan["period_fine_ref"]
@@ -410,7 +409,8 @@ def model_from_case(case):
     return EdgeModel(case["plan"], injection_from_spec(case["injection"]), Noise(**case["noise"]),
                      cycles=case["cycles"], start_deg=case.get("start_deg"),
                      step_edge=case.get("step_edge"), step_ps=case.get("step_ps", STEP_PS),
-                     period_step=case.get("period_step"), start_fine=case.get("preset_fine"))
+                     period_step=case.get("period_step"), start_fine=case.get("preset_fine"),
+                     tref_ps=case.get("tref_ps", TREF_PS))
 
 
 # measurements
@@ -712,7 +712,9 @@ def run(plan, noise, case, folder):
     """One cocotb run of the controller in the model; returns the model's record and the CPU.
 
     case names the run (name), the controller setting, the cycles and the
-    presets, and any of the model's start, step and injection options.
+    presets, and any of the model's start, step and injection options. A
+    reference period other than 75 MHz's goes in as tref_ps, and the logic's
+    clock is then that period on Icarus's 1 ps grid.
     """
     from cocotb_tools.runner import get_results, get_runner
     folder = Path(folder)
@@ -723,7 +725,7 @@ def run(plan, noise, case, folder):
     build_dir = build(folder, case.get("setting", "tracking"))
     injection = case.get("injection") or WindowInjection.from_plan(plan).spec()
     full = dict(case, plan=plan, noise=asdict(noise), injection=injection,
-                clock_ps=CLOCK_PS)
+                clock_ps=int(round(case.get("tref_ps", TREF_PS))))
     full.setdefault("preset_fine", int(plan["fine_start"]))
     full.setdefault("preset_dly", int(plan["dly_predicted"]))
     full.setdefault("preset_lag", int(plan["lag_codes"]))

@@ -177,6 +177,10 @@ def test_reference_step_and_jitter(plan):
         noisy.edge(plan["fine_start"], 0, pulse=False, arm=False)
     assert np.diff(quiet.record["ref_ps"]) == pytest.approx([TREF, TREF + 50, TREF])
     assert np.std(np.diff(noisy.record["ref_ps"]) - TREF) > 0.1
+    slower = model.EdgeModel(plan, window, cycles=4, tref_ps=20000.0)
+    for _ in range(3):
+        slower.edge(plan["fine_start"], 0, pulse=False, arm=False)
+    assert np.diff(slower.record["ref_ps"]) == pytest.approx([20000.0, 20000.0])
 
 
 # step rows and the model error
