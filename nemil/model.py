@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import resource
 import shutil
 import sys
@@ -844,7 +843,7 @@ def r17_case(plan, folder, slope):
     window = WindowInjection.from_plan(plan)
     lag = plan["lag_codes"] * plan["trim_lsb_ps"]
     scale = slope / window.slope_at(lag)
-    # the slope at the new lock point moves with the scale, so two passes
+    # the lock point moves with the scale, and so does its slope
     for _ in range(3):
         scaled = WindowInjection.from_plan(plan, scale)
         scale *= slope / scaled.slope_at(lag)
