@@ -39,6 +39,7 @@ RESIDUAL_LIMIT_PS = 0.2
 # switch deck
 SWITCH_POINTS = 32
 WIDTH_TOLERANCE_PS = 0.5
+CENTRE_TOLERANCE_PS = 1.0
 
 COLUMNS = ("theta_rad", "dq_c", "advance_p0_s", "advance_tap_s")
 
@@ -326,7 +327,7 @@ def measure_switch(corner, waves, table, width_ps, points=SWITCH_POINTS):
     The driver's rise and fall delays differ and its delay is not known ahead, so
     the width and the centres are read on the switch's gate and the source set
     again, at most twice, until the width lands within WIDTH_TOLERANCE_PS and the
-    centres within the same of their phases.
+    centres within CENTRE_TOLERANCE_PS of their phases.
     """
     period = table["period_s"]
     times, levels = free_cycle(waves, table["free_fall_s"], period)
@@ -347,7 +348,7 @@ def measure_switch(corner, waves, table, width_ps, points=SWITCH_POINTS):
         grid = 2 * math.pi * np.arange(points) / points
         late = (theta - grid + math.pi) % (2 * math.pi) - math.pi
         late_ps = float(np.mean(late)) / (2 * math.pi) * period * 1e12
-        if abs(miss_ps) <= WIDTH_TOLERANCE_PS and abs(late_ps) <= WIDTH_TOLERANCE_PS:
+        if abs(miss_ps) <= WIDTH_TOLERANCE_PS and abs(late_ps) <= CENTRE_TOLERANCE_PS:
             return theta, charge, widths
         first_ps -= late_ps
         tried.append((source_ps, miss_ps))

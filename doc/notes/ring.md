@@ -343,6 +343,63 @@ A hand run of the earlier deck at tt (its search, the free-running reference and
 
 The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a pulse, which is most of the bench. The CPU times above are from runs that shared the machine with other simulations, and a second run at tt on the same sources gave the same figures in 820 s. We tried four ways to cut them further, none taken. With a 20 ps step limit the train ran at 0.64 CPU s a simulated ns against 1.10 at tt, but the free ring ran 0.08 % slower (600.40 against 600.90 MHz), each fall scattered by about 0.03 ps against 0.01 ps, and the shifts moved by up to 0.4 ps on the tail of the fall and by about 0.9 ps at an advance of 78 ps and a delay of 224 ps (hand runs of the nine-pulse train). With a 15 ps limit the same train ran at 0.73 CPU s a simulated ns, the free ring 0.03 % slower, and the shifts on the tail of the fall moved by up to 0.2 ps, which could move the lag by about as much. The KLU solver took 36.3 s for a 32 ns run at tt that took 31 s with the default solver. Search readings 10 ns after a code step cut the search from 67 to 48 s at tt, but ended nine fine steps off (see Design failures met).
 
+## Impulse sensitivity
+
+The impulse sensitivity function Gamma of p0 tells how far a small charge pushed into p0 moves the ring's later edges, as a function of the phase theta at which it arrives ("A General Theory of Phase Noise in Electrical Oscillators", section III). `nemil/kicks.py` measures it for the model. Its `measure` runs three short decks at the corner's 600 MHz code (band, coarse and `fine_start` of the loop bench's plan) and returns the kicks, the switch charge and qmax. `python3 -m nemil.kicks --corner CORNER --dir DIR --plan PLAN` is its hand entry, and it writes `isf.csv` (theta, dq, advance on p0 and on the tap, SI units) and `switch.csv` (theta, charge) into the run folder. Theta counts from p0's falling half-supply crossing of the free ring, and a positive advance means earlier edges.
+
+### Kick deck
+
+`benches/isf_kicks.sp` holds the circuit of the phase window deck (`benches/loop_response.sp`) with `inj` parked low, plus a current source into p0. The ring starts from its operating point at the 10 ps step limit, runs on the truncation error alone from 3 ns, and takes the 10 ps limit up again two periods before 36 ns, where the bias has settled to a few hundredths of a ps a period. The deck then places 32 kicks of 2 fC at k/32 of the cycle after p0's fall, each against the fall predicted from the last one read, at least two periods apart. Four kicks of 1 fC follow at the phases of the four largest shifts.
+
+Each kick is a gaussian current of sigma 10 ps, set by the levels of two sources. The trapezoid rule integrates a gaussian of sigma at least the step limit exactly, wherever the steps fall, so every kick delivers its charge (see Design failures met).
+
+The script reads the falls of p0 and the rises of `tap` on the cubic through the four samples around each crossing. The edges of each net are fitted by least squares to one line of the common period, with a step at every kick, and the steps are the advances. Edges less than one period after a kick are left out. A kick's theta is taken against the fall that the line gives for the free ring before it, and Gamma = 2 pi (advance / T) qmax / dq. The run fails when an edge lies more than 0.2 ps off the line, when a half kick's advance per charge differs from its full kick's by more than 5 %, or when the advances on p0 and on the tap differ by more than 3 % of the largest advance (about 0.1 ps).
+
+### Node capacitance and switch charge
+
+qmax is p0's node capacitance times the supply. `benches/isf_node.sp` ramps p0 of a stopped copy of the ring, header and footer off and the other seven nodes held at half supply, from 0 V to the supply and back in 200 ps, as the node capacitance deck above drives each part. The capacitance is the mean charge of the two ramps over the supply. It holds p0's own load at the band code (bank with ties, switch with `inj` low, tap inverter into its dummy, wire), the drains of stage 3's n-side inverter and keepers, the gates of stage 0's p-side inverter and stage 3's p-side keepers, and the output buffer at trim 16 with its route and load. Every other node counts as ground, and the stage devices give their capacitance without channel current.
+
+`benches/isf_switch.sp` drives the injection switch alone (w=20u, with the divider's two gates on `inj`) through the kick deck's buf_4 driver, while its drain follows one free cycle of p0 from the kick deck, repeated. The pulses come every T + T/32, so the k-th one is centred k/32 of the cycle after p0's fall. The script sets the source width until the pulse on `inj` has the plan's `pulse_width_ps` within 0.5 ps and its centres lie within 1 ps of their phases, which takes three runs. q(theta) is the drain current into the switch over one period centred on the pulse, so the junction and overlap charges, which return within the period, leave no trace. With the drain held to the free waveform the switch can draw far more than the node holds (737 fC at tt against a qmax of 148 fC), so q(theta) bounds what a pulse could take and is not what it takes from the running ring.
+
+### Figures
+
+Hand runs of `python3 -m nemil.kicks` on the plans of the last CI sign-off run, schematic:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| code (band, coarse, fine) | 2, 40, 78 | 0, 11, 78 | 4, 37, 65 |
+| free period at the 10 ps limit, ps | 1667.38 | 1667.21 | 1667.29 |
+| node capacitance of p0, fF | 123.0 | 86.8 | 176.9 |
+| qmax, fC | 147.6 | 99.0 | 222.9 |
+| largest advance and delay of a 2 fC kick, ps | 3.25 / 3.10 | 4.39 / 4.44 | 2.68 / 2.59 |
+| Gamma largest, at theta | 0.905 at 168.8 deg | 0.819 at 168.9 deg | 1.127 at 168.8 deg |
+| Gamma smallest, at theta | -0.862 at 348.8 deg | -0.828 at 348.7 deg | -1.089 at 348.7 deg |
+| Gamma rms | 0.430 | 0.406 | 0.527 |
+| ctilde_0 | -0.0136 | -0.0183 | -0.0144 |
+| abs ctilde_1, ctilde_2, ctilde_3 | 0.261, 0.013, 0.145 | 0.248, 0.006, 0.135 | 0.315, 0.014, 0.186 |
+| halving error, % | 1.54 | 2.04 | 3.27 |
+| p0 against tap, % of the largest advance (ps) | 1.69 (0.055) | 1.05 (0.047) | 1.35 (0.036) |
+| switch charge, largest, fC (theta) | 737 (213.5 deg) | 553 (202.2 deg) | 844 (224.8 deg) |
+| lock range by the formula with this q(theta), % | 7.80 | 7.93 | 7.13 |
+| CPU s: kick deck / switch deck, three runs / node deck | 250.8 / 13.6 / 4.0 | 239.1 / 15.9 / 5.0 | 258.1 / 13.6 / 4.1 |
+
+Gamma peaks while p0 rises (a push into p0 helps the rise) and dips just before p0 falls (a push holds the fall back), and is nearly flat while p0 is low. The lobes are 50 to 60 degrees wide at half height, so the 32 phases put four or five points on each. The lock range is the specification's bound, 100 max |q Gamma| / (2 pi 8 qmax). It takes the switch's charge against a forced drain, which is four to five times the node's own charge, so it is far above the pull that the phase bench measures with the running ring (1.34 % at tt). Every run shared the machine with other simulations, and the same kick deck at slow took 192 s in one run and 239 s in another, so the CPU figures carry the machine's load.
+
+### Step limit and spacing
+
+The 10 ps step limit and kicks two periods apart were set against three other settings at tt (hand runs of the kick deck, 2 fC kicks at the 32 phases):
+
+| Setting at tt | CPU of the kick deck, s | Largest change of an advance against the setting taken, ps | Halving error, % | p0 against tap, % |
+|---|---|---|---|---|
+| 10 ps, kicks two periods apart (taken) | 250.8 | | 1.54 | 1.69 |
+| 10 ps, kicks three periods apart | 352.8 | 0.043 | 1.59 | 1.39 |
+| 15 ps, kicks two periods apart | 220.7 | 0.054 | 1.65 | 4.17 |
+| truncation error alone between kicks, 10 ps from 6 sigma before to 6 sigma after each kick, settle to 30 ns | 255.2 | not read | | |
+
+At 15 ps the advances came out 0.013 ps smaller on average, which moves ctilde_0 by about a quarter, and the tap missed its limit. Without a limit between kicks the free periods scattered by about 0.3 ps from cycle to cycle, against 0.006 ps rms at 10 ps, so no shift could be read, and it saved only a third of the CPU (255 against 377 s with the same settle), because every kick and every resume brings short steps. Kicks three periods apart read the same advances within 0.022 ps, and the first kick within 0.043 ps, at 40 % more CPU. Their advances lie 0.011 ps above those of the kicks two periods apart on average, and runs whose only difference was a settle of 30 against 36 ns moved every advance by 0.011 to 0.022 ps. So the common offset of the advances, and with it ctilde_0 (-0.0136 with kicks two periods apart, -0.0098 with three), carries about 0.01 ps (0.003 in Gamma) of uncertainty at tt. The shape of Gamma, ctilde_1 to ctilde_3 and Gamma rms agree within 0.5 %.
+
+The deck was planned at 150 CPU s at tt, and it takes 190 to 380 s. Most of it is the 36 kicks of two periods each at the 10 ps limit, about 73 cycles, at about 20 ms of CPU a step on this machine. The bias settle up to the first kick takes 33 to 56 s of it.
+
 ## Design failures met
 
 - Main inverters at l=0.26u gave a fastest band of 560 MHz at slow without starving. They went to l=0.13u and the header and footer kept 0.26u.
@@ -370,6 +427,7 @@ The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a puls
 - In the CI sign-off run the phases bench gave no figure at fast, sample 1, because the ring sat still at its dc operating point, the high latch. The latch was an unstable dc solution, and a noiseless transient that starts exactly on one cannot leave it. Hold runs under mismatch then showed that the high latch held in 8 of 24 samples once the keeper NMOS lost a fifth of its width. A keeper NMOS of w=1.82u restored the margin but moved the slow 600 MHz code to one where the ring bench's operating point did not converge, so the cell is unchanged (see Latches under mismatch and Fast sample 1 of the phases bench).
 - Figures first computed while a transient's plot was current vanished with `destroy all`, so the first creep figures printed empty. They are now created before the run. `delete all`, which clears the pauses, also clears `save`, so `save` is repeated before every new transient.
 - The pulse-train deck's code search first read a coarse or fine step 10 ns after it. The bias follows a code step with a time constant of about 4 ns, so at tt the step to coarse 32 read 581.2 MHz instead of 578.5 MHz, and the search ended at fine 92, nine steps above the code that it finds with 20 ns (601.5 MHz against 600.9 MHz in the free run at the 10 ps limit). The readings wait 20 ns again, over four periods instead of eight.
+- The first kick deck pushed its kicks from a pulse current source altered at each pause. ngspice kept no breakpoints at the corners of an altered pulse, so the 10 ps steps walked across the 20 ps kick and the charge delivered depended on where they fell. Half kicks gave 35 to 68 % of the full kick's shift, and neighbouring phases jumped by 1 ps (hand runs at tt). A pulse voltage source into a transconductance did the same. The kick is now a gaussian of sigma 10 ps from a behavioural source, whose charge the trapezoid rule takes exactly on any steps. In a test deck that gaussian gave a constant current while its sigma was a brace expression inside the source's expression, and the right charge to 0.1 % once it was written as a plain expression of the parameter.
 
 ## Open points
 
@@ -384,3 +442,6 @@ The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a puls
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
 - The starts at the crossings have not been rerun with the ties or the resizing for injection. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
+- The kick deck takes 190 to 380 CPU s a corner against the 150 s planned at tt, and most of it is the 36 kicks at the 10 ps step limit (see Impulse sensitivity).
+- The switch charge q(theta) is taken against a drain held to p0's free waveform, so it is four to five times the node's own charge, and the lock range by the specification's formula (7.1 to 7.8 %) lies far above the pull that the phase bench measures. A charge taken from the running ring, with p0 free, would give a bound that can be compared.
+- The common offset of the kick advances, and with it ctilde_0, is known to about 0.01 ps (0.003 in Gamma) at tt.
