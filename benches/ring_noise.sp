@@ -108,16 +108,22 @@ echo "idac_vbn_v = $&level"
 foreach k 0
   let level = const.held_p3[$k]
   alter vp3 dc = $&level
+  echo "held_p3_$k = $&level"
   let level = const.held_n3[$k]
   alter vn3 dc = $&level
+  echo "held_n3_$k = $&level"
   let level = const.held_n0[$k]
   alter vn0 dc = $&level
+  echo "held_n0_$k = $&level"
   let level = const.held_p0[$k]
   alter vp0 dc = $&level
+  echo "held_p0_$k = $&level"
   let level = const.held_vbp[$k]
   alter vvbp dc = $&level
+  echo "held_vbp_$k = $&level"
   let level = const.held_vbn[$k]
   alter vvbn dc = $&level
+  echo "held_vbn_$k = $&level"
   tf i(vp0) vvbp
   echo "gbp_$k = $&transfer_function"
   tf i(vp0) vvbn

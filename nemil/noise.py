@@ -143,7 +143,10 @@ def fill_vectors(text, values):
         pattern = re.compile(rf"^(\s*compose\s+{re.escape(name)}\s+values)\b.*$", re.M)
         if len(pattern.findall(text)) != 1:
             raise BenchError(f"vector {name!r} is not composed exactly once in the deck")
-        line = " ".join(f"{float(number):.6g}" for number in numbers)
+        # ngspice reads "a -b" in a compose line as a difference, so a negative value
+        # goes in parentheses.
+        line = " ".join(f"({number:.6g})" if number < 0 else f"{number:.6g}"
+                        for number in map(float, numbers))
         text = pattern.sub(lambda match: f"{match.group(1)} {line}", text)
     return text
 
@@ -350,6 +353,26 @@ def read_noise_run(folder, points, figures):
     return NoiseRun(points, sources, frequency, {k: d for k, d in enumerate(by_point)}, gbp, gbn)
 
 
+CONTROL_ERROR = re.compile(r"(?:Error|Warning: (?:upper|lower) limit)[^\n]*")
+
+
+def check_held(points, figures, log):
+    """Every point was held at the levels sent, and the control block met no error.
+
+    ngspice carries on after an error in a control line, with the vector of
+    the line before, so a run can end well with the wrong levels held.
+    """
+    error = CONTROL_ERROR.search(log)
+    if error:
+        raise BenchError(f"noise deck: control block error ({error.group(0).strip()})")
+    for name in HELD:
+        for k, level in enumerate(points.levels[name]):
+            held = figures.get(f"held_{name}_{k}")
+            if held is None or abs(held - level) > 1e-5:
+                raise BenchError(f"noise deck held {name} at {held} V at point {k}, "
+                                 f"not {level:.6g} V")
+
+
 def measure(corner, plan, wave=None):
     """Bias points from a wave file (or a free-running run of the ring), then the noise deck."""
     if wave is None:
@@ -357,8 +380,10 @@ def measure(corner, plan, wave=None):
         wave = folder / "ring_wave.txt"
     points = bias_points(read_wrdata(wave, WAVE_NAMES), corner.vdd)
     before = corner.cpu.get("noise", 0.0)
-    expect = [f"gbp_{k}" for k in range(POINTS)] + [f"gbn_{k}" for k in range(POINTS)]
+    held = [f"held_{name}_{k}" for name in HELD for k in range(POINTS)]
+    expect = [f"gbp_{k}" for k in range(POINTS)] + [f"gbn_{k}" for k in range(POINTS)] + held
     figures, folder = corner.run("noise", noise_text(plan, points), expect=expect)
+    check_held(points, figures, (folder / "run.log").read_text(errors="replace"))
     run = read_noise_run(folder, points, figures)
     run.cpu = corner.cpu.get("noise", 0.0) - before
     return run
