@@ -191,17 +191,17 @@ def read_raw(path):
     start = k + 1 + count
     if len(names) != count or start >= len(lines) or not lines[start].startswith("Values:"):
         raise NoiseInputError(f"{path}: no values after {len(names)} of {count} variables")
-    numbers = []
-    for line in lines[start + 1:]:
-        tokens = line.split()
-        numbers.append(tokens[-1] if tokens else "")
-    numbers = [token for token in numbers if token]
-    if len(numbers) != count * rows:
-        raise NoiseInputError(f"{path}: {len(numbers)} values, expected {count * rows}")
+    # each point is its index and then one value a vector
+    tokens = " ".join(lines[start + 1:]).split()
+    if len(tokens) != (count + 1) * rows:
+        raise NoiseInputError(f"{path}: {len(tokens)} entries, expected {(count + 1) * rows}")
     try:
-        data = np.array([float(token) for token in numbers]).reshape(rows, count)
+        table = np.array(tokens, dtype=float).reshape(rows, count + 1)
     except ValueError:
         raise NoiseInputError(f"{path}: non-numeric value") from None
+    if not np.array_equal(table[:, 0], np.arange(rows)):
+        raise NoiseInputError(f"{path}: points out of order")
+    data = table[:, 1:]
     if not np.all(np.isfinite(data)):
         raise NoiseInputError(f"{path}: non-finite value")
     return head.get("Plotname", ""), names, data
@@ -219,8 +219,10 @@ def device_densities(path):
     if names[0] != "frequency" or "onoise_spectrum" not in names:
         raise NoiseInputError(f"{path}: no frequency or output density")
     devices = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(devices)
     totals = [name for name in devices
-              if not any(other != name and name.startswith(other + "_") for other in devices)]
+              if not any(name[:k] in known for k, letter in enumerate(name) if letter == "_"
+                         and k > len("onoise"))]
     if not totals:
         raise NoiseInputError(f"{path}: no device densities")
     column = {name: names.index(name) for name in totals}
@@ -249,29 +251,43 @@ def group_of(device):
 
 
 def fit_white_flicker(frequency, density, band=FIT_BAND_HZ):
-    """White level (A^2/Hz) and flicker coefficient (A^2) of S(f) = white + flicker/f.
+    """White level (A^2/Hz) and flicker coefficient (A^2) of S(f) = white + flicker/f."""
+    white, flicker = fit_many(frequency, np.atleast_2d(density), band)
+    return float(white[0]), float(flicker[0])
+
+
+def fit_many(frequency, densities, band=FIT_BAND_HZ):
+    """fit_white_flicker for every row of densities at once.
 
     The fit weighs every frequency by its own level, so both ends count alike.
     A negative term is dropped and the other refitted alone.
     """
     frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
+    densities = np.asarray(densities, dtype=float)
     inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
-    f, s = frequency[inside], density[inside]
-    if f.size < 3:
+    if np.count_nonzero(inside) < 3:
         raise NoiseInputError("fewer than three frequencies in the fit band")
+    f, s = frequency[inside], densities[:, inside]
     if np.any(s < 0) or not np.all(np.isfinite(s)):
         raise NoiseInputError("negative or non-finite density")
-    if np.all(s == 0):
-        return 0.0, 0.0
-    weight = 1 / np.maximum(s, s.max() * 1e-12)
-    matrix = np.column_stack((weight, weight / f))
-    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(f), rcond=None)
-    if white < 0:
-        white, flicker = 0.0, float(np.sum(weight / f) / np.sum((weight / f) ** 2))
-    elif flicker < 0:
-        white, flicker = float(np.sum(weight) / np.sum(weight ** 2)), 0.0
-    return float(white), float(flicker)
+    peak = s.max(axis=1, keepdims=True)
+    empty = peak[:, 0] == 0
+    # levels are scaled to the row's peak, so the sums stay well inside the float range
+    weight = peak / np.maximum(s, np.where(empty[:, None], 1.0, peak * 1e-12))
+    x, y = weight, weight / f
+    xx, xy, yy = (x * x).sum(1), (x * y).sum(1), (y * y).sum(1)
+    bx, by = x.sum(1), y.sum(1)
+    det = xx * yy - xy ** 2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        white = np.where(det > 0, (bx * yy - by * xy) / det, 0.0)
+        flicker = np.where(det > 0, (by * xx - bx * xy) / det, 0.0)
+        only_flicker = white < 0
+        only_white = flicker < 0
+        white = np.where(only_flicker, 0.0, np.where(only_white, bx / xx, white))
+        flicker = np.where(only_flicker, by / yy, np.where(only_white, 0.0, flicker))
+    white = np.where(empty, 0.0, white * peak[:, 0])
+    flicker = np.where(empty, 0.0, flicker * peak[:, 0])
+    return white, flicker
 
 
 def bias_sources(folder, frequency, gbp, gbn):
@@ -294,15 +310,11 @@ def bias_sources(folder, frequency, gbp, gbn):
     for name in sorted(shares["vbp"]):
         a2, b2, d2 = shares["vbp"][name], shares["vbn"][name], shares["diff"][name]
         cross = (a2 + b2 - d2) / 2
-        white, flicker, sign = [], [], []
-        for g_p, g_n in zip(gbp, gbn):
-            density = np.maximum(g_p ** 2 * a2 + g_n ** 2 * b2 + 2 * g_p * g_n * cross, 0.0)
-            w, fl = fit_white_flicker(frequency, density, BIAS_FIT_BAND_HZ)
-            white.append(w)
-            flicker.append(fl)
-            amplitude = g_p * math.sqrt(a2[low]) + g_n * math.copysign(math.sqrt(b2[low]),
-                                                                       cross[low])
-            sign.append(1.0 if amplitude >= 0 else -1.0)
+        density = np.maximum(np.outer(gbp ** 2, a2) + np.outer(gbn ** 2, b2)
+                             + np.outer(2 * gbp * gbn, cross), 0.0)
+        white, flicker = fit_many(frequency, density, BIAS_FIT_BAND_HZ)
+        amplitude = gbp * math.sqrt(a2[low]) + gbn * math.copysign(math.sqrt(b2[low]), cross[low])
+        sign = np.where(amplitude >= 0, 1.0, -1.0)
         sources.append(Source(name, "bias", white, flicker, sign,
                               share=tuple(2 * np.pi * np.arange(NODES) / NODES), copies=1,
                               fold=False))
@@ -319,8 +331,7 @@ def stage_sources(densities_by_point, frequency):
         group = group_of(name)
         if group == "bias":
             continue
-        fits = [fit_white_flicker(frequency, densities[name]) for densities in densities_by_point]
-        white, flicker = np.array(fits).T
+        white, flicker = fit_many(frequency, [densities[name] for densities in densities_by_point])
         if not np.any(white) and not np.any(flicker):
             continue
         if group == "starving":
@@ -489,6 +500,13 @@ def level_at(result, offset_hz, group=None):
     flicker = sum(result["flicker"][name] for name in groups)
     scale = 2 * result["qmax"] ** 2 * (2 * np.pi * offset_hz) ** 2
     return 10 * math.log10(max((white + flicker / offset_hz) / scale, 1e-300))
+
+
+def model_noise(result):
+    """The ring's white period jitter (ps rms a period) and flicker h_-1, as the edge model takes them."""
+    model = result["model"]
+    return {"white_ps": model["white_period_jitter_s"] * 1e12,
+            "flicker_h": model["flicker_fm_h_minus1"]}
 
 
 def synthetic_gamma(count=32, rms=SYNTHETIC_GAMMA_RMS):

@@ -120,6 +120,18 @@ def test_time_domain_terms_match_the_levels():
     assert model["white_period_jitter_s"] == pytest.approx(math.sqrt(b / F0 ** 3))
     assert model["white_fm_h0_per_hz"] == pytest.approx(2 * b / F0 ** 2)
     assert model["flicker_fm_h_minus1"] == pytest.approx(2 * b * 1e6 / F0 ** 2)
+    assert noise.model_noise(result) == pytest.approx(
+        {"white_ps": math.sqrt(b / F0 ** 3) * 1e12, "flicker_h": 2 * b * 1e6 / F0 ** 2})
+
+
+def test_flicker_level_matches_the_edge_models_frequency_noise():
+    # L(f) = f0^2 S_y(f) / (2 f^2) with S_y = h_-1 / f
+    theta, gamma = constant_gamma(0.5)
+    result = noise.phase_noise(theta, gamma, Q, THETA, [single(flicker=1e-17)], F0)
+    h = result["model"]["flicker_fm_h_minus1"]
+    offset = 1e5
+    assert noise.level_at(result, offset) == pytest.approx(
+        10 * math.log10(F0 ** 2 * h / offset / (2 * offset ** 2)))
 
 
 # phase noise: garbled input
