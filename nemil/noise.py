@@ -66,6 +66,8 @@ class Source:
     lists the phases (radians) of the nodes the same device feeds, and copies
     how many independent devices of its kind the ring holds. A source that
     does not fold brings in its noise near dc only, none from the harmonics.
+    rolloff, when given, is a pair of frequencies and the ratio of the
+    measured density to the fit there, applied to the source's L(f).
     """
     name: str
     group: str
@@ -75,6 +77,7 @@ class Source:
     share: tuple = (0.0,)
     copies: int = NODES
     fold: bool = True
+    rolloff: tuple = None
 
     def __post_init__(self):
         self.white = np.asarray(self.white, dtype=float)
@@ -313,11 +316,15 @@ def bias_sources(folder, frequency, gbp, gbn):
         density = np.maximum(np.outer(gbp ** 2, a2) + np.outer(gbn ** 2, b2)
                              + np.outer(2 * gbp * gbn, cross), 0.0)
         white, flicker = fit_many(frequency, density, BIAS_FIT_BAND_HZ)
+        # roll-off of the fit, from the point where the device is strongest
+        strongest = int(np.argmax(density[:, low]))
+        fitted = white[strongest] + flicker[strongest] / frequency
+        ratio = np.divide(density[strongest], fitted, out=np.ones_like(fitted), where=fitted > 0)
         amplitude = gbp * math.sqrt(a2[low]) + gbn * math.copysign(math.sqrt(b2[low]), cross[low])
         sign = np.where(amplitude >= 0, 1.0, -1.0)
         sources.append(Source(name, "bias", white, flicker, sign,
                               share=tuple(2 * np.pi * np.arange(NODES) / NODES), copies=1,
-                              fold=False))
+                              fold=False, rolloff=(frequency, ratio)))
     return sources
 
 
@@ -453,7 +460,10 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
     isf = _periodic(theta_gamma, gamma, theta)
     white_sum = {group: 0.0 for group in GROUPS}
     flicker_sum = {group: 0.0 for group in GROUPS}
+    terms = {group: [] for group in GROUPS}
     for source in sources:
+        white_before = white_sum[source.group]
+        flicker_before = flicker_sum[source.group]
         white_amplitude = _periodic(theta_points, source.sign * np.sqrt(source.white), theta)
         flicker_amplitude = _periodic(theta_points, source.sign * np.sqrt(source.flicker), theta)
         if source.fold:
@@ -465,9 +475,10 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
                                                         * float(np.mean(isf * white_amplitude))) ** 2
         flicker_sum[source.group] += source.copies * (len(source.share)
                                                       * float(np.mean(isf * flicker_amplitude))) ** 2
+        terms[source.group].append((white_sum[source.group] - white_before,
+                                    flicker_sum[source.group] - flicker_before, source.rolloff))
     scale = 2 * qmax ** 2 * (2 * np.pi) ** 2
-    level = {group: (white_sum[group] + flicker_sum[group] / offsets) / (scale * offsets ** 2)
-             for group in GROUPS}
+    level = {group: _level(terms[group], offsets, qmax) for group in GROUPS}
     total = sum(level.values())
     white = sum(white_sum.values())
     flicker = sum(flicker_sum.values())
@@ -488,18 +499,31 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
         "total_dbc": 10 * np.log10(np.maximum(total, 1e-300)),
         "white": white_sum,
         "flicker": flicker_sum,
+        "terms": terms,
         "model": model,
         "qmax": float(qmax),
     }
 
 
+def _level(terms, offsets, qmax):
+    """Linear L at the offsets of a list of (white, flicker, rolloff) terms."""
+    offsets = np.asarray(offsets, dtype=float)
+    level = np.zeros_like(offsets)
+    for white, flicker, rolloff in terms:
+        part = white + flicker / offsets
+        if rolloff is not None:
+            frequency, ratio = rolloff
+            part = part * np.interp(np.log(offsets), np.log(frequency), ratio)
+        level = level + part
+    return level / (2 * qmax ** 2 * (2 * np.pi * offsets) ** 2)
+
+
 def level_at(result, offset_hz, group=None):
     """L in dBc/Hz at one offset, of a group or of the total."""
     groups = GROUPS if group is None else (group,)
-    white = sum(result["white"][name] for name in groups)
-    flicker = sum(result["flicker"][name] for name in groups)
-    scale = 2 * result["qmax"] ** 2 * (2 * np.pi * offset_hz) ** 2
-    return 10 * math.log10(max((white + flicker / offset_hz) / scale, 1e-300))
+    terms = [term for name in groups for term in result["terms"][name]]
+    value = float(_level(terms, [offset_hz], result["qmax"])[0])
+    return 10 * math.log10(max(value, 1e-300))
 
 
 def model_noise(result):

@@ -338,3 +338,53 @@ def test_plot_refuses_a_garbled_table(tmp_path):
     path.write_text("offset_hz,total_dbc\n1e4,-80\n1e5,-100\n")
     with pytest.raises(ValueError):
         noiseplot.read_levels(path)
+
+
+# bias through the header and footer
+
+def raw_text(frequency, columns):
+    names = ["frequency", "inoise_spectrum", *(f"onoise_{name}" for name in columns),
+             "onoise_spectrum"]
+    rows = []
+    for k, f in enumerate(frequency):
+        values = [f, 1.0, *(columns[name][k] for name in columns),
+                  sum(columns[name][k] for name in columns)]
+        rows.append(f" {k}\t" + "\n\t".join(f"{value:.12e}" for value in values))
+    variables = "\n".join(f"\t{k}\t{name}\tvoltage^2-density" for k, name in enumerate(names))
+    return ("Title: idac\nDate: today\nPlotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz\n"
+            f"Flags: real\nNo. Variables: {len(names)}\nNo. Points: {len(frequency)}\n"
+            f"Variables:\n{variables}\nValues:\n" + "\n".join(rows) + "\n")
+
+
+def test_bias_shares_on_vbp_and_vbn_add_with_their_signs(tmp_path):
+    # one device moves vbp by +1 and vbn by -2 (a change of the idac current),
+    # another moves vbn alone
+    frequency = np.logspace(3, 8, 26)
+    shape = 1 + 1e6 / frequency
+    device, other = "n.xidac.xvbp.nsg13_lv_pmos", "n.xidac.xvbn.nsg13_lv_nmos"
+    shares = {"vbp": {device: 1.0 * shape, other: 0 * shape},
+              "vbn": {device: 4.0 * shape, other: 0.25 * shape},
+              "diff": {device: 9.0 * shape, other: 0.25 * shape}}
+    for key, columns in shares.items():
+        (tmp_path / f"idac_{key}.raw").write_text(raw_text(frequency, columns))
+    gbp = np.array([-1e-3, 0.0, -2e-4])
+    gbn = np.array([0.0, -1e-3, -3e-4])
+    sources = {source.name: source for source in noise.bias_sources(tmp_path, frequency, gbp, gbn)}
+    current = gbp * 1.0 + gbn * -2.0
+    assert sources[device].white == pytest.approx(current ** 2, rel=1e-6)
+    assert sources[device].flicker == pytest.approx(1e6 * current ** 2, rel=1e-6)
+    assert list(sources[device].sign) == list(np.sign(current))
+    assert list(sources[other].sign) == [1.0, -1.0, -1.0]
+    assert not sources[device].fold and sources[device].copies == 1
+    assert len(sources[device].share) == 8
+
+
+def test_rolloff_scales_the_level_of_its_source():
+    theta, gamma = constant_gamma(0.5)
+    frequency = np.array([1e3, 1e7, 1e8])
+    plain = single(white=1e-23)
+    rolled = single(white=1e-23, rolloff=(frequency, np.array([1.0, 1.0, 0.1])))
+    one = noise.phase_noise(theta, gamma, Q, THETA, [plain], F0)
+    two = noise.phase_noise(theta, gamma, Q, THETA, [rolled], F0)
+    assert noise.level_at(two, 1e6) == pytest.approx(noise.level_at(one, 1e6))
+    assert noise.level_at(one, 1e8) - noise.level_at(two, 1e8) == pytest.approx(10)
