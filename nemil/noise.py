@@ -526,6 +526,21 @@ def level_at(result, offset_hz, group=None):
     return 10 * math.log10(max(value, 1e-300))
 
 
+def period_slope(theta_gamma, gamma, qmax, run, dvbp, dvbn, grid=1024):
+    """Change of the free period (s) for a step of dvbp and dvbn, from Gamma and the transfers.
+
+    A current I(theta) into every node advances the phase by
+    8 T mean(Gamma I) / qmax each period. Set against the loop plan's period
+    slope per fine code, this checks Gamma and qmax against the ring's own
+    tuning.
+    """
+    theta = 2 * np.pi * np.arange(grid) / grid
+    isf = _periodic(np.asarray(theta_gamma, dtype=float), np.asarray(gamma, dtype=float), theta)
+    current = _periodic(run.points.theta, run.gbp * dvbp + run.gbn * dvbn, theta)
+    period = run.points.period
+    return -NODES * period ** 2 * float(np.mean(isf * current)) / (2 * np.pi * qmax)
+
+
 def model_noise(result):
     """The ring's white period jitter (ps rms a period) and flicker h_-1, as the edge model takes them."""
     model = result["model"]
@@ -584,6 +599,7 @@ def write_levels(path, result):
 
 def figures_of(run, result, point=0):
     figures = {"noise_cpu_s": run.cpu, "period_ps": run.points.period * 1e12}
+    figures.update(result.get("checks", {}))
     for group, (white, corner) in group_table(run, point).items():
         figures[f"white_{group}_a2hz"] = white
         figures[f"corner_{group}_mhz"] = corner * 1e-6
@@ -625,6 +641,9 @@ def main(argv=None):
                       f"qmax = {SYNTHETIC_NODE_F * 1e15:g} fF x {corner.vdd:g} V")
         result = phase_noise(theta, gamma, qmax, run.points.theta, run.sources,
                              1 / run.points.period)
+        slope = period_slope(theta, gamma, qmax, run, plan["vbp_lsb_v"], plan["vbn_lsb_v"])
+        result["checks"] = {"period_slope_gamma_ps": slope * 1e12,
+                            "period_slope_plan_ps": plan["period_slope_ps"]}
     except (BenchError, OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

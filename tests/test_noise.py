@@ -388,3 +388,12 @@ def test_rolloff_scales_the_level_of_its_source():
     two = noise.phase_noise(theta, gamma, Q, THETA, [rolled], F0)
     assert noise.level_at(two, 1e6) == pytest.approx(noise.level_at(one, 1e6))
     assert noise.level_at(one, 1e8) - noise.level_at(two, 1e8) == pytest.approx(10)
+
+
+def test_period_slope_of_a_constant_current():
+    # 1 uA into every node with Gamma = 0.5 advances each period by 8 T 0.5 1e-6 / qmax rad
+    theta, gamma = constant_gamma(0.5)
+    points = noise.BiasPoints(THETA, {}, 1.6e-9)
+    run = noise.NoiseRun(points, [], np.array([1.0]), gbp=flat(1e-3), gbn=flat(0.0))
+    change = noise.period_slope(theta, gamma, Q, run, 1e-3, 0.0)
+    assert change == pytest.approx(-8 * 1.6e-9 ** 2 * 0.5 * 1e-6 / (2 * math.pi * Q))
