@@ -343,6 +343,58 @@ A hand run of the earlier deck at tt (its search, the free-running reference and
 
 The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a pulse, which is most of the bench. The CPU times above are from runs that shared the machine with other simulations, and a second run at tt on the same sources gave the same figures in 820 s. We tried four ways to cut them further, none taken. With a 20 ps step limit the train ran at 0.64 CPU s a simulated ns against 1.10 at tt, but the free ring ran 0.08 % slower (600.40 against 600.90 MHz), each fall scattered by about 0.03 ps against 0.01 ps, and the shifts moved by up to 0.4 ps on the tail of the fall and by about 0.9 ps at an advance of 78 ps and a delay of 224 ps (hand runs of the nine-pulse train). With a 15 ps limit the same train ran at 0.73 CPU s a simulated ns, the free ring 0.03 % slower, and the shifts on the tail of the fall moved by up to 0.2 ps, which could move the lag by about as much. The KLU solver took 36.3 s for a 32 ns run at tt that took 31 s with the default solver. Search readings 10 ns after a code step cut the search from 67 to 48 s at tt, but ended nine fine steps off (see Design failures met).
 
+## Noise
+
+We estimate the free-running ring's phase noise from the device noise of one stage along the cycle and the impulse sensitivity function (Gamma) of p0, following "A General Theory of Phase Noise in Electrical Oscillators" and "Jitter and Phase Noise in Ring Oscillators". `nemil/noise.py` holds stage 3, whose n-side output is p0, at 16 points spread evenly over one free-running cycle from p0's falling half-supply crossing, and `benches/ring_noise.sp` runs a noise analysis at each point. The stage carries the real loads of n0 and p0 (a `ring_load` with its switch off and its 14 fF tap dummy, and an output buffer at trim 16). The held levels of p3, n3, n0, p0, vbp and vbn come from a wave of the free ring with all its loads at the corner's 600 MHz code. Until the kick deck writes these nodes, the wave comes from the loop bench's free-running ring deck, 20 ns after its operating point, with a 5 ps step limit.
+
+### Device noise along the cycle
+
+Every terminal of the stage is held by a voltage source, and the source on p0 carries the short-circuit noise current of everything on the node. A noise analysis in ngspice takes only a node voltage as its output, so a current-controlled voltage source of 1 V per A turns that current into the output, and the densities read in A²/Hz. With the points-per-summary argument of `.noise` set, ngspice lists every device's contribution, PSP103 through OSDI included. The deck keeps the default solver, since KLU breaks `.noise`. One deck holds all 16 points and alters the held levels between runs.
+
+The idac sits in the same deck with its outputs free. Its noise is read on vbp, on vbn and on their difference, which gives the sign of each device's share on vbn against its share on vbp. At each point a transfer-function analysis gives the transfer of vbp and of vbn to the current into p0 (g_p and g_n), and each idac device then brings g_p²A² + g_n²B² + 2 g_p g_n AB into p0. The cross term matters: at the point on the rise where both the header and the footer conduct, it takes the idac's share down by a factor of 2.7. We checked the split at five points at tt against a deck with the idac wired to the stage through unity voltage-controlled sources. The two agree to four digits at 1 kHz and 1 MHz and within 2 % at 100 MHz.
+
+Each device's density at each point is fitted as S(f) = S_w (1 + f_c/f), from 1 kHz to 100 MHz. The idac's 1 pF decoupling rolls its noise off (its output diode's share is half the fit at 50, 32 and 63 MHz at tt, slow and fast), so its devices are fitted up to 10 MHz, and their share of L(f) follows the measured density at larger offsets. Note that ngspice reads a negative number in a `compose` line as a subtraction from the number before it. The bench puts negative levels in parentheses and checks the levels that every point echoes back.
+
+| At p0's falling crossing (schematic, noise deck) | tt | slow | fast |
+|---|---|---|---|
+| main inverters, white, A²/Hz | 6.6e-25 | 1.2e-24 | 2.8e-25 |
+| main inverters, flicker corner, MHz | 25 | 22 | 24 |
+| keepers, white, A²/Hz | 1.9e-25 | 3.6e-25 | 6.1e-26 |
+| keepers, flicker corner, MHz | 0.69 | 1.1 | 0.22 |
+| header and footer, white, A²/Hz | 2.6e-23 | 2.1e-23 | 2.8e-23 |
+| header and footer, flicker corner, MHz | 8.9 | 5.6 | 12 |
+| bias (idac), white, A²/Hz | 1.1e-21 | 4.7e-22 | 1.4e-21 |
+| bias (idac), flicker corner, MHz | 4.6 | 5.2 | 5.1 |
+| node loads, white, A²/Hz | 1.4e-28 | 1.4e-27 | 3.1e-29 |
+| CPU of the noise deck, s | 18.6 | 18.2 | 19.7 |
+| CPU of the free-running wave, s | 70 | 90 | 78 |
+
+At the fall the footer's current flows into p0 through the main NMOS, which acts as its cascode, so the footer's noise reaches the node almost whole and the inverter's own noise hardly at all. The runs are hand runs of `python3 -m nemil.noise` on the plans of the last CI sign-off run.
+
+### Phase noise
+
+The noise of a device is cyclostationary, so it weights Gamma into an effective function Gamma(theta) a(theta), with a the device's signed noise amplitude along the cycle (first paper, section on cyclostationary noise sources). White noise folds through the mean square of the effective function and flicker through the square of its mean, the two-sided ctilde_0 (sections on the 1/f² and 1/f³ regions). So L(f) = (sum of mean(G²) S_w + mean(G)² S_w f_c / f) / (2 qmax² (2 pi f)²). The eight nodes are alike, so p0's Gamma serves every node. A device that feeds several nodes at once has its effective function summed over those nodes before it is squared. The header and footer of a stage feed its p and n node, and the idac feeds all eight, so the idac's flicker adds in amplitude over the eight nodes. Every other device counts once at each of the eight nodes, independent of the others. The sign of a device's current into p0 stays the same through the cycle, except for the idac's, whose header share flows in on the rise and whose footer share flows out on the fall. The idac brings in its noise near dc only, since its noise near the harmonics is filtered off.
+
+The white period jitter of a cycle and the flicker frequency noise that a time-domain model needs follow from the white and flicker parts of L(f) (second paper, section on jitter). With L(f) = b/f² + h/f³, the period jitter is sqrt(b/f0³) and the fractional frequency noise S_y(f) = h_-1/f with h_-1 = 2h/f0². `model_noise` gives both in the edge model's terms.
+
+The kick deck's Gamma is not in yet. The figures below take a stand-in Gamma of -0.5 sqrt(2) cos(theta) (Gamma_rms 0.5, negative on the fall) and qmax = 25 fF times the supply. As a check of Gamma and qmax, the bench predicts the period change of one fine code from Gamma, the transfers g_p and g_n and the loop plan's vbp and vbn change per code, and sets it against the plan's measured period slope. The stand-in overstates the slope by a factor of 3.9 to 6.1, so its L(f) is likely 12 to 16 dB pessimistic, and the figures show the method and the ranking of the sources rather than the ring's noise.
+
+| Free-running ring (schematic, estimate, stand-in Gamma) | tt | slow | fast |
+|---|---|---|---|
+| L(1 MHz), main inverters, dBc/Hz | -89.3 | -89.5 | -90.2 |
+| L(1 MHz), keepers, dBc/Hz | -98.1 | -97.7 | -98.8 |
+| L(1 MHz), header and footer, dBc/Hz | -88.2 | -89.5 | -87.1 |
+| L(1 MHz), bias (idac), dBc/Hz | -70.2 | -72.8 | -68.6 |
+| L(1 MHz), node loads, dBc/Hz | -143.7 | -133.6 | -148.9 |
+| L(1 MHz), total, dBc/Hz | -70.1 | -72.6 | -68.5 |
+| 1/f³ corner, MHz | 2.9 | 3.4 | 3.2 |
+| white period jitter, ps rms a cycle | 10.7 | 7.5 | 12.4 |
+| flicker h_-1 | 4.1e-7 | 2.3e-7 | 5.9e-7 |
+| period change of one fine code from Gamma, ps | -0.97 | -0.95 | -1.34 |
+| period slope of the loop plan, ps per code | -0.186 | -0.242 | -0.219 |
+
+The idac's share leads at every corner by 17 to 19 dB, and within it the output diodes xvbp, xmirror and xvbn (-73.8, -78.6 and -80.4 dBc/Hz at tt alone), whose l=0.26u gives them a large flicker. The idac's white noise also sets most of the white period jitter, although it is filtered above a few tens of MHz, so the jitter above counts it as white up to f0/2 and is an upper bound for that share. The balance between the idac and the stage rests on Gamma's mean, which the stand-in does not give, so the ranking must be read again with the kick deck's Gamma.
+
 ## Design failures met
 
 - Main inverters at l=0.26u gave a fastest band of 560 MHz at slow without starving. They went to l=0.13u and the header and footer kept 0.26u.
@@ -383,4 +435,5 @@ The 32 pulses take 11 cycles each at the 10 ps step limit, about 20 CPU s a puls
 - The latches under mismatch were checked at one code with eight samples a corner. The starts at the ring bench's codes have not been run under mismatch.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
+- The noise figures take a stand-in Gamma whose period slope is 3.9 to 6.1 times the measured one. With the kick deck's Gamma the idac's output diodes may still lead, and then longer diodes or a filter on vbp and vbn would be the remedy.
 - The starts at the crossings have not been rerun with the ties or the resizing for injection. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
