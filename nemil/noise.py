@@ -36,8 +36,8 @@ FSTART_HZ = 1e3
 FSTOP_HZ = 10e9
 PER_DECADE = 10
 FIT_BAND_HZ = (1e3, 100e6)
-# The idac's decoupling rolls its noise off above about 10 MHz, so its fit
-# stops there and only its noise near dc reaches the ring.
+# The idac's decoupling rolls its noise off from a few tens of MHz, so its fit
+# stops at 10 MHz and only its noise near dc reaches the ring.
 BIAS_FIT_BAND_HZ = (1e3, 10e6)
 
 # free-running wave for the bias points, until the kick deck hands over its own
@@ -391,12 +391,16 @@ def check_held(points, figures, log):
                                  f"not {level:.6g} V")
 
 
-def measure(corner, plan, wave=None):
-    """Bias points from a wave file (or a free-running run of the ring), then the noise deck."""
+def measure(corner, plan, wave=None, names=WAVE_NAMES):
+    """Bias points from a wave file (or a free-running run of the ring), then the noise deck.
+
+    names are the vectors of the wave file in their order, which must hold
+    p0, p3, n3, n0, vbp and vbn.
+    """
     if wave is None:
         _, folder = corner.run("noisewave", wave_text(plan))
-        wave = folder / "ring_wave.txt"
-    points = bias_points(read_wrdata(wave, WAVE_NAMES), corner.vdd)
+        wave, names = folder / "ring_wave.txt", WAVE_NAMES
+    points = bias_points(read_wrdata(wave, names), corner.vdd)
     before = corner.cpu.get("noise", 0.0)
     held = [f"held_{name}_{k}" for name in HELD for k in range(POINTS)]
     expect = [f"gbp_{k}" for k in range(POINTS)] + [f"gbn_{k}" for k in range(POINTS)] + held

@@ -397,3 +397,27 @@ def test_period_slope_of_a_constant_current():
     run = noise.NoiseRun(points, [], np.array([1.0]), gbp=flat(1e-3), gbn=flat(0.0))
     change = noise.period_slope(theta, gamma, Q, run, 1e-3, 0.0)
     assert change == pytest.approx(-8 * 1.6e-9 ** 2 * 0.5 * 1e-6 / (2 * math.pi * Q))
+
+
+def held_figures(points):
+    return {f"held_{name}_{k}": float(level) for name in noise.HELD
+            for k, level in enumerate(points.levels[name])}
+
+
+def test_held_levels_are_checked_against_those_sent():
+    points = noise.bias_points(ring_wave(), 1.2)
+    figures = held_figures(points)
+    noise.check_held(points, figures, "held levels echoed\n")
+    figures["held_p0_15"] = figures["held_p0_14"]
+    with pytest.raises(BenchError):
+        noise.check_held(points, figures, "")
+
+
+@pytest.mark.parametrize("line", [
+    "Reference value :  1.00000e+03Warning: upper limit 15 should be 14",
+    "Error: RHS \"const.held_p0[3] - x\" invalid",
+])
+def test_a_control_error_fails_the_run(line):
+    points = noise.bias_points(ring_wave(), 1.2)
+    with pytest.raises(BenchError):
+        noise.check_held(points, held_figures(points), f"first\n{line}\nlast\n")
