@@ -122,13 +122,19 @@ def wave_text(plan, settle_ns=WAVE_SETTLE_NS, cycles=WAVE_CYCLES, tmax=WAVE_TMAX
             f"wrdata ring_wave.txt {vectors}\nrusage time\n.endc\n.end\n")
 
 
-def bias_points(waves, vdd, points=POINTS):
-    """Held levels at points evenly spread over the last full cycle, from p0's fall."""
+def bias_points(waves, vdd, points=POINTS, before=None):
+    """Held levels at points evenly spread over the last full cycle, from p0's fall.
+
+    With before given (s), the cycle is the last one that ends by then, so a
+    wave whose later part carries kicks can hand over its free cycles.
+    """
     missing = [name for name in ("time", *HELD) if name not in waves]
     if missing:
         raise NoiseInputError(f"the wave has no {', '.join(missing)}")
     time = waves["time"]
     falls = crossings(time, waves["p0"], vdd / 2, "fall")
+    if before is not None:
+        falls = falls[falls <= before]
     if falls.size < 2:
         raise NoiseInputError("the wave holds fewer than two falls of p0")
     start, stop = falls[-2], falls[-1]
@@ -391,16 +397,16 @@ def check_held(points, figures, log):
                                  f"not {level:.6g} V")
 
 
-def measure(corner, plan, wave=None, names=WAVE_NAMES):
+def measure(corner, plan, wave=None, names=WAVE_NAMES, before=None):
     """Bias points from a wave file (or a free-running run of the ring), then the noise deck.
 
     names are the vectors of the wave file in their order, which must hold
-    p0, p3, n3, n0, vbp and vbn.
+    p0, p3, n3, n0, vbp and vbn, and before ends the free cycles it holds.
     """
     if wave is None:
         _, folder = corner.run("noisewave", wave_text(plan))
         wave, names = folder / "ring_wave.txt", WAVE_NAMES
-    points = bias_points(read_wrdata(wave, names), corner.vdd)
+    points = bias_points(read_wrdata(wave, names), corner.vdd, before=before)
     before = corner.cpu.get("noise", 0.0)
     held = [f"held_{name}_{k}" for name in HELD for k in range(POINTS)]
     expect = [f"gbp_{k}" for k in range(POINTS)] + [f"gbn_{k}" for k in range(POINTS)] + held

@@ -287,6 +287,15 @@ def test_bias_points_start_at_the_fall_of_p0():
     assert points.levels["n0"][4] == pytest.approx(1.2, abs=1e-3)
 
 
+def test_bias_points_take_the_last_cycle_before_a_time():
+    waves = ring_wave()
+    late = noise.bias_points(waves, 1.2)
+    early = noise.bias_points(waves, 1.2, before=2.5 * 1.6e-9)
+    assert early.period == pytest.approx(late.period, rel=1e-4)
+    with pytest.raises(noise.NoiseInputError):
+        noise.bias_points(waves, 1.2, before=0.5 * 1.6e-9)
+
+
 def test_bias_points_need_two_falls():
     waves = ring_wave(cycles=1)
     waves["p0"] = np.full_like(waves["time"], 1.2)
