@@ -339,6 +339,9 @@ def stage_sources(densities_by_point, frequency):
     for densities in densities_by_point:
         if sorted(densities) != names:
             raise NoiseInputError("the points do not name the same devices")
+    missing = set(GROUPS) - {group_of(name) for name in names}
+    if missing:
+        raise NoiseInputError(f"no device of {', '.join(sorted(missing))} in the noise run")
     sources = []
     for name in names:
         group = group_of(name)

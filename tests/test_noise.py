@@ -430,3 +430,10 @@ def test_a_control_error_fails_the_run(line):
     points = noise.bias_points(ring_wave(), 1.2)
     with pytest.raises(BenchError):
         noise.check_held(points, held_figures(points), f"first\n{line}\nlast\n")
+
+
+def test_a_run_without_every_group_raises():
+    frequency = np.logspace(3, 8, 11)
+    densities = [{"n.xstage.xnp.nsg13_lv_pmos": 1e-23 + 1e-18 / frequency}] * POINTS
+    with pytest.raises(noise.NoiseInputError):
+        noise.stage_sources(densities, frequency)
