@@ -474,6 +474,7 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
     white_sum = {group: 0.0 for group in GROUPS}
     flicker_sum = {group: 0.0 for group in GROUPS}
     terms = {group: [] for group in GROUPS}
+    near_dc = 0.0
     for source in sources:
         white_before = white_sum[source.group]
         flicker_before = flicker_sum[source.group]
@@ -488,6 +489,8 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
                                                         * float(np.mean(isf * white_amplitude))) ** 2
         flicker_sum[source.group] += source.copies * (len(source.share)
                                                       * float(np.mean(isf * flicker_amplitude))) ** 2
+        if not source.fold:
+            near_dc += white_sum[source.group] - white_before
         terms[source.group].append((white_sum[source.group] - white_before,
                                     flicker_sum[source.group] - flicker_before, source.rolloff))
     scale = 2 * qmax ** 2 * (2 * np.pi) ** 2
@@ -505,6 +508,9 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
         "white_fm_h0_per_hz": 2 * b / f0 ** 2,
         "flicker_fm_h_minus1": 2 * h / f0 ** 2,
         "corner_hz": flicker / white if white > 0 else math.inf,
+        # split of the white jitter between sources that fold and the filtered ones
+        "white_period_jitter_folded_s": math.sqrt((white - near_dc) / scale / f0 ** 3),
+        "white_period_jitter_near_dc_s": math.sqrt(near_dc / scale / f0 ** 3),
     }
     return {
         "offsets_hz": offsets,
@@ -622,6 +628,8 @@ def figures_of(run, result, point=0):
     model = result["model"]
     figures["corner_khz"] = model["corner_hz"] * 1e-3
     figures["period_jitter_fs"] = model["white_period_jitter_s"] * 1e15
+    figures["period_jitter_folded_fs"] = model["white_period_jitter_folded_s"] * 1e15
+    figures["period_jitter_near_dc_fs"] = model["white_period_jitter_near_dc_s"] * 1e15
     figures["flicker_fm_h_minus1"] = model["flicker_fm_h_minus1"]
     return figures
 

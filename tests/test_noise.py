@@ -99,6 +99,9 @@ def test_a_source_that_does_not_fold_keeps_only_its_dc_term():
     near = noise.phase_noise(theta, gamma, Q, THETA, [single(white=1e-23, fold=False)], F0)
     assert folded["white"]["inverter"] == pytest.approx(1e-23 * (0.04 + 0.5), rel=1e-3)
     assert near["white"]["inverter"] == pytest.approx(1e-23 * 0.04, rel=1e-3)
+    assert near["model"]["white_period_jitter_folded_s"] == 0
+    assert near["model"]["white_period_jitter_near_dc_s"] == pytest.approx(
+        near["model"]["white_period_jitter_s"])
 
 
 def test_groups_add_up_to_the_total():

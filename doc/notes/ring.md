@@ -389,6 +389,7 @@ The kick deck's Gamma is not in yet. The figures below take a stand-in Gamma of 
 | L(1 MHz), total, dBc/Hz | -70.1 | -72.6 | -68.5 |
 | 1/f³ corner, MHz | 2.9 | 3.4 | 3.2 |
 | white period jitter, ps rms a cycle | 10.7 | 7.5 | 12.4 |
+| of it from the stage's own devices, ps | 1.98 | 2.03 | 1.89 |
 | flicker h_-1 | 4.1e-7 | 2.3e-7 | 5.9e-7 |
 | period change of one fine code from Gamma, ps | -0.97 | -0.95 | -1.34 |
 | period slope of the loop plan, ps per code | -0.186 | -0.242 | -0.219 |
