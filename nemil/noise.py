@@ -432,6 +432,9 @@ def _check_inputs(theta_gamma, gamma, qmax, theta_points, sources, f0):
     theta_points = np.asarray(theta_points, dtype=float)
     if gamma.ndim != 1 or gamma.size < 8 or theta_gamma.shape != gamma.shape:
         raise NoiseInputError("Gamma needs at least 8 samples with one phase each")
+    # kicks need not come in the order of their phases
+    order = np.argsort(theta_gamma, kind="stable")
+    theta_gamma, gamma = theta_gamma[order], gamma[order]
     for name, theta in (("Gamma", theta_gamma), ("bias point", theta_points)):
         if (not np.all(np.isfinite(theta)) or np.any(np.diff(theta) <= 0) or theta[0] < 0
                 or theta[-1] >= 2 * np.pi):

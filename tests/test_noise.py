@@ -39,6 +39,15 @@ def test_constant_gamma_and_white_density_give_the_closed_form():
     assert result["model"]["corner_hz"] == 0
 
 
+def test_gamma_samples_in_any_order():
+    theta = 2 * np.pi * np.arange(32) / 32
+    gamma = np.cos(theta) + 0.3
+    order = np.random.default_rng(1).permutation(32)
+    one = noise.phase_noise(theta, gamma, Q, THETA, [single(flicker=1e-17)], F0)
+    two = noise.phase_noise(theta[order], gamma[order], Q, THETA, [single(flicker=1e-17)], F0)
+    assert np.allclose(one["total_dbc"], two["total_dbc"])
+
+
 def test_white_folds_through_the_rms_of_gamma():
     theta = 2 * np.pi * np.arange(64) / 64
     gamma = 0.8 * np.cos(theta) + 0.3 * np.sin(3 * theta)
@@ -143,7 +152,7 @@ def test_flicker_level_matches_the_edge_models_frequency_noise():
     {"gamma": np.array([0.5] * 31 + [np.nan])},
     {"gamma": np.array([0.5] * 4), "theta_gamma": np.arange(4) * 1.5},
     {"theta_gamma": np.linspace(0, 2 * np.pi, 32)},
-    {"theta_gamma": np.arange(32)[::-1] * 0.19},
+    {"theta_gamma": np.repeat(np.arange(16) * 0.39, 2)},
     {"qmax": -Q},
     {"qmax": float("nan")},
     {"f0": 0.0},
