@@ -647,6 +647,7 @@ def main(argv=None):
     parser.add_argument("--wave", help="wrdata file of p0..p3, n0..n3, vbp, vbn")
     parser.add_argument("--gamma", help="CSV of theta (rad) and Gamma of p0, else a stand-in")
     parser.add_argument("--qmax", type=float, help="qmax in coulomb, with --gamma")
+    parser.add_argument("--origin", help="where Gamma came from, for the plot")
     parser.add_argument("--png", help="phase noise plot")
     args = parser.parse_args(argv)
     if bool(args.gamma) != bool(args.qmax):
@@ -657,7 +658,8 @@ def main(argv=None):
         run = measure(corner, plan, args.wave)
         if args.gamma:
             theta, gamma = read_gamma(args.gamma)
-            qmax, origin = args.qmax, f"Gamma from {Path(args.gamma).name}"
+            qmax = args.qmax
+            origin = args.origin or f"Gamma from {Path(args.gamma).name}, qmax = {qmax * 1e15:.4g} fC"
         else:
             theta, gamma = synthetic_gamma()
             qmax = SYNTHETIC_NODE_F * corner.vdd
