@@ -377,24 +377,24 @@ The noise of a device is cyclostationary, so it weights Gamma into an effective 
 
 The white period jitter of a cycle and the flicker frequency noise that a time-domain model needs follow from the white and flicker parts of L(f) (second paper, section on jitter). With L(f) = b/f² + h/f³, the period jitter is sqrt(b/f0³) and the fractional frequency noise S_y(f) = h_-1/f with h_-1 = 2h/f0². `model_noise` gives both in the edge model's terms.
 
-The kick deck's Gamma is not in yet. The figures below take a stand-in Gamma of -0.5 sqrt(2) cos(theta) (Gamma_rms 0.5, negative on the fall) and qmax = 25 fF times the supply. As a check of Gamma and qmax, the bench predicts the period change of one fine code from Gamma, the transfers g_p and g_n and the loop plan's vbp and vbn change per code, and sets it against the plan's measured period slope. The stand-in overstates the slope by a factor of 3.9 to 6.1, so its L(f) is likely 12 to 16 dB pessimistic, and the figures show the method and the ranking of the sources rather than the ring's noise.
+Gamma and qmax come from hand runs of the kick deck at each corner on the same plans (32 kicks of 2 fC into p0 of the running ring, qmax from p0's node capacitance of 123, 87 and 177 fF at tt, slow and fast). Gamma_rms is 0.43, 0.41 and 0.53. As a check of Gamma and qmax, the bench predicts the period change of one fine code from Gamma, the transfers g_p and g_n and the loop plan's change of vbp and vbn per code, and sets it against the plan's measured period slope. The two agree within 6 % at every corner. A stand-in of -0.5 sqrt(2) cos(theta) with qmax = 25 fF times the supply, used before the kicks were in, overstated the slope by a factor of 3.9 to 6.1, which the check caught.
 
-| Free-running ring (schematic, estimate, stand-in Gamma) | tt | slow | fast |
+| Free-running ring (schematic, estimate, the kick deck's Gamma) | tt | slow | fast |
 |---|---|---|---|
-| L(1 MHz), main inverters, dBc/Hz | -89.3 | -89.5 | -90.2 |
-| L(1 MHz), keepers, dBc/Hz | -98.1 | -97.7 | -98.8 |
-| L(1 MHz), header and footer, dBc/Hz | -88.2 | -89.5 | -87.1 |
-| L(1 MHz), bias (idac), dBc/Hz | -70.2 | -72.8 | -68.6 |
-| L(1 MHz), node loads, dBc/Hz | -143.7 | -133.6 | -148.9 |
-| L(1 MHz), total, dBc/Hz | -70.1 | -72.6 | -68.5 |
-| 1/f³ corner, MHz | 2.9 | 3.4 | 3.2 |
-| white period jitter, ps rms a cycle | 10.7 | 7.5 | 12.4 |
-| of it from the stage's own devices, ps | 1.98 | 2.03 | 1.89 |
-| flicker h_-1 | 4.1e-7 | 2.3e-7 | 5.9e-7 |
-| period change of one fine code from Gamma, ps | -0.97 | -0.95 | -1.34 |
+| L(1 MHz), main inverters, dBc/Hz | -104.9 | -102.4 | -107.8 |
+| L(1 MHz), keepers, dBc/Hz | -113.6 | -110.6 | -115.6 |
+| L(1 MHz), header and footer, dBc/Hz | -103.2 | -102.3 | -103.5 |
+| L(1 MHz), bias (idac), dBc/Hz | -84.9 | -85.0 | -84.9 |
+| L(1 MHz), node loads, dBc/Hz | -159.1 | -146.4 | -166.6 |
+| L(1 MHz), total, dBc/Hz | -84.8 | -84.8 | -84.8 |
+| 1/f³ corner, MHz | 2.9 | 3.5 | 3.1 |
+| white period jitter, ps rms a cycle | 1.96 | 1.82 | 1.91 |
+| of it from the stage's own devices, ps | 0.32 | 0.44 | 0.26 |
+| flicker h_-1 | 1.35e-8 | 1.39e-8 | 1.38e-8 |
+| period change of one fine code from Gamma, ps | -0.178 | -0.231 | -0.206 |
 | period slope of the loop plan, ps per code | -0.186 | -0.242 | -0.219 |
 
-The idac's share leads at every corner by 17 to 19 dB, and within it the output diodes xvbp, xmirror and xvbn (-73.8, -78.6 and -80.4 dBc/Hz at tt alone), whose l=0.26u gives them a large flicker. The idac's white noise also sets most of the white period jitter, although it is filtered above a few tens of MHz, so the jitter above counts it as white up to f0/2 and is an upper bound for that share. The balance between the idac and the stage rests on Gamma's mean, which the stand-in does not give, so the ranking must be read again with the kick deck's Gamma.
+The idac's share leads at every corner by 17 to 20 dB. Within it the output diodes xvbp, xmirror and xvbn lead (-88.5, -93.4 and -95.2 dBc/Hz at 1 MHz at tt alone, and within 0.7 dB of that at slow and fast), because their l=0.26u gives them a large flicker, followed by the three loop diodes of the reference at -98.3 dBc/Hz each. The idac's white noise also sets most of the white period jitter, although it is filtered above a few tens of MHz, so the jitter above counts it as white up to f0/2 and is an upper bound for that share. For example, at tt the stage's own devices alone give 0.32 ps a cycle.
 
 ## Design failures met
 
@@ -436,5 +436,5 @@ The idac's share leads at every corner by 17 to 19 dB, and within it the output 
 - The latches under mismatch were checked at one code with eight samples a corner. The starts at the ring bench's codes have not been run under mismatch.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
-- The noise figures take a stand-in Gamma whose period slope is 3.9 to 6.1 times the measured one. With the kick deck's Gamma the idac's output diodes may still lead, and then longer diodes or a filter on vbp and vbn would be the remedy.
+- The idac's noise sets the free ring's close-in phase noise, 17 to 20 dB above the stage's own devices. Longer output diodes in the idac or a filter on vbp and vbn would lower it. Whether the locked loop needs that is for the model's jitter figure to tell.
 - The starts at the crossings have not been rerun with the ties or the resizing for injection. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
