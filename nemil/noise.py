@@ -312,7 +312,7 @@ def bias_sources(folder, frequency, gbp, gbn):
         if f.shape != frequency.shape or not np.allclose(f, frequency):
             raise NoiseInputError(f"idac_{key}.raw has other frequencies than the stage runs")
         shares[key] = {name: value for name, value in densities.items() if group_of(name) == "bias"}
-    if not shares["vbp"] or set(shares["vbp"]) != set(shares["vbn"]) != set(shares["diff"]):
+    if not shares["vbp"] or not set(shares["vbp"]) == set(shares["vbn"]) == set(shares["diff"]):
         raise NoiseInputError("the idac runs do not name the same devices")
     sources = []
     low = 0

@@ -400,6 +400,15 @@ def test_bias_shares_on_vbp_and_vbn_add_with_their_signs(tmp_path):
     assert len(sources[device].share) == 8
 
 
+def test_idac_runs_naming_other_devices_raise(tmp_path):
+    frequency = np.logspace(3, 8, 26)
+    one, two = "n.xidac.xvbp.nsg13_lv_pmos", "n.xidac.xvbn.nsg13_lv_nmos"
+    for key, name in (("vbp", one), ("vbn", one), ("diff", two)):
+        (tmp_path / f"idac_{key}.raw").write_text(raw_text(frequency, {name: 1e-12 + 0 * frequency}))
+    with pytest.raises(noise.NoiseInputError):
+        noise.bias_sources(tmp_path, frequency, np.zeros(3), np.zeros(3))
+
+
 def test_rolloff_scales_the_level_of_its_source():
     theta, gamma = constant_gamma(0.5)
     frequency = np.array([1e3, 1e7, 1e8])
