@@ -410,13 +410,13 @@ def measure(corner, plan, wave=None, names=WAVE_NAMES, before=None):
         _, folder = corner.run("noisewave", wave_text(plan))
         wave, names = folder / "ring_wave.txt", WAVE_NAMES
     points = bias_points(read_wrdata(wave, names), corner.vdd, before=before)
-    before = corner.cpu.get("noise", 0.0)
+    spent = corner.cpu.get("noise", 0.0)
     held = [f"held_{name}_{k}" for name in HELD for k in range(POINTS)]
     expect = [f"gbp_{k}" for k in range(POINTS)] + [f"gbn_{k}" for k in range(POINTS)] + held
     figures, folder = corner.run("noise", noise_text(plan, points), expect=expect)
     check_held(points, figures, (folder / "run.log").read_text(errors="replace"))
     run = read_noise_run(folder, points, figures)
-    run.cpu = corner.cpu.get("noise", 0.0) - before
+    run.cpu = corner.cpu.get("noise", 0.0) - spent
     return run
 
 
