@@ -479,23 +479,20 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
     terms = {group: [] for group in GROUPS}
     near_dc = 0.0
     for source in sources:
-        white_before = white_sum[source.group]
-        flicker_before = flicker_sum[source.group]
         white_amplitude = _periodic(theta_points, source.sign * np.sqrt(source.white), theta)
         flicker_amplitude = _periodic(theta_points, source.sign * np.sqrt(source.flicker), theta)
+        nodes = len(source.share)
         if source.fold:
             shared = sum(np.interp(theta - phase, theta, isf * white_amplitude, period=2 * np.pi)
                          for phase in source.share)
-            white_sum[source.group] += source.copies * float(np.mean(shared ** 2))
+            white_part = source.copies * float(np.mean(shared ** 2))
         else:
-            white_sum[source.group] += source.copies * (len(source.share)
-                                                        * float(np.mean(isf * white_amplitude))) ** 2
-        flicker_sum[source.group] += source.copies * (len(source.share)
-                                                      * float(np.mean(isf * flicker_amplitude))) ** 2
-        if not source.fold:
-            near_dc += white_sum[source.group] - white_before
-        terms[source.group].append((white_sum[source.group] - white_before,
-                                    flicker_sum[source.group] - flicker_before, source.rolloff))
+            white_part = source.copies * (nodes * float(np.mean(isf * white_amplitude))) ** 2
+            near_dc += white_part
+        flicker_part = source.copies * (nodes * float(np.mean(isf * flicker_amplitude))) ** 2
+        white_sum[source.group] += white_part
+        flicker_sum[source.group] += flicker_part
+        terms[source.group].append((white_part, flicker_part, source.rolloff))
     scale = 2 * qmax ** 2 * (2 * np.pi) ** 2
     level = {group: _level(terms[group], offsets, qmax) for group in GROUPS}
     total = sum(level.values())
