@@ -86,6 +86,10 @@ compose held_p0 values 0
 compose held_vbp values 0
 compose held_vbn values 0
 
+* The last argument of each noise line (one point a summary) makes ngspice
+* list every device's contribution. A noise run leaves its integrated plot
+* current, so setplot goes back to the densities before they are written.
+
 * idac noise on vbp, on vbn and on their difference, which gives the sign
 * of each device's share on vbn against vbp
 noise v(idac_vbp) vp3 dec $&const.perdecade $&const.fstart $&const.fstop 1
