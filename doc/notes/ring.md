@@ -396,6 +396,8 @@ Gamma and qmax come from hand runs of the kick deck at each corner on the same p
 
 The idac's share leads at every corner by 17 to 20 dB. Within it the output diodes xvbp, xmirror and xvbn lead (-88.5, -93.4 and -95.2 dBc/Hz at 1 MHz at tt alone, and within 0.7 dB of that at slow and fast), because their l=0.26u gives them a large flicker, followed by the three loop diodes of the reference at -98.3 dBc/Hz each. The idac's white noise also sets most of the white period jitter, although it is filtered above a few tens of MHz, so the jitter above counts it as white up to f0/2 and is an upper bound for that share. For example, at tt the stage's own devices alone give 0.32 ps a cycle.
 
+Note that L(f) of the free ring means a spectrum only where the phase noise integrated above f stays well below 1 rad². With the flicker above that holds from about 300 kHz up, and below it the figures only describe the noise process, which the time-domain model takes as h_-1. The locked loop corrects the ring's phase every reference cycle, so its own jitter comes from the model, not from these levels.
+
 ## Design failures met
 
 - Main inverters at l=0.26u gave a fastest band of 560 MHz at slow without starving. They went to l=0.13u and the header and footer kept 0.26u.
