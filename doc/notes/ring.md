@@ -398,6 +398,20 @@ The idac's share leads at every corner by 17 to 20 dB. Within it the output diod
 
 Note that L(f) of the free ring means a spectrum only where the phase noise integrated above f stays well below 1 rad². With the flicker above that holds from about 300 kHz up, and below it the figures only describe the noise process, which the time-domain model takes as h_-1. The locked loop corrects the ring's phase every reference cycle, so its own jitter comes from the model, not from these levels.
 
+### Running the estimate
+
+`python3 -m nemil.noise --corner tt --dir build/noise/tt --plan PLAN` runs the free-running wave and the noise deck at the plan's codes and prints the figures below as `name = number`. `--wave FILE` takes the wave from a wrdata file of p0 to p3, n0 to n3, vbp and vbn instead, and `--gamma FILE --qmax Q` takes Gamma as a CSV file of theta (radians) and Gamma with qmax in coulomb, in place of the stand-in. `--png FILE` writes the plot (`nemil/noiseplot.py`). The run folder receives `noise_points.csv` (every device's white level, flicker coefficient and sign at each point) and `phase_noise.csv` (L(f) by group).
+
+| Figure | Meaning |
+|---|---|
+| `white_GROUP_a2hz`, `corner_GROUP_mhz` | a group's white level and flicker corner at p0's falling crossing |
+| `l1mhz_GROUP_dbc`, `l1mhz_dbc` | L(1 MHz) of a group and in total |
+| `corner_khz` | 1/f³ corner |
+| `period_jitter_fs` | white period jitter a cycle, split into `period_jitter_folded_fs` (the stage's devices) and `period_jitter_near_dc_fs` (the idac) |
+| `flicker_fm_h_minus1` | h_-1 of the fractional frequency noise |
+| `period_slope_gamma_ps`, `period_slope_plan_ps` | period change of one fine code from Gamma, and as the plan measured it |
+| `noise_cpu_s` | CPU of the noise deck |
+
 ## Design failures met
 
 - Main inverters at l=0.26u gave a fastest band of 560 MHz at slow without starving. They went to l=0.13u and the header and footer kept 0.26u.
