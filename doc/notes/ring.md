@@ -394,7 +394,7 @@ Gamma and qmax come from hand runs of the kick deck at each corner on the same p
 | period change of one fine code from Gamma, ps | -0.178 | -0.231 | -0.206 |
 | period slope of the loop plan, ps per code | -0.186 | -0.242 | -0.219 |
 
-The idac's share leads at every corner by 17 to 20 dB. Within it the output diodes xvbp, xmirror and xvbn lead (-88.5, -93.4 and -95.2 dBc/Hz at 1 MHz at tt alone, and within 0.7 dB of that at slow and fast), because their l=0.26u gives them a large flicker, followed by the three loop diodes of the reference at -98.3 dBc/Hz each. The idac's white noise also sets most of the white period jitter, although it is filtered above a few tens of MHz, so the jitter above counts it as white up to f0/2 and is an upper bound for that share. For example, at tt the stage's own devices alone give 0.32 ps a cycle.
+The idac's share leads at every corner by 17 to 19 dB. Within it the output diodes xvbp, xmirror and xvbn lead (-88.5, -93.4 and -95.2 dBc/Hz at 1 MHz at tt alone, and within 0.7 dB of that at slow and fast), because their l=0.26u gives them a large flicker, followed by the three loop diodes of the reference at -98.3 dBc/Hz each. The idac's white noise also sets most of the white period jitter, although it is filtered above a few tens of MHz, so the jitter above counts it as white up to f0/2 and is an upper bound for that share. For example, at tt the stage's own devices alone give 0.32 ps a cycle.
 
 Note that L(f) of the free ring means a spectrum only where the phase noise integrated above f stays well below 1 rad². With the flicker above that holds from about 300 kHz up, and below it the figures only describe the noise process, which the time-domain model takes as h_-1. The locked loop corrects the ring's phase every reference cycle, so its own jitter comes from the model, not from these levels.
 
@@ -452,5 +452,5 @@ Note that L(f) of the free ring means a spectrum only where the phase noise inte
 - The latches under mismatch were checked at one code with eight samples a corner. The starts at the ring bench's codes have not been run under mismatch.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
-- The idac's noise sets the free ring's close-in phase noise, 17 to 20 dB above the stage's own devices. Longer output diodes in the idac or a filter on vbp and vbn would lower it. Whether the locked loop needs that is for the model's jitter figure to tell.
+- The idac's noise sets the free ring's close-in phase noise, 17 to 19 dB above the stage's own devices. Longer output diodes in the idac or a filter on vbp and vbn would lower it. Whether the locked loop needs that is for the model's jitter figure to tell.
 - The starts at the crossings have not been rerun with the ties or the resizing for injection. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
