@@ -5,8 +5,8 @@ analysis at each point gives every device's noise current into p0. The
 densities weight the impulse sensitivity function of p0 ("A General Theory of
 Phase Noise in Electrical Oscillators", section on cyclostationary noise
 sources), white noise folds through the rms of the effective function and
-flicker through its mean (same paper, sections on the 1/f^2 and 1/f^3
-regions). The eight nodes are alike, so p0's function serves every node.
+flicker through its mean (same paper, eq. 21 and eqs. 22 to 24). The eight
+nodes are alike, so p0's function serves every node.
 """
 
 import argparse

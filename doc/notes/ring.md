@@ -373,9 +373,9 @@ At the fall the footer's current flows into p0 through the main NMOS, which acts
 
 ### Phase noise
 
-The noise of a device is cyclostationary, so it weights Gamma into an effective function Gamma(theta) a(theta), with a the device's signed noise amplitude along the cycle (first paper, section on cyclostationary noise sources). White noise folds through the mean square of the effective function and flicker through the square of its mean, the two-sided ctilde_0 (sections on the 1/f² and 1/f³ regions). So L(f) = (sum of mean(G²) S_w + mean(G)² S_w f_c / f) / (2 qmax² (2 pi f)²). The eight nodes are alike, so p0's Gamma serves every node. A device that feeds several nodes at once has its effective function summed over those nodes before it is squared. The header and footer of a stage feed its p and n node, and the idac feeds all eight, so the idac's flicker adds in amplitude over the eight nodes. Every other device counts once at each of the eight nodes, independent of the others. The sign of a device's current into p0 stays the same through the cycle, except for the idac's, whose header share flows in on the rise and whose footer share flows out on the fall. The idac brings in its noise near dc only, since its noise near the harmonics is filtered off.
+The noise of a device is cyclostationary, so it weights Gamma into an effective function Gamma(theta) a(theta), with a the device's signed noise amplitude along the cycle (first paper, section on cyclostationary noise sources). White noise folds through the mean square of the effective function and flicker through the square of its mean, the two-sided ctilde_0 (sections on the 1/f² and 1/f³ regions, eq. 21 and eqs. 22 to 24). So L(f) = (sum of mean(G²) S_w + mean(G)² S_w f_c / f) / (2 qmax² (2 pi f)²). The eight nodes are alike, so p0's Gamma serves every node. A device that feeds several nodes at once has its effective function summed over those nodes before it is squared. The header and footer of a stage feed its p and n node, and the idac feeds all eight, so the idac's flicker adds in amplitude over the eight nodes. Every other device counts once at each of the eight nodes, independent of the others. The sign of a device's current into p0 stays the same through the cycle, except for the idac's, whose header share flows in on the rise and whose footer share flows out on the fall. The idac brings in its noise near dc only, since its noise near the harmonics is filtered off.
 
-The white period jitter of a cycle and the flicker frequency noise that a time-domain model needs follow from the white and flicker parts of L(f) (second paper, section on jitter). With L(f) = b/f² + h/f³, the period jitter is sqrt(b/f0³) and the fractional frequency noise S_y(f) = h_-1/f with h_-1 = 2h/f0². `model_noise` gives both in the edge model's terms.
+The white period jitter of a cycle and the flicker frequency noise that a time-domain model needs follow from the white and flicker parts of L(f) (second paper, section on jitter, eqs. 8, 11 and 12). With L(f) = b/f² + h/f³, the period jitter is sqrt(b/f0³) and the fractional frequency noise S_y(f) = h_-1/f with h_-1 = 2h/f0². `model_noise` gives both in the edge model's terms.
 
 Gamma and qmax come from hand runs of the kick deck at each corner on the same plans (32 kicks of 2 fC into p0 of the running ring, qmax from p0's node capacitance of 123, 87 and 177 fF at tt, slow and fast). At tt the last half kick of the run had no edge after it, so Gamma was read from the 32 full kicks alone, on the edges before the half kicks. Gamma_rms is 0.43, 0.41 and 0.53. As a check of Gamma and qmax, the bench predicts the period change of one fine code from Gamma, the transfers g_p and g_n and the loop plan's change of vbp and vbn per code, and sets it against the plan's measured period slope. The two agree within 6 % at every corner. A stand-in of -0.5 sqrt(2) cos(theta) with qmax = 25 fF times the supply, used before the kicks were in, overstated the slope by a factor of 3.9 to 6.1, which the check caught.
 
