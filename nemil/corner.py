@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from nemil import model
 from nemil.deck import HAND_CORNERS, BenchError, corner_from_environment
 from nemil.plan import prepare, read_plan
 from nemil.settle import settle_run
@@ -14,7 +15,8 @@ from nemil.transistor import closed_loop
 
 def cpu_figures(corner):
     figures = {f"cpu_{group}_s": corner.cpu.get(group, 0.0)
-               for group in ("codes", "pulsegen", "bbpd", "response", "driver", "settle", "loop")}
+               for group in ("codes", "pulsegen", "bbpd", "response", "driver", "settle", "loop",
+                             "model")}
     figures["cpu_s"] = sum(corner.cpu.values())
     return figures
 
@@ -32,8 +34,19 @@ def run_loop(args, corner):
     if args.settle_only:
         return figures
     figures.update(closed_loop(corner, figures, settled))
+    figures.update(model_step(corner, figures))
     figures.update(cpu_figures(corner))
     return figures
+
+
+def model_step(corner, plan):
+    """The model's recovery from the transistor run's reference step, and their difference."""
+    transistor = model.read_step_rows(corner.folder / "loop_step.csv")
+    rows, cpu = model.step_case(plan, corner.folder / "model")
+    corner.cpu["model"] = corner.cpu.get("model", 0.0) + cpu
+    model.write_rows(corner.folder / "model_step.csv", rows)
+    return {"model_error_pct": model.model_error_pct(rows, transistor),
+            "model_last_out0_ps": rows[-1]["out0_ps"]}
 
 
 def _format(value):
