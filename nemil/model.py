@@ -590,6 +590,56 @@ def integrated_jitter_ps(times_ps, band_hz=RJ_BAND_HZ, line_hz=None):
     return total, lines, rest
 
 
+def recovery_decay(rows):
+    """Share of the output phase error left after each reference cycle, from step rows.
+
+    The error is -out0 (the reference steps late), and the share is the
+    least-squares slope of its logarithm over the cycles. Gating is inside
+    it, since one cycle in eight goes uninjected.
+    """
+    cycles = np.array([row["cycle"] for row in rows], dtype=float)
+    error = -np.array([row["out0_ps"] for row in rows], dtype=float)
+    if cycles.size < 4 or not np.all(np.isfinite(error)):
+        raise ValueError("the recovery needs four finite rows at least")
+    if np.any(error <= 0):
+        raise ValueError("the output phase error changes sign during the recovery")
+    slope = np.polyfit(cycles, np.log(error), 1)[0]
+    decay = float(math.exp(slope))
+    if not 0 < decay < 1:
+        raise ValueError(f"the error grows by {decay:.3f} a cycle")
+    return decay
+
+
+def injected_jitter_ps(offsets_hz, level, f0_hz, decay, fref_hz, ref_ps=0.0,
+                       band_hz=RJ_BAND_HZ, points=4000):
+    """Rms output jitter over band_hz of a ring locked by injection, in ps.
+
+    level is the free ring's L(f) as a linear ratio (1/Hz) at offsets_hz, and
+    the injection takes out the share 1 - decay of the phase error every
+    reference cycle, so the ring's phase reaches the output through
+    (1 - 1/z) / (1 - decay/z) at z = exp(j 2 pi f / fref). White reference
+    jitter ref_ps reaches it through the complement, with variance
+    ref^2 (1 - decay) / (1 + decay).
+    """
+    offsets = _finite_array(offsets_hz, "offsets", 2)
+    level = _finite_array(level, "phase noise levels", 2)
+    low, high = band_hz
+    if offsets.size != level.size or np.any(np.diff(offsets) <= 0) or np.any(level < 0):
+        raise ValueError("offsets must rise and match the non-negative levels")
+    if not 0 < decay < 1 or f0_hz <= 0 or fref_hz <= 0 or ref_ps < 0:
+        raise ValueError("decay must lie in (0, 1), and the frequencies must be positive")
+    if not offsets[0] <= low < high <= offsets[-1] or high > fref_hz / 2:
+        raise ValueError("the band must lie within the offsets and below half the reference")
+    grid = np.geomspace(low, high, points)
+    # L(f) interpolated on log-log axes, single-sided S_phi = 2 L
+    spectrum = 2 * np.exp(np.interp(np.log(grid), np.log(offsets), np.log(np.maximum(level, 1e-300))))
+    z = np.exp(-2j * np.pi * grid / fref_hz)
+    transfer = np.abs((1 - z) / (1 - decay * z)) ** 2
+    variance = np.trapezoid(spectrum * transfer, grid)
+    ring_ps = math.sqrt(variance) / (2 * np.pi * f0_hz) * 1e12
+    return math.sqrt(ring_ps ** 2 + ref_ps ** 2 * (1 - decay) / (1 + decay))
+
+
 def first_order_bandwidth_mhz(times_ns, values, step_ns, final_share=1 / 3):
     """Bandwidth 1 / (2 pi tau) of a step response, tau being its 63.2 % time.
 

@@ -361,3 +361,62 @@ def test_controller_locks_in_the_model_at_tt(plan, tmp_path):
     rows, _ = model.step_case(plan, tmp_path)
     transistor = model.read_step_rows(CASES / "model_step_tt.csv")
     assert model.model_error_pct(rows, transistor) < 20
+
+
+# analytic jitter of the locked ring
+
+def test_recovery_decay_of_a_geometric_recovery():
+    rows = [{"cycle": k, "out0_ps": -50 * 0.9 ** (k - 1)} for k in range(1, 17)]
+    assert model.recovery_decay(rows) == pytest.approx(0.9, rel=1e-9)
+
+
+def test_recovery_decay_rejects_a_sign_change_and_short_records():
+    rows = [{"cycle": k, "out0_ps": -50 * 0.5 ** k + 1} for k in range(1, 17)]
+    with pytest.raises(ValueError):
+        model.recovery_decay(rows)
+    with pytest.raises(ValueError):
+        model.recovery_decay(rows[:3])
+
+
+def test_injected_jitter_of_white_phase_noise_matches_its_closed_form():
+    # With almost no error left after a cycle the transfer is |1 - 1/z|^2 = 2 - 2 cos x.
+    level, fref, f0 = 1e-12, 75e6, 600e6
+    low, high = 10e3, 37.5e6
+    offsets = np.array([1e3, 1e9])
+    x = 2 * np.pi / fref
+    variance = 2 * level * (2 * (high - low) - 2 / x * (np.sin(x * high) - np.sin(x * low)))
+    expected = np.sqrt(variance) / (2 * np.pi * f0) * 1e12
+    got = model.injected_jitter_ps(offsets, [level, level], f0, 1e-9, fref, points=200000)
+    assert got == pytest.approx(expected, rel=1e-4)
+
+
+def test_injected_jitter_of_the_reference_alone():
+    got = model.injected_jitter_ps([1e3, 1e9], [0.0, 0.0], 600e6, 0.5, 75e6, ref_ps=1.0)
+    assert got == pytest.approx(np.sqrt(1 / 3), rel=1e-9)
+
+
+def test_injected_jitter_falls_as_injection_gets_stronger():
+    offsets = np.geomspace(1e3, 1e9, 61)
+    level = 1e-8 * (1e6 / offsets) ** 2
+    weak = model.injected_jitter_ps(offsets, level, 600e6, 0.95, 75e6)
+    strong = model.injected_jitter_ps(offsets, level, 600e6, 0.8, 75e6)
+    assert strong < weak
+    # white frequency noise well inside the band: the power goes as 1 / (1 - decay)
+    assert (weak / strong) ** 2 == pytest.approx(4.0, rel=0.1)
+
+
+@pytest.mark.parametrize("change", [{"decay": 1.0}, {"decay": 0.0}, {"fref_hz": -1.0},
+                                    {"band_hz": (1e3, 37.5e6)}, {"band_hz": (10e3, 40e6)}])
+def test_injected_jitter_rejects_bad_input(change):
+    arguments = {"offsets_hz": [1e4, 1e9], "level": [1e-10, 1e-20], "f0_hz": 600e6,
+                 "decay": 0.9, "fref_hz": 75e6}
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        model.injected_jitter_ps(**arguments)
+
+
+def test_injected_jitter_rejects_garbled_levels():
+    with pytest.raises(ValueError):
+        model.injected_jitter_ps([1e3, 1e9], [1e-10, float("nan")], 600e6, 0.9, 75e6)
+    with pytest.raises(ValueError):
+        model.injected_jitter_ps([1e3, 1e6, 1e9], [1e-10, 1e-12], 600e6, 0.9, 75e6)
