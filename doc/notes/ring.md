@@ -400,6 +400,75 @@ At 15 ps the advances came out 0.013 ps smaller on average, which moves ctilde_0
 
 The deck was planned at 150 CPU s at tt, and it takes 190 to 380 s. Most of it is the 36 kicks of two periods each at the 10 ps limit, about 73 cycles, at about 20 ms of CPU a step on this machine. The bias settle up to the first kick takes 33 to 56 s of it.
 
+## Noise
+
+We estimate the free-running ring's phase noise from the device noise of one stage along the cycle and the impulse sensitivity function (Gamma) of p0, following "A General Theory of Phase Noise in Electrical Oscillators" and "Jitter and Phase Noise in Ring Oscillators". `nemil/noise.py` holds stage 3, whose n-side output is p0, at 16 points spread evenly over one free-running cycle from p0's falling half-supply crossing, and `benches/ring_noise.sp` runs a noise analysis at each point. The stage carries the real loads of n0 and p0 (a `ring_load` with its switch off and its 14 fF tap dummy, and an output buffer at trim 16). The held levels of p3, n3, n0, p0, vbp and vbn come from a wave of the free ring with all its loads at the corner's 600 MHz code. Until the kick deck writes these nodes, the wave comes from the loop bench's free-running ring deck, 20 ns after its operating point, with a 5 ps step limit.
+
+### Device noise along the cycle
+
+Every terminal of the stage is held by a voltage source, and the source on p0 carries the short-circuit noise current of everything on the node. A noise analysis in ngspice takes only a node voltage as its output, so a current-controlled voltage source of 1 V per A turns that current into the output, and the densities read in A²/Hz. With the points-per-summary argument of `.noise` set, ngspice lists every device's contribution, PSP103 through OSDI included. The deck keeps the default solver, since KLU breaks `.noise`. One deck holds all 16 points and alters the held levels between runs.
+
+The idac sits in the same deck with its outputs free. Its noise is read on vbp, on vbn and on their difference, which gives the sign of each device's share on vbn against its share on vbp. At each point a transfer-function analysis gives the transfer of vbp and of vbn to the current into p0 (g_p and g_n), and each idac device then brings g_p²A² + g_n²B² + 2 g_p g_n AB into p0. The cross term matters: at the point on the rise where both the header and the footer conduct, it takes the idac's share down by a factor of 2.7. We checked the split at five points at tt against a deck with the idac wired to the stage through unity voltage-controlled sources. The two agree to four digits at 1 kHz and 1 MHz and within 2 % at 100 MHz.
+
+Each device's density at each point is fitted as S(f) = S_w (1 + f_c/f), from 1 kHz to 100 MHz. At tt the fit holds within 0.3 % over that band for every stage device above 1e-24 A²/Hz, since PSP103's flicker noise goes as 1/f. The idac's 1 pF decoupling rolls its noise off (its output diode's share is half the fit at 50, 32 and 63 MHz at tt, slow and fast), so its devices are fitted up to 10 MHz, and their share of L(f) follows the measured density at larger offsets. The deck leaves the ring's eight starving gates off the idac's outputs, so these roll-off frequencies are somewhat high. Note that ngspice reads a negative number in a `compose` line as a subtraction from the number before it. The bench puts negative levels in parentheses and checks the levels that every point echoes back.
+
+| At p0's falling crossing (schematic, noise deck) | tt | slow | fast |
+|---|---|---|---|
+| main inverters, white, A²/Hz | 6.6e-25 | 1.2e-24 | 2.8e-25 |
+| main inverters, flicker corner, MHz | 25 | 22 | 24 |
+| keepers, white, A²/Hz | 1.9e-25 | 3.6e-25 | 6.1e-26 |
+| keepers, flicker corner, MHz | 0.69 | 1.1 | 0.22 |
+| header and footer, white, A²/Hz | 2.6e-23 | 2.1e-23 | 2.8e-23 |
+| header and footer, flicker corner, MHz | 8.9 | 5.6 | 12 |
+| bias (idac), white, A²/Hz | 1.1e-21 | 4.7e-22 | 1.4e-21 |
+| bias (idac), flicker corner, MHz | 4.6 | 5.2 | 5.1 |
+| node loads, white, A²/Hz | 1.4e-28 | 1.4e-27 | 3.1e-29 |
+| CPU of the noise deck, s | 18.6 | 18.2 | 19.7 |
+| CPU of the free-running wave, s | 70 | 90 | 78 |
+
+At the fall the footer's current flows into p0 through the main NMOS, which acts as its cascode, so the footer's noise reaches the node almost whole and the inverter's own noise hardly at all. The runs are hand runs of `python3 -m nemil.noise` on the plans of the last CI sign-off run.
+
+### Phase noise
+
+The noise of a device is cyclostationary, so it weights Gamma into an effective function Gamma(theta) a(theta), with a the device's signed noise amplitude along the cycle (first paper, section on cyclostationary noise sources). White noise folds through the mean square of the effective function and flicker through the square of its mean, the two-sided ctilde_0 (sections on the 1/f² and 1/f³ regions, eq. 21 and eqs. 22 to 24). So L(f) = (sum of mean(G²) S_w + mean(G)² S_w f_c / f) / (2 qmax² (2 pi f)²). The eight nodes are alike, so p0's Gamma serves every node. A device that feeds several nodes at once has its effective function summed over those nodes before it is squared. The header and footer of a stage feed its p and n node, and the idac feeds all eight, so the idac's flicker adds in amplitude over the eight nodes. Every other device counts once at each of the eight nodes, independent of the others. The sign of a device's current into p0 stays the same through the cycle, except for the idac's, whose header share flows in on the rise and whose footer share flows out on the fall. The idac brings in its noise near dc only, since its noise near the harmonics is filtered off.
+
+The white period jitter of a cycle and the flicker frequency noise that a time-domain model needs follow from the white and flicker parts of L(f) (second paper, section on jitter, eqs. 8, 11 and 12). With L(f) = b/f² + h/f³, the period jitter is sqrt(b/f0³) and the fractional frequency noise S_y(f) = h_-1/f with h_-1 = 2h/f0². `model_noise` gives both in the edge model's terms.
+
+Gamma and qmax come from hand runs of the kick deck at each corner on the same plans (32 kicks of 2 fC into p0 of the running ring, qmax from p0's node capacitance of 123, 87 and 177 fF at tt, slow and fast). At tt the last half kick of the run had no edge after it, so Gamma was read from the 32 full kicks alone, on the edges before the half kicks. Gamma_rms is 0.43, 0.41 and 0.53. As a check of Gamma and qmax, the bench predicts the period change of one fine code from Gamma, the transfers g_p and g_n and the loop plan's change of vbp and vbn per code, and sets it against the plan's measured period slope. The two agree within 6 % at every corner. A stand-in of -0.5 sqrt(2) cos(theta) with qmax = 25 fF times the supply, used before the kicks were in, overstated the slope by a factor of 3.9 to 6.1, which the check caught.
+
+| Free-running ring (schematic, estimate, the kick deck's Gamma) | tt | slow | fast |
+|---|---|---|---|
+| L(1 MHz), main inverters, dBc/Hz | -104.9 | -102.4 | -107.8 |
+| L(1 MHz), keepers, dBc/Hz | -113.6 | -110.6 | -115.6 |
+| L(1 MHz), header and footer, dBc/Hz | -103.2 | -102.3 | -103.5 |
+| L(1 MHz), bias (idac), dBc/Hz | -84.9 | -85.0 | -84.9 |
+| L(1 MHz), node loads, dBc/Hz | -159.1 | -146.4 | -166.6 |
+| L(1 MHz), total, dBc/Hz | -84.8 | -84.8 | -84.8 |
+| 1/f³ corner, MHz | 2.9 | 3.5 | 3.1 |
+| white period jitter, ps rms a cycle | 1.96 | 1.82 | 1.91 |
+| of it from the stage's own devices, ps | 0.32 | 0.44 | 0.26 |
+| flicker h_-1 | 1.35e-8 | 1.39e-8 | 1.38e-8 |
+| period change of one fine code from Gamma, ps | -0.178 | -0.231 | -0.206 |
+| period slope of the loop plan, ps per code | -0.186 | -0.242 | -0.219 |
+
+The idac's share leads at every corner by 17 to 19 dB. Within it the output diodes xvbp, xmirror and xvbn lead (-88.5, -93.4 and -95.2 dBc/Hz at 1 MHz at tt alone, and within 0.7 dB of that at slow and fast), because their l=0.26u gives them a large flicker, followed by the three loop diodes of the reference at -98.3 dBc/Hz each. The idac's white noise also sets most of the white period jitter, although it is filtered above a few tens of MHz, so the jitter above counts it as white up to f0/2 and is an upper bound for that share. For example, at tt the stage's own devices alone give 0.32 ps a cycle.
+
+Note that L(f) of the free ring means a spectrum only where the phase noise integrated above f stays well below 1 rad². With the flicker above that holds from about 300 kHz up, and below it the figures only describe the noise process, which the time-domain model takes as h_-1. The locked loop corrects the ring's phase every reference cycle, so its own jitter comes from the model, not from these levels.
+
+### Running the estimate
+
+`python3 -m nemil.noise --corner tt --dir build/noise/tt --plan PLAN` runs the free-running wave and the noise deck at the plan's codes and prints the figures below as `name = number`. `--wave FILE` takes the wave from a wrdata file of p0 to p3, n0 to n3, vbp and vbn instead, and `--gamma FILE --qmax Q` takes Gamma as a CSV file of theta (radians) and Gamma with qmax in coulomb, in place of the stand-in. `--png FILE` writes the plot (`nemil/noiseplot.py`). The run folder receives `noise_points.csv` (every device's white level, flicker coefficient and sign at each point) and `phase_noise.csv` (L(f) by group).
+
+| Figure | Meaning |
+|---|---|
+| `white_GROUP_a2hz`, `corner_GROUP_mhz` | a group's white level and flicker corner at p0's falling crossing |
+| `l1mhz_GROUP_dbc`, `l1mhz_dbc` | L(1 MHz) of a group and in total |
+| `corner_khz` | 1/f³ corner |
+| `period_jitter_fs` | white period jitter a cycle, split into `period_jitter_folded_fs` (the stage's devices) and `period_jitter_near_dc_fs` (the idac) |
+| `flicker_fm_h_minus1` | h_-1 of the fractional frequency noise |
+| `period_slope_gamma_ps`, `period_slope_plan_ps` | period change of one fine code from Gamma, and as the plan measured it |
+| `noise_cpu_s` | CPU of the noise deck |
+
 ## Design failures met
 
 - Main inverters at l=0.26u gave a fastest band of 560 MHz at slow without starving. They went to l=0.13u and the header and footer kept 0.26u.
@@ -441,6 +510,7 @@ The deck was planned at 150 CPU s at tt, and it takes 190 to 380 s. Most of it i
 - The latches under mismatch were checked at one code with eight samples a corner. The starts at the ring bench's codes have not been run under mismatch.
 - The ties cost 8.3 to 9.5 MHz of the fastest band at slow, which the two-finger switches pay back. The drawn node must keep the switches' shared drains and the ties' minimum diffusions, or band 0 loses that margin against the 660 MHz of the drawn ring.
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
+- The idac's noise sets the free ring's close-in phase noise, 17 to 19 dB above the stage's own devices. Longer output diodes in the idac or a filter on vbp and vbn would lower it. Whether the locked loop needs that is for the model's jitter figure to tell.
 - The starts at the crossings have not been rerun with the ties or the resizing for injection. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
 - The kick deck takes 190 to 380 CPU s a corner against the 150 s planned at tt, and most of it is the 36 kicks at the 10 ps step limit (see Impulse sensitivity).
 - The switch charge q(theta) is taken against a drain held to p0's free waveform, so it is four to five times the node's own charge, and the lock range by the specification's formula (7.1 to 7.8 %) lies far above the pull that the phase bench measures. A charge taken from the running ring, with p0 free, would give a bound that can be compared.
