@@ -142,8 +142,8 @@ option method=trap
 * free period once the bias has settled with the ring running, for placing the kicks
 * The start from the operating point keeps the step limit, and the settle after it
 * runs on the truncation error alone (nostepsizelimit), which carries the bias and
-* the band plates at half the cost. ngspice takes the limit (here the print step, as
-* no limit is given) up again when the paused run resumes.
+* the band plates in 40 % of the steps. ngspice takes the limit (here the print step,
+* as no limit is given) up again when the paused run resumes.
 let count = periods + 1
 let tfree = tsettle - 2*target
 let tnext = tsettle + (periods + 1.5)*target

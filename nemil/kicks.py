@@ -369,8 +369,8 @@ def measure_node(corner, band):
     return figures["node_ff"] * 1e-15
 
 
-def measure(corner, band, coarse, fine, pulse_width_ps, period_ps, shares=None, halves=HALVES,
-            gap=GAP, step_limit=STEP_LIMIT, dq_fc=DQ_FC):
+def measure(corner, band, coarse, fine, pulse_width_ps, period_ps=1e6 / 600, shares=None,
+            halves=HALVES, gap=GAP, step_limit=STEP_LIMIT, dq_fc=DQ_FC):
     """Kicks, switch charge and node capacitance of p0 at one code of the corner.
 
     Returns the kick table (phase, charge, advance on p0 and on the tap of every

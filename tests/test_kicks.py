@@ -153,3 +153,43 @@ def test_a_bad_kick_list_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(cn.BenchError):
         kk.read_kick_list(path)
+
+
+# switch deck
+
+def test_drain_source_repeats_the_cycle_with_rising_times():
+    times = np.array([0.0, 0.4e-9, 1.0e-9, 1.6e-9])
+    levels = np.array([0.6, 0.0, 1.2, 0.6])
+    text = kk.drain_source(times, levels, 3)
+    points = [line[2:].split() for line in text.splitlines() if line.startswith("+ ") and len(line) > 3]
+    stamps = np.array([float(point[0]) for point in points])
+    assert stamps.size == 3 * 3 + 1
+    assert np.all(np.diff(stamps) > 0)
+    assert stamps[-1] == pytest.approx(3 * 1.6e-9)
+    assert [float(point[1]) for point in points[3:6]] == pytest.approx([0.6, 0.0, 1.2])
+
+
+def test_switch_charge_of_square_pulses():
+    period, points, vdd = 1.6e-9, 4, 1.2
+    time = np.linspace(0, (points + 2) * period, 60001)
+    centres = period * (1 + np.arange(points) * (1 + 1 / points))
+    inj = np.zeros_like(time)
+    drain = np.zeros_like(time)
+    for k, centre in enumerate(centres):
+        inside = np.abs(time - centre) < 50e-12
+        inj[inside] = vdd
+        # the switch draws 1 mA for k + 1 of the pulse's 100 ps, out of the source
+        drain[inside & (time - centre + 50e-12 < (k + 1) * 10e-12)] = -1e-3
+    theta, charge, widths = kk.switch_charge({"time": time, "inj": inj, "drain": drain}, vdd,
+                                             period, points)
+    assert charge == pytest.approx([1e-14, 2e-14, 3e-14, 4e-14], rel=2e-3)
+    wrapped = (np.degrees(theta) - [0, 90, 180, 270] + 180) % 360 - 180
+    assert wrapped == pytest.approx(0, abs=0.1)
+    assert widths == pytest.approx(100e-12, rel=2e-3)
+
+
+def test_too_few_switch_pulses_fail():
+    time = np.linspace(0, 10e-9, 1001)
+    waves = {"time": time, "inj": np.zeros_like(time), "drain": np.zeros_like(time)}
+    with pytest.raises(cn.BenchError):
+        kk.switch_charge(waves, 1.2, 1.6e-9, 4)
