@@ -349,7 +349,7 @@ The impulse sensitivity function Gamma of p0 tells how far a small charge pushed
 
 ### Kick deck
 
-`benches/isf_kicks.sp` holds the circuit of the phase window deck (`benches/loop_response.sp`) with `inj` parked low, plus a current source into p0. The ring starts from its operating point at the 10 ps step limit, runs on the truncation error alone from 3 ns, and takes the 10 ps limit up again two periods before 36 ns, where the bias has settled to a few hundredths of a ps a period. The deck then places 32 kicks of 2 fC at k/32 of the cycle after p0's fall, each against the fall predicted from the last one read, at least two periods apart. Four kicks of 1 fC follow at the phases of the four largest shifts.
+`benches/isf_kicks.sp` holds the circuit of the phase window deck (`benches/loop_response.sp`) with `inj` parked low, plus a current source into p0. The ring starts from its operating point at the 10 ps step limit, runs on the truncation error alone from 3 ns, and takes the 10 ps limit up again two periods before 36 ns, where the bias has settled to a few hundredths of a ps a period. The deck then places 32 kicks of 2 fC at k/32 of the cycle after p0's fall, each against the fall predicted from the last one read, at least two periods apart. Four kicks of 1 fC follow at the phases of the four largest shifts. A kick of 2 fC moves the edges by at most 2.7 to 4.4 ps, against a scatter of the edges about their fitted line of 0.005 to 0.011 ps rms, and the half kicks show the response linear to within 1.5 to 3.3 %. `isf.csv` lists the 32 full kicks first, in the order of their phases, and then the half kicks.
 
 Each kick is a gaussian current of sigma 10 ps, set by the levels of two sources. The trapezoid rule integrates a gaussian of sigma at least the step limit exactly, wherever the steps fall, so every kick delivers its charge (see Design failures met).
 
