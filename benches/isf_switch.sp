@@ -7,12 +7,12 @@
 * lands a share 1/points of the cycle later than the one before.
 .param period_ps=1667.4 points=32 width_ps=118.3 first_ps=1000 tstop=60n
 .csparam tstop={tstop}
-.csparam vs={vdd}
 
 vload vdd_load 0 {vdd}
 .include drain.inc
 
-* pulse through the driver of the kick deck, 30 ps source edges, width at half height
+* pulse through the kick deck's driver, 30 ps source edges, width_ps at half height
+* of the source, which the kick measure sets so that inj carries the plan's width
 vinj inj_src 0 pulse(0 {vdd} {first_ps*1e-12 - width_ps*0.5e-12} 30p 30p {width_ps*1e-12 - 30e-12}
 + {period_ps*1e-12*(1 + 1/points)})
 xinjdrv inj inj_src vdd_load 0 sg13g2_buf_4
