@@ -12,11 +12,12 @@
 * The circuit is that of loop_response.sp, injection parked low, with a current source
 * that pushes charge into p0. The kick measure sets these lines.
 .param band=2 coarse=40 fine=78 trim=16
-.param tlimited=3n tsettle=36n periods=2 tstop=400n tmax=10p target_ps=1667.4
+.param tlimited=3n tfree=24n tsettle=36n periods=2 tstop=400n tmax=10p target_ps=1667.4
 .param kicks=32 halves=4 gap=2 dq_fc=2 kick_sigma_ps=10
 * The kick phases, as shares of the period after p0's fall, are the list on the
 * compose line below, which the kick measure writes.
 .csparam tlimited={tlimited}
+.csparam tfree={tfree}
 .csparam tsettle={tsettle}
 .csparam periods={periods}
 .csparam tstop={tstop}
@@ -141,11 +142,12 @@ option method=trap
 
 * free period once the bias has settled with the ring running, for placing the kicks
 * The start from the operating point keeps the step limit, and the settle after it
-* runs on the truncation error alone (nostepsizelimit), which carries the bias and
-* the band plates in 40 % of the steps. ngspice takes the limit (here the print step,
-* as no limit is given) up again when the paused run resumes.
+* runs on the truncation error alone (nostepsizelimit) up to tfree, which carries the
+* bias and the band plates in 40 % of the steps. ngspice takes the limit (here the
+* print step, as no limit is given) up again when the paused run resumes. The period
+* then creeps by about 0.005 ps for 10 ns, so the limit comes back 12 ns before the
+* kicks.
 let count = periods + 1
-let tfree = tsettle - 2*target
 let tnext = tsettle + (periods + 1.5)*target
 save p0 tap
 stop when time > $&tlimited
