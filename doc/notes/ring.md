@@ -349,7 +349,7 @@ The impulse sensitivity function Gamma of p0 tells how far a small charge pushed
 
 ### Kick deck
 
-`benches/isf_kicks.sp` holds the circuit of the phase window deck (`benches/loop_response.sp`) with `inj` parked low, plus a current source into p0. The ring starts from its operating point at the 10 ps step limit, runs on the truncation error alone from 3 ns, and takes the 10 ps limit up again two periods before 36 ns, where the bias has settled to a few hundredths of a ps a period. The deck then places 32 kicks of 2 fC at k/32 of the cycle after p0's fall, each against the fall predicted from the last one read, at least two periods apart. Four kicks of 1 fC follow at the phases of the four largest shifts. A kick of 2 fC moves the edges by at most 2.7 to 4.4 ps, against a scatter of the edges about their fitted line of 0.005 to 0.011 ps rms, and the half kicks show the response linear to within 1.5 to 3.3 %. `isf.csv` lists the 32 full kicks first, in the order of their phases, and then the half kicks.
+`benches/isf_kicks.sp` holds the circuit of the phase window deck (`benches/loop_response.sp`) with `inj` parked low, plus a current source into p0. The ring starts from its operating point at the 10 ps step limit, runs on the truncation error alone from 3 ns to 24 ns, and takes the 10 ps limit up again for the last 12 ns before the kicks. By 36 ns the free period holds within 0.002 ps from cycle to cycle. The deck then places 32 kicks of 2 fC at k/32 of the cycle after p0's fall, each against the fall predicted from the last one read, at least two periods apart. Four kicks of 1 fC follow at the phases of the four largest shifts. A kick of 2 fC moves the edges by at most 2.7 to 4.4 ps, against a scatter of the edges about their fitted line of 0.006 to 0.011 ps rms, and the half kicks show the response linear to within 1.6 to 3.4 %. The largest halving error, at fast, is the kick right on p0's fall, where a 1 fC kick moves the fall 3.4 % less than half as far as a 2 fC kick. `isf.csv` lists the 32 full kicks first, in the order of their phases, and then the half kicks.
 
 Each kick is a gaussian current of sigma 10 ps, set by the levels of two sources. The trapezoid rule integrates a gaussian of sigma at least the step limit exactly, wherever the steps fall, so every kick delivers its charge (see Design failures met).
 
@@ -371,34 +371,37 @@ Hand runs of `python3 -m nemil.kicks` on the plans of the last CI sign-off run, 
 | free period at the 10 ps limit, ps | 1667.38 | 1667.21 | 1667.29 |
 | node capacitance of p0, fF | 123.0 | 86.8 | 176.9 |
 | qmax, fC | 147.6 | 99.0 | 222.9 |
-| largest advance and delay of a 2 fC kick, ps | 3.25 / 3.10 | 4.39 / 4.44 | 2.68 / 2.59 |
-| Gamma largest, at theta | 0.905 at 168.8 deg | 0.819 at 168.9 deg | 1.127 at 168.8 deg |
-| Gamma smallest, at theta | -0.862 at 348.8 deg | -0.828 at 348.7 deg | -1.089 at 348.7 deg |
+| largest advance and delay of a 2 fC kick, ps | 3.25 / 3.10 | 4.40 / 4.43 | 2.69 / 2.59 |
+| Gamma largest, at theta | 0.905 at 168.8 deg | 0.820 at 168.9 deg | 1.128 at 168.8 deg |
+| Gamma smallest, at theta | -0.862 at 348.8 deg | -0.826 at 348.8 deg | -1.086 at 348.9 deg |
 | Gamma rms | 0.430 | 0.406 | 0.527 |
-| ctilde_0 | -0.0136 | -0.0183 | -0.0144 |
-| abs ctilde_1, ctilde_2, ctilde_3 | 0.261, 0.013, 0.145 | 0.248, 0.006, 0.135 | 0.315, 0.014, 0.186 |
-| halving error, % | 1.54 | 2.04 | 3.27 |
-| p0 against tap, % of the largest advance (ps) | 1.69 (0.055) | 1.05 (0.047) | 1.35 (0.036) |
+| ctilde_0 | -0.0134 | -0.0171 | -0.0139 |
+| abs ctilde_1, ctilde_2, ctilde_3 | 0.261, 0.013, 0.145 | 0.248, 0.006, 0.135 | 0.314, 0.014, 0.186 |
+| halving error, % | 1.57 | 2.39 | 3.41 |
+| p0 against tap, % of the largest advance (ps) | 1.74 (0.057) | 1.20 (0.053) | 1.27 (0.034) |
 | switch charge, largest, fC (theta) | 737 (213.5 deg) | 553 (202.2 deg) | 844 (224.8 deg) |
-| lock range by the formula with this q(theta), % | 7.80 | 7.93 | 7.13 |
-| CPU s: kick deck / switch deck, three runs / node deck | 250.8 / 13.6 / 4.0 | 239.1 / 15.9 / 5.0 | 258.1 / 13.6 / 4.1 |
+| lock range by the formula with this q(theta), % | 7.80 | 7.95 | 7.13 |
+| CPU s: kick deck / switch deck, three runs / node deck | 242.5 / 15.2 / 4.2 | 223.0 / 14.0 / 4.4 | 254.9 / 15.4 / 4.3 |
 
-Gamma peaks while p0 rises (a push into p0 helps the rise) and dips just before p0 falls (a push holds the fall back), and is nearly flat while p0 is low. The lobes are 50 to 60 degrees wide at half height, so the 32 phases put four or five points on each. The lock range is the specification's bound, 100 max |q Gamma| / (2 pi 8 qmax). It takes the switch's charge against a forced drain, which is four to five times the node's own charge, so it is far above the pull that the phase bench measures with the running ring (1.34 % at tt). Every run shared the machine with other simulations, and the same kick deck at slow took 192 s in one run and 239 s in another, so the CPU figures carry the machine's load.
+Gamma peaks while p0 rises (a push into p0 helps the rise) and dips just before p0 falls (a push holds the fall back), and is nearly flat while p0 is low. The lobes are 50 to 60 degrees wide at half height, so the 32 phases put four or five points on each. The lock range is the specification's bound, 100 max |q Gamma| / (2 pi 8 qmax). It takes the switch's charge against a forced drain, which is four to five times the node's own charge, so it is far above the pull that the phase bench measures with the running ring (1.34 % at tt). Every run shared the machine with other simulations, and one kick deck at slow took 192 s in one run and 239 s in another, so the CPU figures carry the machine's load.
 
 ### Step limit and spacing
 
-The 10 ps step limit and kicks two periods apart were set against three other settings at tt (hand runs of the kick deck, 2 fC kicks at the 32 phases):
+The 10 ps step limit and kicks two periods apart were set against four other settings at tt (hand runs of the kick deck, 2 fC kicks at the 32 phases). The runs at 12 and 15 ps and the one without a limit between kicks were made while the limit still came back only two periods before the kicks, and are compared with a 10 ps run of that same settle.
 
-| Setting at tt | CPU of the kick deck, s | Largest change of an advance against the setting taken, ps | Halving error, % | p0 against tap, % |
+| Setting at tt | CPU of the kick deck, s | Largest change of an advance against 10 ps, two periods apart, ps | Halving error, % | p0 against tap, % |
 |---|---|---|---|---|
-| 10 ps, kicks two periods apart (taken) | 250.8 | | 1.54 | 1.69 |
-| 10 ps, kicks three periods apart | 352.8 | 0.043 | 1.59 | 1.39 |
-| 15 ps, kicks two periods apart | 220.7 | 0.054 | 1.65 | 4.17 |
-| truncation error alone between kicks, 10 ps from 6 sigma before to 6 sigma after each kick, settle to 30 ns | 255.2 | not read | | |
+| 10 ps, kicks two periods apart (taken) | 242.5 | | 1.57 | 1.74 |
+| 10 ps, kicks three periods apart | 353.7 | 0.044 | 1.65 | 1.43 |
+| 12 ps, kicks two periods apart, earlier settle | 178.1 | 0.012 | 1.69 | 2.66 |
+| 15 ps, kicks two periods apart, earlier settle | 220.7 | 0.054 | 1.65 | 4.17 |
+| truncation error alone between kicks, 10 ps within 6 sigma of each kick, settle to 30 ns | 255.2 | not read | | |
 
-At 15 ps the advances came out 0.013 ps smaller on average, which moves ctilde_0 by about a quarter, and the tap missed its limit. Without a limit between kicks the free periods scattered by about 0.3 ps from cycle to cycle, against 0.006 ps rms at 10 ps, so no shift could be read, and it saved only a third of the CPU (255 against 377 s with the same settle), because every kick and every resume brings short steps. Kicks three periods apart read the same advances within 0.022 ps, and the first kick within 0.043 ps, at 40 % more CPU. Their advances lie 0.011 ps above those of the kicks two periods apart on average, and runs whose only difference was a settle of 30 against 36 ns moved every advance by 0.011 to 0.022 ps. So the common offset of the advances, and with it ctilde_0 (-0.0136 with kicks two periods apart, -0.0098 with three), carries about 0.01 ps (0.003 in Gamma) of uncertainty at tt. The shape of Gamma, ctilde_1 to ctilde_3 and Gamma rms agree within 0.5 %.
+Kicks three periods apart read the same advances within 0.027 ps, and the first kick, right on p0's fall, within 0.044 ps, at 46 % more CPU. Their advances lie 0.015 ps above those of kicks two periods apart on average, with the difference growing along the run, which points at a slow tail that each kick leaves in the bias and that the next kick finds. So the common offset of the advances, and with it ctilde_0 (-0.0134 with kicks two periods apart, -0.0093 with three), carries about 0.015 ps (0.004 in Gamma) of uncertainty at tt. The shape of Gamma, ctilde_1 to ctilde_3 and Gamma rms agree within 0.5 %.
 
-The deck was planned at 150 CPU s at tt, and it takes 190 to 380 s. Most of it is the 36 kicks of two periods each at the 10 ps limit, about 73 cycles, at about 20 ms of CPU a step on this machine. The bias settle up to the first kick takes 33 to 56 s of it.
+At 12 ps the advances moved by at most 0.012 ps, 0.004 ps on average, for 29 % less CPU (178, 170 and 194 s at tt, slow and fast). But p0 against the tap came to 2.66 % at tt and the half kick on p0's fall to 4.16 % at fast, close to their limits of 3 and 5 %, so we kept 10 ps. At 15 ps the advances came out 0.013 ps smaller on average and the tap missed its limit. Without a limit between kicks the free periods scattered by about 0.3 ps from cycle to cycle, against 0.006 ps rms at 10 ps, so no shift could be read, and it saved only a third of the CPU (255 against 377 s with the same settle), because every kick and every resume brings short steps.
+
+The deck was planned at 150 CPU s at tt, and it takes 220 to 260 s at the three corners. Most of it is the 36 kicks of two periods each at the 10 ps limit, about 73 cycles, at about 20 ms of CPU a step on this machine. The settle up to the first kick takes 38 to 49 s of it.
 
 ## Noise
 
@@ -512,6 +515,6 @@ Note that L(f) of the free ring means a spectrum only where the phase noise inte
 - At fast band 0 stays above 600 MHz even at coarse 0, fine 0, so its creep is measured at 786 MHz.
 - The idac's noise sets the free ring's close-in phase noise, 17 to 19 dB above the stage's own devices. Longer output diodes in the idac or a filter on vbp and vbn would lower it. Whether the locked loop needs that is for the model's jitter figure to tell.
 - The starts at the crossings have not been rerun with the ties or the resizing for injection. The loop bench runs the phase-response deck at each corner and no longer presets the band plates (see the closed-loop notes).
-- The kick deck takes 190 to 380 CPU s a corner against the 150 s planned at tt, and most of it is the 36 kicks at the 10 ps step limit (see Impulse sensitivity).
+- The kick deck takes 220 to 260 CPU s a corner against the 150 s planned at tt, and most of it is the 36 kicks at the 10 ps step limit. A 12 ps limit would save 29 % but leaves the checks little margin (see Impulse sensitivity).
 - The switch charge q(theta) is taken against a drain held to p0's free waveform, so it is four to five times the node's own charge, and the lock range by the specification's formula (7.1 to 7.8 %) lies far above the pull that the phase bench measures. A charge taken from the running ring, with p0 free, would give a bound that can be compared.
-- The common offset of the kick advances, and with it ctilde_0, is known to about 0.01 ps (0.003 in Gamma) at tt.
+- The common offset of the kick advances, and with it ctilde_0, is known to about 0.015 ps (0.004 in Gamma) at tt, because each kick leaves a slow tail that the next one finds.
