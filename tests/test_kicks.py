@@ -193,3 +193,17 @@ def test_too_few_switch_pulses_fail():
     waves = {"time": time, "inj": np.zeros_like(time), "drain": np.zeros_like(time)}
     with pytest.raises(cn.BenchError):
         kk.switch_charge(waves, 1.2, 1.6e-9, 4)
+
+
+# edge reading
+
+def test_cubic_crossings_beat_straight_lines_on_coarse_samples():
+    period = 1.6e-9
+    time = np.arange(0, 5 * period, 23e-12)
+    wave = 0.6 + 0.6 * np.sin(2 * math.pi * time / period + 0.3)
+    exact = (np.arange(5) + 0.5 - 0.3 / (2 * math.pi)) * period
+    exact = exact[(exact > time[1]) & (exact < time[-3])]
+    cubic = kk.crossings(time, wave, 0.6, "fall")
+    linear = kk.wv.crossings(time, wave, 0.6, "fall")
+    assert cubic == pytest.approx(exact, abs=0.01e-12)
+    assert np.max(np.abs(linear - exact)) > 10 * np.max(np.abs(cubic - exact))
