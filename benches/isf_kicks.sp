@@ -250,7 +250,7 @@ let tnext = tkick + (gap + 0.5)*period
 delete all
 stop when time > $&tnext
 resume
-wrdata isf_kicks.txt v(p0) v(tap)
+wrdata isf_kicks.txt v(p0) v(tap) v(p3) v(n3) v(n0) v(vbp) v(vbn)
 echo "kick_count = $&total"
 rusage time
 .endc

@@ -1,22 +1,24 @@
-"""Command bench of the corner: block decks, then the closed transistor loop."""
+"""Command bench of the corner: block decks and the model, or with --loop the closed transistor loop."""
 
 import argparse
+import math
 import os
 import sys
 
 import numpy as np
 
-from nemil import model
+from nemil import isf, kicks, model, noise
+from nemil.noiseplot import plot
 from nemil.deck import HAND_CORNERS, BenchError, corner_from_environment
-from nemil.plan import prepare, read_plan
+from nemil.plan import TREF, prepare, read_plan
 from nemil.settle import settle_run
 from nemil.transistor import closed_loop
 
 
 def cpu_figures(corner):
     figures = {f"cpu_{group}_s": corner.cpu.get(group, 0.0)
-               for group in ("codes", "pulsegen", "bbpd", "response", "driver", "settle", "loop",
-                             "model")}
+               for group in ("codes", "pulsegen", "bbpd", "response", "kicks", "switch",
+                             "node", "noise", "driver", "settle", "loop", "model")}
     figures["cpu_s"] = sum(corner.cpu.values())
     return figures
 
@@ -27,8 +29,7 @@ def run_loop(args, corner):
         figures = read_plan(args.plan, args.set or ())
     else:
         figures = prepare(corner)
-    (corner.folder / "plan.txt").write_text(
-        "".join(f"{name} = {_format(value)}\n" for name, value in figures.items()))
+    write_plan(corner, figures)
     settled = settle_run(corner, figures)
     figures.update(settled)
     if args.settle_only:
@@ -37,6 +38,72 @@ def run_loop(args, corner):
     figures.update(model_step(corner, figures))
     figures.update(cpu_figures(corner))
     return figures
+
+
+def run_model(corner):
+    """Block decks, ISF, device noise and the edge model at the corner: the model bench."""
+    plan = prepare(corner)
+    write_plan(corner, plan)
+    out = {}
+
+    # impulse sensitivity and switch charge at the 600 MHz code
+    table = kicks.measure(corner, plan["band"], plan["coarse"], plan["fine_start"],
+                          plan["pulse_width_ps"], plan["start_period_ps"])
+    qmax = table["qmax_c"]
+    theta = table["theta_rad"][:kicks.KICKS]
+    gamma = kicks.gamma(table, qmax, kicks.KICKS)
+    ctilde = isf.fourier(theta, gamma, kmax=3)
+    for k, value in enumerate(ctilde):
+        out[f"ctilde{k}_abs"] = abs(value)
+    out.update(gamma_rms=isf.gamma_rms(theta, gamma), qmax_fc=qmax * 1e15,
+               halving_error_pct=table["halving_error_pct"], tap_error_pct=table["tap_error_pct"])
+    charge = kicks.periodic(theta, table["switch_theta_rad"], table["switch_q_c"])
+    out["lock_range_pct"] = isf.lock_range_pct(theta, gamma, charge, qmax)
+
+    # device noise along the cycle and the free ring's phase noise
+    # the kick deck's last whole free cycle before its first kick gives the bias points
+    run = noise.measure(corner, plan, wave=corner.folder / "kicks" / "isf_kicks.txt",
+                        names=kicks.WAVES, before=table["free_fall_s"] + 1.5 * table["period_s"])
+    result = noise.phase_noise(theta, gamma, qmax, run.points.theta, run.sources,
+                               1 / run.points.period)
+    noise.write_levels(corner.folder / "phase_noise.csv", result)
+    for group in noise.GROUPS:
+        out[f"l1mhz_{group}_dbc"] = noise.level_at(result, 1e6, group)
+    out["l1mhz_dbc"] = noise.level_at(result, 1e6)
+    ring_noise = model.Noise(**noise.model_noise(result))
+    out.update(white_period_jitter_ps=ring_noise.white_ps, flicker_h=ring_noise.flicker_h)
+
+    # The switch moves its charge over the pulse, so its rate is taken as even across it.
+    width_rad = 2 * math.pi * table["switch_width_s"] / (plan["start_period_ps"] * 1e-12)
+    injection = model.IsfInjection(theta, gamma, -charge / width_rad, qmax,
+                                   plan["start_period_ps"], plan["pulse_width_ps"],
+                                   model.WindowInjection.from_plan(plan))
+
+    # edge model, and the output jitter from the free ring's noise and the injection's recovery
+    figures = model.model_figures(plan, corner.folder / "model", ring_noise, injection=injection)
+    corner.cpu["model"] = figures["cpu_model_s"]
+    out.update(figures)
+    rows = model.read_step_rows(corner.folder / "model" / "model_step.csv")
+    decay = model.recovery_decay(rows)
+    offsets = np.geomspace(noise.OFFSETS_HZ[0], noise.OFFSETS_HZ[-1], 201)
+    f0 = 1 / run.points.period
+    reference = model.Noise().ref_ps
+
+    def jitter(groups):
+        terms = [term for group in groups for term in result["terms"][group]]
+        level = noise.level_terms(terms, offsets, qmax)
+        return model.injected_jitter_ps(offsets, level, f0, decay, 1 / TREF, ref_ps=reference)
+
+    out.update(recovery_decay=decay, rj_rms_ps=jitter(noise.GROUPS),
+               rj_without_bias_ps=jitter([group for group in noise.GROUPS if group != "bias"]))
+    plot(result, corner.name, f"Gamma from {kicks.KICKS} kicks, qmax = {qmax * 1e15:.4g} fC",
+         corner.folder / "phase_noise.png")
+    return out
+
+
+def write_plan(corner, figures):
+    (corner.folder / "plan.txt").write_text(
+        "".join(f"{name} = {_format(value)}\n" for name, value in figures.items()))
 
 
 def model_step(corner, plan):
@@ -74,12 +141,16 @@ def main(argv=None):
         parser.error("--set needs --plan")
     if args.plan and os.environ.get("SIGNOFF_HEADER"):
         parser.error("--plan is for hand runs only")
-    if not args.loop:
-        parser.error("nothing to run: give --loop")
+    if (args.plan or args.settle_only) and not args.loop:
+        parser.error("--plan and --settle-only belong to --loop")
     corner = None
     try:
         corner = corner_from_environment(args)
-        figures = run_loop(args, corner)
+        if args.loop:
+            figures = run_loop(args, corner)
+        else:
+            figures = run_model(corner)
+            figures.update(cpu_figures(corner))
     except (BenchError, OSError, ValueError) as error:
         print(f"corner: {error}", file=sys.stderr)
         # The cost so far still goes to the log, for the CPU table.

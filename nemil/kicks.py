@@ -41,6 +41,8 @@ SWITCH_POINTS = 32
 WIDTH_TOLERANCE_PS = 0.5
 CENTRE_TOLERANCE_PS = 1.0
 
+# p3, n3, n0 and the bias lines give the noise deck its bias points
+WAVES = ("p0", "tap", "p3", "n3", "n0", "vbp", "vbn")
 COLUMNS = ("theta_rad", "dq_c", "advance_p0_s", "advance_tap_s")
 
 
@@ -388,7 +390,7 @@ def measure(corner, band, coarse, fine, pulse_width_ps, period_ps=1e6 / 600, sha
         raise cn.BenchError(f"the deck placed {figures['kick_count']:g} kicks, expected "
                             f"{kicks + halves}")
     try:
-        waves = wv.read_wrdata(folder / "isf_kicks.txt", ("p0", "tap"))
+        waves = wv.read_wrdata(folder / "isf_kicks.txt", WAVES)
     except (OSError, wv.WaveFormatError) as error:
         raise cn.BenchError(str(error)) from None
     centres, charges = read_kick_list(folder / "isf_kicks.csv")

@@ -875,6 +875,10 @@ def track_case(plan, noise, folder):
     first = SETTLE_CYCLES - 64
     bandwidth, tau, change = first_order_bandwidth_mhz(times[first:], acc[first:],
                                                        times[SETTLE_CYCLES])
+    # the accumulator must follow the step, else the figure describes no tracking at all
+    if not 0.5 * TRACK_STEP_LSB <= abs(change) <= 1.5 * TRACK_STEP_LSB:
+        raise BenchError(f"the tracking accumulator moved {change:.2f} LSB after a step of "
+                         f"{TRACK_STEP_LSB} LSB")
     return bandwidth, tau, change, results["cpu_s"]
 
 
@@ -919,7 +923,7 @@ def r10_case(plan, folder, offset_pct, injection):
     return side, phase, results["cpu_s"]
 
 
-def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True):
+def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True, injection=None):
     """Every figure of the model at one corner, as name to number."""
     noise = noise or Noise()
     folder = Path(folder)
@@ -938,7 +942,10 @@ def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True):
     first, share, cpu = lock_case(plan, folder)
     out.update(lock_edge=first, lock_share=share, cpu_lock_s=cpu)
 
-    bandwidth, tau, change, cpu = track_case(plan, noise, folder)
+    # The tracking loop's bandwidth is a small-signal figure, taken under the reference's
+    # jitter alone, because the ring's own noise may keep the loop from holding lock.
+    bandwidth, tau, change, cpu = track_case(plan, Noise(ref_ps=noise.ref_ps, seed=noise.seed),
+                                             folder)
     out.update(track_bw_mhz=bandwidth, track_tau_ns=tau, track_change_lsb=change, cpu_track_s=cpu)
 
     levels, worst, largest, cpu = spur_case(plan, folder)
@@ -961,10 +968,12 @@ def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True):
                         f"cpu_r17_{tag}_s": cpu})
             settled.append(abs(drift - lag) <= lsb_drift)
         out.update(r17_lag_ps=lag, r17_tolerance_ps=lsb_drift, r17_held=int(all(settled)))
-        injection = fitted_synthetic(plan, WindowInjection.from_plan(plan))
-        out.update(isf_synthetic_steepness=injection.steepness,
-                   isf_fit_rms_ps=injection.residual_rms_ps,
-                   isf_fit_worst_ps=injection.residual_worst_ps)
+        # The measured ISF is used where it is given, else the stand-in.
+        if injection is None:
+            injection = fitted_synthetic(plan, WindowInjection.from_plan(plan))
+            out["isf_synthetic_steepness"] = injection.steepness
+        out.update(isf_fit_rms_ps=injection.residual_rms_ps,
+                   isf_fit_worst_ps=injection.residual_worst_ps, isf_fit_scale=injection.scale)
         for offset in R10_OFFSETS_PCT:
             side, phase, cpu = r10_case(plan, folder, offset, injection)
             tag = f"{'fast' if offset > 0 else 'slow'}_{abs(offset):g}".replace(".", "p")

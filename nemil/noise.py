@@ -494,7 +494,7 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
         flicker_sum[source.group] += flicker_part
         terms[source.group].append((white_part, flicker_part, source.rolloff))
     scale = 2 * qmax ** 2 * (2 * np.pi) ** 2
-    level = {group: _level(terms[group], offsets, qmax) for group in GROUPS}
+    level = {group: level_terms(terms[group], offsets, qmax) for group in GROUPS}
     total = sum(level.values())
     white = sum(white_sum.values())
     flicker = sum(flicker_sum.values())
@@ -524,7 +524,7 @@ def phase_noise(theta_gamma, gamma, qmax, theta_points, sources, f0, offsets=OFF
     }
 
 
-def _level(terms, offsets, qmax):
+def level_terms(terms, offsets, qmax):
     """Linear L at the offsets of a list of (white, flicker, rolloff) terms."""
     offsets = np.asarray(offsets, dtype=float)
     level = np.zeros_like(offsets)
@@ -541,7 +541,7 @@ def level_at(result, offset_hz, group=None):
     """L in dBc/Hz at one offset, of a group or of the total."""
     groups = GROUPS if group is None else (group,)
     terms = [term for name in groups for term in result["terms"][name]]
-    value = float(_level(terms, [offset_hz], result["qmax"])[0])
+    value = float(level_terms(terms, [offset_hz], result["qmax"])[0])
     return 10 * math.log10(max(value, 1e-300))
 
 
