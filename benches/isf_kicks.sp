@@ -149,7 +149,7 @@ option method=trap
 * kicks.
 let count = periods + 1
 let tnext = tsettle + (periods + 1.5)*target
-save p0 tap
+save p0 tap p3 n3 n0 vbp vbn
 stop when time > $&tlimited
 tran $&tmax $&tstop
 set nostepsizelimit

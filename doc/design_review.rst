@@ -198,7 +198,11 @@ code. The findings and their fixes follow.
        ``signoff/pending``). The ``loop`` bench locked on the falling edge at tt, slow and
        fast in hand runs (pulse centre 32.8, 37.6 and 30.4 degrees after p0's fall in the
        settling run), with the sigma-delta ``fine``. With an integer ``fine`` it locked at
-       slow only, because each dithering step moved the lock point by about 13 ps.
+       slow only, because each dithering step moved the lock point by about 13 ps. The
+       ``model`` bench's R10 cases with the measured ISF at every corner: a ring started
+       0.2 % fast locks with the pulse on p0's rising edge and one started 0.2 % slow on
+       the falling edge. A ring 1 % off does not lock in the model, because the ISF
+       injection fitted to the loop's window underrates the largest advance.
    * - R11
      - Ring and idac from the DC operating point. The eight inverters form one even loop
        and the ring sits latched with p0 = n0 low, where the pulse does nothing.
@@ -271,8 +275,9 @@ code. The findings and their fixes follow.
      - serious
      - In tracking the alignment loop samples only the injected cycle just before each
        gated one.
-     - ``rtl/align.sv`` and its Icarus case in ``tests/``. The model's check over slopes
-       of 0.1 to 0.3 comes with the model (``model`` in ``signoff/pending``).
+     - ``rtl/align.sv`` and its Icarus case in ``tests/``. The ``model`` bench's R17 case
+       (``r17_held``): with the window scaled to slopes of 0.1, 0.2 and 0.3 ps per ps the
+       drift settles within one fine LSB of the lag at tt, slow and fast.
    * - R18
      - A 0.9 us run started 45 degrees early puts the pulse in the flat stretch and
        cannot show lock in time.
@@ -391,7 +396,9 @@ read the netlists, the decks and the CI log. The findings and what has been done
        windows under 0.5 ps rms of noise on ``ref_pd``.
      - serious
      - The model and the lock detector run under 1 ps rms of seeded reference jitter.
-     - Part not built yet (``model`` and ``logic_full`` in ``signoff/pending``).
+     - ``model`` bench: under 1 ps on the reference alone the loop bench's definition holds
+       in 60 to 73 % of windows (model notes). The detector sized from a long run comes
+       with the logic (``logic_full`` in ``signoff/pending``).
    * - R27
      - The README's phase response was a stale hand run (lag 3.79, 4.63 and 3.32 ps against
        the loop bench's 5.09, 4.92 and 4.87 ps).
@@ -420,7 +427,8 @@ read the netlists, the decks and the CI log. The findings and what has been done
      - The random-jitter budget assumed 8 MHz of injection bandwidth, against about 1.25 MHz.
      - serious
      - Budget 4 ps rms, and the model's figure stands.
-     - Part not built yet (``rj_rms`` in ``signoff/pending``).
+     - ``model`` bench: 30.6, 36.0 and 33.6 ps at tt, slow and fast, set by the idac's
+       bias noise (R33). ``rj_rms`` in ``signoff/pending``.
    * - R32
      - The plan's budgets summed to 57 to 82 minutes of CI on 8 cores, and the loop ran last.
      - serious
@@ -430,3 +438,15 @@ read the netlists, the decks and the CI log. The findings and what has been done
        run (2835 to 3034 s before), over 30 minutes at fast (``loop_cpu`` in
        ``signoff/pending``). ``.ci/run`` on a clean clone took 3421 s. The CPU table in the
        CI log.
+   * - R33
+     - Found by the model bench. The idac's output references (l = 0.26 um) are mirrored
+       5.2 times into every header and footer and reach all four stages alike, so their
+       noise adds coherently and puts the free ring at -84.8 dBc/Hz at 1 MHz, 17 to 19 dB
+       above the stage's own devices. Through the injection the output carries 31 to 36
+       ps rms, and with that noise in the edge model the loop holds lock in 3 % of its
+       windows.
+     - serious
+     - Quieter bias for the ring: longer output references at the same ratio and a
+       filtered unit line (idac notes). Not in the cell yet.
+     - ``model`` bench, ``rj_rms`` and ``rj_without_bias_ps`` (4.9, 6.8 and 4.7 ps).
+       ``rj_rms`` and ``idac_bias_noise`` in ``signoff/pending``.

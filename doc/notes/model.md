@@ -1,6 +1,26 @@
 # Edge-by-edge model
 
-The model follows the ring one p0 fall at a time, with the divider, the pulse generator and the detector around it, and lets the controller RTL close both loops. `nemil/model.py` holds the model and its measurements, and `nemil/model_tb.py` is the cocotb test that runs `nemil_ctrl` in Icarus and calls the model once a reference edge. Every number the model needs comes from the loop bench's plan of the corner (`plan.txt`), so the model sees the same ring, trim and detector as the settling run. All figures in this note are model figures.
+The model follows the ring one p0 fall at a time, with the divider, the pulse generator and the detector around it, and lets the controller RTL close both loops. `nemil/model.py` holds the model and its measurements, and `nemil/model_tb.py` is the cocotb test that runs `nemil_ctrl` in Icarus and calls the model once a reference edge. Every number the model needs comes from the loop bench's block decks at the same corner (the plan, `plan.txt`), so the model sees the same ring, trim and detector as the settling run. All figures in this note are model figures on the schematic.
+
+## The model bench
+
+`python3 -m nemil.corner` is the `model` bench. At its corner it runs, in this order:
+
+| Step | Module | Gives |
+|---|---|---|
+| The loop bench's block decks (code search, pulse generator, detector, fine points and phase window) | `nemil/plan.py` | The plan |
+| Kick deck, switch deck, node deck | `nemil/kicks.py`, `nemil/isf.py` | Gamma of p0 at 32 phases, c0 to c3, Gamma_rms, qmax, the switch's charge q(theta), `lock_range_pct` |
+| Noise deck at 16 points of the kick deck's last free cycle | `nemil/noise.py` | L(f) of the free ring by source, white period jitter, flicker h_-1 |
+| Edge model with the RTL | `nemil/model.py` | Step recovery, lock, `track_bw_mhz`, `ref_spur_dbc`, the noisy run, the design review's checks |
+| Output jitter | `nemil/model.py` | `rj_rms_ps` |
+
+With `--loop` the same script is the `loop` bench. It runs the block decks, the settling run and the transistor run, and then the model's `step` case from the same plan, and prints `model_error_pct` against the transistor run's 16 cycles of recovery. The loop bench runs neither the kicks nor the noise deck, because the step recovery needs only the plan.
+
+`rj_rms_ps` is the free ring's phase noise through the injection. Each injected cycle takes out a share of the phase error, and the model's own step recovery gives the share that is left a cycle (`recovery_decay`, the least-squares slope of the logarithm of the error over the 16 cycles, gating included). The ring's phase then reaches the output through
+
+    H(f) = (1 - 1/z) / (1 - a/z),   z = exp(j 2 pi f / f_ref)
+
+and the figure is the square root of the integral of 2 L(f) |H(f)|^2 from 10 kHz to 37.5 MHz, over 2 pi f0, with the reference's 1 ps of white jitter added in quadrature through the complement, ref^2 (1 - a) / (1 + a). `rj_without_bias_ps` is the same with the idac's share of L(f) left out.
 
 ## Equations
 
@@ -55,6 +75,32 @@ The step recovery follows `loopmeas.step_recovery`: each reference edge is paire
 `rj_check_ps` integrates the periodogram of the falls' time error from 10 kHz to 37.5 MHz over 8192 reference cycles (109 us). The bins at multiples of f_ref / 16 are also summed apart (`rj_check_lines_ps`), and the rest is `rj_check_random_ps`. The analytic figure of the ISF and device noise is to be compared with it once the ring noise comes in as arguments.
 
 ## Figures
+
+### Model bench
+
+From `python3 -m nemil.corner --corner C --dir DIR` at each corner (the model bench by hand, schematic, machine shared with other runs). The ISF and noise figures are estimates from simulated sensitivities and device noise.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| \|c0\|, \|c1\|, \|c2\|, \|c3\| (two-sided) | 0.0134, 0.261, 0.0126, 0.145 | 0.0171, 0.248, 0.0057, 0.135 | 0.0139, 0.314, 0.0140, 0.186 |
+| Gamma_rms | 0.430 | 0.406 | 0.527 |
+| qmax (fC) | 147.6 | 99.0 | 222.9 |
+| Halving the kick, change of shift per charge (%) | 1.57 | 2.39 | 3.41 |
+| `lock_range_pct` by the specification's bound | 7.80 | 7.95 | 7.13 |
+| ISF injection against the loop's window: scale, rms residual (ps) | 0.055, 0.72 | 0.055, 1.14 | 0.052, 0.67 |
+| L(1 MHz) of the free ring: total, idac bias, header and footer (dBc/Hz) | -84.8, -84.9, -103.2 | -84.8, -85.0, -102.3 | -84.8, -84.9, -103.5 |
+| White period jitter (ps a cycle), flicker h_-1 | 1.96, 1.36e-8 | 1.82, 1.39e-8 | 1.91, 1.40e-8 |
+| `recovery_decay` | 0.877 | 0.898 | 0.889 |
+| `rj_rms_ps` (without the bias noise) | 30.6 (4.9) | 36.0 (6.8) | 33.6 (4.7) |
+| `track_bw_mhz` (accumulator change for the two-LSB step) | 0.096 (2.25) | 0.073 (1.77) | 0.073 (1.71) |
+| `ref_spur_dbc` (at f_ref / 8) | -50.6 | -50.8 | -50.8 |
+| Noisy run with the ring's noise: `rj_check_ps`, locked share | 791, 0.03 | 827, 0.03 | 466, 0.03 |
+| CPU (s): block decks, kicks with switch and node, noise, model, all | 433, 271, 14, 18, 735 | 409, 242, 16, 20, 688 | 484, 291, 15, 20, 810 |
+
+The idac's output references set the ring's noise. Their noise is mirrored 5.2 times into every header and footer, and it reaches all four stages alike, so it adds coherently, 17 to 19 dB above the stage's own devices. Through the injection this gives 31 to 36 ps rms against the specification's 10 ps, where the stage alone gives 5 to 7 ps. With that noise in the edge model the phase wanders past the steep side of the response, and the loop holds lock in 3 % of its windows. The injection bound by the specification's formula (7.1 to 8.0 %) takes the switch's charge against a forced drain and lies far above the pull that the phase bench measures (1.26 to 1.34 %). Fitted to the loop's window, the ISF injection needs a factor of about 0.055 but keeps its shape to within 0.7 to 1.1 ps rms.
+
+### Model alone on the CI plans
+
 
 The figures come from `python3 -m nemil.model --plan plan.txt --dir DIR --step loop_step.csv` on the plans and step rows of the loop bench in the last CI sign-off run (schematic, 75 MHz reference), with 1 ps of reference jitter in the noisy cases and no ring noise. Each corner took 22 to 24 CPU s in all, and each case 1.5 to 3.6 s.
 
