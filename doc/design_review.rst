@@ -446,7 +446,8 @@ read the netlists, the decks and the CI log. The findings and what has been done
        ps rms, and with that noise in the edge model the loop holds lock in 3 % of its
        windows.
      - serious
-     - Quieter bias for the ring: longer output references at the same ratio and a
-       filtered unit line (idac notes). Not in the cell yet.
+     - Quieter bias for the ring. The best of nine attempts, stacked output references
+       and a filtered unit line, takes the bias share down by 8 to 9 dB but brings two
+       faults of its own, so it is not in the cell (idac notes, section Noise).
      - ``model`` bench, ``rj_rms`` and ``rj_without_bias_ps`` (4.9, 6.8 and 4.7 ps).
        ``rj_rms`` and ``idac_bias_noise`` in ``signoff/pending``.

@@ -77,6 +77,20 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 | Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.85 | 3.95 | 3.89 | at most 4 | CI sign-off run of the `phases` bench, 8 samples a corner, all locked |
 | CPU time of one sample (s) | 195 to 297 | 232 to 284 | 231 to 383 | | CI sign-off run, one thread a sample |
 
+The model figures come from the `model` bench (`python3 -m nemil.corner`), which runs the loop bench's block decks, 32 small charge kicks into p0 for the ring's impulse sensitivity function (ISF), `.noise` on one stage held at 16 points of the cycle, and the edge-by-edge model with the controller RTL in cocotb (`doc/notes/model.md`). The ISF and noise figures are estimates from simulated sensitivities and device noise, and the jitter of a noiseless run is never given as random jitter. The figures below are model figures from hand runs of the bench at each corner on the schematic.
+
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| ISF of p0: \|c0\|, \|c1\|, \|c2\|, \|c3\| (two-sided), Gamma_rms | 0.013, 0.261, 0.013, 0.145; 0.430 | 0.017, 0.248, 0.006, 0.135; 0.406 | 0.014, 0.314, 0.014, 0.186; 0.527 | | `model` bench, kick deck |
+| Free ring L(1 MHz): total, idac bias share (dBc/Hz) | -84.8, -84.9 | -84.8, -85.0 | -84.8, -84.9 | | `model` bench, noise deck (estimate) |
+| Random jitter 10 kHz to 37.5 MHz (ps rms), and without the idac's bias noise | 30.6 (4.9) | 36.0 (6.8) | 33.6 (4.7) | at most 10, stretch 7 | `model` bench (model) |
+| Tracking bandwidth (MHz) | 0.096 | 0.073 | 0.073 | at most 1 | `model` bench, two-LSB period step under 1 ps of reference jitter (model) |
+| Reference spur, at f_ref / 8 (dBc) | -50.6 | -50.8 | -50.8 | stretch at most -35 | `model` bench, noiseless lock (model) |
+| Lock range by the specification's bound (%) | 7.80 | 7.95 | 7.13 | reported | `model` bench, ISF and the switch's charge against a forced drain (model) |
+| Model against transistors after a 50 ps reference step, largest difference over 16 cycles (%) | 14.9 | | | at most 20 | `loop` bench by hand at tt, 16 transistor cycles |
+
+The idac's output references set the ring's noise, so the random jitter is over its limit (`rj_rms` in `signoff/pending`, design review R33).
+
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Sign-off

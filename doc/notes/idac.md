@@ -65,6 +65,63 @@ The start time counted from the beginning of the ramp is 20 ns longer (98.4 ns a
 
 At the crossing of ss, 1.14 V and -40 C with wcs passives (`--corner slow --at temp=-40`) the start took 99.1, 97.1 and 102.3 ns at the three codes, over the limit at full scale, and the dead-state wake took 29.4 ns. One fine LSB at `vbp` is only 21 to 24 uV there, about half of its value at slow. That run failed in its dc part before the fix below, so its transfer figures are missing. The crossing of ff, 125 C and 1.14 V has not been run.
 
+## Noise
+
+The idac's output noise moves the current of all four headers and footers of the ring at once, so it adds up coherently over the stages, and the ring's frequency follows it. The ring notes (section Noise) estimate the free ring's phase noise by source. With the cell as it stands, their estimate at tt put the idac's share of L(1 MHz) at -84.9 dBc/Hz, against -100.7 dBc/Hz for the stage's own devices. Most of it came from the output diodes `xvbp`, `xmirror` and `xvbn` (l=0.26u, -88.5, -93.4 and -95.2 dBc/Hz) and the three loop diodes of the reference (-98.3 dBc/Hz each). With the estimate's white period jitter (1.96 ps a cycle) and flicker (h_-1 = 1.35e-8), the edge model (`python3 -m nemil.model --no-checks` on the tt plan of the loop bench, seed 1) lost lock: rj_check 803 ps with a locked share of 3 %.
+
+The low end of the spectrum matters more than the injection's high-pass suggests. The frequency loop tracks only up to about 100 kHz (track_bw 0.096 MHz in the same model without ring noise), and the lock holds a set lag of a few ps a reference cycle, so any frequency wander of the ring above the loop's bandwidth that exceeds the lag turns the lock point over. In the model at tt, the stage's own noise alone (0.32 ps, h_-1 = 3.4e-10) gives rj_check 4.6 ps, 1.0 ps of white noise alone 5.2 ps, and 0.45 ps with h_-1 = 1.4e-9 gives 9.5 ps, against 2.9 ps without ring noise.
+
+A filter between the output diodes and the ring cannot help here. The architecture asks `vbp` and `vbn` to settle within one fine LSB 50 ns after a code step, and an RC that takes 16 dB off at 1 MHz needs its corner near 160 kHz. So the output diodes were made quieter in themselves, and the filter went on the cells' gate line, which code steps never pass.
+
+### Attempts
+
+Each attempt was run at tt with the estimate of the ring notes (`python3 -m nemil.noise` on the tt plan of the last CI run, with the kick deck's Gamma and qmax = 123 fF x 1.2 V), and the edge model was run with its white jitter and h_-1 (seed 1, seeds 2 and 3 in parentheses where run). The period is that of the free ring at the plan's 600 MHz code (1667.0 ps before). The start is the idac bench's `start_ns` at slow where it was run, else a hand run of its full-scale case (the same ramp and load, `vbp` within one fine LSB of its value at 250 ns).
+
+| Attempt | L(1 MHz) total, bias, dBc/Hz | white ps, h_-1 | model rj ps, locked share | period ps | start at slow, ns |
+|---|---|---|---|---|---|
+| 0, cell before | -84.8, -84.9 | 1.96, 1.35e-8 | 803, 0.03 | 1667.0 | 78.4 (idac notes) |
+| 1, output diodes six times longer and wider | -91.1, -91.4 | 3.84, 5.2e-9 | not run | 3107 | not run |
+| 2, output diodes as stacks of four | -88.7, -89.0 | 1.89, 2.75e-9 | 67, 0.13 | 1646.0 | not run |
+| 3, 2 and filters on the unit mirror gates and the base trim gate, released 125 ns after start | -92.3, -93.0 | 1.12, 1.27e-9 | 12.5, 0.23 | 1646.3 | no start in 250 ns |
+| 4, 2 and filters on the cells' unit line and on bref, 3 pF each, released over about 1 us | -92.4, -93.1 | 1.03, 1.23e-9 | 11.2 (10.3, 14.2), 0.19 | 1646.6 | about 150 |
+| 5, 4 without the bref filter | -92.5, -93.3 | 1.14, 1.15e-9 | 12.5 (10.0, 12.2), 0.18 | 1646.4 | about 125 |
+| 6, 5 with stacks of eight and a w=16u bypass | -93.4, -94.3 | 1.12, 6.2e-10 | 9.1 (11.5, 7.9), 0.25 | 1631.5 | about 108 |
+| 7, 6 with 1.5 pF on the filter and 0.25 and 0.5 pF of decoupling | -92.9, -93.7 | 1.12, 6.9e-10 | 9.0 (11.2, 9.2), 0.25 | 1631.6 | 93.1 (bench) |
+| 8, 7 with the stacks 9 % wider and 1 Mohm in the filter | -93.5, -94.4 | 1.15, 6.7e-10 | 8.3 (9.8, 10.7), 0.22 | 1664.8 | 200 (bench) |
+| 9, 8 with 520 kohm in the filter (best) | -92.9, -93.7 | 1.15, 7.0e-10 | 9.1 (10.0, 11.2), 0.22 | 1664.4 | 92.2 (bench) |
+
+Attempt 1 kept W/L and the current density, but a long diode does not mirror into the ring's l=0.26u devices. At tt the headers carried 22 % less and the footers 70 % less current than before (a dc deck of a diode and one header or footer at 75 uA, drain at 0.3 V), and the ring ran at 322 MHz at the 600 MHz code, so its figures describe another operating point. Short devices in series with a common gate keep the short device's threshold, and a stack of four or eight mirrored within +0.3 to +6 % at 50 to 100 uA over the three corners in the same deck. Widening each device sets the ratio. At 5 % wider the ring ran 1.7 to 2.3 % fast at the 600 MHz codes of the three corners, and at 9 % wider it runs within 0.15 %.
+
+Attempt 3 failed to start. Its filter capacitor to vdd lifted the unit mirror's gates with the supply ramp, and the NMOS bypass passed the loop node, near mid-supply, too weakly at slow, so the reference had not come up 250 ns after the ramp. The unit line sits near 0.3 V, where the bypass conducts well. The bref filter of attempt 4 removed the noise of `xbref` and `xbaseres` but added as much of its own resistors' noise, and it slowed `bref` at start-up, so attempt 5 dropped it. Every capacitor on the unit line slows the start, because the unit diode works in weak inversion and the cells' gates hold only a few pF. Attempts 4 to 6 missed 100 ns by up to 50 ns, and attempt 7 came to 93.1 ns after the filter capacitor was halved and the decoupling of `vbp` and `vbn` was cut to what the stacks' gates do not already give. With 1 Mohm in the filter (attempt 8) a dc current of about 0.1 nA into `unitf` set it 80 uV below `unit` at slow, and the bias drifted as the bypass opened. The idac bench then read 0.68 LSB of drift at full scale and gave the case its 200 ns limit.
+
+The estimate's white jitter and h_-1 come from a fit of white plus flicker over 1 kHz to 10 MHz, which does not see the filter's roll-off. A fit of the ring's fractional frequency noise over 100 kHz to 37.5 MHz with the roll-off included gives 0.94 ps and 2.5e-9 for attempt 9 at tt (1.40 ps and 1.56e-8 for the cell), and with those figures the model gives 18.5, 13.9 and 13.9 ps (locked share 0.14 to 0.19). The two fits bracket what the model would see, since it takes one white level and one h_-1 for the whole band.
+
+### Best candidate
+
+The best candidate is attempt 9. It is not taken into the cell, which stays as described above, because of the two faults it brings (below), and because the loop, phase and phases benches have not been run on it. The three output references are stacks of eight l=0.26u devices (w=34.9u ng=16 for `xvbp` and `xmirror`, w=17.4u ng=8 for `xvbn`, 180 um2 of gate in all). The cells hang on the filtered unit line (five rppd of w=0.5u l=200u, about 500 um2, and 1.5 pF of cap_cmim, 1000 um2), the release adds 1 pF (676 um2), and the decoupling of `vbp` and `vbn` gives back 845 um2 of cap_cmim. The ports are unchanged.
+
+| Attempt 9 (schematic, estimate at the plan's 600 MHz code) | tt | slow | fast |
+|---|---|---|---|
+| L(1 MHz), total, dBc/Hz | -92.9 | -92.6 | -92.5 |
+| L(1 MHz), bias (idac), dBc/Hz (before) | -93.7 (-84.9) | -93.7 (-85.0) | -93.0 (-84.9) |
+| L(1 MHz), the stage's own devices, dBc/Hz | -100.7 | -99.1 | -102.0 |
+| white period jitter, ps rms a cycle (before) | 1.15 (1.96) | 1.34 (1.82) | 1.18 (1.91) |
+| flicker h_-1 (before) | 7.0e-10 (1.35e-8) | 7.2e-10 (1.39e-8) | 7.1e-10 (1.38e-8) |
+| free period at the 600 MHz code, ps (plan) | 1664.4 (1667.4) | 1668.2 (1667.3) | 1667.8 (1667.3) |
+| estimate CPU, wave and noise deck, s | 60 + 16 | 56 + 26 | 62 + 16 |
+
+At tt the edge model gives rj_check 9.1, 10.0 and 11.2 ps with seeds 1 to 3 (locked share 0.22 to 0.27) with the estimate's figures, and 18.5, 13.9 and 13.9 ps (locked share 0.14 to 0.19) with the band fit.
+
+The idac bench at slow (`signoff sim signoff/nemil.toml idac --corner slow`, 630 s of analysis) gives a start of 90.3, 90.7 and 92.2 ns at code 0, 37/53 and full scale (78.4 ns before, table above), a dead-state wake of 31 ns (24.8), no dead code, Iout of 50.06 and 85.24 uA at code 0 and full scale (50.1 and 85.3), a coarse step error of +2.18 LSB (+2.27), fine DNL of -0.30 LSB and a fine range of 3.93 coarse steps. The ring bench at slow (`signoff sim signoff/nemil.toml ring --corner slow`) gives fmin 240.5 MHz (240.7 in the ring notes), fmax 708.4 MHz (710.2), a band overlap of 33.2 % (33.7 %), a start of 6.97 ns (6.60) and a creep of 0.01 ps (0.02), in 651 s of analysis. Neither bench was run at tt or fast.
+
+Code steps were checked by hand at tt on the free ring with its real loads at the plan's 600 MHz code (band 2, coarse 40, fine 78). The run is the loop bench's free-running deck with fine stepped up by one LSB at 40 ns and coarse by one at 130 ns, at the 10 ps step limit (307 s of CPU), and it was made on this cell and on the cell before. The period is read cycle by cycle from p0's falls, and `vbp` and `vbn` are averaged over each period. After the fine step, whose switch kicks the period by up to 15 times the step for a few ns in both cells, the period came within 10 % of its step 25 ns after it (21 ns before). At 15 ns, where the response deck reads, it was still 1.6 times the step off (1.3 times before). The coarse step settled within 1 % of its period change in 24 ns in both cells.
+
+The coarse step also kicks the cells' gates through their drain capacitance. Before, the unit line took -8 uV and was back within 20 ns. In attempt 9 `unitf` took -29 uV, which the filter lets decay only with its own time constant of about 2 us, so the coarse step read 5.79 ps against 6.12 ps before, about two fine LSB short, and the shortfall dies away over microseconds. The tracking loop follows such a tail, but the architecture's settling within one fine LSB 50 ns after a code step no longer holds for coarse steps, and the handover's use of the measured coarse step sees it.
+
+The bias share fell by 8 to 9 dB at 1 MHz and h_-1 by a factor of 19 at every corner, but the share still lies 6 to 11 dB above the stage's own devices, so the goal of this work is not met, and the model's jitter at tt lies at the 10 ps limit with one fit and above it with the other. What is left is the current noise of the output stacks, of the base trim, of `xbref` and of the cells, and the filter resistors' own noise, each between -100 and -107 dBc/Hz at 1 MHz at tt. Most of it is white, because the cells and `xbref` work in weak inversion at a fraction of a uA a finger, so the white period jitter (1.15 ps at tt) now weighs more than the flicker. Lower white noise needs more current in the idac at a lower mirror ratio to the ring, or cells at a higher overdrive, and neither was tried. Below about 300 kHz the filter resistors' thermal noise makes the bias share higher than with the stacks of four alone (at 100 kHz -60.2 against -62.8 dBc/Hz at tt, attempt 2), which the frequency loop has to track.
+
+Attempt 9 is the only one that holds the bias start and the tuning and takes the model near the limit. It brings two new faults, the coarse step's slow tail above and a bias step of about 3 fine LSB while the bypass opens, some 200 ns to 1 us after the supply ramp (a dc current of about 0.1 nA into `unitf`, source not found, holds it 65 uV below `unit` at tt). It stays out of the cell, and the row stays pending (`idac_bias_noise`) with the attempts recorded here.
+
 ## Design failures met
 
 - A plain rppd into a diode as the only reference gave Iout 1.52x higher at fast than at slow. Together with the ring's own spread, band 7 at fast could not get below 378 MHz. The constant-gm loop fixed that.
@@ -77,6 +134,10 @@ At the crossing of ss, 1.14 V and -40 C with wcs passives (`--corner slow --at t
 - A lone NMOS kick with 20 mV on its gate leaked 60 nA at ff and 125 C and moved Iout by 0.1 %. A series PMOS switched by `senseb` fixed it.
 - With fine bits 5 and 6 on the unit line and bits 0 to 4 on `fref` (fingers w=0.5u l=2u), the carries at fine 32, 64 and 96 missed by -1.4 to +2.0 LSB over the corners and codes. At fast and coarse 0 the fine code went down by 0.4 LSB from 63 to 64. The unit line and `fref` sit at different drain voltages in weak inversion, and DIBL there depends on temperature. All fine bits now hang on `fref`, so the fine code is binary and the spread falls on the coarse step instead. With the w=0.5u l=2u fingers this made `fref` the slowest node at start (88 ns at slow), so the fingers were shrunk to w=0.35u l=1.4u at the same W/L.
 - The testbench's dc operating point failed at ss, 1.14 V and -40 C with the ring unpowered, because the kit's PSP devices add no gmin and the ring's nodes float. The dc part now runs with 10 Gohm on every node (`option rshunt`), which leaves the start-up runs untouched.
+- Output references six times longer and wider than the ring's l=0.26u header and footer mirrored into them with the wrong ratio (headers 22 % and footers 70 % low at tt), because the short devices' threshold differs from the long ones'. Stacks of l=0.26u devices keep the ratio within a few %.
+- Filters on the unit mirror's gates and on the base trim's gate, with their capacitors to vdd and NMOS bypasses on the loop node, kept the reference from starting within 250 ns at slow. The capacitor to vdd lifted the mirror's gates with the supply ramp, and an NMOS passes a node near mid-supply only weakly at slow.
+- Each pF on the unit line slowed the start at slow by several ns, because the unit diode works in weak inversion and the cells' gates hold only a few pF. 3 pF on the unit line and on `bref` gave about 150 ns, and 3 pF on the unit line alone about 125 ns.
+- With 1 Mohm in the unit line filter the idac bench read 0.68 LSB of drift at full scale at slow and failed the case (200 ns). A dc current of about 0.1 nA into `unitf` sets it below `unit`, 80 uV at 1 Mohm, and that offset builds up as the bypass opens.
 
 ## Open points
 
@@ -84,4 +145,5 @@ At the crossing of ss, 1.14 V and -40 C with wcs passives (`--corner slow --at t
 - The coarse step error, measured against fine LSB from `fref`, spans -2.2 to +2.3 LSB over the corners before mismatch (step_error_lsb). Against the limit of 3 LSB that leaves little for mismatch.
 - The fine LSB in frequency is above the planned 0.015 % at low codes (up to about 0.020 % at code 0).
 - The start at ss, 1.14 V and -40 C misses the 100 ns limit by 2 ns at full scale.
-- Code-step settling (carry and search steps) was measured on the committed cell in the ring bench and has not been run again on this cell.
+- Code-step settling (carry and search steps) was measured on the committed cell in the ring bench and has not been run again since the fine bits moved to `fref`.
+- The bias share of the ring's phase noise lies 17 to 19 dB above the stage's own devices in the cell, and 6 to 11 dB above with the best candidate (see Noise). Lower white noise needs more current in the idac at a lower mirror ratio to the ring, or cells at a higher overdrive, and neither was tried.
