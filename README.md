@@ -87,9 +87,9 @@ The model figures come from the `model` bench (`python3 -m nemil.corner`), which
 | Tracking bandwidth (MHz) | 0.096 | 0.073 | 0.073 | at most 1 | `model` bench, two-LSB period step under 1 ps of reference jitter (model) |
 | Reference spur, at f_ref / 8 (dBc) | -50.6 | -50.8 | -50.8 | stretch at most -35 | `model` bench, noiseless lock (model) |
 | Lock range by the specification's bound (%) | 7.80 | 7.95 | 7.13 | reported | `model` bench, ISF and the switch's charge against a forced drain (model) |
-| Model against transistors after a 50 ps reference step, largest difference over 16 cycles (%) | 14.9 | | | at most 20 | `loop` bench by hand at tt, 16 transistor cycles |
+| Model against transistors after a 50 ps reference step, largest difference over 16 cycles (%) | 14.9 | 3.5 | 64.9 | at most 20 | `loop` bench by hand with the plans of the last CI run, 16 transistor cycles |
 
-The idac's output references set the ring's noise, so the random jitter is over its limit (`rj_rms` in `signoff/pending`, design review R33).
+The idac's output references set the ring's noise, so the random jitter is over its limit (`rj_rms` in `signoff/pending`, design review R33). At fast the transistor run's fine code dithers every cycle after the step and out0 runs on past its old phase, which the model does not show (`model_agreement` in `signoff/pending`).
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 

@@ -159,6 +159,6 @@ R10 says a ring that runs fast locks with the pulse on p0's rising edge and one 
 ## Open points
 
 - The model takes each `fine` code at once, without the idac's bias filter, so its spur and dither lines are an upper bound.
-- The transistor run records two cycles after the step, so `model_error_pct` covers two of the 16 cycles.
+- The transistor run now records 16 cycles after the step. By hand with the plans of the last CI run the model differs from it by at most 14.9, 3.5 and 64.9 % of the step at tt, slow and fast. At fast the transistor run's fine dithers between 66 and 67 every cycle from the fifth cycle on and out0 runs past its old phase to +22 ps, while the model recovers to -10.8 ps. A fine step kicks the ring's period by up to 15 times its size for a few ns (idac notes), and the model takes each code at once, so the model needs that kick before it can follow the transistors there.
 - `lock_time_50mhz_us` needs the searches and the full sequencer, and is not printed.
 - Under the reference's own jitter the lock by the loop bench's definition holds in only 60 to 73 % of windows (see Figures).
