@@ -9,7 +9,8 @@ import numpy as np
 
 from nemil import isf, kicks, model, noise
 from nemil.noiseplot import plot
-from nemil.deck import HAND_CORNERS, BenchError, corner_from_environment
+from nemil.deck import HAND_CORNERS, BenchError, corner_from_environment, format_figure
+from nemil.loopmeas import write_step_csv
 from nemil.plan import TREF, prepare, read_plan
 from nemil.settle import settle_run
 from nemil.transistor import closed_loop
@@ -103,7 +104,7 @@ def run_model(corner):
 
 def write_plan(corner, figures):
     (corner.folder / "plan.txt").write_text(
-        "".join(f"{name} = {_format(value)}\n" for name, value in figures.items()))
+        "".join(f"{name} = {format_figure(value)}\n" for name, value in figures.items()))
 
 
 def model_step(corner, plan):
@@ -111,15 +112,9 @@ def model_step(corner, plan):
     transistor = model.read_step_rows(corner.folder / "loop_step.csv")
     rows, cpu = model.step_case(plan, corner.folder / "model")
     corner.cpu["model"] = corner.cpu.get("model", 0.0) + cpu
-    model.write_rows(corner.folder / "model_step.csv", rows)
+    write_step_csv(corner.folder / "model_step.csv", rows)
     return {"model_error_pct": model.model_error_pct(rows, transistor),
             "model_last_out0_ps": rows[-1]["out0_ps"]}
-
-
-def _format(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    return f"{float(value):.6g}"
 
 
 def main(argv=None):
@@ -156,10 +151,10 @@ def main(argv=None):
         # The cost so far still goes to the log, for the CPU table.
         if corner is not None:
             for name, value in cpu_figures(corner).items():
-                print(f"{name} = {_format(value)}")
+                print(f"{name} = {format_figure(value)}")
         return 1
     for name, value in figures.items():
-        print(f"{name} = {_format(value)}")
+        print(f"{name} = {format_figure(value)}")
     return 0
 
 

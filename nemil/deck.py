@@ -10,6 +10,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("ring", "pulsegen", "div8", "bbpd", "idac", "outbuf", "dccdet")
 
@@ -28,6 +30,13 @@ def parse_figures(text):
     for name, value in FIGURE.findall(text):
         figures[name] = float(value)
     return figures
+
+
+def format_figure(value):
+    """A figure as the benches print it: integers whole, the rest to six digits."""
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.6g}"
 
 
 def fill_params(text, values):

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nemil.deck import ROOT, BenchError
+from nemil.deck import ROOT, BenchError, format_figure
+from nemil.loopmeas import write_step_csv
 from nemil.plan import TREF, read_plan
 
 TREF_PS = TREF * 1e12
@@ -932,7 +933,7 @@ def model_figures(plan, folder, noise=None, transistor_rows=None, checks=True, i
     out = {}
 
     rows, cpu = step_case(plan, folder)
-    write_rows(folder / "model_step.csv", rows)
+    write_step_csv(folder / "model_step.csv", rows)
     for row in rows:
         out[f"step_out0_ps_{row['cycle']}"] = row["out0_ps"]
     out["cpu_step_s"] = cpu
@@ -990,21 +991,6 @@ def _cpu_now():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def write_rows(path, rows):
-    columns = ("cycle", "time_ns", "out0_ps", "div_ps", "fine", "dly")
-    lines = [",".join(columns)]
-    for row in rows:
-        lines.append(",".join(str(row[name]) if isinstance(row[name], int) else f"{row[name]:.4f}"
-                              for name in columns))
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def _format(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    return f"{float(value):.6g}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nemil.model",
                                      description="The edge-by-edge model with the controller RTL.")
@@ -1025,7 +1011,7 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {_format(value)}")
+        print(f"{name} = {format_figure(value)}")
     return 0
 
 
