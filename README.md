@@ -77,7 +77,7 @@ The phase spacing of the eight outputs comes from the `phases` bench, eight fixe
 | Worst deviation of adjacent outputs from 45 degrees, worst sample (degrees) | 3.85 | 3.95 | 3.89 | at most 4 | CI sign-off run of the `phases` bench, 8 samples a corner, all locked |
 | CPU time of one sample (s) | 195 to 297 | 232 to 284 | 231 to 383 | | CI sign-off run, one thread a sample |
 
-The model figures come from the `model` bench (`python3 -m nemil.corner`), which runs the loop bench's block decks, 32 small charge kicks into p0 for the ring's impulse sensitivity function (ISF), `.noise` on one stage held at 16 points of the cycle, and the edge-by-edge model with the controller RTL in cocotb (`doc/notes/model.md`). The ISF and noise figures are estimates from simulated sensitivities and device noise, and the jitter of a noiseless run is never given as random jitter. The figures below are model figures from hand runs of the bench at each corner on the schematic.
+The model figures come from the `model` bench (`python3 -m nemil.corner`), which runs the loop bench's block decks, 32 small charge kicks into p0 for the ring's impulse sensitivity function (ISF), `.noise` on one stage held at 16 points of the cycle, and the edge-by-edge model with the controller RTL in cocotb (`doc/notes/model.md`). The ISF and noise figures are estimates from simulated sensitivities and device noise, and the jitter of a noiseless run is never given as random jitter. The figures below are model figures on the schematic from the CI sign-off run on a clean clone at the merge of the model bench (2938 s of wall time, 680, 634 and 734 CPU s for the model bench at tt, slow and fast), which gave the same figures as the hand runs in the model notes.
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The model figures come from the `model` bench (`python3 -m nemil.corner`), which
 | Tracking bandwidth (MHz) | 0.096 | 0.073 | 0.073 | at most 1 | `model` bench, two-LSB period step under 1 ps of reference jitter (model) |
 | Reference spur, at f_ref / 8 (dBc) | -50.6 | -50.8 | -50.8 | stretch at most -35 | `model` bench, noiseless lock (model) |
 | Lock range by the specification's bound (%) | 7.80 | 7.95 | 7.13 | reported | `model` bench, ISF and the switch's charge against a forced drain (model) |
-| Model against transistors after a 50 ps reference step, largest difference over 16 cycles (%) | 14.9 | 3.5 | 64.9 | at most 20 | `loop` bench by hand with the plans of the last CI run, 16 transistor cycles |
+| Model against transistors after a 50 ps reference step, largest difference over 16 cycles (%) | 14.9 | 3.5 | 64.7 | at most 20 | `loop` bench in the same CI run, 16 transistor cycles after the step |
 
 The idac's output references set the ring's noise, so the random jitter is over its limit (`rj_rms` in `signoff/pending`, design review R33). At fast the transistor run's fine code dithers every cycle after the step and out0 runs on past its old phase, which the model does not show (`model_agreement` in `signoff/pending`).
 
