@@ -31,7 +31,7 @@ Output k is the inverted ring node that falls at k × 45°, so out0 rises on the
 
 ## Results
 
-Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run` at the merge of the settling-run notes, 3024 s of wall time on 8 cores), which took 1973, 1706 and 2125 CPU s for the loop at tt, slow and fast. The bench takes its fine points and its phase window in one run (`benches/loop_response.sp`), and the output buffers were resized for matching, which moved the plans and the first locked edges (loop notes).
+Every figure comes from a simulation of the schematic with estimated wire loads (`cw_*`); nothing is drawn or extracted yet. Each figure names its run. The loop bench uses the two-run scheme of the specification: a settling run with the ring and divider behavioural, fitted to the ring's decks at the corner, then the whole transistor core started in lock from the settling run's codes and phase (see `doc/notes/loop.md`). Its figures below come from the CI sign-off run on a clean clone (`.ci/run` at the merge of the model bench, 2938 s of wall time on 8 cores), which took 1995, 1667 and 2257 CPU s for the loop at tt, slow and fast. Its transistor run now holds 16 cycles of recovery after the reference step, for the comparison with the model. The lock, phase-error, jitter, power and latency figures are those of the run before to the digit. The bench takes its fine points and its phase window in one run (`benches/loop_response.sp`), and the output buffers were resized for matching, which moved the plans and the first locked edges (loop notes).
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 | Reference to out0 latency (ps) | 629 | 903 | 433 | reported | `loop` bench, transistor run |
 | Core power at 600 MHz (mW) | 3.23 | 2.70 | 3.84 | at most 12 at tt | `loop` bench, transistor run, analog core supply only |
 | vbp, vbn at the first pulse against settled (fine LSB) | -0.18, -0.09 | +0.06, +0.51 | -0.11, -0.13 | within 1 | `loop` bench, transistor run |
-| Loop bench CPU time: block decks with the driver probe, settling run, transistor run (s) | 544 + 659 + 771 | 518 + 472 + 715 | 604 + 811 + 709 | | CI sign-off run, one thread a run |
+| Loop bench CPU time: block decks with the driver probe, settling run, transistor run of 35 cycles (s) | 419 + 495 + 1080 | 409 + 360 + 897 | 475 + 611 + 1170 | | CI sign-off run at the merge of the model bench, one thread a run |
 | Lowest ring frequency, any band (MHz) | 299.5 | 240.7 | 386.5 | at most 400 | `ring` bench |
 | Highest ring frequency, any band (MHz) | 860.8 | 710.2 | 1044.9 | at least 600 | `ring` bench |
 | Least overlap of adjacent bands (%) | 47.5 | 33.7 | 55.4 | at least 10 | `ring` bench |
