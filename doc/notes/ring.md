@@ -437,7 +437,7 @@ The noise of a device is cyclostationary, so it weights Gamma into an effective 
 
 The white period jitter of a cycle and the flicker frequency noise that a time-domain model needs follow from the white and flicker parts of L(f) (second paper, section on jitter, eqs. 8, 11 and 12). With L(f) = b/f² + h/f³, the period jitter is sqrt(b/f0³) and the fractional frequency noise S_y(f) = h_-1/f with h_-1 = 2h/f0². `model_noise` gives both in the edge model's terms.
 
-Gamma and qmax come from hand runs of the kick deck at each corner on the same plans (32 kicks of 2 fC into p0 of the running ring, qmax from p0's node capacitance of 123, 87 and 177 fF at tt, slow and fast). At tt the last half kick of the run had no edge after it, so Gamma was read from the 32 full kicks alone, on the edges before the half kicks. Gamma_rms is 0.43, 0.41 and 0.53. As a check of Gamma and qmax, the bench predicts the period change of one fine code from Gamma, the transfers g_p and g_n and the loop plan's change of vbp and vbn per code, and sets it against the plan's measured period slope. The two agree within 6 % at every corner. A stand-in of -0.5 sqrt(2) cos(theta) with qmax = 25 fF times the supply, used before the kicks were in, overstated the slope by a factor of 3.9 to 6.1, which the check caught.
+Gamma and qmax come from hand runs of the kick deck at each corner on the same plans (32 kicks of 2 fC into p0 of the running ring, qmax from p0's node capacitance of 123, 87 and 177 fF at tt, slow and fast). At tt an earlier version of the kick deck ended before the last half kick was read, so Gamma was read there from the 32 full kicks alone. The deck now runs on until the last kick is read, and the model bench takes Gamma from its own kick deck. Gamma_rms is 0.43, 0.41 and 0.53. As a check of Gamma and qmax, the bench predicts the period change of one fine code from Gamma, the transfers g_p and g_n and the loop plan's change of vbp and vbn per code, and sets it against the plan's measured period slope. The two agree within 6 % at every corner. A stand-in of -0.5 sqrt(2) cos(theta) with qmax = 25 fF times the supply, used before the kicks were in, overstated the slope by a factor of 3.9 to 6.1, which the check caught.
 
 | Free-running ring (schematic, estimate, the kick deck's Gamma) | tt | slow | fast |
 |---|---|---|---|
