@@ -125,7 +125,7 @@ Output phase after the 50 ps reference step (ps, out0 against `ref_in`):
 | 15 | -8.4 | | -11.4 | | -10.3 | |
 | 16 | -8.6 | | -11.4 | | -10.8 | |
 
-After the step the pulses land on the flat part of the response, so the ring runs almost free and comes back by about its drift a cycle (4 to 5 ps, close to the lag) until the pulse reaches the steep side again, from about cycle 11 on. The first edge after the step is gated in both runs. The transistor run holds two cycles only so far, and moved by 4.8 ps (tt) from the first to the second, against 5.7 ps in the model.
+After the step the pulses land on the flat part of the response, so the ring runs almost free and comes back by about its drift a cycle (4 to 5 ps, close to the lag) until the pulse reaches the steep side again, from about cycle 11 on. The first edge after the step is gated in both runs. The transistor run of those plans held two cycles, and moved by 4.8 ps (tt) from the first to the second, against 5.7 ps in the model.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
