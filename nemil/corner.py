@@ -112,7 +112,9 @@ def write_plan(corner, figures):
 def model_step(corner, plan):
     """The model's recovery from the transistor run's reference step, and their difference."""
     transistor = model.read_step_rows(corner.folder / "loop_step.csv")
-    rows, cpu = model.step_case(plan, corner.folder / "model")
+    # The frequency loop runs from the start in both, so both start from the same codes.
+    presets = {"preset_fine": int(plan["fine_preset"]), "preset_dly": int(plan["settle_dly"])}
+    rows, cpu = model.step_case(plan, corner.folder / "model", presets=presets)
     corner.cpu["model"] = corner.cpu.get("model", 0.0) + cpu
     write_step_csv(corner.folder / "model_step.csv", rows)
     return {"model_error_pct": model.model_error_pct(rows, transistor),

@@ -843,8 +843,9 @@ def lock_case(plan, folder):
     return first, share, results["cpu_s"]
 
 
-def step_case(plan, folder, injection=None):
-    case = {"name": "step", "cycles": STEP_EDGE + RECOVERY_CYCLES, "step_edge": STEP_EDGE}
+def step_case(plan, folder, injection=None, presets=None):
+    case = {"name": "step", "cycles": STEP_EDGE + RECOVERY_CYCLES, "step_edge": STEP_EDGE,
+            **(presets or {})}
     if injection is not None:
         case["injection"] = injection.spec()
     results = run(plan, Noise.none(), case, folder)

@@ -18,7 +18,7 @@ A four-stage pseudo-differential ring is pulled into phase with the reference on
 | Block | File | Function |
 |---|---|---|
 | `ring` | `cells/ring.spice` | Four current-starved pseudo-differential stages with keepers and a twist, 3-bit cap_cmim band bank on every node, injection NMOS on p0 with equal dummies, a tap inverter on every node (p2's clocks the divider) |
-| `idac` | `cells/idac.spice` | rppd-referenced mirror bias for the ring, 6-bit coarse part (three unary top bits) and 7-bit fine part |
+| `idac` | `cells/idac.spice` | rppd-referenced mirror bias for the ring, 6-bit coarse part (three unary top bits) and 7-bit fine part, whose cascoded cells steer between two matched diodes off the output so that a step across a carry moves the ring by its own size |
 | `pulsegen` | `cells/pulsegen.spice` | Input buffer, 80 to 150 ps injection pulse, gating retimed on the falling edge, 8-bit delay trim in the detector's reference path only |
 | `div8` | `cells/div8.spice` | Four-stage TSPC Johnson counter on the 90° tap, restart latched by the injection pulse |
 | `bbpd` | `cells/bbpd.spice` | Sampled StrongARM latch and SR latch, `early` = 1 when the divided edge came first |
@@ -89,7 +89,7 @@ The model figures come from the `model` bench (`python3 -m nemil.corner`), which
 | Lock range by the specification's bound (%) | 7.80 | 7.95 | 7.13 | reported | `model` bench, ISF and the switch's charge against a forced drain (model) |
 | Model against transistors after a 50 ps reference step, largest difference over 16 cycles (%) | 14.9 | 3.5 | 64.7 | at most 20 | `loop` bench in the same CI run, 16 transistor cycles after the step |
 
-The idac's output references set the ring's noise, so the random jitter is over its limit (`rj_rms` in `signoff/pending`, design review R33). At fast the transistor run's fine code dithers every cycle after the step and out0 runs on past its old phase, which the model does not show (`model_agreement` in `signoff/pending`).
+The idac's output references set the ring's noise, so the random jitter is over its limit (`rj_rms` in `signoff/pending`, design review R33).
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
@@ -106,7 +106,7 @@ The machine needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 | `make loop` | Installs the Python packages, builds the controller, runs the closed loop at the typical corner (about 30 CPU minutes: block decks, settling run, transistor run), and writes the lock transients `build/loop_settle_tt.png` and `build/loop_tt.png` and the results table `build/signoff/nemil.sim.loop/spec/table.md` |
 | `make test` | Installs the Python packages, builds the controller and runs the unit tests of the measurement code and the RTL |
 
-Other targets: `make ring` (tuning curves at one corner, `CORNER=slow` and so on), `make review` (the short decks behind the design review table), `make signoff` (the whole sign-off), `make bringup BEHAVIOURAL="ring idac"` (the closed loop with named blocks replaced by their behavioural stand-ins, as used for bring-up). `.ci/run` is the CI script.
+Other targets: `make ring` (tuning curves at one corner, `CORNER=slow` and so on), `make review` (the short decks behind the design review table), `make signoff` (the whole sign-off), `make bringup BEHAVIOURAL="ring idac"` (the closed loop with named blocks replaced by their behavioural stand-ins, as used for bring-up), `make finestep CORNER=slow` (the free ring's period against fine steps across a carry, idac notes). `.ci/run` is the CI script.
 
 ## Layout of the repository
 

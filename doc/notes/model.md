@@ -14,7 +14,7 @@ The model follows the ring one p0 fall at a time, with the divider, the pulse ge
 | Edge model with the RTL | `nemil/model.py` | Step recovery, lock, `track_bw_mhz`, `ref_spur_dbc`, the noisy run, the design review's checks |
 | Output jitter | `nemil/model.py` | `rj_rms_ps` |
 
-With `--loop` the same script is the `loop` bench. It runs the block decks, the settling run and the transistor run, and then the model's `step` case from the same plan, and prints `model_error_pct` against the transistor run's 16 cycles of recovery. The loop bench runs neither the kicks nor the noise deck, because the step recovery needs only the plan.
+With `--loop` the same script is the `loop` bench. It runs the block decks, the settling run and the transistor run, and then the model's `step` case from the same plan, started from the transistor run's preset `fine` and alignment code, and prints `model_error_pct` against the transistor run's 16 cycles of recovery. Both controllers run their frequency loop from the start, so a model started from the plan's `fine_start`, one LSB below the transistor run's preset at tt, recovered some 12 ps ahead of the transistors by the 16th cycle. The loop bench runs neither the kicks nor the noise deck, because the step recovery needs only the plan.
 
 `rj_rms_ps` is the free ring's phase noise through the injection. Each injected cycle takes out a share of the phase error, and the model's own step recovery gives the share that is left a cycle (`recovery_decay`, the least-squares slope of the logarithm of the error over the 16 cycles, gating included). The ring's phase then reaches the output through
 
