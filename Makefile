@@ -7,7 +7,7 @@ CONFIG := signoff/nemil.toml
 
 include mk/rtl.mk
 
-.PHONY: all deps test loop ring finestep review bringup devcost signoff clean
+.PHONY: all deps test loop ring finestep crossings review bringup devcost signoff clean
 
 all: rtl
 
@@ -40,6 +40,10 @@ ring: deps
 finestep:
 	benches/handrun.sh benches/fine_step.sp $(CORNER) build/finestep/$(CORNER)
 	@grep -aE '^(period|lost|kick)_ps_[0-9] = ' build/finestep/$(CORNER)/run.log
+
+# slowest and fastest ring setting at all 36 crossings of process, supply and temperature
+crossings:
+	benches/crossings.sh benches/range.sp build/crossings fmin_mhz fmax_mhz | tee build/crossings.md
 
 # short decks behind the design review table, at the typical corner
 review: rtl

@@ -2,6 +2,7 @@
 # Hand run of a bench deck at one corner, outside the sign-off tool.
 # usage: benches/handrun.sh DECK CORNER RUNDIR [BLOCK ...]
 # Each BLOCK named is taken from benches/behavioural/ instead of cells/.
+# VDD and TEMP in the environment move the corner's supply and temperature (crossings).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$1 corner=$2 run=$3
@@ -12,6 +13,7 @@ case $corner in
     fast) mos=mos_ff res=res_bcs cap=cap_bcs vdd=1.26 temp=-40 ;;
     *) echo "handrun: unknown corner $corner" >&2; exit 2 ;;
 esac
+vdd=${VDD:-$vdd} temp=${TEMP:-$temp}
 
 mkdir -p "$run"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
