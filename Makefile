@@ -43,7 +43,7 @@ finestep:
 
 # slowest and fastest ring setting at all 36 crossings of process, supply and temperature
 crossings:
-	benches/crossings.sh benches/range.sp build/crossings fmin_mhz fmax_mhz | tee build/crossings.md
+	mkdir -p build && benches/crossings.sh benches/range.sp build/crossings fmin_mhz fmax_mhz | tee build/crossings.md
 
 # short decks behind the design review table, at the typical corner
 review: rtl

@@ -185,5 +185,6 @@ while s < 2
 end
 print fmin_mhz fmax_mhz
 print iring_min_ua idac_min_ua iring_max_ua idac_max_ua
+rusage time
 .endc
 .end

@@ -6,7 +6,7 @@
 * vbn is the diode the ring footers mirror (ring footer w=10.4u l=0.26u ng=4 is 5.2x xvbn).
 .subckt idac vdd vss coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 vbp vbn
 * reference, constant-gm loop
-* The loop current rises at hot and slow corners, which offsets the slower ring there.
+* The loop current rises with temperature and with low-resistance passives.
 * Three identical loops share ref, loop and degen. Each carries Iref, so the operating point
 * is that of one loop, and the bias lines settle three times faster.
 xref1 ref ref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ small gate area so the loop settles fast, Iref near 8 uA
@@ -44,6 +44,8 @@ xkickswitch loop senseb kick vdd sg13_lv_pmos w=2u l=0.13u $ off with 0.6 V of r
 xkick kick sense vss vss sg13_lv_nmos w=1u l=0.5u $ tens of uA at full sense, weaker pulls overshoot less but start late
 xkickfineswitch fsrc senseb kickfine vdd sg13_lv_pmos w=1u l=0.13u $ same as xkickswitch
 xkickfine kickfine sense vss vss sg13_lv_nmos w=0.3u l=1u $ lifts fref within the start window, it would take 80 ns on 2 uA at ss and -40 C
+xkickvtswitch vty senseb kickvt vdd sg13_lv_pmos w=1u l=0.13u $ same as xkickswitch
+xkickvt kickvt sense vss vss sg13_lv_nmos w=1u l=0.5u $ pulls the threshold loop's mirror gates down, so that loop starts with the unit line
 
 * unit gate line
 * The cells hang on their own diode at 12x Iref instead of on ref. Switching kicks
@@ -56,19 +58,23 @@ xunit2 unit unit vss vss sg13_lv_nmos w=64u l=4u ng=64 $ same as xunit1, the dio
 xunit3 unit unit vss vss sg13_lv_nmos w=64u l=4u ng=64 $ same as xunit1
 
 * base current, always on
-* Part of the base runs from its own resistor reference, which gives less current at slow
-* and more at fast than the gm loop. The split keeps the current tuning above 30 % at slow
-* and the LSB in percent small at fast, at the cost of a narrower slow range.
-xbaseres1 vdd bref vss rppd w=0.5u l=200u $ about 100 kohm, 8.7 uA at typical
-xbaseres2 vdd bref vss rppd w=0.5u l=200u $ same as xbaseres1
-xbaseres3 vdd bref vss rppd w=0.5u l=200u $ same as xbaseres1
-xbaseres4 vdd bref vss rppd w=0.5u l=200u $ same as xbaseres1
+* Part of the base runs from a threshold reference, Vgs(xvt1)/R(xvtr). Its current falls with
+* temperature and moves little with the supply and the process. Against the gm loop's current,
+* which rises with temperature, it keeps the slowest setting under 400 MHz at ff and 125 C and
+* the fastest over 600 MHz at ss and -40 C.
+xvtr vtg vss vss rppd w=0.5u l=20u $ about 10 kohm, about 31 uA at typical with 0.32 V across it
+xvt1 vtx vtg vss vss sg13_lv_nmos w=32u l=2u ng=16 $ sets Vgs near threshold, large gate for little flicker
+xvt2 vty vtx vtg vss sg13_lv_nmos w=16u l=1u ng=8 $ follower that holds vtg at Vgs(xvt1)
+xvtp vty vty vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ diode of the loop's mirror, short so that vty settles in about a ns
+xvtm vtx vty vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ 1:1 with xvtp, feeds xvt1
+xvtleak vtx vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ always-on leak of about 0.5 uA, removes the zero-current state
+xvto bref vty vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ 1:1 copy of the loop current into the trim diode
 xbref1 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same finger as the units
-xbref2 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ four resistor and diode pairs, so bref settles in about 5 ns
+xbref2 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ 64 fingers carry the copy
 xbref3 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same as xbref1
 xbref4 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same as xbref1
 xbase vbp unit vss vss sg13_lv_nmos w=38u l=4u ng=38 $ 38 units, 5 of them for what xfm takes from vbp at fine 0
-xbasetrim vbp bref vss vss sg13_lv_nmos w=65u l=4u ng=65 $ about 73 units at typical, 57 at slow, 85 at fast
+xbasetrim vbp bref vss vss sg13_lv_nmos w=71u l=4u ng=71 $ about 70 units, 37.5 uA at typical, about 41 uA at -40 C and 29 to 31 uA at 125 C over ss to ff
 
 * unary coarse cells, 8 units each
 * Each cell conducts when coarse[5:3] >= k. The thermometer decode is the series and

@@ -457,3 +457,9 @@ read the netlists, the decks and the CI log. The findings and what has been done
      - serious
      - Cascoded fine cells steer between two matched diodes, and an eighth of one reaches ``vbp``.
      - ``dj_carry``, ``benches/fine_step.sp``.
+   * - R35
+     - Slowest setting at 408 and 453 MHz at ff, 125 C, 1.14 and 1.26 V: the base trim, rppd
+       to vdd, rose with supply, temperature and fast corner.
+     - serious
+     - Base trim from a threshold reference, Vgs over rppd.
+     - ``range_low_hot``, ``range_high_cold``, ``make crossings``.

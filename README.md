@@ -18,7 +18,7 @@ A four-stage pseudo-differential ring is pulled into phase with the reference on
 | Block | File | Function |
 |---|---|---|
 | `ring` | `cells/ring.spice` | Four current-starved pseudo-differential stages with keepers and a twist, 3-bit cap_cmim band bank on every node, injection NMOS on p0 with equal dummies, a tap inverter on every node (p2's clocks the divider) |
-| `idac` | `cells/idac.spice` | rppd-referenced mirror bias for the ring, 6-bit coarse part (three unary top bits) and 7-bit fine part, whose cascoded cells steer between two matched diodes off the output so that a step across a carry moves the ring by its own size |
+| `idac` | `cells/idac.spice` | Mirror bias for the ring from a constant-gm loop and a threshold reference, both on rppd, whose mix holds the range over supply and temperature, 6-bit coarse part (three unary top bits) and 7-bit fine part, whose cascoded cells steer between two matched diodes off the output so that a step across a carry moves the ring by its own size |
 | `pulsegen` | `cells/pulsegen.spice` | Input buffer, 80 to 150 ps injection pulse, gating retimed on the falling edge, 8-bit delay trim in the detector's reference path only |
 | `div8` | `cells/div8.spice` | Four-stage TSPC Johnson counter on the 90° tap, restart latched by the injection pulse |
 | `bbpd` | `cells/bbpd.spice` | Sampled StrongARM latch and SR latch, `early` = 1 when the divided edge came first |
@@ -106,7 +106,7 @@ The machine needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 | `make loop` | Installs the Python packages, builds the controller, runs the closed loop at the typical corner (about 30 CPU minutes: block decks, settling run, transistor run), and writes the lock transients `build/loop_settle_tt.png` and `build/loop_tt.png` and the results table `build/signoff/nemil.sim.loop/spec/table.md` |
 | `make test` | Installs the Python packages, builds the controller and runs the unit tests of the measurement code and the RTL |
 
-Other targets: `make ring` (tuning curves at one corner, `CORNER=slow` and so on), `make review` (the short decks behind the design review table), `make signoff` (the whole sign-off), `make bringup BEHAVIOURAL="ring idac"` (the closed loop with named blocks replaced by their behavioural stand-ins, as used for bring-up), `make finestep CORNER=slow` (the free ring's period against fine steps across a carry, idac notes). `.ci/run` is the CI script.
+Other targets: `make ring` (tuning curves at one corner, `CORNER=slow` and so on), `make review` (the short decks behind the design review table), `make signoff` (the whole sign-off), `make bringup BEHAVIOURAL="ring idac"` (the closed loop with named blocks replaced by their behavioural stand-ins, as used for bring-up), `make finestep CORNER=slow` (the free ring's period against fine steps across a carry, idac notes), `make crossings` (the ring's slowest and fastest setting at all 36 crossings of tt, ss and ff with supply and temperature, four runs at a time, ring notes). `.ci/run` is the CI script.
 
 ## Layout of the repository
 

@@ -14,17 +14,27 @@ The output is Iout = Iunit x (Nbase + C + F/32). C is the coarse code. coarse5..
 
 ## Reference
 
-Iunit comes from a constant-gm loop (`xref`, `xloop`, a 10 kohm rppd and a PMOS mirror). Its current rises at hot and slow corners, which offsets the slower ring there. The loop is built three times over on shared nodes (`ref`, `loop`, `degen`). Each copy carries Iref, so the operating point is that of one loop while the nodes settle three times faster. The loop feeds a separate unit diode (`xunit1..3`, 192 fingers at 12x Iref), and all cells hang on that diode's gate. A code step therefore kicks a node with a few ns of recovery and never reaches the loop.
+Iunit comes from a constant-gm loop (`xref`, `xloop`, a 10 kohm rppd and a PMOS mirror). Its current rises with temperature, by about 60 % from -40 to 125 C, and with low-resistance passives: at 25 C and 1.2 V the unit line carries 1.45 times as much at ff with bcs passives as at ss with wcs (hand runs of the idac alone at dc). The loop is built three times over on shared nodes (`ref`, `loop`, `degen`). Each copy carries Iref, so the operating point is that of one loop while the nodes settle three times faster. The loop feeds a separate unit diode (`xunit1..3`, 192 fingers at 12x Iref), and all cells hang on that diode's gate. A code step therefore kicks a node with a few ns of recovery and never reaches the loop.
 
-Part of the base (65 of 98 fingers) runs from a plain rppd into a diode (`xbref1..4`, four resistor and diode pairs so that `bref` settles in a few ns). That current falls at slow and rises at fast relative to the loop. The mix keeps the current tuning above 30 % at slow, where the ring is least starved, and keeps the LSB in percent small at fast, where it is most starved.
+Part of the base (71 of 109 fingers) runs from a threshold reference. `xvt2` holds the gate of `xvt1` across the rppd `xvtr`, and the PMOS mirror `xvtp`/`xvtm` feeds both with one current, so that current is Vgs(`xvt1`)/R, about 31 uA at typical with 0.31 V across the resistor. `xvto` copies it into the unit-finger diode `bref`, which `xbasetrim` mirrors. Vgs falls with temperature and is lower at ff, where the bcs rppd is lower too, so the two cancel over the process: hand runs of the reference alone at dc, with the cell's sizes, gave 30.7 uA at tt, 31.6 at ss with wcs passives and 29.8 at ff with bcs, all at 25 C and 1.14 V, 1.0 % more at 1.26 V, and 31 % less at 125 C than at -40 C. A weak always-on PMOS (`xvtleak`) into `vtx` removes the loop's zero-current state, and the start-up kick pulls `vty` down with the loop's gates (see Start-up). The loop runs at the full trim current with short PMOS: in a hand run of the idac alone from a 20 ns supply ramp at tt, `bref` came within 1 mV of its final value 50 ns after the start of the ramp and within 10 uV at 80 ns, with the unit line.
+
+With the gm loop rising and the threshold reference falling with temperature, Iout at code 0 stays within 50.3 to 58.9 uA over tt, ss and ff (with their passives) and -40 to 125 C at 1.2 V, and at full scale it rises by 18 % from -40 to 125 C, which offsets the fastest band, whose frequency gains less than the current at hot (hand runs of the idac alone at dc, table below). That holds the ring's slowest setting under 400 MHz at ff and 125 C and its fastest over 600 MHz at ss and -40 C, at both supplies (ring notes, section Range at the crossings).
+
+| Iout at code 0 and full scale, uA, 1.2 V | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| tt | 55.1, 82.6 | 54.5, 87.8 | 52.8, 97.2 |
+| ss, wcs passives | 51.9, 74.5 | 51.5, 79.1 | 50.3, 87.6 |
+| ff, bcs passives | 58.9, 92.3 | 58.0, 98.3 | 55.6, 108.8 |
+
+From 1.14 to 1.26 V Iout gains 6 to 7 % at code 0 and 8 to 9 % at full scale (25 C), because the cells' drains sit at `vbp`, which follows the supply, and the gm loop's mirrors have no cascodes; the threshold reference itself gains 1 %.
 
 ## Start-up
 
-A constant-gm loop has a second operating point with no current. Three weak always-on PMOS leaks (`xleak1..3`, about 0.5 uA each) into `ref` remove the exact zero, but alone they bring the loop up far too slowly, because at a few hundred nA the loop's gm is tiny against the several pF on its nodes. A sense and kick circuit does the real work.
+A constant-gm loop has a second operating point with no current, and so has the threshold reference. Three weak always-on PMOS leaks (`xleak1..3`, about 0.5 uA each) into `ref` remove the exact zero, but alone they bring the loop up far too slowly, because at a few hundred nA the loop's gm is tiny against the several pF on its nodes. A sense and kick circuit does the real work.
 
 The node `sense` is held high whenever the unit line carries no current. It is pulled up by `xsenseup`, a weak always-on PMOS of about 0.5 uA, and it is pulled down by `xsensedown`, four unit fingers on the unit line. While the unit line is dead, `xsensedown` is off and `sense` goes high. During a supply ramp `xsensecap` (24 fF to vdd) lifts it with the supply as well, so it is already high when the ramp ends. The same path catches a reference that is dead with the supply already up, which the dead-state runs below check.
 
-While `sense` is high, `senseb` is low, and two NMOS pull-downs act. `xkick` pulls the loop's PMOS gates (`loop`) down, which forces current into `ref` and the unit line. `xkickfine` pulls the fine mirror's gates (`fsrc`) down, which lifts `fref` within the start window. Each pull-down has a PMOS in series (`xkickswitch`, `xkickfineswitch`) whose gate is `senseb`.
+While `sense` is high, `senseb` is low, and three NMOS pull-downs act. `xkick` pulls the loop's PMOS gates (`loop`) down, which forces current into `ref` and the unit line. `xkickfine` pulls the fine mirror's gates (`fsrc`) down, which lifts `fref` within the start window. `xkickvt` pulls the threshold reference's PMOS gates (`vty`) down, which starts that loop with the unit line. Each pull-down has a PMOS in series (`xkickswitch`, `xkickfineswitch`, `xkickvtswitch`) whose gate is `senseb`.
 
 The kick turns itself off. Once the unit line reaches about a quarter of its current, the four fingers of `xsensedown` sink more than `xsenseup` gives, `sense` falls to about 20 mV and `senseb` rises to vdd. Each kick path is then cut twice, by its NMOS with 20 mV of gate drive and by its series PMOS with 0.5 to 0.7 V of reverse gate drive. The series PMOS is needed because a lone NMOS at 20 mV leaked 60 nA at ff and 125 C, which moved Iout by 0.1 %. In operation only the current of `xsenseup` is left. The kick devices leak well under 1 nA together (table below).
 
@@ -65,7 +75,7 @@ The transfer is taken at dc in the same testbench with the ring unpowered. The s
 
 The start time counted from the beginning of the ramp is 20 ns longer (98.4 ns at slow). From the three ring frequencies the ring gains 0.66 % of frequency per % of current at tt, 0.55 at slow and 0.72 at fast, so one fine LSB is about 0.012 to 0.014 % of frequency at code 37/53 and up to 0.020 % at code 0. The testbench costs 7 to 9 CPU minutes a corner (423, 440 and 529 s at tt, slow and fast).
 
-At the crossing of ss, 1.14 V and -40 C with wcs passives (`--corner slow --at temp=-40`) the start took 99.1, 97.1 and 102.3 ns at the three codes, over the limit at full scale, and the dead-state wake took 29.4 ns. One fine LSB at `vbp` is only 21 to 24 uV there, about half of its value at slow. That run failed in its dc part before the fix below, so its transfer figures are missing. The crossing of ff, 125 C and 1.14 V has not been run.
+At the crossing of ss, 1.14 V and -40 C with wcs passives (`signoff sim signoff/nemil.toml idac --corner slow --at temp=-40`) the start took 100.7, 104.5 and 105.1 ns at the three codes, over the limit at full scale (99.1, 97.1 and 102.3 ns with the earlier base trim of rppd resistors tied to vdd), and the dead-state wake took 31.3 ns. One fine LSB at `vbp` is only 22.7 uV there, about half of its value at slow; the step error was +1.19 LSB and the fine DNL 0.017 LSB. At ff, 1.14 V and 125 C with bcs passives (`--corner fast --at temp=125 --at vdd=1.14`) the start took 81.4, 79.4 and 76.2 ns, the step error was -1.58 LSB and one fine LSB at `vbp` 57.9 uV.
 
 ## Code steps
 
@@ -154,6 +164,8 @@ Attempt 9 is the only one that holds the bias start and the tuning and takes the
 - With only the leak as start-up, the bias took 125 ns at tt and 154 ns at slow to reach 99 % (vbn, ring bench of the earlier cell), and the closed-loop bench started with the ring stopped for 57 ns. Tripling the loop, the unit diode and the fine chains, and adding the sense and kick circuit, brought it within one fine LSB in 66 to 78 ns.
 - A lone NMOS kick with 20 mV on its gate leaked 60 nA at ff and 125 C and moved Iout by 0.1 %. A series PMOS switched by `senseb` fixed it.
 - With fine bits 5 and 6 on the unit line and bits 0 to 4 on `fref` (fingers w=0.5u l=2u), the carries at fine 32, 64 and 96 missed by -1.4 to +2.0 LSB over the corners and codes. At fast and coarse 0 the fine code went down by 0.4 LSB from 63 to 64. The unit line and `fref` sit at different drain voltages in weak inversion, and DIBL there depends on temperature. All fine bits now hang on `fref`, so the fine code is binary and the spread falls on the coarse step instead. With the w=0.5u l=2u fingers this made `fref` the slowest node at start (88 ns at slow), so the fingers were shrunk to w=0.35u l=1.4u at the same W/L.
+- The base trim once ran from four rppd resistors tied to vdd into `bref`, (vdd - Vgs)/R, which gave more current at higher supply (about 17 % from 1.14 to 1.26 V), at ff with bcs passives (1.36 times ss with wcs) and, with the gm loop's share, at hot. At ff with bcs passives and 125 C the ring's slowest setting ran at 408.4 and 452.8 MHz at 1.14 and 1.26 V (range bench), over 400 MHz, while the fastest setting at ss, -40 C and 1.14 V sat at 609.9 MHz, so the range could not simply move down. Iout at code 0 rose by 19.5 to 23 % from -40 to 125 C and stood 1.38 times higher at ff than at ss. The threshold reference took its place (see Reference): the slowest setting now runs at 353.9 and 376.5 MHz there and the fastest at 660.9 MHz (`make crossings`).
+- The threshold reference first ran at 7.8 uA with l=2u PMOS and four copies into `bref`, and started on its leak alone. In a hand run of the idac alone from a 20 ns supply ramp at tt, `bref` stood at a third of its value 50 ns after the start and settled with a 13 ns tail, and the idac bench's start at tt ran into its 200 ns limit (drift 1.75 LSB). The loop now carries the whole trim current with l=1u PMOS, and the kick starts it: in the same hand run `vbp` was 53 uV from its final value at 80 ns and 2.4 uV at 100 ns after the start of the ramp.
 - The testbench's dc operating point failed at ss, 1.14 V and -40 C with the ring unpowered, because the kit's PSP devices add no gmin and the ring's nodes float. The dc part now runs with 10 Gohm on every node (`option rshunt`), which leaves the start-up runs untouched.
 - Output references six times longer and wider than the ring's l=0.26u header and footer mirrored into them with the wrong ratio (headers 22 % and footers 70 % low at tt), because the short devices' threshold differs from the long ones'. Stacks of l=0.26u devices keep the ratio within a few %.
 - Filters on the unit mirror's gates and on the base trim's gate, with their capacitors to vdd and NMOS bypasses on the loop node, kept the reference from starting within 250 ns at slow. The capacitor to vdd lifted the mirror's gates with the supply ramp, and an NMOS passes a node near mid-supply only weakly at slow.
@@ -168,6 +180,6 @@ Attempt 9 is the only one that holds the bias start and the tuning and takes the
 - Matching has not been simulated. One unit finger is 4 um2, and an 8-unit step in weak inversion is likely to scatter by several fine LSB, so the fingers may need more area or a higher overdrive.
 - The coarse step error, measured against fine LSB from `fref`, spans -2.2 to +2.3 LSB over the corners before mismatch (step_error_lsb). Against the limit of 3 LSB that leaves little for mismatch.
 - The fine LSB in frequency is above the planned 0.015 % at low codes (up to about 0.020 % at code 0).
-- The start at ss, 1.14 V and -40 C misses the 100 ns limit by 2 ns at full scale.
+- The start at ss, 1.14 V and -40 C misses the 100 ns limit by 5 ns at full scale. In a hand run of the idac alone from a 20 ns supply ramp at slow, code 0, `bref` and the unit line came within 0.1 mV of their final values at about 85 ns and `vbp` within 46 uV at 103 ns, against 96 ns with the earlier base trim. `bref` carries the gates of 135 unit fingers and approaches its value from below at a time constant of about 9 ns; a PMOS from vdd into `bref` during the kick overshot and gave 104 to 117 ns, later the stronger it was, and a stronger kick on `vty` gave 103 to 106 ns.
 - Fine steps are measured at slow only (see Code steps). The coarse cells still steer between `vbp` and the dump diode through the same kind of switches as the fine cells did, so a coarse step is likely to kick the ring as well. Coarse steps come only at a rail handover, which is not built (`coarse_handover` in `signoff/pending`), and they were not measured again.
 - The bias share of the ring's phase noise lies 17 to 19 dB above the stage's own devices in the cell, and 6 to 11 dB above with the best candidate (see Noise). Lower white noise needs more current in the idac at a lower mirror ratio to the ring, or cells at a higher overdrive, and neither was tried.

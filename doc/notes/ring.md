@@ -205,6 +205,26 @@ The cell with floating plates was also run through the present bench by hand, wh
 
 `code600` is the slowest band that reaches 600 MHz at coarse 55, fine 64, which is the rule of the loop's band search and places 600 MHz at the highest coarse code not above 55. `ring_tuning.csv` holds every point the bench measured. `python3 -m nemil.ringplot` (`make ring`) draws the points at fine 64, which are now only those at coarse 55 of the bands searched. The plot in `doc/img` comes from the earlier bench's full grid.
 
+### Range at the crossings
+
+The sign-off corners hold ss at 125 C and ff at -40 C. The slowest setting (band 7, coarse 0, fine 0) runs fastest at ff with bcs passives, 125 C and 1.26 V, and the fastest setting (band 0, coarse 63, fine 127) runs slowest at ss with wcs passives, -40 C and 1.14 V, so two rows of the project's own hold the range there: `range_low_hot` (slowest setting at most 400 MHz at ff, 125 C, 1.14 and 1.26 V) and `range_high_cold` (fastest setting at least 600 MHz at ss, -40 C, 1.14 V). Both come from the range bench (`benches/range.sp`), which runs the two settings alone on the ring bench's circuit, each from the dc operating point with p0 held low through `inj` until 0.1 ns, and reads four periods of p0 from 10 ns. Holding p0 lets the operating point converge at ff and 125 C, where the free ring's does not.
+
+`make crossings` runs that deck by hand at all 36 crossings of tt, ss and ff, each with its corner's passives, with 1.14, 1.2 and 1.26 V and -40, 25, 85 and 125 C (`benches/crossings.sh`, one thread a run). Slowest / fastest setting in MHz, schematic with wire estimates:
+
+| Transistors, passives | Supply (V) | -40 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| tt | 1.14 | 278.6 / 775.3 | 283.6 / 803.0 | 287.6 / 825.6 | 289.4 / 838.6 |
+| tt | 1.2 | 291.8 / 827.2 | 296.3 / 856.7 | 299.9 / 879.3 | 301.4 / 891.7 |
+| tt | 1.26 | 303.5 / 874.3 | 307.6 / 905.8 | 310.8 / 928.8 | 311.9 / 941.0 |
+| ss, wcs | 1.14 | 229.1 / 660.9 | 231.9 / 679.0 | 234.8 / 695.4 | 236.5 / 705.7 |
+| ss, wcs | 1.2 | 242.2 / 713.4 | 244.7 / 731.9 | 247.2 / 748.0 | 248.5 / 757.3 |
+| ss, wcs | 1.26 | 253.9 / 760.0 | 256.1 / 780.7 | 258.3 / 796.8 | 259.4 / 806.0 |
+| ff, bcs | 1.14 | 341.7 / 916.8 | 348.1 / 953.4 | 352.5 / 981.1 | 353.9 / 995.9 |
+| ff, bcs | 1.2 | 355.3 / 969.1 | 361.2 / 1008.6 | 365.1 / 1036.6 | 365.8 / 1050.6 |
+| ff, bcs | 1.26 | 367.3 / 1017.0 | 372.7 / 1058.0 | 376.1 / 1088.2 | 376.5 / 1101.7 |
+
+The slowest setting stays under 400 MHz by at least 5.9 % (376.5 MHz at ff, 1.26 V, 125 C) and the fastest over 600 MHz by at least 10.2 % (660.9 MHz at ss, 1.14 V, -40 C). From 1.14 to 1.26 V the slowest setting gains 6 to 11 % and the fastest 11 to 15 %. Most of it is the idac's: at 25 C its current gains 6 to 7 % at code 0 and 8 to 9 % at full scale over the same step (hand runs of the idac alone at dc), because its cells' drains sit at `vbp`, which follows the supply, and the gm loop's mirrors have no cascodes. From -40 to 125 C the slowest setting gains 2.5 to 3.6 % and the fastest 7 to 8 %, since the idac's current at code 0 is nearly flat with temperature and rises by about 17 % at full scale (idac notes, section Reference). The ring bench's circuit run by hand at the two ends (`benches/handrun.sh` with `VDD` and `TEMP` set; at ff and 125 C with p0 held through `inj` for the operating point) gave bands that tune by 23.1 to 24.0 % at ss, 1.14 V and -40 C, where bands 0 and 1 overlap least (17.6 %), and by 45.3 to 47.1 % at ff, 1.26 V and 125 C (least overlap 68 %), against the 10 % of the specification. A drawn ring runs slower than its schematic, which adds to the margin at the slow end and takes from the fast end, so the fast end keeps the larger share.
+
 ### Ring bench
 
 The bench steps the codes inside a transient and pauses it at each step (`stop when time` and `resume`), instead of starting a new run for every point. Three transients start from the dc operating point with a 25 ps step limit:
