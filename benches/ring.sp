@@ -51,7 +51,7 @@ rfine5 fine5_src fine5 1k
 rfine6 fine6_src fine6 1k
 
 * injection held off, divider not armed, duty trim at 16
-vinj inj_src 0 0
+vinj inj_src 0 pwl(0 0 1 0)
 rinj inj_src inj 1k
 varm arm_src 0 0
 rarm arm_src arm 1k
@@ -122,6 +122,15 @@ option noinit
 * The kit's PSP devices add no gmin, so the divider's dynamic nodes float at dc and the
 * operating point does not converge. 10 Gohm on every node stands in for leakage.
 option rshunt=1e10
+* An operating point that fails gmin and source stepping falls back to a transient operating
+* point, by default 10 us long, which a free ring does not finish in hours. 300 ns bound it
+* and leave the bias settled.
+optran 1 1 1 100p 300n 0
+* Every run that starts from a dc operating point starts from a re-parsed circuit, so that
+* Newton starts from zero and not from the last run's state: after the tuning runs, the
+* creep run's operating point at slow once failed gmin and source stepping and hung in the
+* transient operating point. reset drops the options set here and every alter, so each
+* reset is followed by the options again.
 let vh = vs/2
 let lo = 0.1*vs
 let hi = 0.9*vs
@@ -173,6 +182,13 @@ echo "band,coarse,fine,f_mhz" > ring_tuning.csv
 while stage < 7
   let fresh = startnew
   let startnew = 0
+  if fresh = 1
+    reset
+    option method=trap
+    option noinit
+    option rshunt=1e10
+    optran 1 1 1 100p 300n 0
+  end
   let settle = 2n
   let falls = 5
 
@@ -499,7 +515,8 @@ let power600_mw = 1e-3*vs*(iring600_ua + idac600_ua)
 * when that lies in band 0, and otherwise the quadratic through band 0's points at the
 * bottom, at coarse 55 and at the top, put on coarse + (fine - 64)/32. Where band 0 is
 * faster than 600 MHz even at coarse 0, fine 0, it runs there. The run starts from the dc
-* operating point and compares eight periods of p0 after 50 ns with eight after 400 ns.
+* operating point with p0 held low through inj until 0.1 ns, which converges where the free
+* ring's does not, and compares eight periods of p0 after 50 ns with eight after 400 ns.
 if code600_band = 0
   let creep_coarse = code600_coarse
   let creep_fine = code600_fine
@@ -532,6 +549,12 @@ else
     let creep_fine = 0
   end
 end
+reset
+option method=trap
+option noinit
+option rshunt=1e10
+optran 1 1 1 100p 300n 0
+alter vinj pwl = [ 0 $&vs 0.1n $&vs 0.12n 0 1 0 ]
 foreach k 0 1 2
   alter vband$k pwl = [ 0 0 1 0 ]
 end
@@ -589,6 +612,11 @@ alter vholdlow pwl = [ 0 0 1 0 ]
 let start_ns = 0
 let s = 0
 while s < 6
+  reset
+  option method=trap
+  option noinit
+  option rshunt=1e10
+  optran 1 1 1 100p 300n 0
   let setting = floor(s/3)
   let startcase = s - 3*setting
   let band = code600_band
@@ -617,6 +645,7 @@ while s < 6
   alter vholdhigh pwl = [ 0 $&vs 1 $&vs ]
   if startcase = 1
     alter vholdlow pwl = [ 0 $&vs 0.1n $&vs 0.12n 0 1 0 ]
+    alter vinj pwl = [ 0 $&vs 0.1n $&vs 0.12n 0 1 0 ]
   end
   if startcase = 2
     alter vholdhigh pwl = [ 0 0 0.1n 0 0.12n $&vs 1 $&vs ]
@@ -738,7 +767,12 @@ alter vholdhigh pwl = [ 0 $&vs 1 $&vs ]
 * Step 0 is a handover carry, coarse 31 to 32 at fine 64, judged to 1/32 of its size.
 * Step 1 is the first coarse search step, coarse 0 to 32 at fine 0, judged to 1/1024.
 * The ring is held still by inj so the bias lines carry no ripple.
-alter vinj dc = $&vs
+reset
+option method=trap
+option noinit
+option rshunt=1e10
+optran 1 1 1 100p 300n 0
+alter vinj pwl = [ 0 $&vs 1 $&vs ]
 foreach k 0 1 2
   alter vband$k pwl = [ 0 0 1 0 ]
 end
@@ -792,7 +826,7 @@ foreach step 0 1
   end
   destroy all
 end
-alter vinj dc = 0
+alter vinj pwl = [ 0 0 1 0 ]
 
 * A band that did not oscillate leaves the range and overlap rows without figures.
 if tuning_failed = 0

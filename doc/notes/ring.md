@@ -68,7 +68,7 @@ The plan had a MOS element of 0.3 to 1 Mohm from every plate to a shared, decoup
 
 ### Creep
 
-The ring bench measures the creep in band 0, where all 24 plates are off, at band 0's code for 600 MHz. It starts the ring from the dc operating point and compares eight free periods of p0 after 50 ns with eight after 400 ns. The step limit is 10 ps from the start to the end of the first window and again from 395 ns to the end of the run, and in between the steps follow the truncation error alone (see Step limit of the creep run). `creep_ps` is the magnitude (row `ring_creep`, at most 0.5 ps), and `creep_signed_ps` is negative when the ring speeds up. At fast, band 0 is above 600 MHz even at coarse 0, fine 0, so the run is made there. The cell with floating plates was run through the same bench by hand.
+The ring bench measures the creep in band 0, where all 24 plates are off, at band 0's code for 600 MHz. It starts the ring from the dc operating point with p0 held low through `inj` until 0.1 ns and compares eight free periods of p0 after 50 ns with eight after 400 ns. The step limit is 10 ps from the start to the end of the first window and again from 395 ns to the end of the run, and in between the steps follow the truncation error alone (see Step limit of the creep run). `creep_ps` is the magnitude (row `ring_creep`, at most 0.5 ps), and `creep_signed_ps` is negative when the ring speeds up. At fast, band 0 is above 600 MHz even at coarse 0, fine 0, so the run is made there. The cell with floating plates was run through the same bench by hand.
 
 | Creep (schematic, ring bench) | tt | slow | fast |
 |---|---|---|---|
@@ -110,7 +110,7 @@ The hand runs are the creep transient alone, on the bench's circuit at band 0, c
 
 With p(i) = n(i) the eight inverters form one even loop, which has latched states besides the oscillation. In a latch p0, n0, p2 and n2 sit at one level and the other four nodes at the other, and with p0 low the injection switch can do nothing. The keepers work against such a state, because each pair wants its p and n nodes apart. With keepers a third of the main inverters the latch held at tt (p0 = 0.217 V, p1 = 0.97 V, no movement in 40 ns through an injection pulse and a 20 fC push). At half size the latch is still a dc solution at every corner (the dc operating point lands in it at some codes, with p0 = n0 at 0.25 V or 0.88 V at slow), but it is unstable. Any difference between p and n grows, the pairs split and the ring oscillates. Keepers of this size do not remove the latched solutions, because in common mode each keeper pair loads its node like an inverter of about half the main one, so the loop of eight still has a gain well above one. We kept the keepers at half size, because stronger keepers slow the ring and a stronger keeper PMOS also holds p0 against the injection switch. Under mismatch the high latch has little margin (see Latches under mismatch).
 
-The ring bench checks start-up in six runs at every corner, at the 600 MHz code and at the slowest setting (band 7, coarse 0, fine 0). Case 0 starts from the dc operating point with no `.ic`. Cases 1 and 2 hold p0 and n0 low or high through small bench transistors (NMOS w=0.3u, PMOS w=0.6u) until 0.1 ns, which puts the ring into either latch, and then release them. The ring counts as started from the first swing of p0 through 10 % and 90 % of the supply after which every swing is full and regular to the end of the run. `start_ns` is the worst of the six and must stay below 10 ns (row `ring_start`). The slowest setting was the worst case in every run, because the split grows at a rate set by the stage current and the node capacitance.
+The ring bench checks start-up in six runs at every corner, at the 600 MHz code and at the slowest setting (band 7, coarse 0, fine 0). Case 0 starts from the dc operating point with no `.ic`. Cases 1 and 2 hold p0 and n0 low or high through small bench transistors (NMOS w=0.3u, PMOS w=0.6u) until 0.1 ns, which puts the ring into either latch, and then release them. Case 1 also holds p0 low through `inj`: at slow, at the slowest setting, its operating point without that failed gmin and source stepping and the transient operating point ran for over 3 minutes, while with it source stepping converged (hand runs of the bench's circuit). The ring counts as started from the first swing of p0 through 10 % and 90 % of the supply after which every swing is full and regular to the end of the run. `start_ns` is the worst of the six and must stay below 10 ns (row `ring_start`). The slowest setting was the worst case in every run, because the split grows at a rate set by the stage current and the node capacitance.
 
 | Start, ns (schematic, ring bench) | tt | slow | fast |
 |---|---|---|---|
@@ -235,7 +235,7 @@ The bench steps the codes inside a transient and pauses it at each step (`stop w
 
 A band step leaves the idac current alone, and the frequency settles within 2 ns (at tt the readings 1 ns and 12 ns after a band step differed by 0.013 % or less). A code step moves the bias. At tt, slow and fast a step of 57 fine LSB or of 4 or 8 coarse LSB came within 0.01 % of the reading 5 ns later in 20 ns. An upward step of 127 fine LSB was still 0.014 % short at tt and 0.024 % at slow, so the bench reads fine 127 before fine 0. The first point of each transient, 10 ns after the start from the operating point, reads 0.01 % (band 7, bottom) and 0.02 % (band 0, top) above the value at 40 ns at tt. The earlier bench started every point from a latch and read it 10 ns later, which was 0.1 to 0.5 % low. For band 7 at its bottom at tt it gave 270.4 MHz with the present cell, against 271.1 MHz at 40 ns from the operating point.
 
-Then come the creep run (416 ns, see Step limit of the creep run), the six start runs and two idac settling runs of 150 ns with the ring held by `inj`. The earlier bench's dc sweep of 128 idac codes, its supply-ramp run and its grid of five coarse codes at fine 64 in every band (40 runs, about 430 s at tt) are gone, and with them `idac_step_error_lsb`, `iout_min_ua`, `iout_max_ua`, `startup_bias_ns` and `startup_f_mhz`. The idac bench measures the coarse step error and the bias start at every corner, and no row or document used the others.
+Then come the creep run (416 ns, see Step limit of the creep run), the six start runs and two idac settling runs of 150 ns with the ring held by `inj`. Every run that starts from a dc operating point (the three tuning transients, the creep run, each start run and the settling runs) starts from a re-parsed circuit (`reset`, then the options and codes again), so that Newton starts from zero and not from the last run's state, and an operating point that still fails falls back to a transient operating point of at most 300 ns (`optran`), against ngspice's default of 10 us, which a free ring does not finish in hours. In the CI sign-off run before that change, the creep run's operating point at slow (band 0, coarse 15, fine 63) failed gmin and source stepping after the tuning runs and hung in the transient operating point until the bench timed out, while the same operating point in a fresh run converged by source stepping. The earlier bench's dc sweep of 128 idac codes, its supply-ramp run and its grid of five coarse codes at fine 64 in every band (40 runs, about 430 s at tt) are gone, and with them `idac_step_error_lsb`, `iout_min_ua`, `iout_max_ua`, `startup_bias_ns` and `startup_f_mhz`. The idac bench measures the coarse step error and the bias start at every corner, and no row or document used the others.
 
 Nearly all of the bench's CPU goes into evaluating the transistors. In a 15 ns piece of the creep run at tt, loading the matrix took 14.4 s of 15.6 s, and factoring and solving it 0.8 s, so KLU in place of Sparse and `option bypass` changed nothing. The CPU therefore follows the number of time points. With eight phases and eight output buffers something switches every 100 ps or less, so the truncation error alone keeps the steps near 23 ps, and a stretch without a step limit cost no less than one at 25 ps (tuning settles at tt). The 416 ns of the creep run alone took 532 s at fast with a 10 ps limit throughout.
 
