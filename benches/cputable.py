@@ -27,8 +27,10 @@ def main(argv):
             found = COMMAND.findall((run / "command.log").read_text(errors="replace"))
             rows = [(name[4:-2] or "all", float(value)) for name, value in found]
         elif (run / "run.log").exists():
+            # A deck that re-parses its circuit (reset) restarts ngspice's analysis time, so
+            # it prints the time of each part before the reset and once at its end.
             found = ANALYSIS.findall((run / "run.log").read_text(errors="replace"))
-            rows = [("all", float(found[-1]))] if found else []
+            rows = [("all", sum(float(value) for value in found))] if found else []
         if not rows:
             print(f"{config:14} {bench:8} {corner:8} {'all':10} {'none':>8}")
             missing += 1

@@ -130,7 +130,8 @@ optran 1 1 1 100p 300n 0
 * Newton starts from zero and not from the last run's state: after the tuning runs, the
 * creep run's operating point at slow once failed gmin and source stepping and hung in the
 * transient operating point. reset drops the options set here and every alter, so each
-* reset is followed by the options again.
+* reset is followed by the options again. reset also restarts ngspice's analysis time, so
+* each part prints its own before it, and the CPU table sums them.
 let vh = vs/2
 let lo = 0.1*vs
 let hi = 0.9*vs
@@ -183,6 +184,7 @@ while stage < 7
   let fresh = startnew
   let startnew = 0
   if fresh = 1
+    rusage time
     reset
     option method=trap
     option noinit
@@ -549,6 +551,7 @@ else
     let creep_fine = 0
   end
 end
+rusage time
 reset
 option method=trap
 option noinit
@@ -612,6 +615,7 @@ alter vholdlow pwl = [ 0 0 1 0 ]
 let start_ns = 0
 let s = 0
 while s < 6
+  rusage time
   reset
   option method=trap
   option noinit
@@ -767,6 +771,7 @@ alter vholdhigh pwl = [ 0 $&vs 1 $&vs ]
 * Step 0 is a handover carry, coarse 31 to 32 at fine 64, judged to 1/32 of its size.
 * Step 1 is the first coarse search step, coarse 0 to 32 at fine 0, judged to 1/1024.
 * The ring is held still by inj so the bias lines carry no ripple.
+rusage time
 reset
 option method=trap
 option noinit
