@@ -54,26 +54,29 @@ The dead-state runs start each code again with the supply already up, the ring u
 
 The transfer is taken at dc in the same testbench with the ring unpowered. The step error compares each of the 63 coarse steps with fine bit 5 (32 fine LSB) at the same coarse code. The fine sweep runs at coarse 0, where the LSB is largest in percent.
 
+The table gives the CI sign-off run at 57a5f00 (idac bench, one thread), with the threshold reference.
+
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| start_ns, worst of three codes (limit 100) | 66.5 | 78.4 | 56.3 |
-| start at codes 0, 37/53, full scale, ns | 62.4, 62.7, 66.5 | 78.4, 76.8, 78.4 | 51.1, 54.5, 56.3 |
+| start_ns, worst of three codes (limit 100) | 67.3 | 90.0 | 61.0 |
+| start at codes 0, 37/53, full scale, ns | 66.5, 66.4, 67.3 | 90.0, 84.8, 84.6 | 56.9, 59.2, 61.0 |
 | dead_codes | 0 | 0 | 0 |
-| dead_wake_ns | 14.0 | 24.8 | 7.4 |
-| vbp, vbn settled at 37/53, V | 0.470, 0.597 | 0.387, 0.627 | 0.560, 0.575 |
-| one fine LSB at vbp, vbn (37/53), uV | 35.7, 25.6 | 44.0, 33.0 | 33.6, 23.8 |
-| Iout at code 0 and full scale, uA | 55.2, 88.6 | 50.1, 85.3 | 65.1, 100.3 |
+| dead_wake_ns | 15.4 | 26.7 | 8.2 |
+| vbp, vbn settled at 37/53, V | 0.472, 0.596 | 0.390, 0.624 | 0.568, 0.569 |
+| one fine LSB at vbp, vbn (37/53), uV | 36.3, 26.2 | 46.4, 35.1 | 33.2, 23.5 |
+| Iout at code 0 and full scale, uA | 54.5, 87.8 | 48.7, 84.1 | 60.7, 96.0 |
 | coarse and fine monotonic | yes | yes | yes |
-| step_error_lsb | +1.15 | +2.27 | -2.23 |
-| fine_dnl_lsb | -0.27 | -0.30 | -0.27 |
-| fine LSB at coarse 0 and at full scale, % of Iout | 0.029, 0.017 | 0.033, 0.018 | 0.027, 0.017 |
-| fine range, coarse steps | 4.01 | 3.93 | 4.27 |
-| ring frequency at 0, 37/53, full scale, MHz | 445, 548, 609 | 378, 461, 505 | 547, 669, 747 |
-| idac supply at 37/53, uA | 348 | 348 | 382 |
+| step_error_lsb | +0.81 | +1.27 | -1.12 |
+| fine_dnl_lsb | 0.013 | 0.013 | 0.015 |
+| fine LSB at coarse 0 and at full scale, % of Iout | 0.029, 0.018 | 0.034, 0.019 | 0.028, 0.017 |
+| fine range, coarse steps | 4.02 | 3.97 | 4.07 |
+| ring frequency at 37/53, MHz | 587 | 478 | 708 |
+| idac supply at 37/53, uA | 462 | 453 | 494 |
 | startup_residual_ua (xsenseup) | 0.58 | 0.32 | 0.96 |
-| kick_leak_na | 0.30 | 0.16 | 0.23 |
+| kick_leak_na | 0.31 | 0.16 | 0.22 |
+| CPU time of the bench, s | 677 | 611 | 910 |
 
-The start time counted from the beginning of the ramp is 20 ns longer (98.4 ns at slow). From the three ring frequencies the ring gains 0.66 % of frequency per % of current at tt, 0.55 at slow and 0.72 at fast, so one fine LSB is about 0.012 to 0.014 % of frequency at code 37/53 and up to 0.020 % at code 0. The testbench costs 7 to 9 CPU minutes a corner (423, 440 and 529 s at tt, slow and fast).
+The start time counted from the beginning of the ramp is 20 ns longer (110.0 ns at slow). The idac supply at slow rose from 409 uA (signoff sim run of the cell with the earlier trim) to 453 uA, mostly the threshold reference's three branches of about 31 uA each against the four resistors they replaced. The code-0 start at slow is now the worst case, about 10 ns later than with the earlier trim (see Open points).
 
 At the crossing of ss, 1.14 V and -40 C with wcs passives (`signoff sim signoff/nemil.toml idac --corner slow --at temp=-40`) the start took 100.7, 104.5 and 105.1 ns at the three codes, over the limit at full scale (99.1, 97.1 and 102.3 ns with the earlier base trim of rppd resistors tied to vdd), and the dead-state wake took 31.3 ns. One fine LSB at `vbp` is only 22.7 uV there, about half of its value at slow; the step error was +1.19 LSB and the fine DNL 0.017 LSB. At ff, 1.14 V and 125 C with bcs passives (`--corner fast --at temp=125 --at vdd=1.14`) the start took 81.4, 79.4 and 76.2 ns, the step error was -1.58 LSB and one fine LSB at `vbp` 57.9 uV.
 
@@ -178,7 +181,7 @@ Attempt 9 is the only one that holds the bias start and the tuning and takes the
 ## Open points
 
 - Matching has not been simulated. One unit finger is 4 um2, and an 8-unit step in weak inversion is likely to scatter by several fine LSB, so the fingers may need more area or a higher overdrive.
-- The coarse step error, measured against fine LSB from `fref`, spans -2.2 to +2.3 LSB over the corners before mismatch (step_error_lsb). Against the limit of 3 LSB that leaves little for mismatch.
+- The coarse step error, measured against fine LSB from `fref`, spans -1.12 to +1.27 LSB over the corners before mismatch (step_error_lsb), and -1.58 LSB at ff, 1.14 V, 125 C. Against the limit of 3 LSB that leaves little for mismatch.
 - The fine LSB in frequency is above the planned 0.015 % at low codes (up to about 0.020 % at code 0).
 - The start at ss, 1.14 V and -40 C misses the 100 ns limit by 5 ns at full scale. In a hand run of the idac alone from a 20 ns supply ramp at slow, code 0, `bref` and the unit line came within 0.1 mV of their final values at about 85 ns and `vbp` within 46 uV at 103 ns, against 96 ns with the earlier base trim. `bref` carries the gates of 135 unit fingers and approaches its value from below at a time constant of about 9 ns; a PMOS from vdd into `bref` during the kick overshot and gave 104 to 117 ns, later the stronger it was, and a stronger kick on `vty` gave 103 to 106 ns.
 - Fine steps are measured at slow only (see Code steps). The coarse cells still steer between `vbp` and the dump diode through the same kind of switches as the fine cells did, so a coarse step is likely to kick the ring as well. Coarse steps come only at a rail handover, which is not built (`coarse_handover` in `signoff/pending`), and they were not measured again.

@@ -180,26 +180,25 @@ A start port was weighed as well. It would hold p0 low and n0 high together duri
 
 A band is chosen by the capacitor code and the frequency inside a band by the idac current. The figures below come from the schematic with wire estimates, in the ring bench (`benches/ring.sp`), with the idac in the loop and the codes driven through 1 kohm. Every node drives the real output buffer (`outbuf` at trim 16) with 100 fF of route and an sg13g2_buf_4 on its output, and `tap` drives the real `div8`, free-running, with its state and `div` outputs loaded as in the core.
 
-Each cell below gives the figure before and after the resizing for injection, both in the present bench (`signoff sim signoff/nemil.toml ring --corner C`, one thread). Before is the cell with the plate ties, the w=8u switch and 4.4x starving, run with the earlier output buffer. After is this cell with the output buffer resized for matching. CPU is ngspice's total analysis time. The after runs shared the machine with up to eight other simulations, which explains part of their longer CPU times.
+The table gives the present cells in the CI sign-off run at 57a5f00 (`signoff/nemil.toml`, ring bench, one thread), and in brackets the same figure with the idac's earlier base trim of rppd resistors tied to vdd (CI sign-off run at the merge of the model bench). The bench's CPU time is not given for this run: `reset` restarted ngspice's analysis time, and the bench now prints it before each reset.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| fmin_mhz (band 7, coarse 0, fine 0) | 271.1 / 299.5 | 222.2 / 240.7 | 347.5 / 386.5 |
-| fmax_mhz (band 0, coarse 63, fine 127) | 812.1 / 860.5 | 692.9 / 710.2 | 961.8 / 1045.1 |
-| fmax / fmin | 3.00 / 2.87 | 3.12 / 2.95 | 2.77 / 2.70 |
-| band_overlap_pct | 52.5 / 47.5 | 42.2 / 33.7 | 58.3 / 55.4 |
-| current tuning of the worst band (`tuning_min_pct`), % | 36.2 / 31.8 | 32.8 / 27.7 | 35.8 / 33.1 |
-| code600 band, coarse, fine | 1, 27, 87 / 2, 41, 82 | 0, 23, 81 / 0, 13, 47 | 3, 37, 85 / 4, 37, 86 |
-| coarse LSB at 600 MHz, % | 0.468 / 0.362 | 0.451 / 0.463 | 0.429 / 0.399 |
-| fine LSB at 600 MHz, % | 0.0145 / 0.0112 | 0.0135 / 0.0137 | 0.0142 / 0.0132 |
-| worst phase spacing error at 600 MHz, degrees | +0.18 / +0.21 | +0.20 / +0.35 | -0.10 / +0.17 |
-| ring supply at 600 MHz, uA | 553 / 625 | 458 / 466 | 710 / 774 |
-| idac supply at 600 MHz, uA | 345 / 350 | 340 / 332 | 382 / 382 |
-| `start_ns` | 4.68 / 4.92 | 6.12 / 6.60 | 5.12 / 5.04 |
-| `creep_ps` with the earlier 25 ps step limit | 0.09 / 0.33 | 0.01 / 0.02 | 0.21 / 0.42 |
-| CPU time of the bench, s (after: creep run at a 25 ps / 10 ps step limit) | 437 / 621, 852 | 439 / 631, 808 | 492 / 812, 997 |
+| fmin_mhz (band 7, coarse 0, fine 0) | 296.7 (299.5) | 237.0 (240.7) | 367.5 (386.5) |
+| fmax_mhz (band 0, coarse 63, fine 127) | 857.4 (860.5) | 706.3 (710.2) | 1017.6 (1045.1) |
+| fmax / fmin | 2.89 | 2.98 | 2.77 |
+| band_overlap_pct | 48.5 (47.5) | 36.4 (33.7) | 59.1 (55.4) |
+| current tuning of the worst band (`tuning_min_pct`), % | 32.6 (31.8) | 28.9 (27.7) | 36.2 (33.1) |
+| code600 band, coarse, fine | 2, 43, 66 | 0, 15, 63 | 4, 46, 68 |
+| coarse LSB at 600 MHz, % | 0.361 | 0.461 | 0.401 |
+| fine LSB at 600 MHz, % | 0.0115 | 0.0141 | 0.0129 |
+| worst phase spacing error at 600 MHz, degrees | +0.20 | +0.31 | +0.16 |
+| ring supply at 600 MHz, uA | 625 | 466 | 774 |
+| idac supply at 600 MHz, uA | 464 (350) | 439 (332) | 498 (382) |
+| `start_ns` | 4.94 | 6.64 | 5.19 |
+| `creep_ps` | 0.02 | 0.08 | 0.03 |
 
-The 5.2x starving moves the band ends up by 2.5 to 11 %, the slow ends most. The fastest band at slow gains 17 MHz of margin over the 691 MHz that the drawn ring needs, and the slowest band at fast still reaches 386.5 MHz, 3.5 % under 400 MHz. The ring is now less starved relative to its inverters, so the current tunes each band less. At slow every band tunes by 27.7 to 28.8 %, under the 30 % that the architecture plans, while the overlap of adjacent bands (33.7 %) stays well above the 10 % of the specification.
+The fastest band at slow keeps 15 MHz of margin over the 691 MHz that the drawn ring needs, and the slowest band at fast reaches 367.5 MHz, 8 % under 400 MHz. The 5.2x starving leaves the ring less starved relative to its inverters, so the current tunes each band less: at slow the worst band tunes by 28.9 %, under the 30 % that the architecture plans, while the overlap of adjacent bands (36.4 %) stays well above the 10 % of the specification. With the threshold reference the slowest setting at slow runs 1.5 % slower than with the earlier trim, and the 600 MHz code there moved from coarse 13, fine 47 to coarse 15, fine 63.
 
 The cell with floating plates was also run through the present bench by hand, which separates the bench's share of the changes from the cell's. It gave fmin 271.9, 222.8 and 348.4 MHz, fmax 811.4, 691.15 and 962.5 MHz, fmax / fmin 2.98, 3.10 and 2.76, overlap 52.3, 41.9 and 57.9 %, worst current tuning 36.0, 32.6 and 35.7 %, and start 4.68, 6.23 and 5.10 ns at tt, slow and fast, in 420, 412 and 478 s. The present bench reads the band ends 0.1 to 0.5 % higher than the earlier one did (see Ring bench), and the lower ends most, so the worst current tuning comes out about 0.4 points lower. The ties and the two-finger switches then move every figure by less than 0.3 %.
 
