@@ -62,7 +62,7 @@ xunit3 unit unit vss vss sg13_lv_nmos w=64u l=4u ng=64 $ same as xunit1
 * temperature and moves little with the supply and the process. Against the gm loop's current,
 * which rises with temperature, it keeps the slowest setting under 400 MHz at ff and 125 C and
 * the fastest over 600 MHz at ss and -40 C.
-xvtr vtg vss vss rppd w=0.5u l=20u $ about 10 kohm, about 31 uA at typical with 0.32 V across it
+xvtr vtg vss vss rppd w=0.5u l=20u $ about 10 kohm, about 31 uA at typical with 0.31 V across it
 xvt1 vtx vtg vss vss sg13_lv_nmos w=32u l=2u ng=16 $ sets Vgs near threshold, large gate for little flicker
 xvt2 vty vtx vtg vss sg13_lv_nmos w=16u l=1u ng=8 $ follower that holds vtg at Vgs(xvt1)
 xvtp vty vty vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ diode of the loop's mirror, short so that vty settles in about a ns
@@ -74,7 +74,7 @@ xbref2 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ 64 fingers carry the co
 xbref3 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same as xbref1
 xbref4 bref bref vss vss sg13_lv_nmos w=16u l=4u ng=16 $ same as xbref1
 xbase vbp unit vss vss sg13_lv_nmos w=38u l=4u ng=38 $ 38 units, 5 of them for what xfm takes from vbp at fine 0
-xbasetrim vbp bref vss vss sg13_lv_nmos w=71u l=4u ng=71 $ about 70 units, 37.5 uA at typical, about 41 uA at -40 C and 29 to 31 uA at 125 C over ss to ff
+xbasetrim vbp bref vss vss sg13_lv_nmos w=71u l=4u ng=71 $ about 70 units, 36.8 uA at typical, 40 to 41 uA at -40 C and 27 to 31 uA at 125 C over ss to ff
 
 * unary coarse cells, 8 units each
 * Each cell conducts when coarse[5:3] >= k. The thermometer decode is the series and
