@@ -519,6 +519,8 @@ Note that L(f) of the free ring means a spectrum only where the phase noise inte
 - Figures first computed while a transient's plot was current vanished with `destroy all`, so the first creep figures printed empty. They are now created before the run. `delete all`, which clears the pauses, also clears `save`, so `save` is repeated before every new transient.
 - The pulse-train deck's code search first read a coarse or fine step 10 ns after it. The bias follows a code step with a time constant of about 4 ns, so at tt the step to coarse 32 read 581.2 MHz instead of 578.5 MHz, and the search ended at fine 92, nine steps above the code that it finds with 20 ns (601.5 MHz against 600.9 MHz in the free run at the 10 ps limit). The readings wait 20 ns again, over four periods instead of eight.
 - The first kick deck pushed its kicks from a pulse current source altered at each pause. ngspice kept no breakpoints at the corners of an altered pulse, so the 10 ps steps walked across the 20 ps kick and the charge delivered depended on where they fell. Half kicks gave 35 to 68 % of the full kick's shift, and neighbouring phases jumped by 1 ps (hand runs at tt). A pulse voltage source into a transconductance did the same. The kick is now a gaussian of sigma 10 ps from a behavioural source, whose charge the trapezoid rule takes exactly on any steps. In a test deck that gaussian gave a constant current while its sigma was a brace expression inside the source's expression, and the right charge to 0.1 % once it was written as a plain expression of the parameter.
+- With the idac's threshold reference the ring bench's 600 MHz code at slow moved to band 0, coarse 15, fine 63. After the tuning runs the creep run's operating point there failed gmin and source stepping and ran in ngspice's transient operating point (10 us by default) until the bench timed out (CI sign-off run at 210de26), while a fresh run converged. Every run from an operating point now starts from a re-parsed circuit, the creep run and start case 1 hold p0 through `inj`, and the transient operating point is bounded to 300 ns.
+- The range bench's first version created figures while a transient's plot was current, and `destroy all` at the second setting removed them, so `signoff sim` voided the run. They are now created before the first run.
 
 ## Open points
 
