@@ -167,7 +167,7 @@ Attempt 9 is the only one that holds the bias start and the tuning and takes the
 - With only the leak as start-up, the bias took 125 ns at tt and 154 ns at slow to reach 99 % (vbn, ring bench of the earlier cell), and the closed-loop bench started with the ring stopped for 57 ns. Tripling the loop, the unit diode and the fine chains, and adding the sense and kick circuit, brought it within one fine LSB in 66 to 78 ns.
 - A lone NMOS kick with 20 mV on its gate leaked 60 nA at ff and 125 C and moved Iout by 0.1 %. A series PMOS switched by `senseb` fixed it.
 - With fine bits 5 and 6 on the unit line and bits 0 to 4 on `fref` (fingers w=0.5u l=2u), the carries at fine 32, 64 and 96 missed by -1.4 to +2.0 LSB over the corners and codes. At fast and coarse 0 the fine code went down by 0.4 LSB from 63 to 64. The unit line and `fref` sit at different drain voltages in weak inversion, and DIBL there depends on temperature. All fine bits now hang on `fref`, so the fine code is binary and the spread falls on the coarse step instead. With the w=0.5u l=2u fingers this made `fref` the slowest node at start (88 ns at slow), so the fingers were shrunk to w=0.35u l=1.4u at the same W/L.
-- The base trim once ran from four rppd resistors tied to vdd into `bref`, (vdd - Vgs)/R, which gave more current at higher supply (about 17 % from 1.14 to 1.26 V), at ff with bcs passives (1.36 times ss with wcs) and, with the gm loop's share, at hot. At ff with bcs passives and 125 C the ring's slowest setting ran at 408.4 and 452.8 MHz at 1.14 and 1.26 V (range bench), over 400 MHz, while the fastest setting at ss, -40 C and 1.14 V sat at 609.9 MHz, so the range could not simply move down. Iout at code 0 rose by 19.5 to 23 % from -40 to 125 C and stood 1.38 times higher at ff than at ss. The threshold reference took its place (see Reference): the slowest setting now runs at 353.9 and 376.5 MHz there and the fastest at 660.9 MHz (`make crossings`).
+- The base trim once ran from four rppd resistors tied to vdd into `bref`, (vdd - Vgs)/R, which gave more current at higher supply (about 17 % from 1.14 to 1.26 V by that formula with Vgs near 0.45 V, not simulated alone), at ff with bcs passives (1.36 times ss with wcs) and, with the gm loop's share, at hot. At ff with bcs passives and 125 C the ring's slowest setting ran at 408.4 and 452.8 MHz at 1.14 and 1.26 V (range bench), over 400 MHz, while the fastest setting at ss, -40 C and 1.14 V sat at 609.9 MHz, so the range could not simply move down. Iout at code 0 rose by 19.5 to 23 % from -40 to 125 C and stood 1.38 times higher at ff than at ss. The threshold reference took its place (see Reference): the slowest setting now runs at 353.9 and 376.5 MHz there and the fastest at 660.9 MHz (`make crossings`).
 - The threshold reference first ran at 7.8 uA with l=2u PMOS and four copies into `bref`, and started on its leak alone. In a hand run of the idac alone from a 20 ns supply ramp at tt, `bref` stood at a third of its value 50 ns after the start and settled with a 13 ns tail, and the idac bench's start at tt ran into its 200 ns limit (drift 1.75 LSB). The loop now carries the whole trim current with l=1u PMOS, and the kick starts it: in the same hand run `vbp` was 53 uV from its final value at 80 ns and 2.4 uV at 100 ns after the start of the ramp.
 - The testbench's dc operating point failed at ss, 1.14 V and -40 C with the ring unpowered, because the kit's PSP devices add no gmin and the ring's nodes float. The dc part now runs with 10 Gohm on every node (`option rshunt`), which leaves the start-up runs untouched.
 - Output references six times longer and wider than the ring's l=0.26u header and footer mirrored into them with the wrong ratio (headers 22 % and footers 70 % low at tt), because the short devices' threshold differs from the long ones'. Stacks of l=0.26u devices keep the ratio within a few %.
