@@ -35,7 +35,7 @@ Every figure comes from a simulation of the schematic with estimated wire loads 
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Closed loop locked (settling run locked and transistor run held) | 1 | 1 | 1 | 1 | `loop` bench, both runs |
+| Closed loop locked (settling run locked and transistor run held) | 1 | 1 | 1 | 1 | `loop` bench, both runs. Lock is shown from a start in lock. From power-up, the present start-up sequence does not lock at any corner (a ring preset fast locks on p0's rising edge, and the divider is armed before the ring has pulled in). |
 | Settling run: first locked edge, `fine` and alignment-code spans in that window (LSB) | 66; 1, 2 | 58; 1, 2 | 87; 1, 2 | at most 2 each for lock | `loop` bench, settling run of at most 200 cycles (behavioural ring and divider, other blocks transistors, controller RTL) |
 | Static phase error, mean divided-edge offset at the detector (ps) | 7.5 | 6.3 | 10.5 | at most 25 | `loop` bench, transistor run, all seven blocks as transistors, controller RTL in d_cosim |
 | Period jitter p-p over a gating period (ps) | 7.3 | 8.5 | 7.1 | at most 12 | `loop` bench, transistor run, noiseless transient |

@@ -8,7 +8,7 @@ Every file in `rtl/` holds one module with `timescale 1ps/1ps`. The sources buil
 |---|---|
 | `nemil_ctrl` | Top. Captures `early` on the falling edge of `ref_clk`, generates `dcc_clk` and `dcc_chop`, passes band, coarse and trim through. |
 | `reset_sync` | Two-flop synchroniser. `rst_n` is asserted asynchronously and released on `ref_clk`. |
-| `seq` | Start-up in its smallest form: injection on every edge for `PULL_CYCLES`, `arm` for 2 cycles, 2 more cycles of settling, then `run`. |
+| `seq` | Start-up in its smallest form: injection on every edge for `PULL_CYCLES`, `arm` for 2 cycles, 2 more cycles of settling, then `run`. From power-up this sequence does not lock at any corner, because the loop as built needs the ring slow and pulled in to the pulse before `arm`. A ring preset fast locks on p0's rising edge, and `arm` can come before the ring has pulled in. |
 | `gate` | Phase counter modulo G, `inj_en`, and the sample strobes `gated`, `injected`, `injected_last`. |
 | `track` | Frequency integrator with the acquisition and tracking gears, and the sigma-delta sequence that carries it to `fine`. |
 | `align` | Alignment integrator, and the register on the falling edge that presents `dly` with the lag on gated edges. |
@@ -147,21 +147,21 @@ Over the last 400 cycles of each case both codes must stay within 2 LSB of the c
 | Case | Lag | fine preset, target, goal | dly preset, target, goal | Result |
 |---|---|---|---|---|
 | Ring slow, dly short | 0 | 40, 80.4, 80 | 100, 140.3, 140 | within 1 |
-| Ring fast, dly long | 0 | 100, 62.7, 63 | 200, 60.6, 61 | within 1 |
+| Ring fast, dly long | 0 | 100, 62.7, 63 | 200, 60.6, 61 | within 1, with the testbench's two-sided ring only |
 | Both near | 0 | 70, 70.5, 71 | 90, 91.2, 91 | within 1 |
 | dly error against fine | 0 | 40, 80.2, 80 | 200, 140.5, 141 | within 1 |
 | fine above its range | 0 | 120, 150, 127 | 30, 20.4, not checked | fine held at 127, stays in acquisition |
-| fine below its range | 0 | 8, -6, 0 | 30, 50.4, not checked | fine held at 0, either gear (tracking with the counting rule) |
+| fine below its range | 0 | 8, -6, 0 | 30, 50.4, not checked | fine held at 0, either gear (tracking with the counting rule), with the testbench's two-sided ring only |
 | dly above its range | 0 | 60, 61.3, not checked | 240, 270, 255 | dly held at 255 |
 | Ring slow, dly short | 4 | 40, 80.4, 77 | 100, 140.3, 143 | within 1 |
-| Ring fast, dly long | 4 | 100, 62.7, 60 | 200, 60.6, 63 | within 1 |
+| Ring fast, dly long | 4 | 100, 62.7, 60 | 200, 60.6, 63 | within 1, with the testbench's two-sided ring only |
 | Both near | 4 | 70, 70.5, 68 | 90, 91.2, 94 | within 1 |
 | dly error against fine | 5 | 40, 80.2, 76 | 200, 140.5, 144 | within 1 |
 | Both near, largest lag | 15 | 70, 80.5, 69 | 90, 91.2, 101 | within 1 |
 | dly above its range, largest lag | 15 | 60, 61.3, not checked | 248, 270, 255 | dly held at 255, every gated edge saturated at 255 |
 | Timeline, detector alternating | 4 | 64 | 128 | tracking after edge 24, first G = 8 gated edge 35 |
 
-With the counting rule every checked code stays within 1 LSB of its goal over the last 400 cycles, where three of the lag cases reached 2 before. How many gated samples are held depends on the case. In "lag 4, ring slow" 367 were held and 21 counted, in "lag 4, ring fast" 23 were held and 370 counted.
+With the counting rule every checked code stays within 1 LSB of its goal over the last 400 cycles, where three of the lag cases reached 2 before. This holds with the testbench's two-sided ring only. With the ring's one-sided injection a ring preset fast is not corrected, and a ring fast at every code does not take `fine` to 0 (design review R10, R13). How many gated samples are held depends on the case. In "lag 4, ring slow" 367 were held and 21 counted, in "lag 4, ring fast" 23 were held and 370 counted.
 
 Both testbenches print 0. Each new check was shown to fire on a mutated copy of the RTL: the trim register on the rising edge, the old combinational `dly`, no saturation, the lag on every edge, on no edge and on injected edges only, a 4 LSB first step, 8 pull-in cycles, alignment on every injected sample in tracking, a presented trim taken from `dly_q` before `run`, and a `track` that counts every gated sample. The checks carried over from before were shown to fire in the same way on mutations of the align sign, the gated and `injected_last` strobes, the acquisition step, saturation, the G switch, the arm length, the capture edge and a flop without reset.
 
