@@ -180,7 +180,7 @@ A start port was weighed as well. It would hold p0 low and n0 high together duri
 
 A band is chosen by the capacitor code and the frequency inside a band by the idac current. The figures below come from the schematic with wire estimates, in the ring bench (`benches/ring.sp`), with the idac in the loop and the codes driven through 1 kohm. Every node drives the real output buffer (`outbuf` at trim 16) with 100 fF of route and an sg13g2_buf_4 on its output, and `tap` drives the real `div8`, free-running, with its state and `div` outputs loaded as in the core.
 
-The table gives the present cells in the CI sign-off run at 57a5f00 (`signoff/nemil.toml`, ring bench, one thread), and in brackets the same figure with the idac's earlier base trim of rppd resistors tied to vdd (signoff sim runs of the ring bench, one thread). The bench's CPU time is not given for this run: `reset` restarted ngspice's analysis time, and the bench now prints it before each reset (738 s at tt in a signoff sim run after that change, with the same figures).
+The table gives the present cells in the CI sign-off run at 57a5f00 (`signoff/nemil.toml`, ring bench, one thread), and in brackets the same figure with the idac's earlier base trim of rppd resistors tied to vdd (signoff sim runs of the ring bench, one thread). The bench's CPU time is not given for this run: `reset` restarted ngspice's analysis time, and the bench now prints it before each reset. In the CI sign-off run at 195b14e, with the same figures, it took 815, 796 and 1075 CPU s at tt, slow and fast.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
